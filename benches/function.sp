@@ -1,0 +1,23 @@
+* function: noshold at 40 MS/s, one period of a full-scale 2.5 MHz sine over 16 samples
+* (rows function_tt and function). The post fits a sine at 2.5 MHz to the last 16 held samples
+* (gain, delay and offset free) and prints the worst residual in LSB.
+.include benches/tb_noshold.sp
+* full scale: 0.6 Vpp differential about 0.2 V, i.e. 0.15 V amplitude per side
+.param amp=0.15 fin=2.5e6
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xswp.g) v(xdut.xcore.xswn.g)
+* 19 periods: 3 of lead-in, 16 recorded
+.tran 20p 478n 0 40p
+.control
+run
+let gp = v(xdut.xcore.xswp.g)
+let gn = v(xdut.xcore.xswn.g)
+let clk = v(clk)
+let inp = v(inp)
+let inn = v(inn)
+let outp = v(outp)
+let outn = v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat clk gp gn inp inn outp outn
+.endc
+.end

@@ -1,0 +1,28 @@
+* tb_noshold: the whole macro as the benches drive it (not part of the IP). Included by the decks.
+* Inputs through 50 ohm per side from ideal sources; the clock through a kit-transistor inverter
+* from a 100 ps edge (so the source is the complement of clk); ibias drawn out of the pin to vss;
+* the ADC's 1 pF input model on each output; trim pins static at the code given by {code}.
+* Parameters a deck may set: vcm, vid (differential DC input), amp (per side), fin, tdel, code, ib.
+.include benches/drivers.sp
+.include ip/nsh_core.sp
+.include ip/noshold.sp
+.param vdd=1.2 vcm=0.2 vid=0 amp=0 fin=2.5e6 tdel=0 tper=25n code=16 ib=10u
+vdd  vdd 0 {vdd}
+vss  vss 0 0
+vip  sp  0 dc {vcm+vid/2} sin({vcm+vid/2} {amp} {fin} {tdel} 0 0)
+vim  sn  0 dc {vcm-vid/2} sin({vcm-vid/2} {-amp} {fin} {tdel} 0 0)
+rsp  sp  inp 50
+rsn  sn  inn 50
+* clock source (complement of clk): high = hold; falls at 2 ns (track), rises half a period later
+vck  ckb 0 pulse({vdd} 0 2n 100p 100p {tper/2-100p} {tper})
+xck  ckb clk vdd vss bench_clkinv
+ib   ibias 0 {ib}
+* trim code: bit k of {code}
+vt4  t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3  t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2  t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1  t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0  t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+xdut vdd vss inp inn outp outn clk ibias t4 t3 t2 t1 t0 noshold
+clp  outp 0 1p
+cln  outn 0 1p

@@ -1,0 +1,22 @@
+* nsh_bias: bias of noshold. The bench draws 10 uA out of ibias (to vss); ibias is a PMOS diode node.
+* Hand-written schematic, sg13_lv devices, rppd and cap_cmim. Junction areas from ip/junctions.py.
+*
+* vb: one gate node shared by both follower current sources (R6): a kick through their Cgd, or the
+* filter's noise, is common mode. The RC filter (rppd 40 kohm, cap_cmim 1 pF to vdd: tau 40 ns)
+* keeps the diode's noise out of the follower currents above about 4 MHz.
+* vb_n: NMOS diode for the trim DAC's unit sinks; mpn mirrors 1:1 from the PMOS diode (10 uA) and
+* the NMOS diode is 16 DAC units wide (unit current 10 uA / 16 = 0.63 uA: LSB 2*Iu/gm_sf, about 0.55 mV).
+.subckt nsh_bias ibias vb vb_n vdd vss
+* PMOS reference diode: one 5 um x 1 um finger, the unit of the follower current sources.
+xmdp  ibias ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* filter: rppd 0.5 um x 150 um (300 squares of 260 ohm = 78 kohm less the heads) and 1 pF to vdd
+xrf   ibias vb  vss rppd w=0.5u l=75u
+xcf   vdd   vb  cap_cmim w=25.8u l=25.8u
+* mirror into the DAC bias: same unit as the diode (10 uA)
+xmpn  vb_n  ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* NMOS diode: 16 fingers of the DAC unit (0.5 um x 8 um), so vb_n sets 0.63 uA a unit
+xmdn  vb_n  vb_n vss vss  sg13_lv_nmos w=8u l=8u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+* estimated wire loads until drawn
+cwvb  vb    vss 10f
+cwvbn vb_n  vss 5f
+.ends nsh_bias

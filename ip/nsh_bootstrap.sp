@@ -1,0 +1,41 @@
+* nsh_bootstrap: bootstrapped NMOS sampling switch of noshold (one side).
+* Hand-written schematic, sg13_lv devices and cap_cmim. Junction areas from ip/junctions.py.
+*
+* Track (phi1 high): the boost capacitor cboost, charged to vdd in the hold before, is placed
+* between vin (bottom plate cb, through mb) and the switch gate g (top plate ct, through mt), so
+* the switch sees VGS = k*vdd whatever the input: a near-constant Ron and charge injection.
+* k = Cboost/(Cboost + Cpar) is held at 0.85..0.90, so that VGD at the start of track
+* (up to 0.40 V input step + k*vdd) stays below the 1.65 V gate-oxide limit of sg13_lv.
+* Hold (phi1 low): mpp ties the gate of mt to ct (mt off), mprot+moff pull g to vss; then phi2
+* grounds cb (mcb) and phi2b lets mct recharge ct to vdd.
+* Every p+ on a boosted node sits in an n-well tied to ct (mt, mpp, mct).
+*
+* Ports: vin (from the source), vout (hold node), phi1/phi1b (track), phi2/phi2b (boost recharge).
+.subckt nsh_bootstrap vin vout phi1 phi1b phi2 phi2b vdd vss
+* main switch: Ron <= 100 ohm at VGS = 0.85*1.08 V, ss, with body effect (Vsb up to 0.35 V);
+* 2 fingers of 6 um, the hold node on the shared (smaller) drain; L minimum for Ron.
+xm1   vout g    vin  vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* bottom-plate switch: carries only cboost's charge; 1/6 of m1 keeps Cpar small.
+xmb   cb   g    vin  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* top-plate switch to the gate (PMOS, well on ct): charges g in about 0.1 ns.
+xmt   g    p    ct   ct  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* pulls the gate of mt to ct while phi1 is low (mt off in hold); small, and L = 0.2 um so that its
+* subthreshold leak in track (VSG = vin + k*vdd - vdd, about 0.2 V) barely drains cboost.
+xmpp  p    phi1 ct   ct  sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pulls the gate of mt to cb (= vin) in track, so mt sees VGS = -k*vdd and no VDS above vdd.
+xmn   p    phi1 cb   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* recharges ct to vdd in hold (phi2b low); well on ct, since ct rises above vdd in track.
+xmct  vdd  phi2b ct  ct  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* grounds cb in hold (phi2 high), after the switch gate has fallen.
+xmcb  cb   phi2 vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate discharge through a protection device (gate at vdd): moff never sees the boosted gate.
+xmprot g   vdd  x    vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmoff x    phi1b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* boost capacitor: about 7x the parasitics of g and ct (k near 0.87); 14.1 um x 14.1 um = 300 fF.
+xcboost ct cb cap_cmim w=14.1u l=14.1u
+* estimated wire loads until the core is drawn (routing in Metal1/Metal2, about 20 um each)
+cwg   g    vss 5f
+cwct  ct   vss 3f
+* cb carries cboost's bottom plate: its plate-to-substrate parasitic (cap_cmim has none) + wire
+cwcb  cb   vss 8f
+.ends nsh_bootstrap

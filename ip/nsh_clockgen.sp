@@ -1,0 +1,53 @@
+* nsh_clockgen: non-overlapping two-phase clock generator of noshold.
+* Hand-written schematic, sg13_lv devices; gates from the project's unit inverter
+* (NMOS 0.5 um, PMOS 1 um, L = 0.13 um; its delay against fan-out is in tables/inv_delay.csv).
+*
+* clk high = track. phi1 (and phi1b) drive the two bootstrapped switches: track while phi1 is
+* high. phi2 (and phi2b) recharge the boost capacitors in hold. A cross-coupled NOR pair makes the
+* phases non-overlapping: phi2 can rise only after phi1b has risen and a delay chain after it
+* (phi1b discharges the switch gates, so the sample is frozen before phi2 acts, R11), and phi1 can
+* rise only after phi2b has risen and its chain.
+* clk rises: phi2 falls, then phi1 rises. clk falls: phi1 falls (the hold edge), then phi2 rises.
+*
+* unit inverter, scaled by s (widths only)
+.subckt nsh_cg_inv a y vdd vss s=1
+xn y a vss vss sg13_lv_nmos w={0.5u*s} l=0.13u ng=1 as={0.17p*s} ad={0.17p*s} ps={(1.0*s+0.68)*1u} pd={(1.0*s+0.68)*1u}
+xp y a vdd vdd sg13_lv_pmos w={1u*s} l=0.13u ng=1 as={0.34p*s} ad={0.34p*s} ps={(2.0*s+0.68)*1u} pd={(2.0*s+0.68)*1u}
+.ends nsh_cg_inv
+* two-input NOR: PMOS in series at twice the unit width, so it drives like a unit inverter
+.subckt nsh_cg_nor2 a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb y b m   vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends nsh_cg_nor2
+*
+.subckt nsh_clockgen clk phi1 phi1b phi2 phi2b vdd vss
+* input buffer: clk comes from the ADC's clock driver; clkb for the phi1 side
+xib  clk  clkb vdd vss nsh_cg_inv s=1
+* phi1 side: NOR(clkb, d2) -> two stages -> phi1 (drives the two mn/mpp gates and the phi1b stage)
+xn1  clkb d2   n1   vdd vss nsh_cg_nor2
+xa1  n1   a1   vdd vss nsh_cg_inv s=1
+xa2  a1   phi1 vdd vss nsh_cg_inv s=3
+* phi1b: one stage after phi1, so phi1 falls (mt off) before phi1b rises (gates discharged)
+xa3  phi1 phi1b vdd vss nsh_cg_inv s=4
+* phi2 side: NOR(clk, d1) -> two stages -> phi2 (drives the two mcb gates), phi2b (the two mct gates)
+xn2  clk  d1   n2   vdd vss nsh_cg_nor2
+xb1  n2   b1   vdd vss nsh_cg_inv s=1
+xb2  b1   phi2 vdd vss nsh_cg_inv s=3
+xb3  phi2 phi2b vdd vss nsh_cg_inv s=3
+* non-overlap chains: d1 follows phi1 (three inversions of phi1b), d2 follows phi2 (of phi2b).
+* Each adds about 3 unit delays at FO1, so that phi2 rises >= 0.1 ns after the switch gates
+* fall below vin + VT, at the fastest corner too (R11).
+xc1  phi1b c1a  vdd vss nsh_cg_inv s=1
+xc2  c1a   c1b  vdd vss nsh_cg_inv s=1
+xc3  c1b   d1   vdd vss nsh_cg_inv s=1
+xe1  phi2b e1a  vdd vss nsh_cg_inv s=1
+xe2  e1a   e1b  vdd vss nsh_cg_inv s=1
+xe3  e1b   d2   vdd vss nsh_cg_inv s=1
+* estimated wire loads until drawn: the phases run to both switches (about 60 um of Metal2)
+cw1  phi1  vss 8f
+cw1b phi1b vss 8f
+cw2  phi2  vss 8f
+cw2b phi2b vss 8f
+.ends nsh_clockgen

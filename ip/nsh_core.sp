@@ -1,0 +1,16 @@
+* nsh_core: the analog core of noshold (the block to be drawn): both bootstrapped switches,
+* both cap_cmim hold capacitors and both PMOS followers, mirror-symmetric halves.
+* Level above the leaf cells nsh_bootstrap and nsh_follower; decks .include it.
+.subckt nsh_core inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss
+xswp inp hp phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
+xswn inn hn phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
+* hold capacitors: CH = 2 pF each (36.5 um x 36.5 um at 1.5 fF/um2), top plate on the hold node,
+* bottom plate (and its substrate parasitic) on vss. kT/C: sqrt(2kT/CH) = 70 uV diff at 85 C.
+xchp hp vss cap_cmim w=36.5u l=36.5u
+xchn hn vss cap_cmim w=36.5u l=36.5u
+xbfp hp outp vdd vss vb nsh_follower
+xbfn hn outn vdd vss vb nsh_follower
+* estimated wire loads of the hold nodes until drawn (switch to capacitor to follower, 30 um)
+cwhp hp vss 5f
+cwhn hn vss 5f
+.ends nsh_core

@@ -1,0 +1,266 @@
+"""Time base of a simulated record, taken from the simulated signals only.
+
+The hold edge is the fall of the bootstrapped switch gates (gp, gn) just after the clk pin falls;
+a hold lasts from that fall to the gates' next rise. Nothing here uses a source's nominal edge
+times: with the bench's clock inverter, nominal times put a reading in track (review R5).
+
+Before a hold's value is used, assert_held checks that its reading window (the last `window`
+seconds before the next gate rise, less `guard`) is really held:
+  (a) both gates stay below their threshold over the whole window;
+  (b) the differential output outp - outn is flat within `flat_lsb` LSB over the window, and in
+      enough windows the differential input inp - inn moves by more than `move_factor` times
+      that tolerance meanwhile (so a tracking output can't pass), unless the bench's input is
+      static (settling);
+  (c) gp and gn fall within `max_skew` of each other;
+and the clk-pin check: each gate fall follows a falling edge of the clk pin (at vdd/2) by more
+than 0 and at most `max_clk_delay`, and no clk edge lies between them; gate falls that follow
+the clk pin's rising edges (inverted clock polarity) fail.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import MeasurementError
+
+LSB = 0.6 / 1024          # V: 10 bits over 0.6 Vpp differential
+WINDOW = 2.0e-9           # s: reading window at the end of hold
+GUARD = 0.1e-9            # s: kept clear of the next gate rise
+FLAT_LSB = 0.05           # window flatness, in LSB
+MOVE_FACTOR = 20.0        # the input must move by this times the flatness tolerance
+MIN_MOVING = 0.5          # share of windows in which the input must move
+MAX_SKEW = 0.2e-9         # s: gp and gn falls
+MAX_CLK_DELAY = 2.0e-9    # s: clk pin fall to gate fall
+
+
+class NotHeldError(MeasurementError):
+    """A reading window that is not shown to be held, or a hold edge not where it belongs."""
+
+
+def crossings(t, v, level: float, direction: str) -> np.ndarray:
+    """Times at which v crosses level, linearly interpolated between time points.
+
+    direction 'fall' (from >= level to < level) or 'rise' (from < level to >= level). With one
+    level and one waveform, falls and rises alternate.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("crossings: t and v must be 1-D arrays of equal length")
+    s = v - level
+    high = s >= 0
+    if direction == "fall":
+        i = np.nonzero(high[:-1] & ~high[1:])[0]
+    elif direction == "rise":
+        i = np.nonzero(~high[:-1] & high[1:])[0]
+    else:
+        raise ValueError(f"crossings: direction must be 'fall' or 'rise', not {direction!r}")
+    frac = s[i] / (s[i] - s[i + 1])
+    return t[i] + frac * (t[i + 1] - t[i])
+
+
+def falling_edges(t, v, level: float) -> np.ndarray:
+    return crossings(t, v, level, "fall")
+
+
+def rising_edges(t, v, level: float) -> np.ndarray:
+    return crossings(t, v, level, "rise")
+
+
+def hold_intervals(t, gate, level: float) -> np.ndarray:
+    """Complete hold intervals of one gate: rows [fall, next rise] (a fall with no rise after it
+    in the record is not complete)."""
+    falls = falling_edges(t, gate, level)
+    rises = rising_edges(t, gate, level)
+    j = np.searchsorted(rises, falls, side="right")
+    ok = j < len(rises)
+    return np.column_stack((falls[ok], rises[j[ok]])) if np.any(ok) else np.zeros((0, 2))
+
+
+@dataclass(frozen=True)
+class Interval:
+    """One hold of the differential pair, from the simulated gates."""
+    fall_p: float      # s: gp falls through its threshold
+    fall_n: float      # s: gn falls through its threshold (nearest to fall_p)
+    end: float         # s: the earlier of the two gates' next rises
+
+    @property
+    def edge(self) -> float:
+        """The differential hold edge: mean of the two gate falls."""
+        return 0.5 * (self.fall_p + self.fall_n)
+
+    @property
+    def skew(self) -> float:
+        return self.fall_n - self.fall_p
+
+
+@dataclass(frozen=True)
+class Hold:
+    """A hold that passed every check, with its reading."""
+    interval: Interval
+    window: tuple[float, float]   # s: reading window
+    sample: float                 # V: time-weighted mean of outp - outn over the window
+    out_span: float               # V: max - min of outp - outn over the window
+    in_span: float                # V: max - min of inp - inn over the window
+    clk_delay: float              # s: the larger of the two gates' delays from the clk pin fall
+
+    @property
+    def edge(self) -> float:
+        return self.interval.edge
+
+
+def pair_intervals(rec: dict, level: float) -> list[Interval]:
+    """All complete holds of the pair, taken from gp's falls; each gets gn's nearest fall and ends
+    at the earlier of the two gates' next rises. Unchecked: assert_held checks them."""
+    t = rec["time"]
+    p = hold_intervals(t, rec["gp"], level)
+    n_falls = falling_edges(t, rec["gn"], level)
+    n_rises = rising_edges(t, rec["gn"], level)
+    out = []
+    if len(n_falls) == 0:
+        return out
+    for fp, rp in p:
+        k = int(np.searchsorted(n_falls, fp))
+        cand = [c for c in (k - 1, k) if 0 <= c < len(n_falls)]
+        fn = min((n_falls[c] for c in cand), key=lambda x: abs(x - fp))
+        r = np.searchsorted(n_rises, fn, side="right")
+        if r >= len(n_rises):
+            continue                      # gn's hold is not complete in the record
+        out.append(Interval(float(fp), float(fn), float(min(rp, n_rises[r]))))
+    return out
+
+
+def window_values(t, v, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
+    """The time points of v inside [t0, t1], with the interpolated values at both ends."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise NotHeldError(f"window [{t0:.6e}, {t1:.6e}] s is not inside the record")
+    i0, i1 = np.searchsorted(t, t0, side="right"), np.searchsorted(t, t1, side="left")
+    tw = np.concatenate(([t0], t[i0:i1], [t1]))
+    vw = np.concatenate(([np.interp(t0, t, v)], v[i0:i1], [np.interp(t1, t, v)]))
+    return tw, vw
+
+
+def window_mean(t, v, t0: float, t1: float) -> float:
+    """Time-weighted (trapezoidal) mean of v over [t0, t1] on a non-uniform grid."""
+    tw, vw = window_values(t, v, t0, t1)
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (t1 - t0))
+
+
+def clk_delays(rec: dict, vdd: float, falls, max_delay: float = MAX_CLK_DELAY) -> np.ndarray:
+    """Delay of each gate fall after the clk pin's last falling edge (vdd/2).
+
+    Raises NotHeldError when the last clk edge before a gate fall is a rising one (inverted clock
+    polarity or swapped edges), when there is none, or when the delay is not in (0, max_delay].
+    """
+    t, clk = rec["time"], rec["clk"]
+    cf = falling_edges(t, clk, 0.5 * vdd)
+    cr = rising_edges(t, clk, 0.5 * vdd)
+    out = []
+    for f in np.atleast_1d(np.asarray(falls, dtype=float)):
+        i = np.searchsorted(cf, f, side="left") - 1
+        j = np.searchsorted(cr, f, side="left") - 1
+        if i < 0:
+            raise NotHeldError(f"gate fall at {f * 1e9:.3f} ns: no clk pin fall before it")
+        if j >= 0 and cr[j] > cf[i]:
+            raise NotHeldError(
+                f"gate fall at {f * 1e9:.3f} ns follows a clk pin rise at {cr[j] * 1e9:.3f} ns, "
+                "not a fall (inverted clock polarity or swapped edges)")
+        d = f - cf[i]
+        if not (0.0 < d <= max_delay):
+            raise NotHeldError(f"gate fall at {f * 1e9:.3f} ns is {d * 1e9:.3f} ns after the clk pin "
+                               f"fall; allowed (0, {max_delay * 1e9:.3f}] ns")
+        out.append(d)
+    return np.array(out)
+
+
+def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
+                window: float = WINDOW, guard: float = GUARD, lsb: float = LSB,
+                flat_lsb: float = FLAT_LSB, move_factor: float = MOVE_FACTOR,
+                min_moving: float = MIN_MOVING, input_static: bool = False,
+                max_skew: float = MAX_SKEW, max_clk_delay: float = MAX_CLK_DELAY) -> list[Hold]:
+    """Check each interval (a, b, c and the clk pin, see the module text) and read its sample.
+
+    Raises NotHeldError naming the first failures. Unless input_static, at least `min_moving` of
+    the windows must see the differential input move by more than move_factor * flat_lsb LSB.
+    """
+    if not intervals:
+        raise NotHeldError("no complete hold interval in the record")
+    level = 0.5 * vdd if level is None else level
+    t = rec["time"]
+    vd_out = rec["outp"] - rec["outn"]
+    vd_in = rec["inp"] - rec["inn"]
+    tol = flat_lsb * lsb
+    faults: list[str] = []
+    holds: list[Hold] = []
+    moving = 0
+    for iv in intervals:
+        at = f"hold at {iv.edge * 1e9:.3f} ns"
+        if abs(iv.skew) > max_skew:
+            faults.append(f"{at}: gp and gn fall {abs(iv.skew) * 1e9:.3f} ns apart "
+                          f"(max {max_skew * 1e9:.3f} ns)")
+            continue
+        try:
+            delay = float(np.max(clk_delays(rec, vdd, [iv.fall_p, iv.fall_n], max_clk_delay)))
+        except NotHeldError as e:
+            faults.append(f"{at}: {e}")
+            continue
+        w1 = iv.end - guard
+        w0 = w1 - window
+        if w0 <= max(iv.fall_p, iv.fall_n):
+            faults.append(f"{at}: hold of {(iv.end - iv.edge) * 1e9:.3f} ns is shorter than the "
+                          f"reading window plus guard ({(window + guard) * 1e9:.3f} ns)")
+            continue
+        try:
+            gate_hi = max(float(np.max(window_values(t, rec[g], w0, w1)[1])) for g in ("gp", "gn"))
+            _, vo = window_values(t, vd_out, w0, w1)
+            _, vi = window_values(t, vd_in, w0, w1)
+        except NotHeldError as e:
+            faults.append(f"{at}: {e}")
+            continue
+        if gate_hi >= level:
+            faults.append(f"{at}: a gate reaches {gate_hi:.4f} V >= {level:.4f} V in the window")
+            continue
+        out_span = float(np.ptp(vo))
+        in_span = float(np.ptp(vi))
+        if out_span > tol:
+            faults.append(f"{at}: output moves {out_span / lsb:.4f} LSB over the window "
+                          f"(max {flat_lsb} LSB) while the input moves {in_span / lsb:.2f} LSB: "
+                          "not held")
+            continue
+        moving += in_span > move_factor * tol
+        holds.append(Hold(iv, (w0, w1), window_mean(t, vd_out, w0, w1), out_span, in_span, delay))
+    if faults:
+        more = f" (and {len(faults) - 3} more)" if len(faults) > 3 else ""
+        raise NotHeldError(f"{len(faults)} of {len(intervals)} holds fail: "
+                           + "; ".join(faults[:3]) + more)
+    need = math.ceil(min_moving * len(holds))
+    if not input_static and moving < max(need, 1):
+        raise NotHeldError(
+            f"the input moves by more than {move_factor:g} x {flat_lsb} LSB in only {moving} of "
+            f"{len(holds)} reading windows (need {max(need, 1)}): the record can't show that "
+            "the output holds")
+    return holds
+
+
+def measure_holds(rec: dict, vdd: float, count: int, **kw) -> list[Hold]:
+    """The last `count` complete holds of the record, checked by assert_held (keywords pass on)."""
+    level = kw.get("level")
+    level = 0.5 * vdd if level is None else level
+    ivs = pair_intervals(rec, level)
+    if len(ivs) < count:
+        raise NotHeldError(f"record has {len(ivs)} complete hold intervals, need {count}")
+    return assert_held(rec, ivs[len(ivs) - count:], vdd, **kw)
+
+
+def check_spacing(edges, period: float, tol: float) -> None:
+    """Consecutive hold edges are one clock period apart (within tol): no hold is missing."""
+    d = np.diff(np.asarray(edges, dtype=float))
+    bad = np.nonzero(np.abs(d - period) > tol)[0]
+    if len(bad):
+        i = int(bad[0])
+        raise NotHeldError(f"hold edges at {edges[i] * 1e9:.3f} and {edges[i + 1] * 1e9:.3f} ns are "
+                           f"{d[i] * 1e9:.3f} ns apart, expected {period * 1e9:.3f} +- "
+                           f"{tol * 1e9:.3f} ns")
