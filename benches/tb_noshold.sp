@@ -2,20 +2,29 @@
 * Inputs through 50 ohm per side from ideal sources; the clock through a kit-transistor inverter
 * from a 100 ps edge (so the source is the complement of clk); ibias drawn out of the pin to vss;
 * the ADC's 1 pF input model on each output; trim pins static at the code given by {code}.
-* Parameters a deck may set: vcm, vid (differential DC input), amp (per side), fin, tdel, code, ib.
+* vdd comes from signoff (the corner's supply). Parameters a deck may set:
+*   vcm, vid (differential DC input), amp (sine amplitude per side), fin, tdel (sine delay),
+*   step (differential step added at tstep with 100 ps edges; it lasts tw and repeats every tpp,
+*   by default once for good), code (trim), ib (bias current).
 .include benches/drivers.sp
 .include ip/nsh_core.sp
 .include ip/noshold.sp
-.param vdd=1.2 vcm=0.2 vid=0 amp=0 fin=2.5e6 tdel=0 tper=25n code=16 ib=10u
+.param vcm=0.2 vid=0 amp=0 fin=2.5e6 tdel=0 tper=25n code=16 ib=10u step=0 tstep=1u tw=1 tpp=2
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-vip  sp  0 dc {vcm+vid/2} sin({vcm+vid/2} {amp} {fin} {tdel} 0 0)
-vim  sn  0 dc {vcm-vid/2} sin({vcm-vid/2} {-amp} {fin} {tdel} 0 0)
+* inputs: sine (or DC) plus a step, each side through 50 ohm
+vip  sp0 0 dc {vcm+vid/2} sin({vcm+vid/2} {amp} {fin} {tdel} 0 0)
+vim  sn0 0 dc {vcm-vid/2} sin({vcm-vid/2} {-amp} {fin} {tdel} 0 0)
+vsp  sp  sp0 pulse(0 {step/2} {tstep} 100p 100p {tw} {tpp})
+vsn  sn  sn0 pulse(0 {-step/2} {tstep} 100p 100p {tw} {tpp})
 rsp  sp  inp 50
 rsn  sn  inn 50
-* clock source (complement of clk): high = hold; falls at 2 ns (track), rises half a period later
+* clock source (complement of clk): high = hold at t = 0 (the DC point is the hold state);
+* falls at 2 ns (clk rises: track), rises half a period later (clk falls: the hold edge).
+* The ADC's clock driver (bench inverter) has its own supply, so that power counts the macro alone.
+vdck vddck 0 {vdd}
 vck  ckb 0 pulse({vdd} 0 2n 100p 100p {tper/2-100p} {tper})
-xck  ckb clk vdd vss bench_clkinv
+xck  ckb clk vddck vss bench_clkinv
 ib   ibias 0 {ib}
 * trim code: bit k of {code}
 vt4  t4 0 {vdd*(floor(code/16)-2*floor(code/32))}

@@ -7,13 +7,14 @@
 * vb_n: NMOS diode for the trim DAC's unit sinks; mpn mirrors 1:1 from the PMOS diode (10 uA) and
 * the NMOS diode is 16 DAC units wide (unit current 10 uA / 16 = 0.63 uA: LSB 2*Iu/gm_sf, about 0.55 mV).
 .subckt nsh_bias ibias vb vb_n vdd vss
-* PMOS reference diode: one 5 um x 1 um finger, the unit of the follower current sources.
-xmdp  ibias ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* PMOS reference diode: two 5 um x 1 um fingers, the unit of the follower current sources
+* (each source has 30: 150 uA from 10 uA).
+xmdp  ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * filter: rppd 0.5 um x 150 um (300 squares of 260 ohm = 78 kohm less the heads) and 1 pF to vdd
 xrf   ibias vb  vss rppd w=0.5u l=75u
 xcf   vdd   vb  cap_cmim w=25.8u l=25.8u
-* mirror into the DAC bias: same unit as the diode (10 uA)
-xmpn  vb_n  ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* mirror into the DAC bias: same as the diode (10 uA)
+xmpn  vb_n  ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * NMOS diode: 16 fingers of the DAC unit (0.5 um x 8 um), so vb_n sets 0.63 uA a unit
 xmdn  vb_n  vb_n vss vss  sg13_lv_nmos w=8u l=8u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
 * estimated wire loads until drawn

@@ -17,11 +17,18 @@
 xm1   vout g    vin  vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * bottom-plate switch: carries only cboost's charge; 1/6 of m1 keeps Cpar small.
 xmb   cb   g    vin  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ties cb to vin as soon as phi1 rises (VGS = vdd - vin >= 0.68 V), before g is high enough for mb:
+* without it the floating capacitor pair gives g its first charge and cb dips about 0.5 V below
+* vss at the start of each track (oxide bench, design notes). 2 um: it carries the gate's first
+* charge (about 35 fC) within about 50 ps.
+xmbp  cb   phi1 vin  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * top-plate switch to the gate (PMOS, well on ct): charges g in about 0.1 ns.
 xmt   g    p    ct   ct  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* pulls the gate of mt to ct while phi1 is low (mt off in hold); small, and L = 0.2 um so that its
-* subthreshold leak in track (VSG = vin + k*vdd - vdd, about 0.2 V) barely drains cboost.
-xmpp  p    phi1 ct   ct  sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pulls the gate of mt to ct when phi1 falls, so that mt is off before phi1b discharges g (else g's
+* discharge drains ct through mt and drags cb below vss: design notes); 1 um lifts p (about 5 fF)
+* by 0.7 V in about 50 ps. Its subthreshold leak in track (VSG = vin + k*vdd - vdd <= 0.25 V)
+* drains well under 1 fC of cboost's 360 fC over a track phase.
+xmpp  p    phi1 ct   ct  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pulls the gate of mt to cb (= vin) in track, so mt sees VGS = -k*vdd and no VDS above vdd.
 xmn   p    phi1 cb   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * recharges ct to vdd in hold (phi2b low); well on ct, since ct rises above vdd in track.

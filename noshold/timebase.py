@@ -14,7 +14,9 @@ seconds before the next gate rise, less `guard`) is really held:
   (c) gp and gn fall within `max_skew` of each other;
 and the clk-pin check: each gate fall follows a falling edge of the clk pin (at vdd/2) by more
 than 0 and at most `max_clk_delay`, and no clk edge lies between them; gate falls that follow
-the clk pin's rising edges (inverted clock polarity) fail.
+the clk pin's rising edges (inverted clock polarity) fail. Likewise the hold's end (the first
+gate rise) must follow a rising edge of the clk pin: a gate that rises in the middle of a hold
+(a glitch) fails rather than shortening the hold.
 """
 
 from __future__ import annotations
@@ -143,35 +145,50 @@ def window_values(t, v, t0: float, t1: float) -> tuple[np.ndarray, np.ndarray]:
     return tw, vw
 
 
+def time_weights(t) -> np.ndarray:
+    """Each point's share of time on a non-uniform grid (trapezoid rule: half of each interval
+    to either end)."""
+    dt = np.diff(np.asarray(t, dtype=float))
+    w = np.zeros(len(dt) + 1)
+    w[:-1] += 0.5 * dt
+    w[1:] += 0.5 * dt
+    return w
+
+
 def window_mean(t, v, t0: float, t1: float) -> float:
     """Time-weighted (trapezoidal) mean of v over [t0, t1] on a non-uniform grid."""
     tw, vw = window_values(t, v, t0, t1)
     return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (t1 - t0))
 
 
-def clk_delays(rec: dict, vdd: float, falls, max_delay: float = MAX_CLK_DELAY) -> np.ndarray:
-    """Delay of each gate fall after the clk pin's last falling edge (vdd/2).
+def clk_delays(rec: dict, vdd: float, times, max_delay: float = MAX_CLK_DELAY,
+               gate_edge: str = "fall") -> np.ndarray:
+    """Delay of each gate fall after the clk pin's last falling edge (vdd/2); with
+    gate_edge='rise', of each gate rise after the clk pin's last rising edge.
 
     Raises NotHeldError when the last clk edge before a gate fall is a rising one (inverted clock
     polarity or swapped edges), when there is none, or when the delay is not in (0, max_delay].
     """
     t, clk = rec["time"], rec["clk"]
-    cf = falling_edges(t, clk, 0.5 * vdd)
-    cr = rising_edges(t, clk, 0.5 * vdd)
+    if gate_edge not in ("fall", "rise"):
+        raise ValueError(f"clk_delays: gate_edge must be 'fall' or 'rise', not {gate_edge!r}")
+    same, other = ("fall", "rise") if gate_edge == "fall" else ("rise", "fall")
+    cs = crossings(t, clk, 0.5 * vdd, same)
+    co = crossings(t, clk, 0.5 * vdd, other)
     out = []
-    for f in np.atleast_1d(np.asarray(falls, dtype=float)):
-        i = np.searchsorted(cf, f, side="left") - 1
-        j = np.searchsorted(cr, f, side="left") - 1
+    for f in np.atleast_1d(np.asarray(times, dtype=float)):
+        i = np.searchsorted(cs, f, side="left") - 1
+        j = np.searchsorted(co, f, side="left") - 1
         if i < 0:
-            raise NotHeldError(f"gate fall at {f * 1e9:.3f} ns: no clk pin fall before it")
-        if j >= 0 and cr[j] > cf[i]:
+            raise NotHeldError(f"gate {same} at {f * 1e9:.3f} ns: no clk pin {same} before it")
+        if j >= 0 and co[j] > cs[i]:
             raise NotHeldError(
-                f"gate fall at {f * 1e9:.3f} ns follows a clk pin rise at {cr[j] * 1e9:.3f} ns, "
-                "not a fall (inverted clock polarity or swapped edges)")
-        d = f - cf[i]
+                f"gate {same} at {f * 1e9:.3f} ns follows a clk pin {other} at {co[j] * 1e9:.3f} ns, "
+                f"not a {same} (inverted clock polarity, swapped edges or a gate glitch)")
+        d = f - cs[i]
         if not (0.0 < d <= max_delay):
-            raise NotHeldError(f"gate fall at {f * 1e9:.3f} ns is {d * 1e9:.3f} ns after the clk pin "
-                               f"fall; allowed (0, {max_delay * 1e9:.3f}] ns")
+            raise NotHeldError(f"gate {same} at {f * 1e9:.3f} ns is {d * 1e9:.3f} ns after the clk "
+                               f"pin {same}; allowed (0, {max_delay * 1e9:.3f}] ns")
         out.append(d)
     return np.array(out)
 
@@ -204,6 +221,7 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
             continue
         try:
             delay = float(np.max(clk_delays(rec, vdd, [iv.fall_p, iv.fall_n], max_clk_delay)))
+            clk_delays(rec, vdd, [iv.end], max_clk_delay, gate_edge="rise")
         except NotHeldError as e:
             faults.append(f"{at}: {e}")
             continue

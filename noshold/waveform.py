@@ -4,7 +4,7 @@ The benches end with
 
     set wr_singlescale
     set wr_vecnames
-    wrdata <bench>.dat clk gp gn inp inn outp outn
+    wrdata <bench>.dat clk gp gn inp inn outp outn   (the droop bench adds hp hn)
 
 which gives one header line of column names (ngspice names the scale 'time' and writes
 v(node) where the deck asked for v(node)), then one row per time point, whitespace separated.

@@ -1,0 +1,200 @@
+* noise: sampled noise of noshold, rms differential at the outputs (row noise, at 85 C).
+* An ESTIMATE from .noise: ngspice has no periodic noise analysis and its devices are silent in
+* transient, so the clocked circuit is taken apart into its two states, each analysed at a DC
+* operating point, and the two parts are added in power (review R3):
+*  - track: the switch gates held at their boosted level, which a transient at the same corner
+*    gives; .noise of the hold nodes v(hp, hn), integrated from 1 Hz to 100 GHz, is the sample
+*    that freezes at the hold edge (compared with 2kT/C of the hold nodes by the post), times
+*    the square of the follower gain from an AC analysis at the same operating point;
+*  - hold: the switches off; .noise of v(outp, outn), integrated from ten times the hold node's
+*    leakage corner to 100 GHz, so that the frozen sample (the off switch's kT/C below that
+*    corner) is not counted a second time: the followers', bias's and trim DAC's noise into the
+*    ADC's 1 pF.
+* The post (python3 -m noshold.noise) reads the files this deck writes and prints the figures.
+*
+* Inputs at common mode (vid = 0, no sine). Everything below the .include is bench-only:
+*  - vgp/vgn through rgp/rgn: DC sources on the switch gate nodes (top-level sources on the
+*    subcircuit nodes xdut.xcore.xswp.g / xswn.g). rgp/rgn are 1e15 ohm (open) in the transient
+*    and in hold, 1 mohm in track. Noiseless (noisy=0): the source stands for the bootstrap loop,
+*    whose own noise on the gate is not modelled by this estimate.
+*  - vhp/vhn through rhp/rhn: the hold nodes pinned at the input level for one operating point,
+*    to read the leakage current that flows into them (a PMOS follower's gate leakage pulls an
+*    unpinned hold node to about 0.6 V at DC, a level it never reaches in 12.5 ns of hold).
+*  - ihp/ihn: noiseless DC current sources that take that leakage current out of the hold
+*    nodes, so that the DC point of hold has the hold nodes at the sampled level while their
+*    small-signal admittance stays the circuit's own; with an AC value they also measure that
+*    admittance (leakage conductance G and capacitance C: corner G / (2 pi C)).
+*  - xrchk/ichk: a stand-alone rppd (the bias filter's resistor, same size) with 1 uA, whose
+*    .noise is compared with 4kTR by the post: the tool notes warn that poly resistors may be
+*    silent in .noise.
+.include benches/tb_noshold.sp
+.param amp=0 vid=0
+rgp xdut.xcore.xswp.g gpf 1e15 noisy=0
+rgn xdut.xcore.xswn.g gnf 1e15 noisy=0
+vgp gpf 0 dc 0
+vgn gnf 0 dc 0
+rhp xdut.xcore.hp hpf 1e15 noisy=0
+rhn xdut.xcore.hn hnf 1e15 noisy=0
+vhp hpf 0 dc {vcm}
+vhn hnf 0 dc {vcm}
+ihp 0 xdut.xcore.hp dc 0 ac 0
+ihn 0 xdut.xcore.hn dc 0 ac 0
+xrchk rchk 0 0 rppd w=0.5u l=75u
+ichk 0 rchk dc 1u ac 0
+* no .save: a .save list leaves ngspice's noise analysis with no data to save
+.control
+set filetype=ascii
+* meas results go to noise_meas.log, not to the log that signoff reads figures from
+* ---- 1. transient at the corner, clock running: the boosted gate level in track ----------
+* The DC point is the hold state (boost capacitors charged); track 2 runs from the second rise
+* of each gate to its second fall (the hold edge), both taken from the simulated gates.
+tran 20p 42n 0 20p
+let vh = 0.5*v(vdd)[0]
+meas tran trp when v(xdut.xcore.xswp.g)=$&vh rise=2 >> noise_meas.log
+meas tran tfp when v(xdut.xcore.xswp.g)=$&vh fall=2 >> noise_meas.log
+meas tran trn when v(xdut.xcore.xswn.g)=$&vh rise=2 >> noise_meas.log
+meas tran tfn when v(xdut.xcore.xswn.g)=$&vh fall=2 >> noise_meas.log
+* the gate level over the 6 ns before the hold edge, 0.5 ns clear of its fall through vdd/2
+let tap = tfp - 6.5n
+let tbp = tfp - 0.5n
+let tan = tfn - 6.5n
+let tbn = tfn - 0.5n
+meas tran vgp_tr avg v(xdut.xcore.xswp.g) from=$&tap to=$&tbp >> noise_meas.log
+meas tran vgn_tr avg v(xdut.xcore.xswn.g) from=$&tan to=$&tbn >> noise_meas.log
+meas tran gpmin_tr min v(xdut.xcore.xswp.g) from=$&tap to=$&tbp >> noise_meas.log
+meas tran gnmin_tr min v(xdut.xcore.xswn.g) from=$&tan to=$&tbn >> noise_meas.log
+let vdd_tr = vh*2
+echo "vdd $&vdd_tr" > noise_op.txt
+echo "gate_rise_p_s $&trp" >> noise_op.txt
+echo "gate_fall_p_s $&tfp" >> noise_op.txt
+echo "gate_rise_n_s $&trn" >> noise_op.txt
+echo "gate_fall_n_s $&tfn" >> noise_op.txt
+* results go into variables ('set'), which outlive the analysis's plot
+set vgptr = $&vgp_tr
+set vgntr = $&vgn_tr
+echo "gate_track_p_v $&vgp_tr" >> noise_op.txt
+echo "gate_track_n_v $&vgn_tr" >> noise_op.txt
+echo "gate_min_track_p_v $&gpmin_tr" >> noise_op.txt
+echo "gate_min_track_n_v $&gnmin_tr" >> noise_op.txt
+* ---- 2. hold: the DC point with the hold nodes at the input level --------------------------
+* vck's DC value is its first level (vdd): clk low, the switches off.
+alter rhp = 1e-3
+alter rhn = 1e-3
+op
+let ilp = i(vhp)
+let iln = i(vhn)
+echo "hold_leak_p_a $&ilp" >> noise_op.txt
+echo "hold_leak_n_a $&iln" >> noise_op.txt
+alter @ihp[dc] = -ilp
+alter @ihn[dc] = -iln
+alter rhp = 1e15
+alter rhn = 1e15
+op
+let hp0 = v(xdut.xcore.hp)
+let hn0 = v(xdut.xcore.hn)
+let gp0 = v(xdut.xcore.xswp.g)
+let gn0 = v(xdut.xcore.xswn.g)
+let inp0 = v(inp)
+let inn0 = v(inn)
+let op0 = v(outp)
+let on0 = v(outn)
+echo "hold_hp_v $&hp0" >> noise_op.txt
+echo "hold_hn_v $&hn0" >> noise_op.txt
+echo "hold_gate_p_v $&gp0" >> noise_op.txt
+echo "hold_gate_n_v $&gn0" >> noise_op.txt
+echo "hold_inp_v $&inp0" >> noise_op.txt
+echo "hold_inn_v $&inn0" >> noise_op.txt
+echo "hold_outp_v $&op0" >> noise_op.txt
+echo "hold_outn_v $&on0" >> noise_op.txt
+* admittance of each hold node, 1 A injected: Y = 1/v = G + j 2 pi f C; G at 1 Hz, C at 1 kHz
+alter @ihp[acmag] = 1
+ac dec 1 1 1k
+let yp = 1/v(xdut.xcore.hp)
+let gp_s = real(yp[0])
+let cp_f = imag(yp[3])/(2*pi*real(frequency[3]))
+set gps = $&gp_s
+set cpf = $&cp_f
+alter @ihp[acmag] = 0
+alter @ihn[acmag] = 1
+ac dec 1 1 1k
+let yn = 1/v(xdut.xcore.hn)
+let gn_s = real(yn[0])
+let cn_f = imag(yn[3])/(2*pi*real(frequency[3]))
+set gns = $&gn_s
+set cnf = $&cn_f
+alter @ihn[acmag] = 0
+echo "hold_g_p_s $gps" >> noise_op.txt
+echo "hold_c_p_f $cpf" >> noise_op.txt
+echo "hold_g_n_s $gns" >> noise_op.txt
+echo "hold_c_n_f $cnf" >> noise_op.txt
+* the leakage corner G / (2 pi C), the larger side's; hold noise from ten times it
+let fcp = $gps/(2*pi*$cpf)
+let fcn = $gns/(2*pi*$cnf)
+let fc = fcp
+if fcn > fcp
+  let fc = fcn
+end
+let flo = 10*fc
+set flo = $&flo
+echo "hold_noise_from_hz $flo" >> noise_op.txt
+* .noise needs an AC value on its input source (the input-referred figure is not used)
+alter @vip[acmag] = 1
+noise v(outp,outn) vip dec 20 $flo 100G 1
+write noise_hold.raw
+* ---- 3. track: the switch gates held at their boosted level ------------------------------
+* vck's DC level 0: clk high (track); the leakage compensation removed (the switch drives the
+* hold node); the gate sources connected at the transient's level.
+alter @vck[pulse] = [ 0 0 2n 100p 100p 12.4n 25n ]
+alter @ihp[dc] = 0
+alter @ihn[dc] = 0
+alter vgp dc = $vgptr
+alter vgn dc = $vgntr
+alter rgp = 1e-3
+alter rgn = 1e-3
+op
+let hp1 = v(xdut.xcore.hp)
+let hn1 = v(xdut.xcore.hn)
+let gp1 = v(xdut.xcore.xswp.g)
+let gn1 = v(xdut.xcore.xswn.g)
+let clk1 = v(clk)
+let op1 = v(outp)
+let on1 = v(outn)
+echo "track_hp_v $&hp1" >> noise_op.txt
+echo "track_hn_v $&hn1" >> noise_op.txt
+echo "track_gate_p_v $&gp1" >> noise_op.txt
+echo "track_gate_n_v $&gn1" >> noise_op.txt
+echo "track_clk_v $&clk1" >> noise_op.txt
+echo "track_outp_v $&op1" >> noise_op.txt
+echo "track_outn_v $&on1" >> noise_op.txt
+* differential AC input: follower gain (outputs over hold nodes, at 1 kHz) and the hold nodes'
+* bandwidth in track (a switch that is off would show the leakage corner instead)
+alter @vip[acmag] = 0.5
+alter @vim[acmag] = 0.5
+alter @vim[acphase] = 180
+ac dec 20 1k 100G
+let hd = mag(v(xdut.xcore.hp) - v(xdut.xcore.hn))
+let od = mag(v(outp) - v(outn))
+let id = mag(v(inp) - v(inn))
+let gain = od[0]/hd[0]
+let node_in = hd[0]/id[0]
+let h3 = hd[0]/sqrt(2)
+meas ac track_bw when hd=$&h3 fall=1 >> noise_meas.log
+echo "track_follower_gain $&gain" >> noise_op.txt
+echo "track_node_over_input $&node_in" >> noise_op.txt
+echo "track_bw_hz $&track_bw" >> noise_op.txt
+alter @vim[acmag] = 0
+alter @vip[acmag] = 1
+noise v(xdut.xcore.xchp.1,xdut.xcore.xchn.1) vip dec 20 1 100G 1
+write noise_track.raw
+* ---- 4. the poly resistor's noise: 4kTR expected ------------------------------------------
+alter @ichk[acmag] = 1
+op
+let rchk_ohm = v(rchk)/1u
+echo "rppd_ohm $&rchk_ohm" >> noise_op.txt
+noise v(rchk) ichk lin 2 1e6 2e6
+setplot previous
+let s0 = onoise_spectrum[0]
+echo "rppd_noise_v_rthz $&s0" >> noise_op.txt
+echo "end 1" >> noise_op.txt
+.endc
+.end

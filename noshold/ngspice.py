@@ -1,0 +1,293 @@
+"""ngspice backend of the offset readings (benches/offset.sp) for the trim search.
+
+One ngspice process holds one mismatch sample: it loads the deck once (its own `.option seed`
+line, then the signoff header with the models, the corner and the mismatch libraries, then the
+leaf cells and benches/offset.sp) and is driven through a pipe (`ngspice -p`). Each reading sets
+the trim code, the DC differential input, the supply and the temperature, then runs one track
+and one hold from the DC point in hold:
+
+    alterparam code=C / vid=V / vdd=S; reset; option temp=T; tran ...; meas ...
+
+`reset` parses the deck again with the new parameters and keeps the sample's mismatch (a trial
+gave the same offset to the last digit after alterparam, reset and back). It also restores the
+deck's `.temp`, so `option temp` comes after it, and every reading checks the temperature that
+ngspice reports and the supply that it simulated.
+
+The first `.option seed` of a deck is the one ngspice uses (trial: a deck with the header's
+seed=1 and then seed=1001 drew sample 1; seed=1001 first drew sample 1001), so a derived seed is
+written before the header.
+
+Strict: a value that is missing, printed twice, not a number or not finite, an ngspice error
+line, a failed measure, an operating point that fell back to a transient one, or a process that
+dies all raise NgspiceError. The caller exits non-zero on it.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAF_CELLS = ("nsh_bootstrap", "nsh_follower", "nsh_clockgen", "nsh_trimdac", "nsh_bias")
+OFFSET_BODY = "benches/offset.sp"
+
+# The reading (benches/offset.sp): the bench clock source falls at 2 ns (track), the switch
+# gates fall about 12.9 ns later (the hold edge, near 14.9 ns at tt) and rise again at the next
+# track, near 27.7 ns. The run stops at 28.5 ns; the window is the last 2 ns of the hold, ending
+# GUARD before the gate's next rise through vdd/2.
+TSTOP = 28.5e-9
+TSTEP = 0.5e-9            # output step; ngspice takes its own steps (trial: 0.5 and 2 ns agree to 0.2 uV)
+WINDOW = 2.0e-9
+GUARD = 0.2e-9
+GATE_P = "v(xdut.xcore.xswp.g)"
+GATE_N = "v(xdut.xcore.xswn.g)"
+
+# Checks on each reading's time base (measured, not nominal):
+HOLD_EDGE = (12e-9, 18e-9)     # s: the hold edge lies here (nominal 14.5 ns + clock path)
+MIN_HOLD = 10e-9               # s: the gate stays low at least this long after the hold edge
+MAX_SKEW = 0.2e-9              # s: the two gates fall together
+GATE_OFF = 0.1                 # V: both gates below this over the whole window (switches off)
+FLAT = 30e-6                   # V: outp - outn moves less than this over the window (held, settled)
+TEMP_TOL = 1e-6                # C: the temperature that ngspice reports
+VDD_TOL = 1e-9                 # V: the simulated supply
+
+_ERROR = re.compile(
+    r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"timestep too small|no such vector|no such command|is not a valid|^undefined parameter|"
+    r"unable to open|unable to find|could not find|transient op|operating point could not|"
+    r"singular|failed!|is out of range|^too (few|many) parameters",
+    re.I | re.M)
+_TEMP = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM", re.M)
+_INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)\s*$", re.I)
+
+
+class NgspiceError(RuntimeError):
+    """A simulation that failed or whose output can't be read: the bench exits non-zero."""
+
+
+def errors(text: str) -> list[str]:
+    """The lines of ngspice's output that void a reading."""
+    return [line.strip()[:200] for line in text.splitlines() if _ERROR.search(line)]
+
+
+def parse_values(text: str, names) -> dict[str, float]:
+    """Values printed as '@@val NAME NUMBER' lines, one for each name, strictly."""
+    found: dict[str, list[str]] = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["@@val"]:
+            if len(words) != 3:
+                raise NgspiceError(f"garbled value line: {line.strip()!r}")
+            found.setdefault(words[1], []).append(words[2])
+    values = {}
+    for name in names:
+        got = found.get(name, [])
+        if len(got) != 1:
+            raise NgspiceError(f"value {name}: printed {len(got)} times, expected once")
+        try:
+            value = float(got[0])
+        except ValueError:
+            raise NgspiceError(f"value {name}: {got[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise NgspiceError(f"value {name}: {got[0]} is not finite")
+        values[name] = value
+    return values
+
+
+def expand(path: Path, root: Path = ROOT, depth: int = 0) -> list[str]:
+    """The lines of a deck file with its .include lines of project files written out (relative
+    to the project's root, as the decks write them); other lines as they are."""
+    if depth > 8:
+        raise NgspiceError(f"{path}: includes nested too deep")
+    if not path.is_file():
+        raise NgspiceError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        m = _INCLUDE.match(line)
+        if m and not os.path.isabs(m.group(1).strip("\"'")):
+            lines += [f"* {line.strip()}"] + expand(root / m.group(1).strip("\"'"), root, depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck(header: Path, netlist: list[Path], seed: int | None, body: str = OFFSET_BODY) -> str:
+    """The whole deck of one sample: seed line first (the first one counts), header, cells, body."""
+    lines = ["* noshold offset readings (noshold/ngspice.py)"]
+    if seed is not None:
+        if seed < 1:
+            raise NgspiceError(f"seed {seed}: must be 1 or more")
+        lines.append(f".option seed={int(seed)}")
+    lines.append(f'.include "{header}"')
+    lines += [f'.include "{p}"' for p in netlist]
+    lines += expand(ROOT / body)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def spice_environment(folder: Path) -> dict[str, str]:
+    """The environment for ngspice: signoff's start-up folder if it set one, else our own
+    .spiceinit in folder (the kit's OSDI models, one thread)."""
+    env = dict(os.environ)
+    if env.get("SPICE_USERINIT_DIR") and Path(env["SPICE_USERINIT_DIR"], ".spiceinit").is_file():
+        return env
+    osdi = sorted(Path(env.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise NgspiceError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
+    init = folder / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(
+        ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        + [f"osdi {p}" for p in osdi]) + "\n")
+    env["SPICE_USERINIT_DIR"] = str(init)
+    return env
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One reading: held outputs over the window, and its time base."""
+    vos: float        # V: mean of outp - outn over the window
+    vcm: float        # V: mean of (outp + outn)/2 over the window
+    hold_edge: float  # s: switch gate p falls through vdd/2
+    hold_end: float   # s: its next rise through vdd/2
+    cpu: float        # s: ngspice's CPU time for this reading
+
+
+def read_commands(code: int, vid: float, vdd: float, temp: float) -> list[str]:
+    half = vdd / 2
+    return [
+        f"alterparam code={code}", f"alterparam vid={vid!r}", f"alterparam vdd={vdd!r}", "reset",
+        f"option temp={temp!r}",
+        f"tran {TSTEP!r} {TSTOP!r}",
+        f"meas tran tfp when {GATE_P}={half!r} fall=1",
+        f"meas tran tfn when {GATE_N}={half!r} fall=1",
+        f"meas tran tre when {GATE_P}={half!r} rise=2",
+        f"let tw1 = tre - {WINDOW + GUARD!r}",
+        f"let tw2 = tre - {GUARD!r}",
+        "let vd = v(outp) - v(outn)",
+        "let vc = (v(outp) + v(outn)) / 2",
+        "meas tran vos avg vd from=$&tw1 to=$&tw2",
+        "meas tran vcm avg vc from=$&tw1 to=$&tw2",
+        "meas tran vpp pp vd from=$&tw1 to=$&tw2",
+        f"meas tran gpmax max {GATE_P} from=$&tw1 to=$&tw2",
+        f"meas tran gnmax max {GATE_N} from=$&tw1 to=$&tw2",
+        "meas tran vddsim find v(vdd) at=1e-9",
+    ] + [f"echo @@val {n} $&{n}" for n in VALUES] + ["destroy all"]
+
+
+VALUES = ("tfp", "tfn", "tre", "vos", "vcm", "vpp", "gpmax", "gnmax", "vddsim")
+
+
+def check_reading(v: dict[str, float], vdd: float) -> None:
+    """The reading's time base and window, from the simulated gates (never nominal times)."""
+    if not HOLD_EDGE[0] <= v["tfp"] <= HOLD_EDGE[1]:
+        raise NgspiceError(f"hold edge at {v['tfp'] * 1e9:.3f} ns, outside "
+                           f"{HOLD_EDGE[0] * 1e9:g}..{HOLD_EDGE[1] * 1e9:g} ns")
+    if abs(v["tfn"] - v["tfp"]) > MAX_SKEW:
+        raise NgspiceError(f"gates fall {abs(v['tfn'] - v['tfp']) * 1e9:.3f} ns apart")
+    if v["tre"] - v["tfp"] < MIN_HOLD:
+        raise NgspiceError(f"hold of {(v['tre'] - v['tfp']) * 1e9:.3f} ns, under {MIN_HOLD * 1e9:g} ns")
+    if max(v["gpmax"], v["gnmax"]) > GATE_OFF:
+        raise NgspiceError(f"a switch gate reaches {max(v['gpmax'], v['gnmax']):.3f} V in the window")
+    if v["vpp"] > FLAT:
+        raise NgspiceError(f"outp - outn moves {v['vpp'] * 1e6:.1f} uV over the window: not held")
+    if abs(v["vddsim"] - vdd) > VDD_TOL:
+        raise NgspiceError(f"simulated supply {v['vddsim']} V, asked {vdd} V")
+
+
+class Session:
+    """One ngspice process, one mismatch sample, driven through a pipe."""
+
+    def __init__(self, text: str, folder: Path, name: str = "offset"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self._tag = 0
+        self.readings = 0
+        self.proc = subprocess.Popen(
+            ["ngspice", "-p", str(self.deck)], cwd=self.folder, env=spice_environment(self.folder),
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.exchange(["set noaskquit"])
+        self.load_cpu = self.cpu_seconds()
+
+    def exchange(self, commands: list[str]) -> str:
+        """Send commands, return ngspice's output up to a marker; errors raise."""
+        self._tag += 1
+        mark = f"@@end {self._tag}"
+        try:
+            for c in commands:
+                self.proc.stdin.write(c + "\n")
+            self.proc.stdin.write(f"echo {mark}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise NgspiceError(f"ngspice ended (log {self.log.name})") from None
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.write("".join(out))
+                self.log.flush()
+                raise NgspiceError(f"ngspice ended with {self.proc.wait()} (log {self.log.name})")
+            if line.strip() == mark:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.log.write(text)
+        self.log.flush()
+        bad = errors(text)
+        if bad:
+            raise NgspiceError(f"ngspice: {bad[0]} (log {self.log.name})")
+        return text
+
+    def cpu_seconds(self) -> float:
+        """CPU time (user + system) of the ngspice process so far."""
+        fields = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def reading(self, code: int, vid: float, vdd: float, temp: float) -> Reading:
+        if not (isinstance(code, int) and 0 <= code <= 31):
+            raise ValueError(f"code {code!r}: must be an integer 0..31")
+        before = self.cpu_seconds()
+        text = self.exchange(read_commands(code, vid, vdd, temp))
+        temps = [float(t) for t in _TEMP.findall(text)]
+        if not temps or any(abs(t - temp) > TEMP_TOL for t in temps):
+            raise NgspiceError(f"ngspice simulated at {temps} C, asked {temp} C")
+        v = parse_values(text, VALUES)
+        check_reading(v, vdd)
+        self.readings += 1
+        return Reading(v["vos"], v["vcm"], v["tfp"], v["tre"], self.cpu_seconds() - before)
+
+    def close(self) -> float:
+        """Quit ngspice; returns its whole CPU time. A non-zero exit raises."""
+        cpu = self.cpu_seconds()
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.proc.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        rc = self.proc.wait()
+        if rc != 0:
+            raise NgspiceError(f"ngspice exited with {rc} (log {self.log.name})")
+        return cpu
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.proc.poll() is None:
+            if exc[0] is None:
+                self.close()
+            else:
+                self.proc.kill()
+                self.proc.wait()
+                self.log.close()
+        return False

@@ -1,0 +1,329 @@
+"""Post of the noise bench (benches/noise.sp): sampled noise of noshold, an estimate from .noise.
+
+Run from the project's root as `python3 -m noshold.noise` after the deck, with SIGNOFF_DIR (the
+run folder), SIGNOFF_VDD and SIGNOFF_TEMP (C) set. It reads what the deck wrote there:
+
+  noise_op.txt     'name value' lines: operating points, the transient's boosted gate level, the
+                   hold nodes' admittance, the follower gain, the rppd check; last line 'end 1'
+  noise_hold.raw   ngspice ASCII raw file, integrated .noise of v(outp, outn) in hold, from ten
+                   times the hold node's leakage corner to 100 GHz, with each noise source's part
+  noise_track.raw  the same for v(hp, hn) in track (switch gates held at their boosted level),
+                   from 1 Hz to 100 GHz
+
+and prints, as 'name = number' (uV rms differential unless the name says otherwise):
+
+  leak_corner_hz    G / (2 pi C) of the hold node in hold, the larger side's
+  hold_uv           output noise in hold (followers, bias, trim DAC, the switches' leakage tail)
+  hold_follower_uv, hold_bias_dac_uv, hold_switch_uv, hold_other_uv: its parts by block
+  ch_pf             hold node capacitance in hold (CH and its parasitics), mean of both sides
+  ktc_uv            sqrt(kT/Cp + kT/Cn): 2kT/CH for equal sides
+  track_node_uv     noise across the hold capacitors' plates in track: the sample that freezes
+                    at the hold edge
+  track_node_switch_uv, track_node_follower_uv, track_node_other_uv: its parts by block
+                    (other: the 50 ohm source resistors, the capacitors' series resistance, bias)
+  ktc_ratio         track_node_uv / ktc_uv
+  follower_gain     v(outp, outn) / v(hp, hn) at 1 kHz, in track at the same operating point
+  track_uv          follower_gain * track_node_uv, the frozen sample at the outputs
+  noise_uv          sqrt(hold_uv^2 + track_uv^2), the row's figure
+  rppd_noise_ratio  a stand-alone rppd's .noise over sqrt(4kTR)
+
+Anything missing, unparsed or outside what makes the estimate valid exits non-zero with the
+reason, and prints no figure (no defaults).
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import sys
+
+K_B = 1.380649e-23        # J/K
+T_ZERO_C = 273.15         # K
+
+# Blocks of the macro, by instance path under the bench (xdut is the macro).
+GROUPS = (
+    ("follower", ("xdut.xcore.xbfp.", "xdut.xcore.xbfn.")),
+    ("switch", ("xdut.xcore.xswp.", "xdut.xcore.xswn.")),
+    ("bias", ("xdut.xbias.",)),
+    ("dac", ("xdut.xdac.",)),
+)
+
+OP_KEYS = (
+    "vdd", "gate_rise_p_s", "gate_fall_p_s", "gate_rise_n_s", "gate_fall_n_s",
+    "gate_track_p_v", "gate_track_n_v", "gate_min_track_p_v", "gate_min_track_n_v",
+    "hold_leak_p_a", "hold_leak_n_a", "hold_hp_v", "hold_hn_v", "hold_gate_p_v", "hold_gate_n_v",
+    "hold_inp_v", "hold_inn_v", "hold_outp_v", "hold_outn_v",
+    "hold_g_p_s", "hold_c_p_f", "hold_g_n_s", "hold_c_n_f", "hold_noise_from_hz",
+    "track_hp_v", "track_hn_v", "track_gate_p_v", "track_gate_n_v", "track_clk_v",
+    "track_outp_v", "track_outn_v", "track_follower_gain", "track_node_over_input", "track_bw_hz",
+    "rppd_ohm", "rppd_noise_v_rthz",
+)
+
+
+class NoiseError(ValueError):
+    """An input that is missing or garbled, or a run in which the estimate does not hold."""
+
+
+def _float(text: str, where: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise NoiseError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(x):
+        raise NoiseError(f"{where}: '{text}' is not finite")
+    return x
+
+
+def read_op(path: str) -> dict[str, float]:
+    """The deck's 'name value' file: every key of OP_KEYS once, numbers only, ending 'end 1'."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no such file")
+    with open(path, encoding="ascii", errors="strict") as f:
+        lines = [ln.strip() for ln in f.read().splitlines() if ln.strip()]
+    if not lines or lines[-1].split() != ["end", "1"]:
+        raise NoiseError(f"{path}: does not end with 'end 1' (the deck stopped early)")
+    out: dict[str, float] = {}
+    for n, line in enumerate(lines[:-1], 1):
+        tok = line.split()
+        if len(tok) != 2:
+            raise NoiseError(f"{path}:{n}: expected 'name value', read '{line}'")
+        name, value = tok
+        if name in out:
+            raise NoiseError(f"{path}:{n}: '{name}' given twice")
+        out[name] = _float(value, f"{path}:{n} ({name})")
+    missing = [k for k in OP_KEYS if k not in out]
+    if missing:
+        raise NoiseError(f"{path}: missing {', '.join(missing)}")
+    return out
+
+
+def read_raw(path: str) -> list[tuple[str, float]]:
+    """An ngspice ASCII raw file of one point (integrated noise): [(name, value), ...].
+
+    Names lose their v( ) wrapper. Strict: header fields, variable count and the one point's
+    values must agree; values are finite numbers.
+    """
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no such file")
+    with open(path, encoding="ascii", errors="strict") as f:
+        lines = f.read().splitlines()
+    head: dict[str, str] = {}
+    i = 0
+    while i < len(lines) and lines[i].strip() != "Variables:":
+        key, sep, val = lines[i].partition(":")
+        if not sep:
+            raise NoiseError(f"{path}:{i + 1}: unparsed header line '{lines[i]}'")
+        head[key.strip()] = val.strip()
+        i += 1
+    if i == len(lines):
+        raise NoiseError(f"{path}: no 'Variables:' line")
+    for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
+        if key not in head:
+            raise NoiseError(f"{path}: header has no '{key}'")
+    if head["Plotname"] != "Integrated Noise":
+        raise NoiseError(f"{path}: plot is '{head['Plotname']}', expected 'Integrated Noise'")
+    if head["Flags"] != "real":
+        raise NoiseError(f"{path}: flags '{head['Flags']}', expected 'real'")
+    try:
+        nvar = int(head["No. Variables"])
+        npts = int(head["No. Points"])
+    except ValueError:
+        raise NoiseError(f"{path}: unparsed variable or point count") from None
+    if npts != 1 or nvar < 1:
+        raise NoiseError(f"{path}: {nvar} variables and {npts} points, expected one point")
+    names = []
+    for k in range(nvar):
+        j = i + 1 + k
+        if j >= len(lines):
+            raise NoiseError(f"{path}: variable list ends after {k} of {nvar}")
+        # '<tab>index<tab>name<tab>type'; a name may hold spaces ('..._body 1/f noise')
+        tok = lines[j].strip("\t").split("\t")
+        if len(tok) != 3 or tok[0].strip() != str(k) or not tok[1].strip():
+            raise NoiseError(f"{path}:{j + 1}: unparsed variable line '{lines[j]}'")
+        name = tok[1].strip()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    j = i + 1 + nvar
+    if j >= len(lines) or lines[j].strip() != "Values:":
+        raise NoiseError(f"{path}: no 'Values:' line after the variables")
+    vals = [ln.split() for ln in lines[j + 1:] if ln.strip()]
+    if len(vals) != nvar:
+        raise NoiseError(f"{path}: {len(vals)} values for {nvar} variables")
+    if len(vals[0]) != 2 or vals[0][0] != "0":
+        raise NoiseError(f"{path}: first value line '{' '.join(vals[0])}' is not 'index value'")
+    vals[0] = vals[0][1:]
+    out = []
+    for name, tok in zip(names, vals):
+        if len(tok) != 1:
+            raise NoiseError(f"{path}: unparsed value line '{' '.join(tok)}'")
+        out.append((name, _float(tok[0], f"{path} ({name})")))
+    return out
+
+
+def integrated(path: str) -> tuple[float, dict[str, float]]:
+    """Total integrated output noise (V rms) and its power by block (V^2), from a raw file.
+
+    The sources' parts (onoise_total_<source>) must add up in power to onoise_total within 1%,
+    so that no part is lost in the grouping.
+    """
+    entries = read_raw(path)
+    totals = [v for n, v in entries if n == "onoise_total"]
+    if len(totals) != 1:
+        raise NoiseError(f"{path}: {len(totals)} 'onoise_total' values, expected one")
+    total = totals[0]
+    if total <= 0:
+        raise NoiseError(f"{path}: onoise_total = {total}, expected a positive rms voltage")
+    power = {name: 0.0 for name, _ in GROUPS}
+    power["other"] = 0.0
+    parts = 0
+    # every name that stands before an '_' of another name: the devices that list sources
+    listed = set()
+    for name, _ in entries:
+        for k, ch in enumerate(name):
+            if ch == "_":
+                listed.add(name[:k])
+    for name, v in entries:
+        if not name.startswith("onoise_total_"):
+            continue
+        # A compiled (OSDI) device lists its sources as <device>_<source> and also a line for
+        # <device> alone, whose value is no sum of theirs: only the sources are added.
+        if name in listed:
+            continue
+        parts += 1
+        source = name[len("onoise_total_"):]
+        # <device letter>.<instance path>.<device and noise source>: the path follows the letter
+        path_part = source.partition(".")[2]
+        group = "other"
+        for gname, prefixes in GROUPS:
+            if path_part.startswith(prefixes):
+                group = gname
+                break
+        power[group] += v * v
+    if parts == 0:
+        raise NoiseError(f"{path}: no per-source parts (run .noise with points per summary)")
+    summed = sum(power.values())
+    if abs(summed - total * total) > 0.01 * total * total:
+        raise NoiseError(f"{path}: the parts add to {math.sqrt(summed):.4g} V, "
+                         f"onoise_total is {total:.4g} V")
+    return total, power
+
+
+def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
+    """All figures of one run, or NoiseError."""
+    op = read_op(os.path.join(run_dir, "noise_op.txt"))
+    kt = K_B * (temp_c + T_ZERO_C)
+
+    if abs(op["vdd"] - vdd) > 1e-3:
+        raise NoiseError(f"the deck ran at vdd = {op['vdd']} V, the corner is {vdd} V")
+
+    # transient: the boosted gate level in track, read from the simulated gates
+    for s in ("p", "n"):
+        t_on = op[f"gate_fall_{s}_s"] - op[f"gate_rise_{s}_s"]
+        if not 8e-9 < t_on < 14e-9:
+            raise NoiseError(f"gate {s}: track lasts {t_on * 1e9:.2f} ns in the transient, "
+                             "expected about 12.5 ns")
+        if op[f"gate_min_track_{s}_v"] < op[f"hold_in{s}_v"] + 0.5 * vdd:
+            raise NoiseError(f"gate {s}: {op[f'gate_min_track_{s}_v']:.3f} V in track, not "
+                             "boosted above the input by half of vdd")
+
+    # hold: DC point with the hold nodes at the sampled (input) level and the switches off
+    for s in ("p", "n"):
+        if abs(op[f"hold_h{s}_v"] - op[f"hold_in{s}_v"]) > 2e-3:
+            raise NoiseError(f"hold node {s} sits at {op[f'hold_h{s}_v']:.4f} V in hold, "
+                             f"the input at {op[f'hold_in{s}_v']:.4f} V")
+        if op[f"hold_gate_{s}_v"] > 0.1 * vdd:
+            raise NoiseError(f"gate {s} at {op[f'hold_gate_{s}_v']:.3f} V in hold: switch not off")
+        if op[f"hold_g_{s}_s"] <= 0 or op[f"hold_c_{s}_f"] <= 0:
+            raise NoiseError(f"hold node {s}: G = {op[f'hold_g_{s}_s']} S, "
+                             f"C = {op[f'hold_c_{s}_f']} F; expected both positive")
+    corners = [op[f"hold_g_{s}_s"] / (2 * math.pi * op[f"hold_c_{s}_f"]) for s in ("p", "n")]
+    leak_corner = max(corners)
+    if abs(op["hold_noise_from_hz"] - 10 * leak_corner) > 1e-3 * 10 * leak_corner:
+        raise NoiseError(f"hold noise integrated from {op['hold_noise_from_hz']} Hz, "
+                         f"not ten times the leakage corner {leak_corner:.4g} Hz")
+    if op["hold_noise_from_hz"] > 1e6:
+        raise NoiseError(f"leakage corner {leak_corner:.4g} Hz: integrating hold noise from "
+                         "ten times it would leave out the followers' band; estimate not valid")
+
+    # track: the gate sources reach the switch gates, the switches conduct
+    for s in ("p", "n"):
+        if abs(op[f"track_gate_{s}_v"] - op[f"gate_track_{s}_v"]) > 1e-3:
+            raise NoiseError(f"gate {s} at {op[f'track_gate_{s}_v']:.4f} V in the track DC point, "
+                             f"the bench source at {op[f'gate_track_{s}_v']:.4f} V: not connected")
+        if abs(op[f"track_h{s}_v"] - op[f"hold_in{s}_v"]) > 2e-3:
+            raise NoiseError(f"hold node {s} at {op[f'track_h{s}_v']:.4f} V in track, "
+                             f"the input at {op[f'hold_in{s}_v']:.4f} V: switch not conducting")
+    if op["track_clk_v"] < 0.9 * vdd:
+        raise NoiseError(f"clk at {op['track_clk_v']:.3f} V in the track DC point")
+    if not 0.99 < op["track_node_over_input"] < 1.01:
+        raise NoiseError(f"hold nodes over input at 1 kHz in track: {op['track_node_over_input']}")
+    if op["track_bw_hz"] < 40e6:
+        raise NoiseError(f"hold nodes' bandwidth in track {op['track_bw_hz']:.4g} Hz, below the "
+                         "clock rate: the switches are not on")
+    gain = op["track_follower_gain"]
+    if not 0.5 < gain < 1.05:
+        raise NoiseError(f"follower gain {gain} outside 0.5 to 1.05")
+
+    # the poly resistor makes thermal noise in .noise
+    rppd_ratio = op["rppd_noise_v_rthz"] / math.sqrt(4 * kt * op["rppd_ohm"])
+    if not 0.9 < rppd_ratio < 1.5:
+        raise NoiseError(f"rppd .noise is {rppd_ratio:.3f} of sqrt(4kTR): poly resistors do not "
+                         "make their noise here, so the bias noise is not counted")
+
+    hold_v, hold_p = integrated(os.path.join(run_dir, "noise_hold.raw"))
+    track_node_v, track_p = integrated(os.path.join(run_dir, "noise_track.raw"))
+    cp, cn = op["hold_c_p_f"], op["hold_c_n_f"]
+    ktc_v = math.sqrt(kt / cp + kt / cn)
+    ratio = track_node_v / ktc_v
+    if ratio < 0.9:
+        raise NoiseError(f"track noise of the hold nodes is {ratio:.3f} of kT/C: a noise source "
+                         "is silent in .noise (kT/C is the least a sampler can have)")
+    track_v = gain * track_node_v
+    total_v = math.sqrt(hold_v ** 2 + track_v ** 2)
+    uv = 1e6
+    return {
+        "leak_corner_hz": leak_corner,
+        "hold_uv": hold_v * uv,
+        "hold_follower_uv": math.sqrt(hold_p["follower"]) * uv,
+        "hold_bias_dac_uv": math.sqrt(hold_p["bias"] + hold_p["dac"]) * uv,
+        "hold_switch_uv": math.sqrt(hold_p["switch"]) * uv,
+        "hold_other_uv": math.sqrt(hold_p["other"]) * uv,
+        "ch_pf": 0.5 * (cp + cn) * 1e12,
+        "ktc_uv": ktc_v * uv,
+        "track_node_uv": track_node_v * uv,
+        "track_node_switch_uv": math.sqrt(track_p["switch"]) * uv,
+        "track_node_follower_uv": math.sqrt(track_p["follower"]) * uv,
+        "track_node_other_uv": math.sqrt(track_p["other"] + track_p["bias"] + track_p["dac"]) * uv,
+        "ktc_ratio": ratio,
+        "follower_gain": gain,
+        "track_uv": track_v * uv,
+        "noise_uv": total_v * uv,
+        "rppd_noise_ratio": rppd_ratio,
+    }
+
+
+def _env_float(name: str) -> float:
+    text = os.environ.get(name)
+    if text is None or not text.strip():
+        raise NoiseError(f"environment variable {name} is not set")
+    return _float(text, name)
+
+
+def main() -> int:
+    try:
+        run_dir = os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise NoiseError("environment variable SIGNOFF_DIR is not set")
+        figures = evaluate(run_dir, _env_float("SIGNOFF_VDD"), _env_float("SIGNOFF_TEMP"))
+    except (NoiseError, OSError, UnicodeDecodeError) as e:
+        print(f"noise post: {e}", file=sys.stderr)
+        return 1
+    print("# noise: an estimate from .noise in track and hold (no periodic noise analysis)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+"""Oxide and drain-source stress over every MOS of the macro (review R12, review case 2).
+
+Run as `python3 -m noshold.oxide BENCH` from the project root after a deck that wrote
+$SIGNOFF_DIR/BENCH.raw with every node voltage. The netlist of that run ($SIGNOFF_DIR/run.sp and
+the cells it includes) is flattened from the bench's instance xdut down to the kit's MOS
+(sg13_lv_nmos, sg13_lv_pmos), and for each device over the whole record:
+    |VGS|, |VGD|   <= 1.65 V, the kit's gate-oxide limit for sg13_lv  (figure vg_max_v)
+    |VDS|          <= the supply                                      (figure vds_margin_mv =
+                                                                        1000 (vdd - max|VDS|))
+The worst device and its node names go to stderr. Any node that the record lacks is an error.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from .rawfile import read_raw
+from .waveform import MeasurementError
+
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+def read_netlist(path: str) -> list[str]:
+    """Lines of a SPICE file with its .include files inlined and continuations joined."""
+    base = os.path.dirname(path)
+    out: list[str] = []
+    for raw in open(path, encoding="ascii", errors="replace"):
+        line = raw.rstrip("\n")
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+            continue
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            inc = m.group(1).strip("'\"")
+            inc = inc if os.path.isabs(inc) else os.path.join(base, inc)
+            if os.path.basename(inc) == "cells.spice" or inc.startswith(base):
+                out.extend(read_netlist(inc))
+            continue
+        out.append(line)
+    return out
+
+
+def subckts(lines: list[str]) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """{name: (ports, instance lines as token lists)} of every .subckt."""
+    defs, cur = {}, None
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            ports = [t.lower() for t in tok[2:] if "=" not in t]
+            cur = (tok[1].lower(), ports, [])
+        elif key == ".ends":
+            if cur is None:
+                raise MeasurementError(".ends without .subckt")
+            defs[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur is not None and key.startswith("x"):
+            cur[2].append([t.lower() for t in tok])
+    return defs
+
+
+def flatten(defs, inst: list[str], prefix: str, conn: dict[str, str], out: list) -> None:
+    """Walk one instance; append (device path, d, g, s, b node names) of every kit MOS."""
+    nodes = [t for t in inst[1:] if "=" not in t]
+    cell, nodes = nodes[-1], nodes[:-1]
+    path = prefix + inst[0]
+    if cell in MOS:
+        if len(nodes) != 4:
+            raise MeasurementError(f"{path}: MOS with {len(nodes)} nodes")
+        out.append((path, *[conn.get(n, n) for n in nodes]))
+        return
+    if cell not in defs:
+        return                      # a kit passive (cap_cmim, rppd): no gate oxide of its own
+    ports, body = defs[cell]
+    if len(ports) != len(nodes):
+        raise MeasurementError(f"{path}: {len(nodes)} nodes for {cell} with {len(ports)} ports")
+    inner = dict(zip(ports, [conn.get(n, n) for n in nodes]))
+    for sub in body:
+        local = {}
+        for n in [t for t in sub[1:] if "=" not in t][:-1]:
+            local[n] = inner.get(n, n if n == "0" else f"{path}.{n}")
+        flatten(defs, sub, path + ".", local, out)
+
+
+def stress(rec: dict, devices: list) -> tuple[float, float, str]:
+    """(max |VGS| or |VGD| over devices and time, max |VDS|, the worst devices in words)."""
+    def v(n):
+        if n in ("0", "gnd"):
+            return 0.0
+        if n not in rec:
+            raise MeasurementError(f"node {n} is not in the record")
+        return rec[n]
+    vg_max, vds_max, worst, worst_ds = 0.0, 0.0, "", ""
+    for path, d, g, s, b in devices:
+        vgs = float(np.max(np.abs(v(g) - v(s)) + 0.0))
+        vgd = float(np.max(np.abs(v(g) - v(d)) + 0.0))
+        vds = float(np.max(np.abs(v(d) - v(s)) + 0.0))
+        if max(vgs, vgd) > vg_max:
+            vg_max = max(vgs, vgd)
+            worst = f"{path} (d {d}, g {g}, s {s}): |VGS| {vgs:.4f} V, |VGD| {vgd:.4f} V"
+        if vds > vds_max:
+            vds_max = vds
+            worst_ds = f"{path} (d {d}, s {s}): |VDS| {vds:.4f} V"
+    return vg_max, vds_max, worst + "; worst drain-source: " + worst_ds
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1:
+        print("usage: python3 -m noshold.oxide BENCH", file=sys.stderr)
+        return 2
+    try:
+        run = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        rec = read_raw(os.path.join(run, argv[0] + ".raw"))
+        lines = read_netlist(os.path.join(run, "run.sp"))
+        defs = subckts(lines)
+        top = [t.lower().split() for t in lines if re.match(r"\s*xdut\s", t, re.I)]
+        if len(top) != 1:
+            raise MeasurementError(f"run.sp has {len(top)} instances xdut, expected 1")
+        devices: list = []
+        flatten(defs, top[0], "", {}, devices)
+        if len(devices) < 50:
+            raise MeasurementError(f"only {len(devices)} MOS found under xdut")
+        vg_max, vds_max, worst = stress(rec, devices)
+    except (KeyError, ValueError, OSError, MeasurementError) as e:
+        print(f"oxide: {e}", file=sys.stderr)
+        return 1
+    print(f"oxide: {len(devices)} MOS under xdut; worst gate: {worst}", file=sys.stderr)
+    print(f"vg_max_v = {vg_max:.6g}")
+    print(f"vds_margin_mv = {1e3 * (vdd - vds_max):.6g}")
+    print(f"devices = {len(devices)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,8 @@
+"""Puts the project's root on the path, so the tests import noshold as `python3 -m pytest` does."""
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
