@@ -3,9 +3,12 @@
 * transient, so the clocked circuit is taken apart into its two states, each analysed at a DC
 * operating point, and the two parts are added in power (review R3):
 *  - track: the switch gates held at their boosted level, which a transient at the same corner
-*    gives; .noise of the hold nodes v(hp, hn), integrated from 1 Hz to 100 GHz, is the sample
+*    gives; .noise across the hold capacitors, integrated from 1 Hz to 100 GHz, is the sample
 *    that freezes at the hold edge (compared with 2kT/C of the hold nodes by the post), times
-*    the square of the follower gain from an AC analysis at the same operating point;
+*    the square of the follower gain from an AC analysis at the same operating point. It is
+*    read on the capacitors' inner plate nodes xdut.xcore.xchp.1 / xchn.1 (cap_cmim's own node
+*    behind its 55 mohm series resistor): the charge there is what the hold keeps, while the
+*    series resistor's noise on the terminals hp / hn, which grows with the upper limit, is not;
 *  - hold: the switches off; .noise of v(outp, outn), integrated from ten times the hold node's
 *    leakage corner to 100 GHz, so that the frozen sample (the off switch's kT/C below that
 *    corner) is not counted a second time: the followers', bias's and trim DAC's noise into the
@@ -144,6 +147,7 @@ write noise_hold.raw
 * ---- 3. track: the switch gates held at their boosted level ------------------------------
 * vck's DC level 0: clk high (track); the leakage compensation removed (the switch drives the
 * hold node); the gate sources connected at the transient's level.
+* (only the pulse's first level matters here: it is the DC value)
 alter @vck[pulse] = [ 0 0 2n 100p 100p 12.4n 25n ]
 alter @ihp[dc] = 0
 alter @ihn[dc] = 0
@@ -186,7 +190,7 @@ alter @vim[acmag] = 0
 alter @vip[acmag] = 1
 noise v(xdut.xcore.xchp.1,xdut.xcore.xchn.1) vip dec 20 1 100G 1
 write noise_track.raw
-* ---- 4. the poly resistor's noise: 4kTR expected ------------------------------------------
+* ---- 4. the poly resistor's noise: 4kTR expected (thermal; its 1/f is negligible at 1 MHz) ---
 alter @ichk[acmag] = 1
 op
 let rchk_ohm = v(rchk)/1u

@@ -23,7 +23,11 @@ xmb   cb   g    vin  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * charge (about 35 fC) within about 50 ps.
 xmbp  cb   phi1 vin  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * top-plate switch to the gate (PMOS, well on ct): charges g in about 0.1 ns.
-xmt   g    p    ct   ct  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmt   m    p    ct   ct  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* its protection (PMOS, gate on cb, well on ct): in track VSG = ct - cb = the boost voltage, fully
+* on; in hold, with g at vss, it holds m at cb + abs(VT), so mt no longer sees ct - 0 (vin + k*vdd,
+* up to 1.73 V) across drain-source (oxide bench, design notes). 4 um: in series with mt.
+xmq   g    cb   m    ct  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * pulls the gate of mt to ct when phi1 falls, so that mt is off before phi1b discharges g (else g's
 * discharge drains ct through mt and drags cb below vss: design notes); 1 um lifts p (about 5 fF)
 * by 0.7 V in about 50 ps. Its subthreshold leak in track (VSG = vin + k*vdd - vdd <= 0.25 V)

@@ -33,10 +33,10 @@ xa2  a1   phi1 vdd vss nsh_cg_inv s=3
 * discharge path is off before mt charges the gate from the boost capacitor), and rises only after
 * a4, phi1 two stages late, has fallen (so phi1's fall has turned each switch's mt off, p pulled
 * up to ct, before the gates discharge). A plain inverter after phi1 overlapped both edges and
-* drained the boost capacitors (design notes). NOR at size 4: it drives both moff gates; xa4 at size 2 drives its input (at size 1 the NOR's Miller kick took a4 0.27 V below vss).
+* drained the boost capacitors (design notes). NOR at size 4: it drives both moff gates; a4 drives its outer PMOS and xa4 is at size 4 (at size 1, on the inner PMOS, the NOR's Miller kick took a4 0.27 V below vss).
 xa3  phi1 a3   vdd vss nsh_cg_inv s=1
-xa4  a3   a4   vdd vss nsh_cg_inv s=2
-xnb  n1   a4   phi1b vdd vss nsh_cg_nor2 s=4
+xa4  a3   a4   vdd vss nsh_cg_inv s=4
+xnb  a4   n1   phi1b vdd vss nsh_cg_nor2 s=4
 * phi2 side: NOR(clk, d1) -> two stages -> phi2 (drives the two mcb gates), phi2b (the two mct gates)
 xn2  clk  d1   n2   vdd vss nsh_cg_nor2
 xb1  n2   b1   vdd vss nsh_cg_inv s=1

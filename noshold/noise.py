@@ -7,7 +7,8 @@ run folder), SIGNOFF_VDD and SIGNOFF_TEMP (C) set. It reads what the deck wrote 
                    hold nodes' admittance, the follower gain, the rppd check; last line 'end 1'
   noise_hold.raw   ngspice ASCII raw file, integrated .noise of v(outp, outn) in hold, from ten
                    times the hold node's leakage corner to 100 GHz, with each noise source's part
-  noise_track.raw  the same for v(hp, hn) in track (switch gates held at their boosted level),
+  noise_track.raw  the same across the hold capacitors' inner plates (cap_cmim's node behind
+                   its series resistor) in track, switch gates held at their boosted level,
                    from 1 Hz to 100 GHz
 
 and prints, as 'name = number' (uV rms differential unless the name says otherwise):
@@ -273,6 +274,9 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
 
     hold_v, hold_p = integrated(os.path.join(run_dir, "noise_hold.raw"))
     track_node_v, track_p = integrated(os.path.join(run_dir, "noise_track.raw"))
+    if track_node_v == hold_v:
+        raise NoiseError("noise_hold.raw and noise_track.raw hold the same total: one .noise "
+                         "did not run and 'write' saved an older plot")
     cp, cn = op["hold_c_p_f"], op["hold_c_n_f"]
     ktc_v = math.sqrt(kt / cp + kt / cn)
     ratio = track_node_v / ktc_v

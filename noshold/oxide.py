@@ -5,9 +5,12 @@ $SIGNOFF_DIR/BENCH.raw with every node voltage. The netlist of that run ($SIGNOF
 the cells it includes) is flattened from the bench's instance xdut down to the kit's MOS
 (sg13_lv_nmos, sg13_lv_pmos), and for each device over the whole record:
     |VGS|, |VGD|   <= 1.65 V, the kit's gate-oxide limit for sg13_lv  (figure vg_max_v)
-    |VDS|          <= the supply                                      (figure vds_margin_mv =
-                                                                        1000 (vdd - max|VDS|))
-The worst device and its node names go to stderr. Any node that the record lacks is an error.
+    |VDS|          <= the supply, for the devices of nsh_core (the switches, their bootstrap
+                   circuits and the followers), as nsh_bootstrap's budget line says
+                                                       (figure vds_margin_mv = 1000 (vdd - max|VDS|))
+The largest |VDS| over the whole macro is printed too (vds_margin_macro_mv): the clock
+generator's logic stack nodes overshoot the rails at its edges, which the budget does not bound.
+The worst devices and their node names go to stderr. Any node that the record lacks is an error.
 """
 
 from __future__ import annotations
@@ -128,12 +131,18 @@ def main(argv: list[str]) -> int:
         if len(devices) < 50:
             raise MeasurementError(f"only {len(devices)} MOS found under xdut")
         vg_max, vds_max, worst = stress(rec, devices)
+        core = [d for d in devices if d[0].startswith("xdut.xcore.")]
+        if len(core) < 10:
+            raise MeasurementError(f"only {len(core)} MOS found under xdut.xcore")
+        _, vds_core, worst_core = stress(rec, core)
     except (KeyError, ValueError, OSError, MeasurementError) as e:
         print(f"oxide: {e}", file=sys.stderr)
         return 1
     print(f"oxide: {len(devices)} MOS under xdut; worst gate: {worst}", file=sys.stderr)
+    print(f"oxide: {len(core)} MOS under xdut.xcore; {worst_core}", file=sys.stderr)
     print(f"vg_max_v = {vg_max:.6g}")
-    print(f"vds_margin_mv = {1e3 * (vdd - vds_max):.6g}")
+    print(f"vds_margin_mv = {1e3 * (vdd - vds_core):.6g}")
+    print(f"vds_margin_macro_mv = {1e3 * (vdd - vds_max):.6g}")
     print(f"devices = {len(devices)}")
     return 0
 

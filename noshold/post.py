@@ -29,7 +29,9 @@ EDGE_TOL = 0.1e-9         # s: hold edges one period apart within this (sfdr coh
 FUNCTION_FIN, FUNCTION_HOLDS = 2.5e6, 16                       # benches/function.sp
 SFDR_CYCLES, SFDR_N = 31, 64                                   # benches/sfdr.sp
 SFDR_FIN = SFDR_CYCLES / SFDR_N / PERIOD                       # 19.375 MHz
-DROOP_FIN, DROOP_HOLDS, DROOP_FROM = SFDR_FIN, 16, 1.0e-9      # benches/droop.sp
+# droop is read from 8 ns after the edge, where the settling budget puts it: before that the
+# hold node still moves with the follower's settling through its gate-source capacitance.
+DROOP_FIN, DROOP_HOLDS, DROOP_FROM = SFDR_FIN, 16, 8.0e-9      # benches/droop.sp
 
 
 def _diff(rec, p, n):
@@ -52,7 +54,10 @@ def _clk_to_hold_ns(holds) -> float:
 
 
 def function(rec, vdd):
-    holds = tb.measure_holds(rec, vdd, FUNCTION_HOLDS)
+    """The function row's fit; the clk pin is measured, not asserted, here: clk_to_hold_ns, the
+    largest delay from a clk-pin fall to the gate fall after it, is judged by the row hold_edge
+    (an inverted clock reads about half a period and fails it)."""
+    holds = tb.measure_holds(rec, vdd, FUNCTION_HOLDS, clk_strict=False)
     _check_input(rec, holds, FUNCTION_FIN)
     fit = sinefit.function_fit([h.edge for h in holds], [h.sample for h in holds], rec["time"],
                                _diff(rec, "inp", "inn"), FUNCTION_FIN)

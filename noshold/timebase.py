@@ -162,12 +162,14 @@ def window_mean(t, v, t0: float, t1: float) -> float:
 
 
 def clk_delays(rec: dict, vdd: float, times, max_delay: float = MAX_CLK_DELAY,
-               gate_edge: str = "fall") -> np.ndarray:
+               gate_edge: str = "fall", strict: bool = True) -> np.ndarray:
     """Delay of each gate fall after the clk pin's last falling edge (vdd/2); with
     gate_edge='rise', of each gate rise after the clk pin's last rising edge.
 
-    Raises NotHeldError when the last clk edge before a gate fall is a rising one (inverted clock
-    polarity or swapped edges), when there is none, or when the delay is not in (0, max_delay].
+    Raises NotHeldError when there is no such clk edge; if strict, also when the last clk edge
+    before a gate fall is a rising one (inverted clock polarity or swapped edges), or when the
+    delay is not in (0, max_delay]. Not strict, the delay is returned as it is, so that a row can
+    judge it (an inverted clock gives about half a period).
     """
     t, clk = rec["time"], rec["clk"]
     if gate_edge not in ("fall", "rise"):
@@ -181,11 +183,14 @@ def clk_delays(rec: dict, vdd: float, times, max_delay: float = MAX_CLK_DELAY,
         j = np.searchsorted(co, f, side="left") - 1
         if i < 0:
             raise NotHeldError(f"gate {same} at {f * 1e9:.3f} ns: no clk pin {same} before it")
+        d = f - cs[i]
+        if not strict:
+            out.append(d)
+            continue
         if j >= 0 and co[j] > cs[i]:
             raise NotHeldError(
                 f"gate {same} at {f * 1e9:.3f} ns follows a clk pin {other} at {co[j] * 1e9:.3f} ns, "
                 f"not a {same} (inverted clock polarity, swapped edges or a gate glitch)")
-        d = f - cs[i]
         if not (0.0 < d <= max_delay):
             raise NotHeldError(f"gate {same} at {f * 1e9:.3f} ns is {d * 1e9:.3f} ns after the clk "
                                f"pin {same}; allowed (0, {max_delay * 1e9:.3f}] ns")
@@ -197,8 +202,12 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
                 window: float = WINDOW, guard: float = GUARD, lsb: float = LSB,
                 flat_lsb: float = FLAT_LSB, move_factor: float = MOVE_FACTOR,
                 min_moving: float = MIN_MOVING, input_static: bool = False,
-                max_skew: float = MAX_SKEW, max_clk_delay: float = MAX_CLK_DELAY) -> list[Hold]:
+                max_skew: float = MAX_SKEW, max_clk_delay: float = MAX_CLK_DELAY,
+                clk_strict: bool = True) -> list[Hold]:
     """Check each interval (a, b, c and the clk pin, see the module text) and read its sample.
+
+    With clk_strict False the clk pin is not checked, only measured: each Hold's clk_delay is then
+    the delay from the clk pin's last fall, whatever it is, for a row to judge.
 
     Raises NotHeldError naming the first failures. Unless input_static, at least `min_moving` of
     the windows must see the differential input move by more than move_factor * flat_lsb LSB.
@@ -220,8 +229,9 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
                           f"(max {max_skew * 1e9:.3f} ns)")
             continue
         try:
-            delay = float(np.max(clk_delays(rec, vdd, [iv.fall_p, iv.fall_n], max_clk_delay)))
-            clk_delays(rec, vdd, [iv.end], max_clk_delay, gate_edge="rise")
+            delay = float(np.max(clk_delays(rec, vdd, [iv.fall_p, iv.fall_n], max_clk_delay,
+                                            strict=clk_strict)))
+            clk_delays(rec, vdd, [iv.end], max_clk_delay, gate_edge="rise", strict=clk_strict)
         except NotHeldError as e:
             faults.append(f"{at}: {e}")
             continue

@@ -102,12 +102,29 @@ def test_input_twice_the_deck_amplitude_fails(tmp_path):
         post.figures("function", env(tmp_path))
 
 
-def test_clk_pin_inverted_fails(tmp_path):
+def test_clk_pin_inverted_reads_half_a_period(tmp_path):
+    # the function post measures the clk pin for the row hold_edge (at most 2 ns): an inverted
+    # clk pin puts each gate fall half a period (12.5 ns) plus the gate delay after a clk fall
     rec = synth.sine_record(T_END, FIN)
+    got = dict(post.figures("function", env_with(tmp_path, rec)))
+    assert got["clk_to_hold_ns"] == pytest.approx(synth.GATE_FALL * 1e9, abs=0.02)
     rec["clk"] = synth.VDD - rec["clk"]
-    synth.write_dat(tmp_path / "function.dat", rec)
+    got = dict(post.figures("function", env_with(tmp_path, rec)))
+    assert got["clk_to_hold_ns"] == pytest.approx(12.5 + synth.GATE_FALL * 1e9, abs=0.05)
+    assert got["clk_to_hold_ns"] > 2.0
+
+
+def test_clk_pin_inverted_fails_the_sfdr_post(tmp_path):
+    rec = synth.sine_record(1678e-9, post.SFDR_FIN, dt=50e-12)
+    rec["clk"] = synth.VDD - rec["clk"]
+    synth.write_dat(tmp_path / "sfdr.dat", rec)
     with pytest.raises(tb.NotHeldError, match="clk pin rise"):
-        post.figures("function", env(tmp_path))
+        post.figures("sfdr", env(tmp_path))
+
+
+def env_with(tmp_path, rec):
+    synth.write_dat(tmp_path / "function.dat", rec)
+    return env(tmp_path)
 
 
 def test_sfdr_reads_known_spurs(tmp_path):
@@ -149,9 +166,10 @@ def test_droop_reads_a_known_ramp(tmp_path):
     got = dict(post.figures("droop", env(tmp_path)))
     edges = synth.hold_edges(T_END)[-16:]
     shape = np.abs(np.sin(2 * np.pi * post.DROOP_FIN * (edges - 0.35e-9)))
-    span = synth.HOLD_LEN - tb.GUARD - 1e-9                    # from 1 ns after the edge
+    span = synth.HOLD_LEN - tb.GUARD - 8e-9                    # from 8 ns after the edge
+    assert post.DROOP_FROM == 8e-9
     assert got["droop_mv"] == pytest.approx(rate * shape.max() * span * 1e3, rel=1e-4)
-    assert got["droop_mv"] > 0.04
+    assert got["droop_mv"] > 0.015
 
 
 def test_droop_needs_the_hold_nodes(tmp_path):

@@ -1,0 +1,347 @@
+"""Offset trim of noshold: the search, its checks, and the benches and the tester run that use it.
+
+The search (trim) works on a measure(code) callback, code 0..31 on trim4..trim0 (trim4 the MSB),
+that returns a Reading: the input-referred offset in mV, the output common mode in V and the gain
+from the input to the held output. In nsh_trimdac a bit at 1 steers its units to outp: they sink
+current from outp's follower, its VSG falls, outp falls, so the offset falls as the code rises
+(simulated at tt, 27 C, 1.2 V, mismatch sample 1: +7.68 mV of output offset at code 0, -9.08 mV at
+31). The middle of the range lies between codes 15 and 16, so the offset before trim is the mean
+of the readings at 15 and 16.
+
+Checks (review R10), each failure a plain reason and no code:
+  before the search: every reading is a number; the output common mode lies in CM_WINDOW (the bias
+  is there) and the gain in GAIN_WINDOW (the macro follows its input); offset(0) > 0 > offset(31)
+  (the offset lies inside the range: two readings of one sign put it beyond the range; offset(0) < 0
+  < offset(31) is a reversed DAC);
+  after it: abs(offset) <= LIMIT_MV at the chosen code, and the code is neither 0 nor 31.
+The search: MSB first, each bit kept while the offset at the trial code is still positive; then the
+best of the final code and its neighbours within 0..31.
+
+Entry points (from the project's root):
+  python3 -m noshold.trim bench yield    row trim_yield: this signoff sample, trimmed at the run's
+                                          SIGNOFF_VDD / SIGNOFF_TEMP; prints offset_before_mv,
+                                          code, offset_mv and trimmed_ok (0 or 1)
+  python3 -m noshold.trim bench worst    rows offset_trimmed*: 40 seeds from this signoff sample's
+                                          seed; the three with the largest offset before trim at
+                                          27 C, 1.2 V are trimmed there, then read there
+                                          (offset_27c_mv) and at the run's own supply and
+                                          temperature (offset_mv)
+  python3 -m noshold.trim tester --out FILE   trim at 27 C, 1.2 V; writes the code to FILE only
+                                          when every check passes (docs/trim-procedure.md)
+A bench prints its figures as 'name = number' and exits 0 when the simulations ran, whatever the
+checks said (a failed trim prints trimmed_ok = 0); a simulation that fails exits 3.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+CODE_MIN, CODE_MAX = 0, 31
+BITS = 5
+MID = (15, 16)                 # the middle of the range lies between these codes
+LIMIT_MV = 0.6                 # trimmed offset, input-referred (rows offset_trimmed_27c, trim_yield)
+
+# Output common mode with the bias present, V. Simulated at code 0 and 31, no mismatch draw beyond
+# sample 1, 27 C: 0.575 (ff), 0.624 (tt), 0.672 (ss) at 1.08 to 1.32 V; over -40 to 85 C 0.540 (ff,
+# 85 C) to 0.698 (ss, -40 C); ibias -20 % / +20 % moves it by -13 / +11 mV. With no bias current it
+# is 0.22 to 0.24 V (the followers starve), with 10 % of it 0.47 (ff) to 0.57 V (ss). The window
+# keeps about 60 mV to every working case and refuses a missing bias.
+CM_WINDOW = (0.50, 0.75)
+# Gain from the input to the held output: 0.986 simulated at tt (PMOS followers with their wells on
+# their sources, 2 pF hold capacitors). Outside this window the part does not follow its input and
+# an offset referred through it means nothing.
+GAIN_WINDOW = (0.90, 1.05)
+VID_GAIN = 4e-3                # V: differential input of the gain reading (at code 16)
+
+TRIM_VDD, TRIM_TEMP = 1.2, 27.0   # the trim condition of the tester and of rows offset_trimmed*
+WORST_SEEDS = 40               # population drawn from each signoff sample (rows offset_trimmed*)
+WORST_TRIMMED = 3              # the largest offsets before trim that are trimmed
+SEED_STRIDE = 1000             # seed of population member i (1..40) of sample S: 1000*S + i
+
+
+@dataclass(frozen=True)
+class Reading:
+    offset_mv: float           # input-referred offset, mV
+    cm_v: float                # output common mode, V
+    gain: float = 1.0          # input to held output
+
+
+@dataclass
+class Result:
+    ok: bool
+    reason: str                             # '' when ok
+    code: int | None = None                 # chosen code (None when the search did not run)
+    offset_mv: float | None = None          # offset at that code
+    readings: dict[int, Reading] = field(default_factory=dict)
+
+
+class _Refused(Exception):
+    pass
+
+
+def _finite(x) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def _check(code: int, r) -> Reading:
+    """A reading that the search may use, or _Refused with the reason."""
+    if not isinstance(r, Reading):
+        raise _Refused(f"code {code}: reading {r!r} is not a reading")
+    for name in ("offset_mv", "cm_v", "gain"):
+        if not _finite(getattr(r, name)):
+            raise _Refused(f"code {code}: {name} = {getattr(r, name)!r} is not a number")
+    if not CM_WINDOW[0] <= r.cm_v <= CM_WINDOW[1]:
+        raise _Refused(f"code {code}: output common mode {r.cm_v:.4f} V outside "
+                       f"{CM_WINDOW[0]}..{CM_WINDOW[1]} V (bias missing or wrong)")
+    if not GAIN_WINDOW[0] <= r.gain <= GAIN_WINDOW[1]:
+        raise _Refused(f"code {code}: gain {r.gain:.4f} outside {GAIN_WINDOW[0]}..{GAIN_WINDOW[1]}")
+    return r
+
+
+def trim(measure: Callable[[int], Reading], limit_mv: float = LIMIT_MV) -> Result:
+    """Search the code; never raises for a failed check (Result.ok is False with the reason).
+    Errors raised by measure itself (a failed simulation) pass through."""
+    readings: dict[int, Reading] = {}
+
+    def read(code: int) -> float:
+        if code not in readings:
+            readings[code] = _check(code, measure(code))
+        return readings[code].offset_mv
+
+    code = None
+    try:
+        low, high = read(CODE_MIN), read(CODE_MAX)
+        if low > 0 > high:
+            pass
+        elif low < 0 < high:
+            raise _Refused(f"DAC reversed: offset {low:+.3f} mV at code {CODE_MIN}, "
+                           f"{high:+.3f} mV at {CODE_MAX}")
+        elif low <= 0 and high <= 0:
+            raise _Refused(f"offset below the trim range: {low:+.3f} mV at code {CODE_MIN}")
+        else:
+            raise _Refused(f"offset above the trim range: {high:+.3f} mV at code {CODE_MAX}")
+        code = CODE_MIN
+        for bit in reversed(range(BITS)):
+            trial = code | (1 << bit)
+            if read(trial) > 0:
+                code = trial
+        candidates = [c for c in (code - 1, code, code + 1) if CODE_MIN <= c <= CODE_MAX]
+        code = min(candidates, key=lambda c: (abs(read(c)), c))
+        offset = readings[code].offset_mv
+        if code in (CODE_MIN, CODE_MAX):
+            raise _Refused(f"final code {code} at the end of the range (offset {offset:+.3f} mV)")
+        if abs(offset) > limit_mv:
+            raise _Refused(f"offset {offset:+.3f} mV at code {code}, over {limit_mv} mV")
+        return Result(True, "", code, offset, readings)
+    except _Refused as e:
+        offset = readings[code].offset_mv if code is not None and code in readings else None
+        return Result(False, str(e), code, offset, readings)
+
+
+def offset_before(measure: Callable[[int], Reading]) -> float:
+    """Offset before trim: the mean of the readings at the two middle codes, mV (not checked)."""
+    return sum(measure(c).offset_mv for c in MID) / len(MID)
+
+
+# --- the simulated part --------------------------------------------------------------------
+
+class SimulatedPart:
+    """A mismatch sample in one ngspice process: input-referred readings at a supply and a
+    temperature, each reading cached (the same deck and seed give the same numbers)."""
+
+    def __init__(self, session, cache: dict | None = None):
+        self.session = session
+        self.cache = {} if cache is None else cache
+
+    def raw(self, code: int, vid: float, vdd: float, temp: float):
+        key = (code, vid, vdd, temp)
+        if key not in self.cache:
+            self.cache[key] = self.session.reading(code, vid, vdd, temp)
+        return self.cache[key]
+
+    def gain(self, vdd: float, temp: float) -> float:
+        return (self.raw(16, VID_GAIN, vdd, temp).vos - self.raw(16, 0.0, vdd, temp).vos) / VID_GAIN
+
+    def measure_at(self, vdd: float, temp: float) -> Callable[[int], Reading]:
+        def measure(code: int) -> Reading:
+            g = self.gain(vdd, temp)
+            r = self.raw(code, 0.0, vdd, temp)
+            return Reading(r.vos / g * 1e3 if g > 0 else math.nan, r.vcm, g)
+        return measure
+
+
+# --- decks, environment -------------------------------------------------------------------
+
+def _env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"noshold.trim: {name} is not set (run by signoff, or see --help)")
+    return value
+
+
+def _signoff_inputs():
+    header = Path(_env("SIGNOFF_HEADER"))
+    netlist = Path(_env("SIGNOFF_NETLIST"))
+    folder = Path(_env("SIGNOFF_DIR"))
+    for p in (header, netlist):
+        if not p.is_file():
+            raise SystemExit(f"noshold.trim: {p}: no such file")
+    return header, netlist, folder, float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_TEMP"))
+
+
+def _print(name: str, value) -> None:
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def _note(text: str) -> None:
+    print(f"note: {text}", flush=True)
+
+
+def bench_yield() -> int:
+    from . import ngspice as ng
+    header, netlist, folder, vdd, temp = _signoff_inputs()
+    with ng.Session(ng.deck(header, [netlist], seed=None), folder, "yield") as s:
+        part = SimulatedPart(s)
+        measure = part.measure_at(vdd, temp)
+        result = trim(measure)
+        before = offset_before(measure)
+        cpu = s.cpu_seconds()
+        readings = s.readings
+    _print("offset_before_mv", before)
+    if result.code is not None:
+        _print("code", result.code)
+        _print("offset_mv", result.offset_mv)
+    _print("trimmed_ok", 1 if result.ok else 0)
+    if not result.ok:
+        _note(f"trim failed at {vdd} V, {temp} C: {result.reason}")
+    _note(f"{readings} readings, ngspice CPU {cpu:.1f} s ({cpu / max(readings, 1):.2f} s a reading with the load)")
+    return 0
+
+
+def bench_worst() -> int:
+    from . import ngspice as ng
+    header, netlist, folder, vdd, temp = _signoff_inputs()
+    sample = int(_env("SIGNOFF_SEED"))
+    seeds = [SEED_STRIDE * sample + i for i in range(1, WORST_SEEDS + 1)]
+    cpu, readings = 0.0, 0
+    before, caches = {}, {}
+    for seed in seeds:
+        with ng.Session(ng.deck(header, [netlist], seed=seed), folder / f"seed{seed}", "offset") as s:
+            part = SimulatedPart(s)
+            before[seed] = offset_before(part.measure_at(TRIM_VDD, TRIM_TEMP))
+            caches[seed] = part.cache
+            cpu += s.cpu_seconds()
+            readings += s.readings
+    if len({round(v, 6) for v in before.values()}) < len(seeds) // 2:
+        raise ng.NgspiceError("offsets before trim nearly all equal: the seeds draw no mismatch")
+    worst = sorted(seeds, key=lambda s: (-abs(before[s]), s))[:WORST_TRIMMED]
+    after_27, after_corner, failures = [], [], 0
+    for rank, seed in enumerate(worst, 1):
+        with ng.Session(ng.deck(header, [netlist], seed=seed), folder / f"seed{seed}", "trim") as s:
+            part = SimulatedPart(s, caches[seed])
+            result = trim(part.measure_at(TRIM_VDD, TRIM_TEMP))
+            # a part whose trim fails keeps the code the search ended on, or code 16 if it never ran
+            code = result.code if result.code is not None else 16
+            at_27 = part.measure_at(TRIM_VDD, TRIM_TEMP)(code).offset_mv
+            at_corner = part.measure_at(vdd, temp)(code).offset_mv
+            cpu += s.cpu_seconds()
+            readings += s.readings
+        after_27.append(at_27)
+        after_corner.append(at_corner)
+        _print(f"seed_{rank}", seed)
+        _print(f"offset_before_{rank}_mv", before[seed])
+        _print(f"code_{rank}", code)
+        _print(f"offset_27c_{rank}_mv", at_27)
+        _print(f"offset_{rank}_mv", at_corner)
+        if not result.ok:
+            failures += 1
+            _note(f"seed {seed}: trim failed at {TRIM_VDD} V, {TRIM_TEMP} C: {result.reason}")
+    _print("offset_before_mv", max(abs(v) for v in before.values()))
+    _print("offset_27c_mv", max(abs(v) for v in after_27))
+    _print("offset_mv", max(abs(v) for v in after_corner))
+    _print("trim_failures", failures)
+    _note(f"{len(seeds)} seeds {seeds[0]}..{seeds[-1]}; {readings} readings, ngspice CPU {cpu:.1f} s")
+    return 0
+
+
+# --- the tester run -----------------------------------------------------------------------
+
+def _own_header(folder: Path, process: str, seed: int | None) -> tuple[Path, Path]:
+    """Header and cells for a run outside signoff: the kit's models at process (with its mismatch
+    libraries when a seed is given), 27 C, 1.2 V, the project's ngspice options; the leaf cells."""
+    from . import ngspice as ng
+    root = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
+    if not root.is_dir():
+        raise SystemExit(f"noshold.trim: {root}: no such folder (PDK_ROOT)")
+    rc = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
+    mm = "_mismatch" if seed is not None else ""
+    config = tomllib.loads((ng.ROOT / "signoff/noshold.toml").read_text())
+    options = config.get("spice", {}).get("options", "")
+    lines = [f"* {process}, {TRIM_VDD} V, {TRIM_TEMP:g} C (noshold.trim tester)",
+             f".lib {root}/cornerMOSlv.lib mos_{process}{mm}",
+             f".lib {root}/cornerRES.lib res_{rc}{mm}",
+             f".lib {root}/cornerCAP.lib cap_{rc}{mm}",
+             f".option seed={seed or 1} {options}", f".temp {TRIM_TEMP:g}", f".param vdd={TRIM_VDD}"]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    cells = folder / "cells.spice"
+    cells.write_text("".join((ng.ROOT / f"ip/{c}.sp").read_text() for c in ng.LEAF_CELLS))
+    return header, cells
+
+
+def tester(out: Path, process: str, seed: int | None, folder: Path) -> int:
+    from . import ngspice as ng
+    out, folder = Path(out), Path(folder).resolve()
+    if out.exists():
+        out.unlink()          # a failed run must leave no code behind, old or new
+    header, cells = _own_header(folder, process, seed)
+    try:
+        with ng.Session(ng.deck(header, [cells], seed=None), folder, "tester") as s:
+            part = SimulatedPart(s)
+            result = trim(part.measure_at(TRIM_VDD, TRIM_TEMP))
+    except ng.NgspiceError as e:
+        print(f"noshold.trim tester: measurement failed: {e}; no code written", file=sys.stderr)
+        return 3
+    if not result.ok:
+        print(f"noshold.trim tester: FAIL: {result.reason}; no code written", file=sys.stderr)
+        return 1
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(f"{result.code}\n")
+    tmp.replace(out)
+    print(f"noshold.trim tester: PASS: code {result.code} (trim4..trim0 = {result.code:05b}), "
+          f"offset {result.offset_mv:+.3f} mV; written to {out}")
+    return 0
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python3 -m noshold.trim", description=__doc__.split("\n")[0])
+    sub = p.add_subparsers(dest="command", required=True)
+    b = sub.add_parser("bench", help="a signoff command bench (environment from signoff)")
+    b.add_argument("which", choices=["yield", "worst"])
+    t = sub.add_parser("tester", help="trim one part at 27 C, 1.2 V and write its code")
+    t.add_argument("--out", required=True, type=Path, help="file for the code (written only on PASS)")
+    t.add_argument("--process", choices=["tt", "ss", "ff"], default="tt",
+                   help="simulated part: the kit's process corner (default tt)")
+    t.add_argument("--seed", type=int, default=None, help="simulated part: a mismatch seed (default: none)")
+    t.add_argument("--dir", type=Path, default=Path("build/trim_tester"), help="working folder")
+    a = p.parse_args(argv)
+    from .ngspice import NgspiceError
+    try:
+        if a.command == "bench":
+            return bench_yield() if a.which == "yield" else bench_worst()
+        return tester(a.out, a.process, a.seed, a.dir)
+    except NgspiceError as e:
+        print(f"noshold.trim: simulation failed: {e}", file=sys.stderr)
+        return 3
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+"""The trim search (noshold/trim.py) on a fake part: tests/cases/trim/search.json, an exhaustive
+sweep against a brute-force best code, and the tester run's exit codes and file (review R10)."""
+
+import json
+import math
+import os
+
+import pytest
+
+from noshold import trim
+from noshold import ngspice as ng
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "trim", "search.json")
+
+
+def load_cases():
+    with open(CASES) as f:
+        data = json.load(f)
+    return [{**data["defaults"], **case} for case in data["cases"]]
+
+
+def _number(x):
+    return float(x) if isinstance(x, (int, float)) or x in ("nan", "inf", "-inf") else x
+
+
+class FakePart:
+    """offset(code) = sign * (native - lsb * (code - 15.5)) + step (codes above step_after)."""
+
+    def __init__(self, native_mv=0.0, lsb_mv=0.55, sign=1, cm_v=0.624, gain=0.986,
+                 step_after=None, step_mv=0.0, bad=None, **_):
+        self.native, self.lsb, self.sign = native_mv, lsb_mv, sign
+        self.cm, self.gain, self.step_after, self.step = cm_v, gain, step_after, step_mv
+        self.bad = bad
+        self.calls = []
+
+    def offset(self, code):
+        o = self.sign * (self.native - self.lsb * (code - 15.5))
+        if self.step_after is not None and code > self.step_after:
+            o += self.step
+        return o
+
+    def __call__(self, code):
+        assert isinstance(code, int) and 0 <= code <= 31, code
+        self.calls.append(code)
+        r = trim.Reading(self.offset(code), self.cm, self.gain)
+        if self.bad and self.bad["code"] == code:
+            if "garbled" in self.bad:
+                return self.bad["garbled"]
+            fields = {k: _number(v) for k, v in self.bad.items() if k in ("offset_mv", "cm_v", "gain")}
+            r = trim.Reading(**{**r.__dict__, **fields})
+        return r
+
+
+@pytest.mark.parametrize("case", load_cases(), ids=lambda c: c["name"])
+def test_case(case):
+    part = FakePart(**case)
+    result = trim.trim(part)
+    expect = case["expect"]
+    assert result.ok == expect["ok"], result.reason
+    if expect["ok"]:
+        assert result.reason == ""
+        assert result.code == expect["code"]
+        assert result.offset_mv == pytest.approx(expect["offset_mv"], abs=1e-9)
+        assert result.code not in (0, 31) and abs(result.offset_mv) <= trim.LIMIT_MV
+    else:
+        assert expect["reason"] in result.reason
+    assert len(set(part.calls)) == len(part.calls), "a code was read twice"
+    assert len(part.calls) <= 10, "more readings than the CPU budget allows"
+
+
+def test_sweep_against_brute_force():
+    """Every native offset across the range, in 0.01 mV steps: the search finds the code of least
+    abs(offset) that a reading of all 32 codes would, or refuses exactly where that one fails."""
+    for i in range(-900, 901):
+        part = FakePart(native_mv=i / 100)
+        result = trim.trim(part)
+        offsets = {c: part.offset(c) for c in range(32)}
+        if offsets[0] > 0 > offsets[31]:
+            best = min(range(32), key=lambda c: (abs(offsets[c]), c))
+            assert result.code == best, (i, result)
+            assert result.ok == (best not in (0, 31) and abs(offsets[best]) <= trim.LIMIT_MV), (i, result)
+        else:
+            assert not result.ok and result.code is None, (i, result)
+
+
+@pytest.mark.parametrize("lsb", [0.45, 0.6])
+def test_sweep_lsb_ends(lsb):
+    """At both ends of the LSB budget every offset within the range trims to half an LSB."""
+    for i in range(-700, 701, 7):
+        result = trim.trim(FakePart(native_mv=i / 100, lsb_mv=lsb))
+        assert result.ok, (i, result.reason)
+        assert abs(result.offset_mv) <= lsb / 2 + 1e-12
+
+
+def test_failed_simulation_passes_through():
+    def measure(code):
+        raise ng.NgspiceError("timestep too small")
+    with pytest.raises(ng.NgspiceError):
+        trim.trim(measure)
+
+
+def test_offset_before_is_the_middle():
+    part = FakePart(native_mv=1.234)
+    assert trim.offset_before(part) == pytest.approx(1.234)
+
+
+# --- the simulated part and the tester run, on a fake ngspice session ---------------------
+
+class FakeSession:
+    """Stands in for noshold.ngspice.Session: raw readings of a FakePart through a gain."""
+    made = []
+
+    def __init__(self, part, fail_at=None, gain=0.986, cm=0.624):
+        self.part, self.fail_at, self.gain, self.cm = part, fail_at, gain, cm
+        self.readings = 0
+        self.asked = []
+
+    def reading(self, code, vid, vdd, temp):
+        self.asked.append((code, vid, vdd, temp))
+        if code == self.fail_at:
+            raise ng.NgspiceError("simulation failed")
+        self.readings += 1
+        vos = self.gain * (self.part.offset(code) * 1e-3 + vid)
+        return ng.Reading(vos, self.cm, 14.9e-9, 27.7e-9, 1.0)
+
+    def cpu_seconds(self):
+        return float(self.readings)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+def test_simulated_part_refers_to_the_input():
+    s = FakeSession(FakePart(native_mv=2.0), gain=0.9)
+    part = trim.SimulatedPart(s)
+    m = part.measure_at(1.2, 27.0)
+    r = m(19)
+    assert r.gain == pytest.approx(0.9)
+    assert r.offset_mv == pytest.approx(0.075)
+    m(19)
+    assert s.asked.count((19, 0.0, 1.2, 27.0)) == 1, "a cached reading was simulated again"
+    assert (16, trim.VID_GAIN, 1.2, 27.0) in s.asked
+
+
+def _run_tester(tmp_path, monkeypatch, session, old=None):
+    out = tmp_path / "code.txt"
+    if old is not None:
+        out.write_text(old)
+    monkeypatch.setattr(trim, "_own_header", lambda folder, process, seed: (tmp_path / "h", tmp_path / "c"))
+    monkeypatch.setattr(ng, "deck", lambda *a, **k: "")
+    monkeypatch.setattr(ng, "Session", lambda *a, **k: session)
+    rc = trim.tester(out, "tt", None, tmp_path)
+    return rc, out
+
+
+def test_tester_writes_the_code(tmp_path, monkeypatch):
+    rc, out = _run_tester(tmp_path, monkeypatch, FakeSession(FakePart(native_mv=2.0)))
+    assert rc == 0
+    assert out.read_text() == "19\n"
+
+
+@pytest.mark.parametrize("part,session_kw", [
+    (FakePart(native_mv=9.0), {}),                  # beyond the range
+    (FakePart(native_mv=2.0, sign=-1), {}),         # reversed DAC
+    (FakePart(native_mv=8.4), {}),                  # final code 31
+    (FakePart(native_mv=1.0), {"cm": 0.227}),       # no bias
+], ids=["range", "reversed", "code31", "nobias"])
+def test_tester_check_fails_writes_nothing(tmp_path, monkeypatch, part, session_kw):
+    rc, out = _run_tester(tmp_path, monkeypatch, FakeSession(part, **session_kw), old="7\n")
+    assert rc == 1
+    assert not out.exists(), "an old code survived a failed trim"
+
+
+def test_tester_simulation_fails_writes_nothing(tmp_path, monkeypatch):
+    rc, out = _run_tester(tmp_path, monkeypatch, FakeSession(FakePart(native_mv=2.0), fail_at=24))
+    assert rc == 3
+    assert not out.exists()
+
+
+def test_bench_yield_prints_failed_trim(tmp_path, monkeypatch, capsys):
+    """A failed check prints trimmed_ok = 0 and exits 0; only a failed simulation exits non-zero."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(ng, "deck", lambda *a, **k: "")
+    monkeypatch.setattr(ng, "Session", lambda *a, **k: FakeSession(FakePart(native_mv=9.0)))
+    assert trim.main(["bench", "yield"]) == 0
+    out = capsys.readouterr().out
+    assert "trimmed_ok = 0" in out and "above the trim range" in out
+    assert "\ncode = " not in out
+    monkeypatch.setattr(ng, "Session", lambda *a, **k: FakeSession(FakePart(native_mv=2.0), fail_at=24))
+    assert trim.main(["bench", "yield"]) == 3
+    assert "trimmed_ok" not in capsys.readouterr().out
