@@ -4,10 +4,11 @@
 .subckt nsh_core inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss
 xswp inp hp phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
 xswn inn hn phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
-* hold capacitors: CH = 2 pF each (36.5 um x 36.5 um at 1.5 fF/um2), top plate on the hold node,
-* bottom plate (and its substrate parasitic) on vss. kT/C: sqrt(2kT/CH) = 70 uV diff at 85 C.
-xchp hp vss cap_cmim w=36.5u l=36.5u
-xchn hn vss cap_cmim w=36.5u l=36.5u
+* hold capacitors: CH = 3 pF each (44.7 um x 44.7 um at 1.5 fF/um2), top plate on the hold node,
+* bottom plate (and its substrate parasitic) on vss. kT/C: sqrt(2kT/CH) = 57 uV diff at 85 C.
+* Raised from the plan's 2 pF because the noise row's margin was under 10 % (R2, design notes).
+xchp hp vss cap_cmim w=44.7u l=44.7u
+xchn hn vss cap_cmim w=44.7u l=44.7u
 xbfp hp outp vdd vss vb nsh_follower
 xbfn hn outn vdd vss vb nsh_follower
 * estimated wire loads of the hold nodes until drawn (switch to capacitor to follower, 30 um)

@@ -14,6 +14,11 @@ xmsf  vss  in   out  out sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225
 * (2 fingers: ratio 15). 1.2 uA/um puts it at gm/ID 12 at ss, -40 C: VSD_sat about 0.14 V.
 * (First cut had 15 fingers at 2.4 uA/um: R1 margin 25 mV at ss_cold, ibias +20 %; design notes.)
 xmcs  out  vb   vdd  vdd sg13_lv_pmos w=150u l=1u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
+* output capacitor (cap_cmim 31.6 um x 31.6 um = 1.5 pF): with the ADC's 1 pF, C_L about 2.8 pF
+* sets the followers' sampled noise in hold (kT/C_L times the noise factor, about 2 here with mcs
+* as noisy as msf): without it the noise row read 179 uV at tt, 85 C (design notes). tau =
+* 2.8 pF / 2.4 mS = 1.17 ns, inside the 1.2 ns of the settling budget.
+xcout out  vss cap_cmim w=31.6u l=31.6u
 * estimated wire load of the output until the core is drawn (Metal2, about 40 um)
 cwout out  vss 6f
 .ends nsh_follower

@@ -36,6 +36,8 @@ MOVE_FACTOR = 20.0        # the input must move by this times the flatness toler
 MIN_MOVING = 0.5          # share of windows in which the input must move
 MAX_SKEW = 0.2e-9         # s: gp and gn falls
 MAX_CLK_DELAY = 2.0e-9    # s: clk pin fall to gate fall
+END_FRAC = 0.2            # a hold ends where a gate, rising again, passes END_FRAC x level
+                          # (0.1 vdd): the track starts before the mid level at slow corners
 
 
 class NotHeldError(MeasurementError):
@@ -114,10 +116,19 @@ class Hold:
         return self.interval.edge
 
 
+def _rise_start(t, gate, rise: float, low: float) -> float:
+    """The last time before `rise` (a rise through the mid level) at which gate rose through low."""
+    r = crossings(t, gate, low, "rise")
+    r = r[r <= rise]
+    return float(r[-1]) if len(r) else rise
+
+
 def pair_intervals(rec: dict, level: float) -> list[Interval]:
     """All complete holds of the pair, taken from gp's falls; each gets gn's nearest fall and ends
-    at the earlier of the two gates' next rises. Unchecked: assert_held checks them."""
+    at the earlier of the two gates' next rises, taken where the rising gate passes END_FRAC x
+    level. Unchecked: assert_held checks them."""
     t = rec["time"]
+    low = END_FRAC * level
     p = hold_intervals(t, rec["gp"], level)
     n_falls = falling_edges(t, rec["gn"], level)
     n_rises = rising_edges(t, rec["gn"], level)
@@ -131,7 +142,8 @@ def pair_intervals(rec: dict, level: float) -> list[Interval]:
         r = np.searchsorted(n_rises, fn, side="right")
         if r >= len(n_rises):
             continue                      # gn's hold is not complete in the record
-        out.append(Interval(float(fp), float(fn), float(min(rp, n_rises[r]))))
+        end = min(_rise_start(t, rec["gp"], rp, low), _rise_start(t, rec["gn"], n_rises[r], low))
+        out.append(Interval(float(fp), float(fn), end))
     return out
 
 

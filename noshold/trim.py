@@ -179,10 +179,14 @@ class SimulatedPart:
 
 # --- decks, environment -------------------------------------------------------------------
 
+class SetupError(RuntimeError):
+    """A missing input (environment, file, kit): nothing can be measured; exits 3."""
+
+
 def _env(name: str) -> str:
     value = os.environ.get(name)
     if not value:
-        raise SystemExit(f"noshold.trim: {name} is not set (run by signoff, or see --help)")
+        raise SetupError(f"{name} is not set (run by signoff, or see --help)")
     return value
 
 
@@ -192,7 +196,7 @@ def _signoff_inputs():
     folder = Path(_env("SIGNOFF_DIR"))
     for p in (header, netlist):
         if not p.is_file():
-            raise SystemExit(f"noshold.trim: {p}: no such file")
+            raise SetupError(f"{p}: no such file")
     return header, netlist, folder, float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_TEMP"))
 
 
@@ -255,14 +259,12 @@ def bench_worst() -> int:
             readings += s.readings
         after_27.append(at_27)
         after_corner.append(at_corner)
-        _print(f"seed_{rank}", seed)
-        _print(f"offset_before_{rank}_mv", before[seed])
         _print(f"code_{rank}", code)
-        _print(f"offset_27c_{rank}_mv", at_27)
-        _print(f"offset_{rank}_mv", at_corner)
+        _note(f"rank {rank}: seed {seed}, offset before trim {before[seed]:+.4f} mV; code {code}: "
+              f"{at_27:+.4f} mV at {TRIM_VDD} V, {TRIM_TEMP:g} C, {at_corner:+.4f} mV at {vdd} V, {temp:g} C")
         if not result.ok:
             failures += 1
-            _note(f"seed {seed}: trim failed at {TRIM_VDD} V, {TRIM_TEMP} C: {result.reason}")
+            _note(f"seed {seed}: trim failed at {TRIM_VDD} V, {TRIM_TEMP:g} C: {result.reason}")
     _print("offset_before_mv", max(abs(v) for v in before.values()))
     _print("offset_27c_mv", max(abs(v) for v in after_27))
     _print("offset_mv", max(abs(v) for v in after_corner))
@@ -279,7 +281,7 @@ def _own_header(folder: Path, process: str, seed: int | None) -> tuple[Path, Pat
     from . import ngspice as ng
     root = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/models")
     if not root.is_dir():
-        raise SystemExit(f"noshold.trim: {root}: no such folder (PDK_ROOT)")
+        raise SetupError(f"{root}: no such folder (PDK_ROOT)")
     rc = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
     mm = "_mismatch" if seed is not None else ""
     config = tomllib.loads((ng.ROOT / "signoff/noshold.toml").read_text())
@@ -302,12 +304,12 @@ def tester(out: Path, process: str, seed: int | None, folder: Path) -> int:
     out, folder = Path(out), Path(folder).resolve()
     if out.exists():
         out.unlink()          # a failed run must leave no code behind, old or new
-    header, cells = _own_header(folder, process, seed)
     try:
+        header, cells = _own_header(folder, process, seed)
         with ng.Session(ng.deck(header, [cells], seed=None), folder, "tester") as s:
             part = SimulatedPart(s)
             result = trim(part.measure_at(TRIM_VDD, TRIM_TEMP))
-    except ng.NgspiceError as e:
+    except (ng.NgspiceError, SetupError) as e:
         print(f"noshold.trim tester: measurement failed: {e}; no code written", file=sys.stderr)
         return 3
     if not result.ok:
@@ -338,7 +340,7 @@ def main(argv=None) -> int:
         if a.command == "bench":
             return bench_yield() if a.which == "yield" else bench_worst()
         return tester(a.out, a.process, a.seed, a.dir)
-    except NgspiceError as e:
+    except (NgspiceError, SetupError) as e:
         print(f"noshold.trim: simulation failed: {e}", file=sys.stderr)
         return 3
 

@@ -49,6 +49,9 @@ def gate(t) -> np.ndarray:
 
 FIRST_EDGE = CLK_RISE + PERIOD / 2 + GATE_FALL             # 14.8 ns
 HOLD_LEN = PERIOD / 2 + GATE_RISE - GATE_FALL              # 12.6 ns: gate fall to gate rise
+# where timebase ends a hold: the rising gate passes END_FRAC x vdd/2 (0.1 vdd), 0.08 ns before
+# its mid level on these linear 0.2 ns edges
+HOLD_END = HOLD_LEN - (0.5 - 0.5 * 0.2) * GATE_EDGE
 
 
 def hold_edges(t_end: float) -> np.ndarray:

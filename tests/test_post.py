@@ -153,7 +153,7 @@ def test_settle_prints_error_and_slope(tmp_path):
     rec = synth.step_record(e0=0.0, ramp=2e3)                    # +2 uV/ns through the hold
     synth.write_dat(tmp_path / "settle.dat", rec)
     got = dict(post.figures("settle", env(tmp_path)))
-    w1 = synth.STEP_EDGE + synth.HOLD_LEN - tb.GUARD
+    w1 = synth.STEP_EDGE + synth.HOLD_END - tb.GUARD
     assert got["slope_uv_per_ns"] == pytest.approx(2.0, rel=1e-4)
     assert got["settle_error_mv"] == pytest.approx(2e3 * (w1 - 1e-9 - synth.STEP_EDGE - 8e-9) * 1e3,
                                                    rel=1e-4)
@@ -166,7 +166,7 @@ def test_droop_reads_a_known_ramp(tmp_path):
     got = dict(post.figures("droop", env(tmp_path)))
     edges = synth.hold_edges(T_END)[-16:]
     shape = np.abs(np.sin(2 * np.pi * post.DROOP_FIN * (edges - 0.35e-9)))
-    span = synth.HOLD_LEN - tb.GUARD - 8e-9                    # from 8 ns after the edge
+    span = synth.HOLD_END - tb.GUARD - 8e-9                    # from 8 ns after the edge
     assert post.DROOP_FROM == 8e-9
     assert got["droop_mv"] == pytest.approx(rate * shape.max() * span * 1e3, rel=1e-4)
     assert got["droop_mv"] > 0.015

@@ -47,7 +47,7 @@ def test_known_ramp_reads_its_slope():
 
 def test_slope_is_read_over_the_last_4_5_ns():
     s = settle.settling(step_record(e0=5e-3, tau=2e-9), VDD)
-    end = EDGE + synth.HOLD_LEN - tb.GUARD
+    end = EDGE + synth.HOLD_END - tb.GUARD
     t = np.linspace(end - 4.5e-9, end, 20001)
     expect = np.polyfit(t - EDGE, 5e-3 * np.exp(-(t - EDGE) / 2e-9), 1)[0]
     assert s.slope == pytest.approx(expect, rel=1e-3)

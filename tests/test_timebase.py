@@ -23,7 +23,7 @@ def test_holds_edges_and_samples_of_a_good_record():
     expect = 0.98 * 0.3 * np.sin(2 * np.pi * F * (edges - 0.35e-9)) + 2e-3
     assert np.allclose([h.sample for h in holds], expect, atol=1e-9)
     # the window is the last 2 ns before the gates rise, less the guard
-    assert holds[0].window[1] == pytest.approx(edges[0] + synth.HOLD_LEN - tb.GUARD, abs=1e-13)
+    assert holds[0].window[1] == pytest.approx(edges[0] + synth.HOLD_END - tb.GUARD, abs=1e-13)
 
 
 def test_clk_pin_inverted_fails():

@@ -85,8 +85,9 @@ def test_sweep_against_brute_force():
 
 @pytest.mark.parametrize("lsb", [0.45, 0.6])
 def test_sweep_lsb_ends(lsb):
-    """At both ends of the LSB budget every offset within the range trims to half an LSB."""
-    for i in range(-700, 701, 7):
+    """At both ends of the LSB budget (0.45 to 0.6 mV) every offset within +-6.7 mV (the range asked
+    is +-6.75 mV) trims to half an LSB."""
+    for i in range(-670, 671, 5):
         result = trim.trim(FakePart(native_mv=i / 100, lsb_mv=lsb))
         assert result.ok, (i, result.reason)
         assert abs(result.offset_mv) <= lsb / 2 + 1e-12
@@ -197,3 +198,15 @@ def test_bench_yield_prints_failed_trim(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(ng, "Session", lambda *a, **k: FakeSession(FakePart(native_mv=2.0), fail_at=24))
     assert trim.main(["bench", "yield"]) == 3
     assert "trimmed_ok" not in capsys.readouterr().out
+
+
+def test_missing_inputs_exit_3(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main(["bench", "yield"]) == 3
+    assert trim.main(["bench", "worst"]) == 3
+    out = tmp_path / "code.txt"
+    out.write_text("7\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert trim.main(["tester", "--out", str(out), "--dir", str(tmp_path / "run")]) == 3
+    assert not out.exists()
