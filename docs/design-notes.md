@@ -24,3 +24,71 @@ that the plan asked to record. Figures name the run that made them; all are from
 - Fix: five inverters in each chain. The same bench then printed 0.217 ns (tt), 0.136 ns
   (ff_hot) and 0.134 ns at ff, 1.32 V, -40 C (`--corner ff_hot --at temp=-40`, the R11 crossing);
   phi1 stays high 12.2 to 12.3 ns (>= 11 ns).
+
+## Boost capacitor drained at the hold edge; cb below vss (R12)
+
+- Seen: `signoff sim signoff/noshold.toml oxide_alt --corner ff_hot` (each input alternating between
+  0 and 0.40 V on successive samples) printed vg_max_v = 1.671 (limit 1.65): mn saw phi1 against
+  its source cb at -0.50 V. The waveforms (every node in oxide_alt.raw) showed ct falling from 1.14
+  to 0.53 V and cb to -0.50 V within 0.2 ns of the hold edge.
+- Cause: phi1b, one inverter after phi1, started the gate discharge before mpp (0.3 um / 0.2 um)
+  had pulled p up to ct, so mt was still on and moff discharged the boost capacitor with the gate.
+- Fix: mpp 1 um / 0.13 um (p rises in about 50 ps); phi1b made non-overlapping with phi1 in
+  nsh_clockgen (a NOR of n1 and phi1 delayed two stages: it falls before phi1 rises and rises two
+  stages after phi1 falls).
+
+## cb below vss at the start of track (R12)
+
+- Seen: with the hold edge mended, the same bench still showed cb at -0.54 V and then -0.34 V,
+  now at the start of each track (vg_max_v = 1.84, then 1.62).
+- Cause: when mt connects the charged capacitor to the gate, cb floats until the gate is high
+  enough for mb; the gate's first charge comes from the floating pair, which drops below vss.
+  The discharge path (phi1b) also still overlapped phi1's rise by a stage.
+- Fix: xmbp (NMOS, gate phi1, 2 um) ties cb to vin as soon as phi1 rises; phi1b falls a stage
+  before phi1 rises (the NOR above). cb then dips to -0.25 V at most (ff_hot), and vg_max_v read
+  1.53 V.
+
+## Kick on a clock-generator node (R12)
+
+- Seen: after those fixes the worst gate in the same run was a4 (input of the phi1b NOR) at
+  0.27 V below vss: abs(VGD) 1.586 V on xa4's NMOS.
+- Cause: a4 drove the NOR's inner series PMOS, whose gate-drain capacitance sits on phi1b, from a
+  unit inverter.
+- Fix: a4 on the NOR's outer PMOS and xa4 at size 4.
+
+## Drain-source above the supply in the switch's top-plate PMOS (R12)
+
+- Seen: oxide_alt at ff_hot, supply less the largest abs(VDS): -407 mV, on mt (ct at vin + k vdd,
+  up to 1.73 V, against the discharged gate at 0 V, between the hold edge and phi2's rise).
+- Cause: in this bootstrap topology mt alone stands between the boosted top plate and the
+  discharged gate.
+- Fix: xmq, a PMOS in series with mt, gate on cb, well on ct: in hold it holds their middle node
+  at cb + abs(VT), so each sees about half. The core's margin then read -41 mV (mn, at the edges
+  of the boost recharge: ct overshoots vdd while cb sits a little below vss). Still unmet: listed
+  in signoff/pending (noshold:spec:core_vds). The clock generator's NOR stack nodes overshoot the
+  rails by up to 0.19 V at their edges (printed as vds_margin_macro_mv, not judged).
+
+## Noise over the limit; hold capacitor decision (R2)
+
+- Seen: `signoff sim signoff/noshold.toml noise --corner tt --at temp=85` printed noise_uv = 179.2
+  (ss_hot 183.0, ff_hot 181.5; all .noise estimates on the schematic), against 150. The followers
+  gave 159 uV in hold against a budget of 107 uV: the current source mcs is as noisy as msf (noise
+  factor about 2, not the 1.5 of the plan), and the R1 widening of mcs added about 8 uV.
+- Attempts (each one run of the same bench at tt, 85 C): CH = 3 pF alone, 166.9 uV; an extra
+  1 pF at each output, 147.2 uV (2 % margin); cap_cmim 1.2 pF at each output in nsh_follower,
+  143.5 uV (4 % margin).
+- Fix: cap_cmim 1.5 pF at each follower output (C_L about 2.8 pF, tau about 1.17 ns at tt) and,
+  as R2 asks when the margin is under 10 %, CH raised from 2 to 3 pF: 125.9 uV at tt, 85 C (16 %
+  margin). The figures at ss_hot and ff_hot are those of the first full run (below).
+
+## Reading window ran into the next track at ss_cold
+
+- Seen: `signoff sim signoff/noshold.toml settle --corner ss_cold`: the post refused the record,
+  "output moves 0.0513 LSB over the window (max 0.05 LSB)".
+- Cause: at ss_cold the switch gate takes about 0.3 ns to rise to vdd/2, and xmbp (gate phi1)
+  kicks the inputs before that; the window ended 0.1 ns before the gate's mid level, inside the
+  start of the next track. (A slow start-up of the bias node vb, about 70 ns from the DC point
+  behind the sources' 2.4 pF of gate, was found on the way: the bias filter went from 39 to
+  10 kohm and the settle bench's step moved to 252 ns; neither mended the reading.)
+- Fix: noshold/timebase.py ends a hold where a gate, rising again, passes 0.1 vdd. The same
+  record then read settle_error_mv = 0.00065.
