@@ -6,10 +6,11 @@
 * diode's 1/gm of about 8 kohm: tau about 18 ns, a corner near 9 MHz)
 * keeps the diode's noise out of the follower currents above about 4 MHz.
 * vb_n: NMOS diode for the trim DAC's unit sinks; mpn mirrors 1:1 from the PMOS diode (10 uA) and
-* the NMOS diode is 16 DAC units wide (unit current 10 uA / 16 = 0.63 uA: LSB 2*Iu/gm_sf, about 0.55 mV).
+* the NMOS diode is 12 DAC units wide (unit current 10 uA / 12 = 0.83 uA: LSB 2*Iu/gm_sf, about
+* 0.55 mV with gm_sf about 3.2 mS at 200 uA).
 .subckt nsh_bias ibias vb vb_n vdd vss
 * PMOS reference diode: two 5 um x 1 um fingers, the unit of the follower current sources
-* (each source has 30: 150 uA from 10 uA).
+* (each source has 40: 200 uA from 10 uA).
 xmdp  ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * filter: rppd 0.5 um x 19.2 um (38 squares of 260 ohm = 10 kohm) and 1 pF to vdd (25.8 um
 * square). A kick on vb (the outputs' start-up jump, through the sources' Cgd) must die out within
@@ -19,8 +20,8 @@ xrf   ibias vb  vss rppd w=0.5u l=19.2u
 xcf   vdd   vb  cap_cmim w=25.8u l=25.8u
 * mirror into the DAC bias: same as the diode (10 uA)
 xmpn  vb_n  ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* NMOS diode: 16 fingers of the DAC unit (0.5 um x 8 um), so vb_n sets 0.63 uA a unit
-xmdn  vb_n  vb_n vss vss  sg13_lv_nmos w=8u l=8u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u
+* NMOS diode: 12 fingers of the DAC unit (0.5 um x 8 um), so vb_n sets 0.83 uA a unit
+xmdn  vb_n  vb_n vss vss  sg13_lv_nmos w=6u l=8u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
 * estimated wire loads until drawn
 cwvb  vb    vss 10f
 cwvbn vb_n  vss 5f

@@ -2,7 +2,7 @@
 * Hand-written schematic, sg13_lv devices. Junction areas from ip/junctions.py.
 *
 * 31 separate NMOS unit sinks (no m=, so each draws its own mismatch) on vb_n from nsh_bias,
-* about 0.63 uA each. Bit k steers its 2^k units to outp (trimk = 1) or to outn (trimk = 0),
+* about 0.83 uA each. Bit k steers its 2^k units to outp (trimk = 1) or to outn (trimk = 0),
 * so a code c sinks c units from outp's follower and 31 - c from outn's: each code step moves one
 * unit from one follower's current to the other's, an input-referred step of about
 * 2*Iu/(gm_sf*A) = 0.55 mV. The middle of the range lies between codes 15 and 16.

@@ -92,3 +92,16 @@ that the plan asked to record. Figures name the run that made them; all are from
   10 kohm and the settle bench's step moved to 252 ns; neither mended the reading.)
 - Fix: noshold/timebase.py ends a hold where a gate, rising again, passes 0.1 vdd. The same
   record then read settle_error_mv = 0.00065.
+
+## Held outputs still settling at the end of hold at ss_hot
+
+- Seen: `signoff sim signoff/noshold.toml sfdr --corner ss_hot` (with the 1.5 pF output
+  capacitors above and 150 uA a follower): the post refused 52 of 64 holds, the output moving
+  0.05 to 0.08 LSB over the reading window. The output settled after each hold edge with a time
+  constant near 2 ns, from the 20 mV or so by which it lags a near-Nyquist input in track.
+- Cause: tau = C_L / gm_sf over the 1.2 ns budget at ss_hot once C_L grew to about 2.8 pF.
+- Fix: followers at 200 uA (msf 54 fingers, mcs 40 fingers: the same current densities, so VSG,
+  VSD_sat and the R1 margin stay), and the DAC unit raised to 0.83 uA (NMOS diode of 12 units) so
+  that the trim step stays near 0.55 mV. Runs after the change: sfdr at ss_hot 66.3 dB (HD3
+  -66.3 dBc), headroom at ss_cold 65.9 mV, trimdac at tt 0.548 mV a step, power at tt 0.568 mW,
+  noise at ss_hot, 85 C 130 uV (all schematic; `signoff sim ... --corner C`).
