@@ -20,8 +20,8 @@ xrf   ibias vb  vss rppd w=0.5u l=19.2u
 xcf   vdd   vb  cap_cmim w=25.8u l=25.8u
 * mirror into the DAC bias: same as the diode (10 uA)
 xmpn  vb_n  ibias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* NMOS diode: 12 fingers of the DAC unit (0.5 um x 8 um), so vb_n sets 0.83 uA a unit
-xmdn  vb_n  vb_n vss vss  sg13_lv_nmos w=6u l=8u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
+* NMOS diode: 12 fingers of the DAC unit (0.5 um x 16 um), so vb_n sets 0.83 uA a unit
+xmdn  vb_n  vb_n vss vss  sg13_lv_nmos w=6u l=16u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
 * estimated wire loads until drawn
 cwvb  vb    vss 10f
 cwvbn vb_n  vss 5f

@@ -48,15 +48,15 @@ BITS = 5
 MID = (15, 16)                 # the middle of the range lies between these codes
 LIMIT_MV = 0.6                 # trimmed offset, input-referred (rows offset_trimmed_27c, trim_yield)
 
-# Output common mode with the bias present, V. Simulated at code 0 and 31, no mismatch draw beyond
-# sample 1, 27 C: 0.575 (ff), 0.624 (tt), 0.672 (ss) at 1.08 to 1.32 V; over -40 to 85 C 0.540 (ff,
-# 85 C) to 0.698 (ss, -40 C); ibias -20 % / +20 % moves it by -13 / +11 mV. With no bias current it
-# is 0.22 to 0.24 V (the followers starve), with 10 % of it 0.47 (ff) to 0.57 V (ss). The window
-# keeps about 60 mV to every working case and refuses a missing bias.
+# Output common mode with the bias present, V (trials through noshold/ngspice.py, schematic,
+# mismatch sample 1, codes 0 and 31): at 27 C 0.58 (ff), 0.62 (tt), 0.67 (ss) at 1.08 to 1.32 V;
+# over -40 to 85 C 0.54 (ff, 85 C) to 0.70 (ss, -40 C); ibias -20 % / +20 % moves it by -13 / +11 mV.
+# With no bias current it is 0.22 to 0.24 V (the followers starve), with 10 % of it 0.47 (ff) to
+# 0.57 V (ss). The window keeps about 40 mV to every working case and refuses a missing bias.
 CM_WINDOW = (0.50, 0.75)
-# Gain from the input to the held output: 0.986 simulated at tt (PMOS followers with their wells on
-# their sources, 2 pF hold capacitors). Outside this window the part does not follow its input and
-# an offset referred through it means nothing.
+# Gain from the input to the held output: 0.987 simulated at tt, 27 C, 1.2 V (trim_worst, seed 1001;
+# PMOS followers with their wells on their sources). Outside this window the part does not follow
+# its input and an offset referred through it means nothing.
 GAIN_WINDOW = (0.90, 1.05)
 VID_GAIN = 4e-3                # V: differential input of the gain reading (at code 16)
 

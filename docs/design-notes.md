@@ -105,3 +105,12 @@ that the plan asked to record. Figures name the run that made them; all are from
   that the trim step stays near 0.55 mV. Runs after the change: sfdr at ss_hot 66.3 dB (HD3
   -66.3 dBc), headroom at ss_cold 65.9 mV, trimdac at tt 0.548 mV a step, power at tt 0.568 mW,
   noise at ss_hot, 85 C 130 uV (all schematic; `signoff sim ... --corner C`).
+
+## Trim DNL at the 15 to 16 step with mismatch (R9), found at a crossing
+
+- Seen: `make crossings` (trimdac at ss, 1.08 V, 27 C with 10 fixed-seed mismatch samples) printed
+  dnl_15_16 from -0.314 to 0.002 LSB (sigma 0.107): sample 7 outside abs(DNL) <= 0.3.
+- Cause: DAC units of 0.5 um x 8 um: sigma of a unit about 1.9 %, over the 1.8 % of the budget, on
+  a systematic step error of -0.09 LSB.
+- Fix: units (and the NMOS bias diode) at L = 16 um. The same run then read -0.253 to -0.010 LSB
+  (sigma 0.075) at ss, 1.08 V, 27 C and -0.207 to 0.026 at tt (`signoff sim ... trimdac --samples 10`).

@@ -1,0 +1,65 @@
+# noshold
+
+noshold is a differential track-and-hold hard macro on IHP SG13G2 (sg13_lv MOS, cap_cmim): the
+input stage of a 10-bit, 40 MS/s baseband ADC in a low-IF radio receiver. Each side has a
+bootstrapped NMOS sampling switch (its gate-source voltage held near k vdd whatever the input), a
+cap_cmim hold capacitor and a PMOS source follower into the ADC's 1 pF; a non-overlapping clock
+generator makes the phases from the ADC's clock, and a 5-bit current DAC trims the offset. Its
+main figure is SFDR near Nyquist at 1.08 V. Everything is hand-written SPICE (ip/), sized from the
+project's own gm/ID and delay tables (tables/).
+
+```
+            clk ──► nsh_clockgen ──► phi1, phi1b (track, gate discharge), phi2, phi2b (boost recharge)
+                          │
+ inp ──► nsh_bootstrap ──► hp ──┬── CH 3 pF (cap_cmim) ── vss    ┌──► outp ── 1.5 pF ── 1 pF (ADC)
+         (boosted NMOS)         └──► nsh_follower (PMOS SF) ─────┤
+ inn ──► nsh_bootstrap ──► hn ──┬── CH 3 pF ── vss               │
+                                └──► nsh_follower (PMOS SF) ─────┴──► outn ── 1.5 pF ── 1 pF (ADC)
+ ibias ──► nsh_bias ──► vb (one filtered gate for both follower sources), vb_n (DAC unit bias)
+ trim4..0 ──► nsh_trimdac: 31 NMOS unit sinks steered between outp and outn
+```
+
+Cells (one file each under ip/): nsh_bootstrap, nsh_follower, nsh_clockgen, nsh_trimdac,
+nsh_bias (leaf cells), nsh_core (both switches, hold capacitors and followers: the block to be
+drawn) and noshold (the top).
+
+## Ports of `noshold`
+
+| port | kind | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | 0.2 V common mode, 0.6 Vpp differential full scale (0.05 to 0.35 V a side); absolute maximum 0 to 0.40 V a side (the gate-oxide limit of the switch at 1.32 V, docs/review.md C2) |
+| outp, outn | analog out | held differential output, each into the ADC's 1 pF |
+| clk | digital in | 40 MHz, 0/vdd; high = track; its falling edge starts the hold (at most 2 ns to the switch gate's fall, row hold_edge) |
+| ibias | current in | 10 uA drawn out of the pin by the bench, to vss (a PMOS diode node) |
+| trim4..trim0 | digital in | static trim code, trim4 = MSB; a step up moves the input-referred offset down by about 0.55 mV; the middle lies between 15 and 16 |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off and the two commands
+
+The project needs the sign-off command `signoff` (on the machine's PATH, with ngspice 45 and the
+kit under $PDK_ROOT/ihp-sg13g2). Its last line is the verdict, and only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every
+row not met (with its figure) and every part of the specification not built yet.
+
+    make sim      # the whole circuit at typical (function, sfdr, settle, power), printing its figures
+    make check    # pytest, then the whole `signoff run signoff/noshold.toml`; CI (.ci/run) calls this
+
+Other targets: `make tables` (regenerates tables/*.csv from ngspice sweeps), `make crossings`
+(each block's shortest bench at the crossings, outside CI), `make clean`.
+
+## Layout of the tree
+
+- ip/: the circuit, one hand-written subcircuit a file; ip/junctions.py gives junction areas.
+- benches/: plain ngspice decks, one a row (tb_noshold.sp is the common bench around the macro).
+- noshold/: the product code: the posts of the transient benches (post.py, timebase.py,
+  sinefit.py, spectrum.py, settle.py), the noise estimate (noise.py), the oxide check (oxide.py),
+  and the trim search with its ngspice backend (trim.py, ngspice.py).
+- tests/: pytest; tests/cases/ holds inputs the project wrote; tests/faults/ the planted fault.
+- signoff/: noshold.toml (benches, own rows, the fault), noshold.limits.toml (an equal copy of
+  the locked specification rows), pending.
+- docs/: design-notes.md (each design failure, its cause and fix; CPU-minutes per bench),
+  review.md (review findings and their tests), trim-procedure.md (the tester's procedure).
