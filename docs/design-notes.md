@@ -114,3 +114,17 @@ that the plan asked to record. Figures name the run that made them; all are from
   a systematic step error of -0.09 LSB.
 - Fix: units (and the NMOS bias diode) at L = 16 um. The same run then read -0.253 to -0.010 LSB
   (sigma 0.075) at ss, 1.08 V, 27 C and -0.207 to 0.026 at tt (`signoff sim ... trimdac --samples 10`).
+
+## Offset reading from the DC point (R13)
+
+- Seen (trim benches, benches/offset.sp, seed 1 at tt): one track and one hold from the free DC
+  point read -0.155 mV, and -0.184 mV after four periods, still moving; ngspice's DC point leaves
+  the hold nodes floating at about 0.73 V (the follower's gate leakage against the off switch),
+  so the first track kicks vb.
+- Fix: `.ic` on the hold nodes at the input level (without uic: it holds them only while the DC
+  point is solved). One reading then gave -0.19666 mV against -0.19628 mV after four periods.
+- Seen next: with `.ic`, the operating point failed at ss, 1.08 V, -40 C ("timestep too small").
+  Fix: `.option noopiter` (skip the plain Newton step); a sweep over ss, tt, ff x 1.08, 1.2,
+  1.32 V x -40, 27, 85 C at codes 0 and 31 then converged everywhere.
+- The runs' logs carry OSDI warnings from the bias filter resistor xdut.xbias.xrf ("voltage is
+  greater than specified by vmax"); not yet looked into.
