@@ -128,3 +128,14 @@ that the plan asked to record. Figures name the run that made them; all are from
   1.32 V x -40, 27, 85 C at codes 0 and 31 then converged everywhere.
 - The runs' logs carry OSDI warnings from the bias filter resistor xdut.xbias.xrf ("voltage is
   greater than specified by vmax"); not yet looked into.
+
+## CPU-minutes of each bench in the first full run (R13)
+
+`signoff run signoff/noshold.toml` on 2026-12-25 (8 cores, 6.5 min wall, 47.5 CPU-min by `time`,
+SIGNOFF OPEN). report.json gives seconds per check only, so each bench's figure below is the sum
+over its run folders of the span of their files' times (one ngspice thread a run, so about its CPU
+time): trim_worst 27.5 (8 runs: 4 corners x 2 samples, each 40 seeds of one track and one hold
+plus three trims), trim 8.3 (40 samples), sfdr 6.3 (4), function 1.6 (4), settle 1.4 (4), trimdac
+1.0 (14 with 10 mismatch samples), noise 0.6 (3), droop 0.4, oxide_sine 0.4, oxide_alt 0.4,
+clockgen 0.3 (4), power 0.3, headroom under 0.1; 48.4 in all, against the 150 of the plan. The
+planted fault reran the function bench at four corners in 23 s wall.
