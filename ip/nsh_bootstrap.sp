@@ -34,7 +34,11 @@ xmq   g    cb   m    ct  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 * drains well under 1 fC of cboost's 360 fC over a track phase.
 xmpp  p    phi1 ct   ct  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pulls the gate of mt to cb (= vin) in track, so mt sees VGS = -k*vdd and no VDS above vdd.
-xmn   p    phi1 cb   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn   pn   phi1 cb   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* its protection (NMOS, gate at vdd): in hold p sits at ct, a full vdd above cb, and every clock
+* edge kicked the pair so that mn alone saw up to 1.36 V drain-source at 1.32 V (oxide_alt, design
+* notes); mnp holds pn at or below vdd - VT, so each of the two sees well under vdd.
+xmnp  p    vdd  pn   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * recharges ct to vdd in hold (phi2b low); well on ct, since ct rises above vdd in track.
 xmct  vdd  phi2b ct  ct  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * grounds cb in hold (phi2 high), after the switch gate has fallen.

@@ -63,10 +63,20 @@ that the plan asked to record. Figures name the run that made them; all are from
 - Cause: in this bootstrap topology mt alone stands between the boosted top plate and the
   discharged gate.
 - Fix: xmq, a PMOS in series with mt, gate on cb, well on ct: in hold it holds their middle node
-  at cb + abs(VT), so each sees about half. The core's margin then read -41 mV (mn, at the edges
-  of the boost recharge: ct overshoots vdd while cb sits a little below vss). Still unmet: listed
-  in signoff/pending (noshold:spec:core_vds). The clock generator's NOR stack nodes overshoot the
-  rails by up to 0.19 V at their edges (printed as vds_margin_macro_mv, not judged).
+  at cb + abs(VT), so each sees about half. The core's margin then read -41 mV in the first full
+  run (row core_vds missed), now on mn.
+
+## Drain-source above the supply in mn (R12, row core_vds)
+
+- Seen: first full run, oxide_alt at ff_hot: core_vds -41.2 mV. In hold p sits at ct, a full vdd
+  above cb; at the start of track the phi1 edge, through the gates of mbp, mn and mpp, lifts the
+  floating capacitor pair (only about 11 fF to ground) and p more than cb: mn saw 1.361 V.
+- Fix: xmnp, an NMOS with its gate at vdd in series with mn (as mprot is with moff): mn's drain
+  stays at or below vdd - VT. The same bench then printed vds_margin_mv = 83.7 (worst now mpp,
+  1.236 V); oxide_sine 91.4; function at ss_cold 0.381 LSB, settle at ss_cold 0.0026 mV, clockgen
+  gap at ff_hot 0.144 ns, all unchanged within their noise (`signoff sim ... --corner C`).
+- The clock generator's NOR stack nodes overshoot the rails by up to 0.19 V at their edges
+  (printed as vds_margin_macro_mv, not judged: the budget bounds drain-source in the switch).
 
 ## Noise over the limit; hold capacitor decision (R2)
 

@@ -19,7 +19,7 @@ schematic (no layout is drawn yet).
 | R9 | trim step, range and DNL limits | benches/trimdac.sp: rows trim_lsb (0.45 to 0.6 mV at 27 C, every corner), trim_range (>= 6.75 mV), trim_dnl (abs <= 0.3 LSB, 10 mismatch samples), trim_monotonic | built |
 | R10 | trim search must refuse out of range, reversed DAC, no bias, end codes | noshold/trim.py checks before and after; tests/test_trim.py with a fake measure | built, tests pass |
 | R11 | non-overlap measured from the switch gate below vin + VT to phi2 | benches/clockgen.sp, row clockgen_gap (>= 0.1 ns) and phi1_high (>= 11 ns), every corner; ff, 1.32 V, -40 C by `make crossings` | first cut failed at ff_hot (0.096 ns), mended (design notes) |
-| R12 | oxide stress with a 1.2x full-scale near-Nyquist input | benches/oxide_sine.sp with noshold/oxide.py (every MOS, all times), row oxide (<= 1.65 V at ff_hot); drain-source over nsh_core, row core_vds | oxide met after three circuit fixes (design notes); core_vds unmet, listed in signoff/pending |
+| R12 | oxide stress with a 1.2x full-scale near-Nyquist input | benches/oxide_sine.sp with noshold/oxide.py (every MOS, all times), row oxide (<= 1.65 V at ff_hot); drain-source over nsh_core, row core_vds | met after four circuit fixes (design notes); core_vds missed in the first full run, mended (mnp) |
 | R13 | CI time of the offset readings | one track and one hold from the DC point in hold (benches/offset.sp); CPU-minutes per bench in design notes | built |
 | C1 | an inverted clock polarity passes every row, since posts time from the internal gate | function post measures clk_to_hold_ns (the clk pin's fall to each gate fall), row hold_edge (<= 2 ns) at every corner; planted fault tests/faults/clk_polarity.patch must fail it; pytest: an inverted clk pin reads half a period | fixed |
 | C2 | the absolute maximum input (-0.1 to 0.45 V a side) lets VGD reach 1.74 V at 1.32 V | absolute maximum narrowed to 0 to 0.40 V a side (README ports; datasheet not built yet); benches/oxide_alt.sp, each input alternating 0 / 0.40 V on successive samples at ff_hot (1.32 V), row oxide_abs_max (<= 1.65 V) | fixed: met on the schematic (see its figure) |
