@@ -13,8 +13,9 @@
 * Ports: vin (from the source), vout (hold node), phi1/phi1b (track), phi2/phi2b (boost recharge).
 .subckt nsh_bootstrap vin vout phi1 phi1b phi2 phi2b vdd vss
 * main switch: Ron <= 100 ohm at VGS = 0.85*1.08 V, ss, with body effect (Vsb up to 0.35 V);
-* 2 fingers of 6 um, the hold node on the shared (smaller) drain; L minimum for Ron.
-xm1   vout g    vin  vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* 2 fingers of 7 um, the hold node on the shared (smaller) drain; L minimum for Ron.
+* 14 um: 12 um gave 104 ohm at ss_hot, 0.35 V (benches/bootstrap.sp, design notes).
+xm1   vout g    vin  vss sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 * bottom-plate switch: carries only cboost's charge; 1/6 of m1 keeps Cpar small.
 xmb   cb   g    vin  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ties cb to vin as soon as phi1 rises (VGS = vdd - vin >= 0.68 V), before g is high enough for mb:
@@ -46,8 +47,9 @@ xmcb  cb   phi2 vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * gate discharge through a protection device (gate at vdd): moff never sees the boosted gate.
 xmprot g   vdd  x    vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmoff x    phi1b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* boost capacitor: about 7x the parasitics of g and ct (k near 0.87); 14.1 um x 14.1 um = 300 fF.
-xcboost ct cb cap_cmim w=14.1u l=14.1u
+* boost capacitor: about 6x the parasitics of g and ct (k near 0.87 at tt); 15.2 um x 15.2 um =
+* 350 fF, raised with m1's width so that k stays.
+xcboost ct cb cap_cmim w=15.2u l=15.2u
 * estimated wire loads until the core is drawn (routing in Metal1/Metal2, about 20 um each)
 cwg   g    vss 5f
 cwct  ct   vss 3f

@@ -149,3 +149,19 @@ plus three trims), trim 8.3 (40 samples), sfdr 6.3 (4), function 1.6 (4), settle
 1.0 (14 with 10 mismatch samples), noise 0.6 (3), droop 0.4, oxide_sine 0.4, oxide_alt 0.4,
 clockgen 0.3 (4), power 0.3, headroom under 0.1; 48.4 in all, against the 150 of the plan. The
 planted fault reran the function bench at four corners in 23 s wall.
+
+## Switch on-resistance and boost ratio k (nsh_bootstrap budget)
+
+- Seen: `signoff sim signoff/noshold.toml bootstrap --corner C` (whole macro, inputs 0.35 and
+  0.05 V static, read halfway through a track phase): with m1 at 12 um and cboost 300 fF, Ron 72,
+  104, 68, 96 ohm and k 0.854..0.873, 0.869..0.888, 0.831..0.854, 0.872..0.891 at tt, ss_hot,
+  ff_hot, ss_cold: Ron over 100 ohm at ss_hot, k under 0.85 at ff_hot.
+- Fix (first attempt): m1 to 14 um and cboost to 350 fF (15.2 um square): Ron 60, 86, 57, 78 ohm;
+  k 0.864..0.882, 0.878..0.896, 0.842..0.864, 0.880..0.898.
+- Still missed: k_min 0.842 at ff_hot (row boost_k_min, in signoff/pending). k falls with the
+  input (the top plate's parasitics to ground are charged from the boost capacitor, about 0.02
+  over 0.3 V) and from ss_cold to ff_hot (the switch's gate charge over VT/vdd, about 0.035): a
+  span of 0.056 against the budget's window of 0.05. A larger cboost moves the miss to k_max at
+  ss_cold. The lower bound serves Ron, which is 57 ohm at ff_hot; the upper one serves the oxide
+  row, met with 1.48 V at most. Next attempt: cut the top plate's parasitics to ground, or
+  precharge cboost to a supply-tracking level below vdd.
