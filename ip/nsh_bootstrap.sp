@@ -47,12 +47,15 @@ xmcb  cb   phi2 vss  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * gate discharge through a protection device (gate at vdd): moff never sees the boosted gate.
 xmprot g   vdd  x    vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmoff x    phi1b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* boost capacitor: about 6x the parasitics of g and ct (k near 0.87 at tt); 15.2 um x 15.2 um =
-* 350 fF, raised with m1's width so that k stays.
-xcboost ct cb cap_cmim w=15.2u l=15.2u
+* boost capacitor: an NMOS in inversion (gate ct, channel cb; VGS = the stored boost voltage,
+* 0.9 to 1.3 V, always inverted), 2 x 7 um x 2 um = 28 um2 at about 11.3 fF/um2 (tables/gmid_nmos.csv,
+* Cgg/W at L = 2 um): about 320 fF, 6x the parasitics of g and ct (k about 0.875). Its oxide tracks the switch's
+* gate oxide, so k = Cb/(Cb + Cpar) holds over process, where a cap_cmim boost capacitor moved k by
+* 0.028 between its bcs and wcs corners and missed 0.85 <= k <= 0.90 (design notes).
+xcboost cb ct cb vss sg13_lv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 * estimated wire loads until the core is drawn (routing in Metal1/Metal2, about 20 um each)
 cwg   g    vss 5f
 cwct  ct   vss 3f
-* cb carries cboost's bottom plate: its plate-to-substrate parasitic (cap_cmim has none) + wire
-cwcb  cb   vss 8f
+* cb: wire (cboost's channel-to-substrate junctions are in its as/ad)
+cwcb  cb   vss 3f
 .ends nsh_bootstrap

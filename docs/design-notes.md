@@ -158,10 +158,16 @@ planted fault reran the function bench at four corners in 23 s wall.
   ff_hot, ss_cold: Ron over 100 ohm at ss_hot, k under 0.85 at ff_hot.
 - Fix (first attempt): m1 to 14 um and cboost to 350 fF (15.2 um square): Ron 60, 86, 57, 78 ohm;
   k 0.864..0.882, 0.878..0.896, 0.842..0.864, 0.880..0.898.
-- Still missed: k_min 0.842 at ff_hot (row boost_k_min, in signoff/pending). k falls with the
-  input (the top plate's parasitics to ground are charged from the boost capacitor, about 0.02
-  over 0.3 V) and from ss_cold to ff_hot (the switch's gate charge over VT/vdd, about 0.035): a
-  span of 0.056 against the budget's window of 0.05. A larger cboost moves the miss to k_max at
-  ss_cold. The lower bound serves Ron, which is 57 ohm at ff_hot; the upper one serves the oxide
-  row, met with 1.48 V at most. Next attempt: cut the top plate's parasitics to ground, or
-  precharge cboost to a supply-tracking level below vdd.
+- Still missed after it: k_min 0.842 at ff_hot. k fell with the input (the top plate's
+  parasitics to ground are charged from the boost capacitor, about 0.02 over 0.3 V) and with the
+  corner (about 0.035 from ss_cold to ff_hot, of which 0.028 came from cap_cmim alone: the same ff
+  transistors with wcs passives gave 0.870..0.886 where bcs gave 0.842..0.864, `signoff sim
+  crossings/noshold.crossings.toml bootstrap --corner ff_passives_wcs`): a span of 0.056 against
+  the window's 0.05, so a larger cap_cmim only moved the miss to k_max at ss_cold.
+- Fix (second attempt): the boost capacitor made an NMOS in inversion (gate ct, channel cb,
+  2 x 7 um x 2 um, about 320 fF), whose oxide tracks the switch's gate oxide. k then read
+  0.864..0.883 (tt), 0.861..0.883 (ss_hot), 0.860..0.880 (ff_hot), 0.866..0.888 (ss_cold), and
+  0.855..0.888 over the five crossing corners; Ron 60, 90, 55, 82 ohm (44.8 to 84.1 at the
+  crossings). oxide_alt at ff_hot: 1.497 V, core drain-source margin 73 mV.
+- On the way the DC point at ss_cold failed ("timestep too small"); `noopiter` (skip the plain
+  Newton step, as the offset bench had found) is now in the [spice] options of every bench.
