@@ -29,15 +29,18 @@ check: test
 	@mkdir -p build
 	$(MAKE) signoff
 
-# outside CI: each block's shortest bench at the crossings the specification's ranges allow
-# (results recorded in docs/design-notes.md, failures too)
+# outside CI: each block's shortest bench at the crossings that the specification's ranges allow,
+# corners in crossings/noshold.crossings.toml (results recorded in docs/design-notes.md, failures
+# too); the slow cold crossing runs with the bench current 20 % high
+XCONFIG := crossings/noshold.crossings.toml
+XBENCHES := bootstrap headroom clockgen trimdac
 crossings:
-	set -o pipefail; mkdir -p build/crossings; \
-	for b in headroom clockgen trimdac; do \
-	  signoff sim $(CONFIG) $$b --corner ss_cold --out build/crossings/$$b.ss_cold; \
-	  signoff sim $(CONFIG) $$b --corner ff_hot --at temp=-40 --out build/crossings/$$b.ff_1v32_m40; \
-	  signoff sim $(CONFIG) $$b --corner ff_hot --at vdd=1.08 --out build/crossings/$$b.ff_1v08_85; \
-	done 2>&1 | tee build/crossings/log.txt
+	mkdir -p build/crossings
+	set -o pipefail; { \
+	  signoff sim $(XCONFIG) $(XBENCHES) --corner ss_1v08_m40 --at ib=12u -j 4 --out build/crossings/ss_1v08_m40; \
+	  for c in ff_1v32_m40 ff_1v08_85 ss_passives_bcs ff_passives_wcs; do \
+	    signoff sim $(XCONFIG) $(XBENCHES) --corner $$c -j 4 --out build/crossings/$$c; done; \
+	} 2>&1 | tee build/crossings/log.txt
 
 clean:
 	rm -rf build spec

@@ -11,10 +11,10 @@
 *   dnl_15_16 = abs(offset(16) - offset(15)) / lsb - 1, in LSB (row trim_dnl: abs <= 0.3)
 *   min_step_mv = the smallest of the 31 steps, taken in the sign of the whole range
 *              (row trim_monotonic: > 0)
-.param code=16 vd=0
+.param code=16 vd=0 ib=10u
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-ib   ibias 0 10u
+ib   ibias 0 {ib}
 vhp  hp  0 {0.2+vd/2}
 vhn  hn  0 {0.2-vd/2}
 vt4  t4 0 {vdd*(floor(code/16)-2*floor(code/32))}

@@ -1,5 +1,5 @@
 * nsh_bootstrap: bootstrapped NMOS sampling switch of noshold (one side).
-* Hand-written schematic, sg13_lv devices and cap_cmim. Junction areas from ip/junctions.py.
+* Hand-written schematic, sg13_lv devices. Junction areas from ip/junctions.py.
 *
 * Track (phi1 high): the boost capacitor cboost, charged to vdd in the hold before, is placed
 * between vin (bottom plate cb, through mb) and the switch gate g (top plate ct, through mt), so

@@ -171,3 +171,23 @@ planted fault reran the function bench at four corners in 23 s wall.
   crossings). oxide_alt at ff_hot: 1.497 V, core drain-source margin 73 mV.
 - On the way the DC point at ss_cold failed ("timestep too small"); `noopiter` (skip the plain
   Newton step, as the offset bench had found) is now in the [spice] options of every bench.
+
+## Crossings (`make crossings`, 2026-12-25, schematic)
+
+Each block's shortest bench (bootstrap: switch and boost; headroom: follower and bias; clockgen;
+trimdac: DAC and bias) at the five corners of crossings/noshold.crossings.toml, outside CI.
+Figures read against the rows of signoff/noshold.toml:
+
+| crossing | k (min..max) | Ron ohm | headroom mV | gap ns | phi1 high ns | trim LSB mV | range mV |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, ibias +20 % | 0.866..0.888 | 81.9 | 65.9 | 0.378 | 11.94 | 0.477 | 7.40 |
+| ff, 1.32 V, -40 C (fastest edges, R11) | 0.867..0.883 | 44.8 | 396.7 | 0.134 | 12.27 | 0.463 | 7.17 |
+| ff, 1.08 V, 85 C | 0.855..0.881 | 74.5 | 167.9 | 0.207 | 12.16 | 0.598 | 9.27 |
+| ss MOS, bcs passives, 1.08 V, 27 C | 0.864..0.885 | 84.1 | 61.8 | 0.374 | 11.94 | 0.529 | 8.20 |
+| ff MOS, wcs passives, 1.32 V, 27 C | 0.864..0.881 | 49.2 | 396.6 | 0.136 | 12.27 | 0.539 | 8.35 |
+
+Every figure is inside its row's limit; the trim LSB rows are defined at 27 C only (R9: the step
+moves with temperature, which the 2.0 mV trimmed-offset row covers), so the -40 C and 85 C steps
+above are recorded, not judged. With 10 fixed-seed mismatch samples at the slow cold crossing
+(`signoff sim crossings/noshold.crossings.toml trimdac --corner ss_1v08_m40 --at ib=12u
+--samples 10`) the 15 to 16 DNL read -0.266..-0.008 LSB and the smallest step 0.349 mV.
