@@ -1,9 +1,10 @@
 * settle: noshold at 40 MS/s, a full-scale differential step (-0.3 V to +0.3 V differential)
 * applied at the start of the eleventh track phase (row settling), after 250 ns of lead-in: the
-* shared bias node vb (1 pF and the sources' 2.4 pF of gate behind about 17 kohm) takes about
-* 70 ns to settle from the DC point, and the held outputs creep meanwhile (design notes). The post finds that track's hold
-* edge from the simulated switch gates and compares the differential output 8 ns after it with
-* the value held at the end of that hold; it also prints the held output's slope (R6).
+* shared bias node vb (1 pF and the sources' gate capacitance behind about 17 kohm) takes about
+* 70 ns to settle from the DC point, and the held outputs creep meanwhile (design notes).
+* The post finds that track's hold edge from the simulated switch gates and compares the
+* differential output 8 ns after it with the value held at the end of that hold; it also prints
+* the held output's slope (R6).
 .include benches/tb_noshold.sp
 * track phases start when the clock source falls: 2 ns + n x 25 ns; the step comes with the 11th
 .param vid=-0.3 step=0.6 tstep=252n

@@ -36,41 +36,47 @@ drawn) and noshold (the top).
 
 ## Results
 
-From `signoff run signoff/noshold.toml` on 2026-12-25 (the first full run, 48 CPU-minutes,
-SIGNOFF OPEN), copied from its build/signoff/noshold/spec/table.md with the rows' names in place
-of their descriptions. Every figure is from the schematic (ip/*.sp with junction areas and
-estimated wire loads): no layout is drawn yet, so sfdr and settling, which the specification
-takes on the extracted core, stand on the schematic until it is. The noise figure is an estimate
-from .noise. Rows below hold_edge are the project's own (review findings); sndr_model and
-model_agreement have no model yet; core_vds is unmet. All three are in signoff/pending.
+From `signoff run signoff/noshold.toml` on 2026-12-25 (the second full run, after the bootstrap
+changes of docs/design-notes.md; 46 CPU-minutes, SIGNOFF OPEN), written by
+`python3 tools/readme_table.py` from its build/signoff/noshold/spec/table.md. Every figure is
+from the schematic (ip/*.sp with junction areas and estimated wire loads): no layout is drawn yet,
+so sfdr and settling, which the specification takes on the extracted core, stand on the schematic
+until it is. The noise figure is an estimate from .noise. Rows from hold_edge down are the
+project's own (the review's findings and the architecture's budgets); sndr_model and
+model_agreement wait for the model. signoff/pending lists what is open.
 
+<!-- results: start -->
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| function_tt | at most 1 | 0.19096 | LSB | tt | met on the schematic |
-| function | at most 1 | 0.38042 | LSB | ss_cold | met on the schematic |
-| sfdr | at least 57 | 65.875 | dB | ss_cold | met on the schematic |
-| sfdr_stretch | at least 64 | 65.875 | dB | ss_cold | met on the schematic (stretch) |
-| settling | at most 0.3 | 0.0024095 | mV | ss_cold | met on the schematic |
-| offset_trimmed_27c | at most 0.6 | 0.25939 | mV | ff_hot sample 2 | met on the schematic |
-| offset_trimmed | at most 2 | 0.41681 | mV | ff_hot sample 2 | met on the schematic |
-| offset_trimmed_stretch | at most 1 | 0.41681 | mV | ff_hot sample 2 | met on the schematic (stretch) |
+| function_tt | at most 1 | 0.1896 | LSB | tt | met on the schematic |
+| function | at most 1 | 0.37696 | LSB | ss_cold | met on the schematic |
+| sfdr | at least 57 | 65.916 | dB | ss_cold | met on the schematic |
+| sfdr_stretch | at least 64 | 65.916 | dB | ss_cold | met on the schematic (stretch) |
+| settling | at most 0.3 | 0.0024236 | mV | ss_cold | met on the schematic |
+| offset_trimmed_27c | at most 0.6 | 0.27083 | mV | ff_hot sample 2 | met on the schematic |
+| offset_trimmed | at most 2 | 0.30755 | mV | ss_hot sample 2 | met on the schematic |
+| offset_trimmed_stretch | at most 1 | 0.30755 | mV | ss_hot sample 2 | met on the schematic (stretch) |
 | trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met on the schematic |
-| noise | at most 150 | 131.15 | uV | ff_hot temp=85 | met on the schematic |
-| power | at most 1 | 0.56774 | mW | tt | met on the schematic |
+| noise | at most 150 | 130.42 | uV | ff_hot temp=85 | met on the schematic |
+| power | at most 1 | 0.56808 | mW | tt | met on the schematic |
 | sndr_model | at least 55 |  | dB |  | not measured |
 | model_agreement | at most 3 |  | dB |  | not measured |
-| hold_edge | at most 2 | 0.7771 | ns | ss_hot | met on the schematic |
+| hold_edge | at most 2 | 0.78166 | ns | ss_hot | met on the schematic |
 | headroom | at least 30 | 65.907 | mV | ss_cold | met on the schematic |
-| clockgen_gap | at least 0.1 | 0.14367 | ns | ff_hot | met on the schematic |
-| phi1_high | at least 11 | 11.94 | ns | ss_cold | met on the schematic |
-| droop | at most 0.05 | 0.032174 | mV | ff_hot | met on the schematic |
-| oxide | at most 1.65 | 1.4628 | V | ff_hot | met on the schematic |
-| oxide_abs_max | at most 1.65 | 1.4692 | V | ff_hot | met on the schematic |
-| core_vds | at least 0 | -41.249 | mV | ff_hot | missed on the schematic |
+| clockgen_gap | at least 0.1 | 0.13776 | ns | ff_hot | met on the schematic |
+| phi1_high | at least 11 | 11.939 | ns | ss_cold | met on the schematic |
+| droop | at most 0.05 | 0.032703 | mV | ff_hot | met on the schematic |
+| oxide | at most 1.65 | 1.4921 | V | ff_hot | met on the schematic |
+| oxide_abs_max | at most 1.65 | 1.4969 | V | ff_hot | met on the schematic |
+| core_vds | at least 0 | 73.293 | mV | ff_hot | met on the schematic |
+| ron | at most 100 | 90.001 | ohm | ss_hot | met on the schematic |
+| boost_k_min | at least 0.85 | 0.86035 |  | ff_hot | met on the schematic |
+| boost_k_max | at most 0.9 | 0.88769 |  | ss_cold | met on the schematic |
 | trim_lsb | at least 0.45, at most 0.6 | 0.53862 | mV | ff_hot temp=27 | met on the schematic |
 | trim_range | at least 6.75 | 8.2008 | mV | ss_cold temp=27 | met on the schematic |
 | trim_dnl | at least -0.3, at most 0.3 | -0.20721 | LSB | tt temp=27 sample 7 | met on the schematic |
 | trim_monotonic | at least 0 | 0.42518 | mV | tt temp=27 sample 7 | met on the schematic |
+<!-- results: end -->
 
 ## Sign-off and the two commands
 
@@ -95,5 +101,9 @@ Other targets: `make tables` (regenerates tables/*.csv from ngspice sweeps), `ma
 - tests/: pytest; tests/cases/ holds inputs the project wrote; tests/faults/ the planted fault.
 - signoff/: noshold.toml (benches, own rows, the fault), noshold.limits.toml (an equal copy of
   the locked specification rows), pending.
-- docs/: design-notes.md (each design failure, its cause and fix; CPU-minutes per bench),
-  review.md (review findings and their tests), trim-procedure.md (the tester's procedure).
+- docs/: design-notes.md (each design failure, its cause and fix; CPU-minutes per bench; the
+  crossings), review.md (review findings and their tests), trim-procedure.md (the tester's
+  procedure).
+- crossings/: the corners of `make crossings` (outside CI, which runs only what is in signoff/).
+- tools/readme_table.py: writes the results table above from a run's spec/table.md.
+- tables/: gm/ID and inverter-delay tables with their generator (`make tables`).
