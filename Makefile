@@ -20,13 +20,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then the whole sign-off run; signoff/pending is printed; SIGNOFF FAIL fails the target
+# (signoff exits non-zero on FAIL or ERROR; the last line must also be a verdict of PASS or OPEN)
 signoff:
 	@echo "--- signoff/pending (rows not met and parts not built yet) ---"; cat signoff/pending
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log && \
+	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 check: test
-	@mkdir -p build
 	$(MAKE) signoff
 
 # outside CI: each block's shortest bench at the crossings that the specification's ranges allow,
