@@ -148,7 +148,8 @@ time): trim_worst 27.5 (8 runs: 4 corners x 2 samples, each 40 seeds of one trac
 plus three trims), trim 8.3 (40 samples), sfdr 6.3 (4), function 1.6 (4), settle 1.4 (4), trimdac
 1.0 (14 with 10 mismatch samples), noise 0.6 (3), droop 0.4, oxide_sine 0.4, oxide_alt 0.4,
 clockgen 0.3 (4), power 0.3, headroom under 0.1; 48.4 in all, against the 150 of the plan. The
-planted fault reran the function bench at four corners in 23 s wall.
+planted fault reran the function bench at four corners in 23 s wall. The second full run, after
+the bootstrap changes, took 6.3 min wall and 46.4 CPU-min (`time`).
 
 ## Switch on-resistance and boost ratio k (nsh_bootstrap budget)
 
