@@ -14,6 +14,8 @@ import math
 
 import numpy as np
 
+from noshold.timebase import END_FRAC
+
 VDD = 1.2
 PERIOD = 25e-9
 CLK_RISE = 2e-9          # s: first clk pin rise (start of track)
@@ -50,8 +52,8 @@ def gate(t) -> np.ndarray:
 FIRST_EDGE = CLK_RISE + PERIOD / 2 + GATE_FALL             # 14.8 ns
 HOLD_LEN = PERIOD / 2 + GATE_RISE - GATE_FALL              # 12.6 ns: gate fall to gate rise
 # where timebase ends a hold: the rising gate passes END_FRAC x vdd/2 (0.1 vdd), 0.08 ns before
-# its mid level on these linear 0.2 ns edges
-HOLD_END = HOLD_LEN - (0.5 - 0.5 * 0.2) * GATE_EDGE
+# its mid level on these linear 0.2 ns edges (a gate edge here runs from 0 to vdd)
+HOLD_END = HOLD_LEN - (0.5 - 0.5 * END_FRAC) * GATE_EDGE
 
 
 def hold_edges(t_end: float) -> np.ndarray:

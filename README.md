@@ -32,7 +32,7 @@ drawn) and noshold (the top).
 | outp, outn | analog out | held differential output, each into the ADC's 1 pF |
 | clk | digital in | 40 MHz, 0/vdd; high = track; its falling edge starts the hold (at most 2 ns to the switch gate's fall, row hold_edge) |
 | ibias | current in | 10 uA drawn out of the pin by the bench, to vss (a PMOS diode node) |
-| trim4..trim0 | digital in | static trim code, trim4 = MSB; a step up moves the input-referred offset down by about 0.55 mV; the middle lies between 15 and 16 |
+| trim4..trim0 | digital in | static trim code, trim4 = MSB; a step up moves the input-referred offset down, by 0.529 to 0.539 mV at 27 C (trimdac bench in the second full run, schematic); the middle lies between 15 and 16 |
 
 ## Results
 

@@ -26,7 +26,7 @@ one hold from the circuit's DC state in hold; on a tester it is any number of cl
 the code is set, averaged the same way.
 
 - Gain, once, at code 16: the reading with the +4 mV differential input minus the reading with the
-  inputs shorted, divided by 4 mV (about 0.99).
+  inputs shorted, divided by 4 mV (about 0.99 in the simulated runs of the trim benches, schematic).
 - Offset at a code: the reading with the inputs shorted, divided by the gain, in mV at the input.
 
 ## Checks and search
