@@ -139,6 +139,32 @@ that the plan asked to record. Figures name the run that made them; all are from
 - The runs' logs carry OSDI warnings from the bias filter resistor xdut.xbias.xrf ("voltage is
   greater than specified by vmax"); not yet looked into.
 
+## Failures met in the measurement code and the noise bench
+
+- Input read at the hold edges (function post): on the tt record of the first whole-circuit run,
+  reading the input at each hold edge gave 0.3022 V differential amplitude and a delay of
+  0.112 ns, because the switch kicks the input pins through the 50 ohm source at the edge (about
+  2 LSB). Fix: the input's amplitude and phase come from a fit of the whole input waveform over
+  the samples' span: 0.29998 V and 0.026 ns; the held samples are still read at the edges.
+- A gate glitch in the middle of a hold shortened the hold and still passed the held-window check
+  (found by a planted one-line bug in a throwaway copy of noshold/timebase.py). Fix: each hold's
+  end (the gate's next rise) must also follow a clk-pin rise by at most 2 ns.
+- Droop first read from 1 ns after the hold edge gave 2.18 mV at ff_hot (`signoff sim
+  signoff/noshold.toml droop --corner ff_hot`): the hold node still followed the follower's
+  settling through its gate-source capacitance for a few ns, a linear effect, not leakage. Fix:
+  droop is read from 8 ns after the edge, where the settling budget places it (0.032 mV in the
+  second full run).
+- Noise, hold DC point: the follower's gate leakage (about 80 pA) pulled each hold node to about
+  0.63 V at DC, putting the followers at the wrong operating point. Fix: the deck reads that
+  current with the hold nodes pinned at the input, then removes it with noiseless DC current
+  sources, so the hold nodes sit within 0.3 mV of the input.
+- Noise, track part: read on hp/hn it kept growing with the upper frequency limit (the cap_cmim
+  model's series resistance adds noise there). Fix: read on the capacitors' inner plate nodes,
+  whose charge is what the hold keeps (79.3 against 80.1 uV at tt in the first cut).
+- Noise, device list: ngspice lists a line for each OSDI device itself with a meaningless value
+  (172 V) beside the lines of its noise sources; the post leaves that line out and checks that the
+  parts add up to the total within 1 %.
+
 ## CPU-minutes of each bench in the first full run (R13)
 
 `signoff run signoff/noshold.toml` on 2026-12-25 (8 cores, 6.5 min wall, 47.5 CPU-min by `time`,
