@@ -27,6 +27,6 @@
 * The operating point: plain Newton does not converge on this circuit from ngspice's start, and
 * with the hold nodes set by .ic the default ladder (gmin stepping, then source stepping) failed
 * at ss, 1.08 V, -40 C (a trial), while gmin stepping straight away converged at every process,
-* supply and temperature tried. A point that can't be found still fails the reading: the backend
-* refuses a transient operating point.
-.option noopiter
+* supply and temperature tried: hence `noopiter` in the [spice] options of signoff/noshold.toml,
+* which the header brings (and the tester's own header copies). A point that can't be found still
+* fails the reading: the backend refuses a transient operating point.
