@@ -31,7 +31,7 @@ check: test
 	$(MAKE) signoff
 
 # outside CI: each block's shortest bench at the crossings that the specification's ranges allow,
-# corners in crossings/noshold.crossings.toml (results recorded in docs/design-notes.md, failures
+# corners in crossings/noshold.crossings.toml (results recorded in doc/design-notes.md, failures
 # too); the slow cold crossing runs with the bench current 20 % high
 XCONFIG := crossings/noshold.crossings.toml
 XBENCHES := bootstrap headroom clockgen trimdac

@@ -27,7 +27,7 @@ Entry points (from the project's root):
                                           (offset_27c_mv) and at the run's own supply and
                                           temperature (offset_mv)
   python3 -m noshold.trim tester --out FILE   trim at 27 C, 1.2 V; writes the code to FILE only
-                                          when every check passes (docs/trim-procedure.md)
+                                          when every check passes (doc/trim-procedure.md)
 A bench prints its figures as 'name = number' and exits 0 when the simulations ran, whatever the
 checks said (a failed trim prints trimmed_ok = 0); a simulation that fails exits 3.
 """

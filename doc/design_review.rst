@@ -1,0 +1,153 @@
+Design review of noshold
+========================
+
+This table keeps the findings of the reviews of the plan: the first round (R1 to R13), the cases
+of the second round (C1, C2) and those of the review of the drawn core (L1 to L4, D1, D2). Each
+row gives the failing case, its severity, the fix (or the reason for none), the test or run that
+covers it and its state in this tree. A row of ``signoff run signoff/noshold.toml`` has its
+figure in that run's spec/table.md; the README's results table names the run and its view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - Follower headroom at ss, 1.08 V, -40 C, input 0.35 V: the current source drops into triode
+       at each positive peak.
+     - serious
+     - Headroom budget of VSD_sat + 30 mV with ibias 20 % high; wide follower in moderate
+       inversion, current source at gm/ID near 12.
+     - benches/headroom.sp, row headroom (>= 30 mV) at every corner; ``make crossings``
+     - met; the first cut read 25 mV and was mended (design notes)
+   * - R2
+     - The followers' noise factor is nearer 1.5 to 2 than 1.
+     - serious
+     - Output capacitors of 1.5 pF and CH = 3 pF (margin was under 10 %).
+     - benches/noise.sp, row noise, parts printed
+     - met (130 uV at ff_hot, 85 C in the second full run)
+   * - R3
+     - .noise counts kT/C twice in hold, and the boosted gate level in track is undefined at DC.
+     - serious
+     - Hold noise integrated from above the printed leakage corner; track noise with the gates
+       held at their boosted level by a bench-only source.
+     - noise bench prints the leakage corner and ktc_ratio
+     - built
+   * - R4
+     - A gain-and-offset fit of the function record leaves 2.8 LSB from the delay.
+     - serious
+     - One period over 16 samples at 2.5 MHz, fitted with free gain, delay and offset.
+     - tests/test_sinefit.py
+     - built, tests pass
+   * - R5
+     - With edges from the source's nominal times, the posts read a tracking output.
+     - serious
+     - Posts take times from the simulated switch gates and assert a held window.
+     - tests/test_timebase.py, tests/test_post.py
+     - built, tests pass
+   * - R6
+     - Separate filtered follower gates turn a full-scale step into a differential kick.
+     - serious
+     - One shared filtered gate vb; trim enters at the outputs.
+     - row settling; the settle post prints the held slope
+     - built, met
+   * - R7
+     - A model compared with fixed-seed noise moves a spur by 2 to 3 dB with the seed.
+     - minor
+     - model_check runs the model noise-free.
+     - model_agreement row; pytest of seed independence
+     - not built (signoff/pending)
+   * - R8
+     - Switch and follower HD3 add in one bin; droop had no budget line.
+     - serious
+     - Split of -74 and -66 dBc; droop <= 0.05 mV at ff_hot.
+     - sfdr post prints HD2, HD3, HD5; benches/droop.sp, row droop
+     - built, met
+   * - R9
+     - The trim step cannot hold 0.5 to 0.8 mV over temperature; DNL > -0.5 LSB allows 0.51 mV
+       residual.
+     - serious
+     - LSB 0.45 to 0.6 mV at 27 C, range >= 6.75 mV, abs(DNL) <= 0.3 LSB at 15 to 16.
+     - benches/trimdac.sp, rows trim_lsb, trim_range, trim_dnl, trim_monotonic
+     - built, met
+   * - R10
+     - A trim out of range, reversed, without bias or at an end code still writes a code.
+     - serious
+     - Checks before and after the search; the tester exits non-zero.
+     - tests/test_trim.py with a fake measure
+     - built, tests pass
+   * - R11
+     - A 0.1 ns phi1-to-phi2 gap lets phi2 recharge the boost capacitor while the switch
+       conducts at ff, 1.32 V, -40 C.
+     - serious
+     - Gap measured from the switch gate's fall below vin + VT; crossing added.
+     - benches/clockgen.sp, rows clockgen_gap and phi1_high; ``make crossings``
+     - met; the first cut read 0.096 ns at ff_hot and was mended
+   * - R12
+     - With k near 1 and overrange, the switch's VGD passes 1.65 V every cycle.
+     - serious
+     - 0.85 <= k <= 0.90; boosted p+ in wells on the boost top plate.
+     - benches/oxide_sine.sp, rows oxide and core_vds; benches/bootstrap.sp, rows boost_k_min,
+       boost_k_max, ron
+     - met after four circuit fixes (design notes)
+   * - R13
+     - Clocked offset readings of 3 to 4 periods cost 100 to 200 CPU-minutes.
+     - serious
+     - One track and one hold from the DC point in hold; one ngspice process a seed.
+     - CPU-minutes per bench in the design notes
+     - built
+   * - C1
+     - An inverted clock polarity passes every row, since the posts time from the internal gate.
+     - serious
+     - The function post measures the clk pin's fall to each gate's fall.
+     - row hold_edge (<= 2 ns); planted fault tests/faults/clk_polarity.patch
+     - fixed
+   * - C2
+     - An absolute maximum input of -0.1 to 0.45 V lets VGD reach 1.74 V at 1.32 V.
+     - serious
+     - Absolute maximum narrowed to 0 to 0.40 V a side.
+     - benches/oxide_alt.sp, row oxide_abs_max (<= 1.65 V) at ff_hot
+     - fixed, met
+   * - L1
+     - Once nsh_core is listed with its layout, benches that read device parameters or nodes
+       inside a device get no figure.
+     - serious
+     - Benches read node voltages and bench currents only.
+     - each rewritten bench against its schematic figure (design notes)
+     - open
+   * - L2
+     - Wiring and the n-well on ct let k fall under 0.85 at ff, 1.08 V, 85 C.
+     - serious
+     - Separate budgets for g and ct, the well counted by hand, the boost NMOS re-centred.
+     - extracted capacitances in the design notes; bootstrap bench at the crossings
+     - open
+   * - L3
+     - signoff builds nothing, so a fault that patches the layout script without a build is not
+       caught.
+     - minor
+     - Faults inside the core come with a build that remakes the GDS.
+     - [[fault]] entries of both configurations
+     - open
+   * - L4
+     - After extraction the noise figure's view differs from the locked text and the README.
+     - minor
+     - The locked row's text corrected; each figure takes its view from the run that made it.
+     - README results table after the first extracted run
+     - open
+   * - D1
+     - The held samples at ss_cold alternate by about +-52 uV (fs/2 bin at -69.1 dBc).
+     - minor
+     - One experiment to find the cause; the sfdr post prints the fs/2 bin.
+     - sfdr bench at ss_cold before and after
+     - open
+   * - D2
+     - The bias filter's rppd gives OSDI vmax warnings.
+     - minor
+     - Find when the voltage exceeds the model's range; mend the bias network if in operation.
+     - one bench at ss_cold and ff_hot
+     - open

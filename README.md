@@ -28,7 +28,7 @@ drawn) and noshold (the top).
 | port | kind | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | analog in | 0.2 V common mode, 0.6 Vpp differential full scale (0.05 to 0.35 V a side); absolute maximum 0 to 0.40 V a side (the gate-oxide limit of the switch at 1.32 V, docs/review.md C2) |
+| inp, inn | analog in | 0.2 V common mode, 0.6 Vpp differential full scale (0.05 to 0.35 V a side); absolute maximum 0 to 0.40 V a side (the gate-oxide limit of the switch at 1.32 V, doc/review.md C2) |
 | outp, outn | analog out | held differential output, each into the ADC's 1 pF |
 | clk | digital in | 40 MHz, 0/vdd; high = track; its falling edge starts the hold (at most 2 ns to the switch gate's fall, row hold_edge) |
 | ibias | current in | 10 uA drawn out of the pin by the bench, to vss (a PMOS diode node) |
@@ -37,7 +37,7 @@ drawn) and noshold (the top).
 ## Results
 
 From `signoff run signoff/noshold.toml` on 2026-12-25 (the second full run, after the bootstrap
-changes of docs/design-notes.md; 46 CPU-minutes, SIGNOFF OPEN), written by
+changes of doc/design-notes.md; 46 CPU-minutes, SIGNOFF OPEN), written by
 `python3 tools/readme_table.py` from its build/signoff/noshold/spec/table.md. Every figure is
 from the schematic (ip/*.sp with junction areas and estimated wire loads): no layout is drawn yet,
 so sfdr and settling, which the specification takes on the extracted core, stand on the schematic
@@ -101,8 +101,8 @@ Other targets: `make tables` (regenerates tables/*.csv from ngspice sweeps), `ma
 - tests/: pytest; tests/cases/ holds inputs the project wrote; tests/faults/ the planted fault.
 - signoff/: noshold.toml (benches, own rows, the fault), noshold.limits.toml (an equal copy of
   the locked specification rows), pending.
-- docs/: design-notes.md (each design failure, its cause and fix; CPU-minutes per bench; the
-  crossings), review.md (review findings and their tests), trim-procedure.md (the tester's
+- doc/: design-notes.md (each design failure, its cause and fix; CPU-minutes per bench; the
+  crossings), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's
   procedure).
 - crossings/: the corners of `make crossings` (outside CI, which runs only what is in signoff/).
 - tools/readme_table.py: writes the results table above from a run's spec/table.md.
