@@ -28,7 +28,7 @@ drawn) and noshold (the top).
 | port | kind | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | analog in | 0.2 V common mode, 0.6 Vpp differential full scale (0.05 to 0.35 V a side); absolute maximum 0 to 0.40 V a side (the gate-oxide limit of the switch at 1.32 V, doc/review.md C2) |
+| inp, inn | analog in | 0.2 V common mode, 0.6 Vpp differential full scale (0.05 to 0.35 V a side); absolute maximum 0 to 0.40 V a side (the gate-oxide limit of the switch at 1.32 V, doc/design_review.rst, C2) |
 | outp, outn | analog out | held differential output, each into the ADC's 1 pF |
 | clk | digital in | 40 MHz, 0/vdd; high = track; its falling edge starts the hold (at most 2 ns to the switch gate's fall, row hold_edge) |
 | ibias | current in | 10 uA drawn out of the pin by the bench, to vss (a PMOS diode node) |
