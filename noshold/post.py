@@ -71,7 +71,7 @@ def sfdr(rec, vdd):
     _check_input(rec, holds, SFDR_FIN)
     s = spectrum.analyse([h.sample for h in holds], SFDR_CYCLES, SFDR_N)
     return [("sfdr_db", s.sfdr_db), ("sndr_db", s.sndr_db), ("hd2_dbc", s.hd_dbc(2)),
-            ("hd3_dbc", s.hd_dbc(3)), ("hd5_dbc", s.hd_dbc(5)),
+            ("hd3_dbc", s.hd_dbc(3)), ("hd5_dbc", s.hd_dbc(5)), ("fs2_dbc", s.fs2_dbc),
             ("clk_to_hold_ns", _clk_to_hold_ns(holds))]
 
 

@@ -47,6 +47,12 @@ class Spectrum:
     def hd_dbc(self, k: int) -> float:
         return self.harmonics[k][1]
 
+    @property
+    def fs2_dbc(self) -> float:
+        """The fs/2 bin relative to the fundamental. The bin has no mirror, so an alternation
+        a(-1)^n of the samples puts its mean square a^2 there, 3 dB under a doubled bin."""
+        return _db(float(self.power[self.n // 2]) / self.fundamental_power)
+
 
 def _db(ratio: float) -> float:
     return 10.0 * math.log10(ratio) if ratio > 0 else -math.inf

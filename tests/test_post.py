@@ -142,6 +142,21 @@ def test_sfdr_reads_known_spurs(tmp_path):
     assert got["clk_to_hold_ns"] == pytest.approx(0.3, abs=1e-4)
 
 
+def test_sfdr_reads_a_known_alternation_on_the_fs2_bin(tmp_path):
+    # the held samples alternate by +-52 uV: mean square a^2 on the fs/2 bin
+    f, a, amp = post.SFDR_FIN, 52e-6, 0.98 * 0.3
+    t_ref = synth.hold_edges(1678e-9)[-64]
+    rec = synth.sine_record(1678e-9, f, dt=50e-12)
+    alternation = a * np.cos(np.pi * (synth.sample_time(rec["time"]) - t_ref) / synth.PERIOD)
+    rec["outp"] = rec["outp"] + 0.5 * alternation
+    rec["outn"] = rec["outn"] - 0.5 * alternation
+    synth.write_dat(tmp_path / "sfdr.dat", rec)
+    got = dict(post.figures("sfdr", env(tmp_path)))
+    assert got["fs2_dbc"] == pytest.approx(20 * math.log10(a / (amp / math.sqrt(2))), abs=0.05)
+    assert got["fs2_dbc"] == pytest.approx(-72.05, abs=0.05)
+    assert got["sfdr_db"] == pytest.approx(72.05, abs=0.05)
+
+
 def test_sfdr_of_a_tracking_output_fails(tmp_path):
     synth.write_dat(tmp_path / "sfdr.dat",
                     synth.sine_record(1678e-9, post.SFDR_FIN, tracking=True, dt=50e-12))

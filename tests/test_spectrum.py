@@ -53,6 +53,24 @@ def test_sndr_adds_every_spur_and_the_noise():
     assert noisy.sndr_db < s.sndr_db - 1.0
 
 
+@pytest.mark.parametrize("a", [52e-6, 104e-6])
+def test_known_alternation_reads_back_on_the_fs2_bin(a):
+    # a(-1)^n has mean square a^2 on the fs/2 bin, against the carrier's amp^2/2
+    x = record(spurs=[(3, -66.0)]) + a * (-1.0) ** np.arange(N)
+    s = spectrum.analyse(x, CYCLES, N)
+    assert s.fs2_dbc == pytest.approx(10 * math.log10(a ** 2 / (0.3 ** 2 / 2)), abs=1e-6)
+    assert s.hd_dbc(3) == pytest.approx(-66.0, abs=1e-6)
+    assert s.sfdr_db == pytest.approx(66.0, abs=1e-6)
+
+
+def test_alternation_above_hd3_sets_the_sfdr():
+    a = 0.3 / math.sqrt(2) * 10 ** (-60 / 20)
+    s = spectrum.analyse(record(spurs=[(3, -66.0)]) + a * (-1.0) ** np.arange(N), CYCLES, N)
+    assert s.fs2_dbc == pytest.approx(-60.0, abs=1e-6)
+    assert s.spur_bin == N // 2 and s.spur_harmonic is None
+    assert s.sfdr_db == pytest.approx(60.0, abs=1e-6)
+
+
 def test_dc_is_not_a_spur():
     s = spectrum.analyse(record(spurs=[(3, -62.0)]) + 0.05, CYCLES, N)
     assert s.sfdr_db == pytest.approx(62.0, abs=1e-6)
