@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/noshold.toml
 PYTHON ?= python3
 
-.PHONY: all tables sim check test signoff crossings clean
+.PHONY: all tables gds schematic picture rules sim check test signoff crossings clean
 
 all: check
 
@@ -12,22 +12,46 @@ all: check
 tables:
 	$(PYTHON) tables/gen_tables.py
 
+# the drawn core: GDS from the kit's PCells, its schematic with its subcircuits, the layout rules
+# that the project measures itself, and the picture in doc/ (made by layout/picture.py)
+GDS := build/gds/nsh_core.gds
+CORE_SCHEMATIC := build/ip/nsh_core.sp
+CORE_PARTS := ip/nsh_bootstrap.sp ip/nsh_follower.sp ip/nsh_core.sp
+
+gds:
+	$(PYTHON) layout/nsh_core.py $(GDS)
+
+schematic:
+	mkdir -p $(dir $(CORE_SCHEMATIC))
+	{ echo "* nsh_core with its subcircuits: made by make from $(CORE_PARTS), not edited by hand"; \
+	  cat $(CORE_PARTS); } > $(CORE_SCHEMATIC)
+
+rules: gds
+	$(PYTHON) layout/rules.py $(GDS) --top nsh_core
+
+picture: gds
+	$(PYTHON) layout/picture.py $(GDS) doc/nsh_core_layout.png
+
 # the whole circuit at typical: function, spectrum, settling and power, figures printed
-sim:
+sim: gds schematic
 	signoff sim $(CONFIG) function sfdr settle power --corner tt -j 4 --out build/sim
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# tests, then the whole sign-off run; signoff/pending is printed; SIGNOFF FAIL fails the target
+# tests, then the whole sign-off runs of the drawn core and of the macro; signoff/pending is
+# printed; SIGNOFF FAIL fails the target
 # (signoff exits non-zero on FAIL or ERROR; the last line must also be a verdict of PASS or OPEN)
-signoff:
+signoff: gds schematic
 	@echo "--- signoff/pending (rows not met and parts not built yet) ---"; cat signoff/pending
 	@mkdir -p build
+	set -o pipefail; signoff run signoff/nsh_core.toml 2>&1 | tee build/signoff_core.log && \
+	  tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log && \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 check: test
+	$(MAKE) rules
 	$(MAKE) signoff
 
 # outside CI: each block's shortest bench at the crossings that the specification's ranges allow,
@@ -35,7 +59,7 @@ check: test
 # too); the slow cold crossing runs with the bench current 20 % high
 XCONFIG := crossings/noshold.crossings.toml
 XBENCHES := bootstrap headroom clockgen trimdac
-crossings:
+crossings: gds schematic
 	mkdir -p build/crossings
 	set -o pipefail; { \
 	  signoff sim $(XCONFIG) $(XBENCHES) --corner ss_1v08_m40 --at ib=12u -j 4 --out build/crossings/ss_1v08_m40; \

@@ -11,7 +11,4 @@ xchp hp vss cap_cmim w=44.7u l=44.7u
 xchn hn vss cap_cmim w=44.7u l=44.7u
 xbfp hp outp vdd vss vb nsh_follower
 xbfn hn outn vdd vss vb nsh_follower
-* estimated wire loads of the hold nodes until drawn (switch to capacitor to follower, 30 um)
-cwhp hp vss 5f
-cwhn hn vss 5f
 .ends nsh_core

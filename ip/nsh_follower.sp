@@ -21,6 +21,4 @@ xmcs  out  vb   vdd  vdd sg13_lv_pmos w=200u l=1u ng=40 as=39.5p ad=38p ps=225.8
 * sets the followers' sampled noise in hold (kT/C_L times the noise factor, about 2 here with mcs
 * as noisy as msf): without it the noise row read 179 uV at tt, 85 C (design notes).
 xcout out  vss cap_cmim w=31.6u l=31.6u
-* estimated wire load of the output until the core is drawn (Metal2, about 40 um)
-cwout out  vss 6f
 .ends nsh_follower
