@@ -9,6 +9,11 @@ xswn inn hn phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
 * Raised from the plan's 2 pF because the noise row's margin was under 10 % (R2, design notes).
 xchp hp vss cap_cmim w=44.7u l=44.7u
 xchn hn vss cap_cmim w=44.7u l=44.7u
+* off copies of the switches (gate at vss) from each hold node to the opposite input: in hold the
+* switch's drain-source coupling (about 1.5 fF in the drawn core) lets the held sample follow the
+* input by 0.05 %; the copy couples the same amount of the other input, which cancels it
+xdp hp vss inn vss sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xdn hn vss inp vss sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xbfp hp outp vdd vss vb nsh_follower
 xbfn hn outn vdd vss vb nsh_follower
 .ends nsh_core

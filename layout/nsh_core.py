@@ -218,16 +218,19 @@ class Channel:
                 self.half.rect("Metal3", start, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
 
 
-def mos(half, device, x, y, nets, gate, below, above, contact=0, strap=False):
-    """A MOS PCell at (x, y): each source/drain strip to its net's track in the channel below,
-    the gate through a poly bar over the active's top to its track in the channel above."""
+def mos(half, device, x, y, nets, gate, below, above, contact=0, strap=False, beside=False):
+    """A MOS PCell at (x, y). Each source/drain strip reaches its net's track in the channel below,
+    or, for a net written (net, "up"), in the channel above; the gate reaches the channel above
+    through a poly bar over the active's top, contacted over a gate or, beside, past the device."""
     half.place(device, x, y)
+    top = y + device.finger
     for index, net in enumerate(nets):
-        if net:
+        if isinstance(net, tuple):
+            above.reach(net[0], x + device.strip_x(index), top - 0.31)
+        elif net:
             below.reach(net, x + device.strip_x(index), y + 0.31)
 
-    top = y + device.finger
-    centre = x + device.gate_x(contact)
+    centre = x + device.width + 0.4 if beside else x + device.gate_x(contact)
     first = x + device.gate_x(0) - device.l / 2
     last = x + device.gate_x(device.ng - 1) + device.l / 2
     half.rect("GatPoly", min(first, centre - 0.15), top + 0.10, max(last, centre + 0.15), top + 0.56)
@@ -260,7 +263,7 @@ TOP_PLATE = Device("pmos", 3, 0.13)
 PROTECT = Device("pmos", 4, 0.13)
 SMALL_PMOS = Device("pmos", 1, 0.13)
 RECHARGE = Device("pmos", 2, 0.13)
-BOOST = Device("nmos", 13.5, 2.0, 2)
+BOOST = Device("nmos", 14.3, 2.0, 2)
 FOLLOWER = Device("pmos", 270, 0.5, 54)
 SOURCE = Device("pmos", 200, 1.0, 40)
 HOLD_CAP = Device("cmim", 44.7, 44.7)
@@ -280,43 +283,53 @@ ROW_Y = 108.5
 TOP = 125.4
 
 
+# the n-well on ct that holds mt, mq, mpp and mct: no extraction gives its junction to the
+# substrate, so benches/wells.sp adds it from these sizes
+BOOST_WELL = (13.0 - 0.31, ROW_Y - 0.31, 20.5 + 0.31, ROW_Y + PROTECT.finger + 0.31)
+
+
 def draw_half(cell, library, sign, side):
     """Switch, hold capacitor and follower of one side; returns the shared tracks' ends."""
     half = Half(cell, library, sign)
     hold, source, out = f"h{side}", f"in{side}", f"out{side}"
 
-    # switch row and its two channels
-    row_top = ROW_Y + SWITCH.finger
-    # ct between tracks that follow the input in track (cb, p): its charge to fixed nets moves k
-    below = Channel(half, ROW_Y, -1, ["x", "m", "pn", "g", "cb", "ct", "p", "vdd", "vss", source])
-    # the phase lines at twice the pitch: each is within 30 fF
+    # switch row and its two channels; the inputs come in from above, the hold node leaves below
+    row_top = ROW_Y + max(SWITCH.finger, BOOST.finger)
+    below = Channel(half, ROW_Y, -1, ["x", "m", "pn", "g", "cb", "ct", "p", "vdd", "vss"])
     phases = ("vdd", "phi1", "phi1b", "phi2")
-    above = Channel(half, row_top + 0.6, +1, ["g", "p", "ct", "cb", "vss", "vdd", "phi1", "phi1b", "phi2", "phi2b"], phases)
+    above = Channel(half, row_top + 0.6, +1, ["inp", "inn", "g", "p", "ct", "cb", "vss", "vdd",
+                                              "phi1", "phi1b", "phi2", "phi2b"], phases)
+    opposite = "inp" if side == "n" else "inn"
 
-    tap(half, PTAP, 1.0, ROW_Y, "vss", below)
-    mos(half, GATE_NMOS, 2.8, ROW_Y, ["vss", "x"], "phi1b", below, above)
-    mos(half, GATE_NMOS, 4.6, ROW_Y, ["x", "g"], "vdd", below, above)
-    mos(half, SWITCH, 6.4, ROW_Y, [source, None, source], "g", below, above)
-    mos(half, BOTTOM_PLATE, 8.7, ROW_Y, [source, "cb"], "g", below, above)
+    # main switch and its off copy to the opposite input: their drain-source coupling in hold
+    # cancels between the sides
+    mos(half, SWITCH, 1.0, ROW_Y, [(source, "up"), None, (source, "up")], "g", below, above, beside=True)
+    mos(half, SWITCH, 3.4, ROW_Y, [(opposite, "up"), None, (opposite, "up")], "vss", below, above, beside=True)
+    drains = [1.0 + SWITCH.strip_x(1), 3.4 + SWITCH.strip_x(1)]
+
+    tap(half, PTAP, 5.8, ROW_Y, "vss", below)
+    mos(half, GATE_NMOS, 7.4, ROW_Y, ["vss", "x"], "phi1b", below, above)
+    mos(half, GATE_NMOS, 9.0, ROW_Y, ["x", "g"], "vdd", below, above)
+    mos(half, BOTTOM_PLATE, 10.6, ROW_Y, [(source, "up"), "cb"], "g", below, above, beside=True)
 
     # boosted PMOS in one n-well on ct
-    mos(half, PROTECT, 11.0, ROW_Y, ["m", "g"], "cb", below, above)
-    mos(half, TOP_PLATE, 12.6, ROW_Y, ["ct", "m"], "p", below, above)
-    mos(half, SMALL_PMOS, 14.2, ROW_Y, ["ct", "p"], "phi1", below, above)
-    mos(half, RECHARGE, 15.8, ROW_Y, ["ct", "vdd"], "phi2b", below, above)
-    half.ntap(17.5, ROW_Y, 1.0, 1.0)
-    below.reach("ct", 18.0, ROW_Y + 0.5)
-    half.rect("NWell", 11.0 - 0.31, ROW_Y - 0.31, 18.5 + 0.24, ROW_Y + PROTECT.finger + 0.31)
+    mos(half, PROTECT, 13.0, ROW_Y, ["m", "g"], "cb", below, above)
+    mos(half, TOP_PLATE, 14.6, ROW_Y, ["ct", "m"], "p", below, above)
+    mos(half, SMALL_PMOS, 16.2, ROW_Y, ["ct", "p"], "phi1", below, above)
+    mos(half, RECHARGE, 17.8, ROW_Y, ["ct", "vdd"], "phi2b", below, above)
+    half.ntap(19.5, ROW_Y, 1.0, 1.0)
+    below.reach("ct", 20.0, ROW_Y + 0.5)
+    half.rect("NWell", *BOOST_WELL)
 
-    mos(half, BOOST, 19.6, ROW_Y, ["cb", "cb", "cb"], "ct", below, above)
-    mos(half, BOTTOM_PLATE, 25.7, ROW_Y, [source, "cb"], "phi1", below, above)
-    mos(half, BOTTOM_PLATE, 27.5, ROW_Y, ["vss", "cb"], "phi2", below, above)
-    mos(half, SMALL_NMOS, 29.3, ROW_Y, ["cb", "pn"], "phi1", below, above)
-    mos(half, SMALL_NMOS, 31.1, ROW_Y, ["pn", "p"], "vdd", below, above)
-    tap(half, PTAP, 32.9, ROW_Y, "vss", below)
+    mos(half, BOOST, 21.6, ROW_Y, ["cb", "cb", "cb"], "ct", below, above)
+    mos(half, BOTTOM_PLATE, 27.7, ROW_Y, [(source, "up"), "cb"], "phi1", below, above, beside=True)
+    mos(half, BOTTOM_PLATE, 29.5, ROW_Y, ["vss", "cb"], "phi2", below, above)
+    mos(half, SMALL_NMOS, 31.3, ROW_Y, ["cb", "pn"], "phi1", below, above)
+    mos(half, SMALL_NMOS, 33.1, ROW_Y, ["pn", "p"], "vdd", below, above)
+    tap(half, PTAP, 34.9, ROW_Y, "vss", below)
 
     # links between the channels on Metal4
-    for net, x in (("g", 8.0), ("cb", 11.4), ("p", 14.0), ("ct", 19.0)):
+    for net, x in (("g", 12.2), ("cb", 13.4), ("p", 15.0), ("ct", 21.0)):
         below.extend(net, x)
         above.extend(net, x)
         half.via("Metal3", "Metal4", x, below.track[net])
@@ -324,21 +337,23 @@ def draw_half(cell, library, sign, side):
         half.rect("Metal4", x - 0.15, below.track[net], x + 0.15, above.track[net])
 
     # input from the top edge
-    input_x = 4.0
-    below.extend(source, input_x)
-    half.via("Metal3", "Metal4", input_x, below.track[source])
-    half.rect("Metal4", input_x - 0.15, below.track[source], input_x + 0.15, TOP)
+    input_x = 6.2
+    above.extend(source, input_x)
+    half.via("Metal3", "Metal4", input_x, above.track[source])
+    half.rect("Metal4", input_x - 0.15, above.track[source], input_x + 0.15, TOP)
     half.label("Metal4", source, input_x, TOP - 0.3)
 
-    # hold node: switch drain down to the hold capacitor's top plate
-    drain_x = 6.4 + SWITCH.strip_x(1)
+    # hold node: both drains down, joined, and up to the hold capacitor's top plate
     hold_y = HOLD_CAP_Y + 44.7 + 0.6 + 1.0 + 1.05
-    half.via("Metal1", "Metal2", drain_x, ROW_Y + 0.31)
-    half.rect("Metal2", drain_x - STUB_WIDTH / 2, hold_y, drain_x + STUB_WIDTH / 2, ROW_Y + 0.31)
-    half.stack("Metal2", "Metal5", drain_x, hold_y)
-    half.top_stack(drain_x, hold_y)
+    for drain_x in drains:
+        half.via("Metal1", "Metal2", drain_x, ROW_Y + 0.31)
+        half.rect("Metal2", drain_x - STUB_WIDTH / 2, hold_y - STUB_WIDTH / 2, drain_x + STUB_WIDTH / 2, ROW_Y + 0.31)
+    half.rect("Metal2", drains[0] - STUB_WIDTH / 2, hold_y - STUB_WIDTH / 2, drains[1] + STUB_WIDTH / 2, hold_y + STUB_WIDTH / 2)
+    hold_x = 2.1 + 0.3 + 1.05
+    half.stack("Metal2", "Metal5", hold_x, hold_y)
+    half.top_stack(hold_x, hold_y)
     half.place(HOLD_CAP, 2.1, HOLD_CAP_Y)
-    half.rect("TopMetal1", drain_x - 1.05, HOLD_CAP_Y + 44.0, drain_x + 1.05, hold_y)
+    half.rect("TopMetal1", hold_x - 1.05, HOLD_CAP_Y + 44.0, hold_x + 1.05, hold_y)
 
     # follower and its current source
     middle = FOLLOWER.ng // 2
@@ -390,7 +405,7 @@ def draw_half(cell, library, sign, side):
             half.square("Metal4", VSS_STRAP, y + dy, STACK_PAD)
 
     # shared lines cross the centre line, so both halves see the same length
-    for net in ("phi1", "phi1b", "phi2", "phi2b", "vss", "vdd", "vb"):
+    for net in ("inp", "inn", "phi1", "phi1b", "phi2", "phi2b", "vss", "vdd", "vb"):
         (under if net == "vb" else above).extend(net, 0.0)
     under.extend("vss", 0.0)
     bottom.extend("vdd", 0.0)
@@ -423,6 +438,8 @@ def build(out):
     result = gdstk.Library("nsh_core", unit=1e-6, precision=1e-9)
     result.add(top, *top.dependencies(True))
     result.write_gds(str(out))
+    x0, y0, x1, y1 = BOOST_WELL
+    print(f"nsh_core: n-well on ct {x1 - x0:.2f} um x {y1 - y0:.2f} um a side", flush=True)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"nsh_core: wrote {out} ({x1 - x0:.1f} um x {y1 - y0:.1f} um)", flush=True)
 
