@@ -52,5 +52,5 @@ xmoff x    phi1b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.6
 * Cgg/W at L = 2 um): about 320 fF, 6x the parasitics of g and ct (k about 0.875). Its oxide tracks the switch's
 * gate oxide, so k = Cb/(Cb + Cpar) holds over process, where a cap_cmim boost capacitor moved k by
 * 0.028 between its bcs and wcs corners and missed 0.85 <= k <= 0.90 (design notes).
-xcboost cb ct cb vss sg13_lv_nmos w=14.3u l=2u ng=2 as=4.862p ad=2.717p ps=29.96u pd=15.06u
+xcboost cb ct cb vss sg13_lv_nmos w=14.1u l=2u ng=2 as=4.794p ad=2.679p ps=29.56u pd=14.86u
 .ends nsh_bootstrap

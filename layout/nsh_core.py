@@ -263,7 +263,7 @@ TOP_PLATE = Device("pmos", 3, 0.13)
 PROTECT = Device("pmos", 4, 0.13)
 SMALL_PMOS = Device("pmos", 1, 0.13)
 RECHARGE = Device("pmos", 2, 0.13)
-BOOST = Device("nmos", 14.3, 2.0, 2)
+BOOST = Device("nmos", 14.1, 2.0, 2)
 FOLLOWER = Device("pmos", 270, 0.5, 54)
 SOURCE = Device("pmos", 200, 1.0, 40)
 HOLD_CAP = Device("cmim", 44.7, 44.7)
@@ -297,7 +297,7 @@ def draw_half(cell, library, sign, side):
     row_top = ROW_Y + max(SWITCH.finger, BOOST.finger)
     below = Channel(half, ROW_Y, -1, ["x", "m", "pn", "g", "cb", "ct", "p", "vdd", "vss"])
     phases = ("vdd", "phi1", "phi1b", "phi2")
-    above = Channel(half, row_top + 0.6, +1, ["inp", "inn", "g", "p", "ct", "cb", "vss", "vdd",
+    above = Channel(half, row_top + 0.6, +1, ["g", "p", "ct", "cb", "vss", "inp", "inn", "vdd",
                                               "phi1", "phi1b", "phi2", "phi2b"], phases)
     opposite = "inp" if side == "n" else "inn"
 
