@@ -4,13 +4,17 @@ SHELL := /bin/bash
 CONFIG := signoff/noshold.toml
 PYTHON ?= python3
 
-.PHONY: all tables gds schematic picture rules sim check test signoff crossings clean
+.PHONY: all tables dac gds schematic picture rules sim check test signoff crossings clean
 
 all: check
 
 # gm/ID and inverter-delay tables from ngspice sweeps in the kit's models (generated, committed)
 tables:
 	$(PYTHON) tables/gen_tables.py
+
+# the trim DAC's netlist, typed out by its generator (committed)
+dac:
+	$(PYTHON) ip/nsh_trimdac.py ip/nsh_trimdac.sp
 
 # the drawn core: GDS from the kit's PCells, its schematic with its subcircuits, the layout rules
 # that the project measures itself, and the picture in doc/ (made by layout/picture.py)

@@ -1,12 +1,8 @@
-"""Junction areas and perimeters for sg13_lv MOS instances, from the kit's diffusion rules.
+"""Junction areas and perimeters of sg13_lv MOS."""
 
-The kit's sg13_lv subcircuits use z1 = 0.34 um (end diffusion) and z2 = 0.38 um (shared diffusion
-between fingers). The hand-written schematics under ip/ give these values explicitly on every
-device (as, ad, ps, pd), so that no simulation runs with zero junctions.
-Usage: python3 ip/junctions.py W_um NG   -> prints 'as=.. ad=.. ps=.. pd=..'
-"""
 import sys
 
+# end and shared diffusion lengths of the kit's sg13_lv subcircuits (z1, z2), um
 Z1, Z2 = 0.34, 0.38
 
 
@@ -23,6 +19,7 @@ def junctions(w_um, ng=1):
     return a_s, a_d, p_s, p_d
 
 
+# print 'as=.. ad=.. ps=.. pd=..' for W (um) and the number of fingers
 if __name__ == "__main__":
     w, ng = float(sys.argv[1]), int(sys.argv[2]) if len(sys.argv) > 2 else 1
     a_s, a_d, p_s, p_d = junctions(w, ng)
