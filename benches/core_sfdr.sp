@@ -29,6 +29,7 @@ xclk  clk phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
 xbias ibias vb vb_n vdd vss nsh_bias
 clp  outp 0 1p
 cln  outn 0 1p
+.include benches/wells.sp
 
 * start with the hold capacitors at the input's common mode, as after many periods: from the free
 * DC point the first track kicks the shared bias node, which recovers over several periods

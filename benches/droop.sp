@@ -5,20 +5,20 @@
 * the reading window, and prints the largest (row droop: <= 0.05 mV).
 .include benches/tb_noshold.sp
 .param amp=0.15 fin=19.375e6
-.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xswp.g) v(xdut.xcore.xswn.g)
-+ v(xdut.xcore.hp) v(xdut.xcore.hn)
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xcore.xswp.g) v(xcore.xswn.g)
++ v(xcore.hp) v(xcore.hn)
 .tran 20p 478n 0 40p
 .control
 run
-let gp = v(xdut.xcore.xswp.g)
-let gn = v(xdut.xcore.xswn.g)
+let gp = v(xcore.xswp.g)
+let gn = v(xcore.xswn.g)
 let clk = v(clk)
 let inp = v(inp)
 let inn = v(inn)
 let outp = v(outp)
 let outn = v(outn)
-let hp = v(xdut.xcore.hp)
-let hn = v(xdut.xcore.hn)
+let hp = v(xcore.hp)
+let hn = v(xcore.hn)
 set wr_singlescale
 set wr_vecnames
 wrdata droop.dat clk gp gn inp inn outp outn hp hn

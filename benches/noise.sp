@@ -3,12 +3,13 @@
 * transient, so the clocked circuit is taken apart into its two states, each analysed at a DC
 * operating point, and the two parts are added in power (review R3):
 *  - track: the switch gates held at their boosted level, which a transient at the same corner
-*    gives; .noise across the hold capacitors, integrated from 1 Hz to 100 GHz, is the sample
-*    that freezes at the hold edge (compared with 2kT/C of the hold nodes by the post), times
-*    the square of the follower gain from an AC analysis at the same operating point. It is
-*    read on the capacitors' inner plate nodes xdut.xcore.xchp.1 / xchn.1 (cap_cmim's own node
-*    behind its 55 mohm series resistor): the charge there is what the hold keeps, while the
-*    series resistor's noise on the terminals hp / hn, which grows with the upper limit, is not;
+*    gives; .noise of v(hp, hn), integrated from 1 Hz, is the sample that freezes at the hold
+*    edge (compared with 2kT/C of the hold nodes by the post), times the square of the follower
+*    gain from an AC analysis at the same operating point. The upper limit lies a decade below
+*    the corner of the hold capacitors' series resistance (cap_cmim's 55 mohm), read as
+*    f |X| / R of each hold node's impedance at 100 GHz in track: above it that resistor's noise,
+*    which the hold does not keep, adds without limit on hp / hn. The same integral at a third
+*    and at three times the limit shows how little the figure depends on it;
 *  - hold: the switches off; .noise of v(outp, outn), integrated from ten times the hold node's
 *    leakage corner to 100 GHz, so that the frozen sample (the off switch's kT/C below that
 *    corner) is not counted a second time: the followers', bias's and trim DAC's noise into the
@@ -17,7 +18,7 @@
 *
 * Inputs at common mode (vid = 0, no sine). Everything below the .include is bench-only:
 *  - vgp/vgn through rgp/rgn: DC sources on the switch gate nodes (top-level sources on the
-*    subcircuit nodes xdut.xcore.xswp.g / xswn.g). rgp/rgn are 1e15 ohm (open) in the transient
+*    subcircuit nodes xcore.xswp.g / xswn.g). rgp/rgn are 1e15 ohm (open) in the transient
 *    and in hold, 1 mohm in track. Noiseless (noisy=0): the source stands for the bootstrap loop,
 *    whose own noise on the gate is not modelled by this estimate.
 *  - vhp/vhn through rhp/rhn: the hold nodes pinned at the input level for one operating point,
@@ -32,16 +33,16 @@
 *    silent in .noise.
 .include benches/tb_noshold.sp
 .param amp=0 vid=0
-rgp xdut.xcore.xswp.g gpf 1e15 noisy=0
-rgn xdut.xcore.xswn.g gnf 1e15 noisy=0
+rgp xcore.xswp.g gpf 1e15 noisy=0
+rgn xcore.xswn.g gnf 1e15 noisy=0
 vgp gpf 0 dc 0
 vgn gnf 0 dc 0
-rhp xdut.xcore.hp hpf 1e15 noisy=0
-rhn xdut.xcore.hn hnf 1e15 noisy=0
+rhp xcore.hp hpf 1e15 noisy=0
+rhn xcore.hn hnf 1e15 noisy=0
 vhp hpf 0 dc {vcm}
 vhn hnf 0 dc {vcm}
-ihp 0 xdut.xcore.hp dc 0 ac 0
-ihn 0 xdut.xcore.hn dc 0 ac 0
+ihp 0 xcore.hp dc 0 ac 0
+ihn 0 xcore.hn dc 0 ac 0
 xrchk rchk 0 0 rppd w=0.5u l=75u
 ichk 0 rchk dc 1u ac 0
 * no .save: a .save list leaves ngspice's noise analysis with no data to save
@@ -53,19 +54,19 @@ set filetype=ascii
 * of each gate to its second fall (the hold edge), both taken from the simulated gates.
 tran 20p 42n 0 20p
 let vh = 0.5*v(vdd)[0]
-meas tran trp when v(xdut.xcore.xswp.g)=$&vh rise=2 >> noise_meas.log
-meas tran tfp when v(xdut.xcore.xswp.g)=$&vh fall=2 >> noise_meas.log
-meas tran trn when v(xdut.xcore.xswn.g)=$&vh rise=2 >> noise_meas.log
-meas tran tfn when v(xdut.xcore.xswn.g)=$&vh fall=2 >> noise_meas.log
+meas tran trp when v(xcore.xswp.g)=$&vh rise=2 >> noise_meas.log
+meas tran tfp when v(xcore.xswp.g)=$&vh fall=2 >> noise_meas.log
+meas tran trn when v(xcore.xswn.g)=$&vh rise=2 >> noise_meas.log
+meas tran tfn when v(xcore.xswn.g)=$&vh fall=2 >> noise_meas.log
 * the gate level over the 6 ns before the hold edge, 0.5 ns clear of its fall through vdd/2
 let tap = tfp - 6.5n
 let tbp = tfp - 0.5n
 let tan = tfn - 6.5n
 let tbn = tfn - 0.5n
-meas tran vgp_tr avg v(xdut.xcore.xswp.g) from=$&tap to=$&tbp >> noise_meas.log
-meas tran vgn_tr avg v(xdut.xcore.xswn.g) from=$&tan to=$&tbn >> noise_meas.log
-meas tran gpmin_tr min v(xdut.xcore.xswp.g) from=$&tap to=$&tbp >> noise_meas.log
-meas tran gnmin_tr min v(xdut.xcore.xswn.g) from=$&tan to=$&tbn >> noise_meas.log
+meas tran vgp_tr avg v(xcore.xswp.g) from=$&tap to=$&tbp >> noise_meas.log
+meas tran vgn_tr avg v(xcore.xswn.g) from=$&tan to=$&tbn >> noise_meas.log
+meas tran gpmin_tr min v(xcore.xswp.g) from=$&tap to=$&tbp >> noise_meas.log
+meas tran gnmin_tr min v(xcore.xswn.g) from=$&tan to=$&tbn >> noise_meas.log
 let vdd_tr = vh*2
 echo "vdd $&vdd_tr" > noise_op.txt
 echo "gate_rise_p_s $&trp" >> noise_op.txt
@@ -86,6 +87,8 @@ alter rhn = 1e-3
 op
 let ilp = i(vhp)
 let iln = i(vhn)
+set ilp = $&ilp
+set iln = $&iln
 echo "hold_leak_p_a $&ilp" >> noise_op.txt
 echo "hold_leak_n_a $&iln" >> noise_op.txt
 alter @ihp[dc] = -ilp
@@ -93,10 +96,43 @@ alter @ihn[dc] = -iln
 alter rhp = 1e15
 alter rhn = 1e15
 op
-let hp0 = v(xdut.xcore.hp)
-let hn0 = v(xdut.xcore.hn)
-let gp0 = v(xdut.xcore.xswp.g)
-let gn0 = v(xdut.xcore.xswn.g)
+let dhp = v(inp) - v(xcore.hp)
+let dhn = v(inn) - v(xcore.hn)
+set dhp = $&dhp
+set dhn = $&dhn
+* admittance of each hold node, 1 A injected: Y = 1/v = G + j 2 pi f C; G at 1 Hz, C at 1 kHz
+alter @ihp[acmag] = 1
+ac dec 1 1 1k
+let yp = 1/v(xcore.hp)
+let gp_s = real(yp[0])
+let cp_f = imag(yp[3])/(2*pi*real(frequency[3]))
+set gps = $&gp_s
+set cpf = $&cp_f
+alter @ihp[acmag] = 0
+alter @ihn[acmag] = 1
+ac dec 1 1 1k
+let yn = 1/v(xcore.hn)
+let gn_s = real(yn[0])
+let cn_f = imag(yn[3])/(2*pi*real(frequency[3]))
+set gns = $&gn_s
+set cnf = $&cn_f
+alter @ihn[acmag] = 0
+echo "hold_g_p_s $gps" >> noise_op.txt
+echo "hold_c_p_f $cpf" >> noise_op.txt
+echo "hold_g_n_s $gns" >> noise_op.txt
+echo "hold_c_n_f $cnf" >> noise_op.txt
+* The compensated hold node does not quite return to the pinned level (up to 3 mV off in the
+* extracted core, whose follower is 54 devices on the hold node): one step more, the remaining
+* offset times the node's conductance, puts it back.
+let ihpc = -$ilp + $gps*$dhp
+let ihnc = -$iln + $gns*$dhn
+alter @ihp[dc] = ihpc
+alter @ihn[dc] = ihnc
+op
+let hp0 = v(xcore.hp)
+let hn0 = v(xcore.hn)
+let gp0 = v(xcore.xswp.g)
+let gn0 = v(xcore.xswn.g)
 let inp0 = v(inp)
 let inn0 = v(inn)
 let op0 = v(outp)
@@ -109,27 +145,6 @@ echo "hold_inp_v $&inp0" >> noise_op.txt
 echo "hold_inn_v $&inn0" >> noise_op.txt
 echo "hold_outp_v $&op0" >> noise_op.txt
 echo "hold_outn_v $&on0" >> noise_op.txt
-* admittance of each hold node, 1 A injected: Y = 1/v = G + j 2 pi f C; G at 1 Hz, C at 1 kHz
-alter @ihp[acmag] = 1
-ac dec 1 1 1k
-let yp = 1/v(xdut.xcore.hp)
-let gp_s = real(yp[0])
-let cp_f = imag(yp[3])/(2*pi*real(frequency[3]))
-set gps = $&gp_s
-set cpf = $&cp_f
-alter @ihp[acmag] = 0
-alter @ihn[acmag] = 1
-ac dec 1 1 1k
-let yn = 1/v(xdut.xcore.hn)
-let gn_s = real(yn[0])
-let cn_f = imag(yn[3])/(2*pi*real(frequency[3]))
-set gns = $&gn_s
-set cnf = $&cn_f
-alter @ihn[acmag] = 0
-echo "hold_g_p_s $gps" >> noise_op.txt
-echo "hold_c_p_f $cpf" >> noise_op.txt
-echo "hold_g_n_s $gns" >> noise_op.txt
-echo "hold_c_n_f $cnf" >> noise_op.txt
 * the leakage corner G / (2 pi C), the larger side's; hold noise from ten times it
 let fcp = $gps/(2*pi*$cpf)
 let fcn = $gns/(2*pi*$cnf)
@@ -156,10 +171,10 @@ alter vgn dc = $vgntr
 alter rgp = 1e-3
 alter rgn = 1e-3
 op
-let hp1 = v(xdut.xcore.hp)
-let hn1 = v(xdut.xcore.hn)
-let gp1 = v(xdut.xcore.xswp.g)
-let gn1 = v(xdut.xcore.xswn.g)
+let hp1 = v(xcore.hp)
+let hn1 = v(xcore.hn)
+let gp1 = v(xcore.xswp.g)
+let gn1 = v(xcore.xswn.g)
 let clk1 = v(clk)
 let op1 = v(outp)
 let on1 = v(outn)
@@ -176,7 +191,7 @@ alter @vip[acmag] = 0.5
 alter @vim[acmag] = 0.5
 alter @vim[acphase] = 180
 ac dec 20 1k 100G
-let hd = mag(v(xdut.xcore.hp) - v(xdut.xcore.hn))
+let hd = mag(v(xcore.hp) - v(xcore.hn))
 let od = mag(v(outp) - v(outn))
 let id = mag(v(inp) - v(inn))
 let gain = od[0]/hd[0]
@@ -188,8 +203,39 @@ echo "track_node_over_input $&node_in" >> noise_op.txt
 echo "track_bw_hz $&track_bw" >> noise_op.txt
 alter @vim[acmag] = 0
 alter @vip[acmag] = 1
-noise v(xdut.xcore.xchp.1,xdut.xcore.xchn.1) vip dec 20 1 100G 1
+* the hold nodes' series-resistance corner f |X| / R, 1 A injected at 100 GHz; the limit a decade below
+alter @vip[acmag] = 0
+alter @ihp[acmag] = 1
+ac lin 1 100G 100G
+let zp = v(xcore.hp)
+let frp = real(frequency)*abs(imag(zp))/real(zp)
+set frp = $&frp
+alter @ihp[acmag] = 0
+alter @ihn[acmag] = 1
+ac lin 1 100G 100G
+let zn = v(xcore.hn)
+let frn = real(frequency)*abs(imag(zn))/real(zn)
+set frn = $&frn
+alter @ihn[acmag] = 0
+echo "track_series_corner_p_hz $frp" >> noise_op.txt
+echo "track_series_corner_n_hz $frn" >> noise_op.txt
+let flim = $frp/10
+if $frn < $frp
+  let flim = $frn/10
+end
+let flo3 = flim/3
+let fhi3 = flim*3
+set flim = $&flim
+set flo3 = $&flo3
+set fhi3 = $&fhi3
+echo "track_noise_to_hz $flim" >> noise_op.txt
+alter @vip[acmag] = 1
+noise v(xcore.hp,xcore.hn) vip dec 20 1 $flim 1
 write noise_track.raw
+noise v(xcore.hp,xcore.hn) vip dec 20 1 $flo3
+write noise_track_third.raw
+noise v(xcore.hp,xcore.hn) vip dec 20 1 $fhi3
+write noise_track_three.raw
 * ---- 4. the poly resistor's noise: 4kTR expected (thermal; its 1/f is negligible at 1 MHz) ---
 alter @ichk[acmag] = 1
 op

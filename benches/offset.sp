@@ -8,21 +8,14 @@
 * through the bench's 50 ohm per side; no sine (amp = 0).
 .include benches/tb_noshold.sp
 .param amp=0 vid=0
-*
-* The DC point is the hold state: the clock source vck of tb_noshold is high at t = 0, so clk is
-* low, phi1 low (switches off) and phi2 high (boost capacitors charged to vdd). The hold nodes are
-* then held only by leakage and their DC value is arbitrary (about 0.73 V in a trial at tt): the
-* track phase pulls them and the outputs down by about 0.5 V, and that step kicks the shared
-* follower gate vb through its RC filter, which takes several periods to recover. So the DC point
-* starts with each hold capacitor at its own input, as after many periods of a DC input: .ic
-* (without uic) holds these two nodes only while the operating point is solved.
+* The DC point is the hold state with each hold capacitor at its input (the .ic of tb_noshold).
 * Trial (schematic as of the 200 uA followers, tt, 27 C, 1.2 V, mismatch seed 1, code 16): from
 * this point, one track and hold gave -0.19666 mV and four periods -0.19628 mV; from the free DC
 * point, -0.15521 mV and -0.18428 mV (still moving).
-.ic v(xdut.xcore.hp)={vcm+vid/2} v(xdut.xcore.hn)={vcm-vid/2}
 *
 * Only the nodes the reading uses: the outputs, both switch gates (the time base) and the supply.
-.save v(outp) v(outn) v(xdut.xcore.xswp.g) v(xdut.xcore.xswn.g) v(vdd)
+* noshold/ngspice.py writes that .save line after this body, since the gates' names depend on the
+* netlist (xcore.xswp.g in the schematic, xcore.xswp_g in the flat extracted core).
 *
 * The operating point: plain Newton does not converge on this circuit from ngspice's start, and
 * with the hold nodes set by .ic the default ladder (gmin stepping, then source stepping) failed

@@ -8,13 +8,13 @@
 .include benches/tb_noshold.sp
 * track phases start when the clock source falls: 2 ns + n x 25 ns; the step comes with the 11th
 .param vid=-0.3 step=0.6 tstep=252n
-.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xswp.g) v(xdut.xcore.xswn.g)
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xcore.xswp.g) v(xcore.xswn.g)
 * the stepped hold ends at about 277 ns (next track at 277 ns)
 .tran 20p 280n 0 20p
 .control
 run
-let gp = v(xdut.xcore.xswp.g)
-let gn = v(xdut.xcore.xswn.g)
+let gp = v(xcore.xswp.g)
+let gn = v(xcore.xswn.g)
 let clk = v(clk)
 let inp = v(inp)
 let inn = v(inn)

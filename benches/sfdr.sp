@@ -4,13 +4,13 @@
 .include benches/tb_noshold.sp
 * full scale: 0.6 Vpp differential about 0.2 V, i.e. 0.15 V amplitude per side
 .param amp=0.15 fin=19.375e6
-.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.xcore.xswp.g) v(xdut.xcore.xswn.g)
+.save v(clk) v(inp) v(inn) v(outp) v(outn) v(xcore.xswp.g) v(xcore.xswn.g)
 * 67 periods: 3 of lead-in, 64 recorded
 .tran 20p 1678n 0 40p
 .control
 run
-let gp = v(xdut.xcore.xswp.g)
-let gn = v(xdut.xcore.xswn.g)
+let gp = v(xcore.xswp.g)
+let gn = v(xcore.xswn.g)
 let clk = v(clk)
 let inp = v(inp)
 let inn = v(inn)

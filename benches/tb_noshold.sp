@@ -6,9 +6,12 @@
 *   vcm, vid (differential DC input), amp (sine amplitude per side), fin, tdel (sine delay),
 *   step (differential step added at tstep with 100 ps edges; it lasts tw and repeats every tpp,
 *   by default once for good), code (trim), ib (bias current).
+* The four blocks of noshold stand at the top of the deck, wired as ip/noshold.sp wires them inside
+* (tests/test_bench_structure.py holds the two equal): signoff maps a probe into an extracted cell
+* only where its instance stands at the top of the deck, so v(xcore.xswp.g) reads the flat core's
+* net xcore.xswp_g, where a nested v(xdut.xcore.xswp.g) would find no vector.
 .include benches/drivers.sp
 .include ip/nsh_core.sp
-.include ip/noshold.sp
 .param vcm=0.2 vid=0 amp=0 fin=2.5e6 tdel=0 tper=25n code=16 ib=10u step=0 tstep=1u tw=1 tpp=2
 vdd  vdd 0 {vdd}
 vss  vss 0 0
@@ -32,6 +35,16 @@ vt3  t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt2  t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt1  t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0  t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-xdut vdd vss inp inn outp outn clk ibias t4 t3 t2 t1 t0 noshold
+* the macro: the instances of ip/noshold.sp, its pins trim4..trim0 on t4..t0
+xcore inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss nsh_core
+xclk  clk phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
+xbias ibias vb vb_n vdd vss nsh_bias
+xdac  t4 t3 t2 t1 t0 outp outn vb_n vdd vss nsh_trimdac
 clp  outp 0 1p
 cln  outn 0 1p
+* start with each hold capacitor at its input, as after many periods: from the free DC point the
+* hold nodes float near 0.7 V, the first track kicks the shared bias node, which recovers over
+* several periods, and the extracted core's operating point fails at ss_cold
+.ic v(xcore.hp)={vcm+vid/2} v(xcore.hn)={vcm-vid/2}
+* the boost wells' junctions to the substrate
+.include benches/wells.sp

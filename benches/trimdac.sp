@@ -11,6 +11,9 @@
 *   dnl_15_16 = abs(offset(16) - offset(15)) / lsb - 1, in LSB (row trim_dnl: abs <= 0.3)
 *   min_step_mv = the smallest of the 31 steps, taken in the sign of the whole range
 *              (row trim_monotonic: > 0)
+* The bench includes the follower's schematic itself: once the core is drawn, nsh_follower is no
+* listed cell (signoff leaves this copy out while it is one).
+.include ip/nsh_follower.sp
 .param code=16 vd=0 ib=10u
 vdd  vdd 0 {vdd}
 vss  vss 0 0

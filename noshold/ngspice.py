@@ -17,6 +17,13 @@ The first `.option seed` of a deck is the one ngspice uses (trial: a deck with t
 seed=1 and then seed=1001 drew sample 1; seed=1001 first drew sample 1001), so a derived seed is
 written before the header.
 
+The switch gates are the time base. Their names depend on the view of nsh_core that the deck
+simulates (core_view): xcore.xswp.g where nsh_core is hierarchical (the schematic, with its
+instances xswp and xswn), xcore.xswp_g where it is flat (the extracted core: one subcircuit, its
+inner nets named as in the schematic, xswp.g written xswp_g). The netlist's nsh_core counts
+where it defines one; the body's own copy of any subcircuit that the netlist defines is left out,
+as signoff leaves out a deck's copy of a listed cell. signoff does not rewrite these decks.
+
 Strict: a value that is missing, printed twice, not a number or not finite, an ngspice error
 line, a failed measure, an operating point that fell back to a transient one, or a process that
 dies all raise NgspiceError. The caller exits non-zero on it.
@@ -43,8 +50,12 @@ TSTOP = 28.5e-9
 TSTEP = 0.5e-9            # output step; ngspice takes its own steps (trial: 0.5 and 2 ns agree to 0.2 uV)
 WINDOW = 2.0e-9
 GUARD = 0.2e-9
-GATE_P = "v(xdut.xcore.xswp.g)"
-GATE_N = "v(xdut.xcore.xswn.g)"
+# The gates in each view of nsh_core (core_view), instance xcore at the top of benches/tb_noshold.sp
+GATES = {
+    "hierarchical": ("v(xcore.xswp.g)", "v(xcore.xswn.g)"),
+    "flat": ("v(xcore.xswp_g)", "v(xcore.xswn_g)"),
+}
+CORE = "nsh_core"
 
 # Checks on each reading's time base (measured, not nominal):
 HOLD_EDGE = (12e-9, 18e-9)     # s: the hold edge lies here (nominal 14.5 ns + clock path)
@@ -115,8 +126,87 @@ def expand(path: Path, root: Path = ROOT, depth: int = 0) -> list[str]:
     return lines
 
 
-def deck(header: Path, netlist: list[Path], seed: int | None, body: str = OFFSET_BODY) -> str:
-    """The whole deck of one sample: seed line first (the first one counts), header, cells, body."""
+def _joined(lines: list[str]) -> list[str]:
+    """Lines with '+' continuations joined to the line before."""
+    out: list[str] = []
+    for line in lines:
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def subcircuits(lines: list[str]) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """{name: (ports, element lines as lower-case token lists)} of every .subckt in lines (the
+    first definition of a name, as ngspice keeps it)."""
+    defs: dict[str, tuple[list[str], list[list[str]]]] = {}
+    name, ports, body = None, [], []
+    for line in _joined(lines):
+        tok = line.lower().split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0] == ".subckt" and len(tok) > 1:
+            name, ports, body = tok[1], [t for t in tok[2:] if "=" not in t], []
+        elif tok[0] == ".ends" and name is not None:
+            defs.setdefault(name, (ports, body))
+            name = None
+        elif name is not None:
+            body.append(tok)
+    return defs
+
+
+def core_view(lines: list[str]) -> str:
+    """'hierarchical' or 'flat': the view of nsh_core that lines (netlist first) define.
+    Hierarchical: its body has the instances xswp and xswn. Flat: neither, and its devices touch
+    the nets xswp_g and xswn_g. Anything else raises NgspiceError."""
+    found = subcircuits(lines).get(CORE)
+    if found is None:
+        raise NgspiceError(f"the deck defines no subcircuit {CORE}")
+    body = found[1]
+    names = {tok[0] for tok in body}
+    if {"xswp", "xswn"} <= names:
+        return "hierarchical"
+    nets = {t for tok in body for t in tok[1:] if "=" not in t}
+    if not names & {"xswp", "xswn"} and {"xswp_g", "xswn_g"} <= nets:
+        return "flat"
+    raise NgspiceError(f"{CORE} has neither the instances xswp and xswn (schematic) nor the nets "
+                       "xswp_g and xswn_g (flat extracted core): the switch gates can't be probed")
+
+
+def _without(lines: list[str], names: set[str]) -> list[str]:
+    """lines less the .subckt ... .ends blocks of the given names."""
+    out, skip = [], False
+    for line in lines:
+        tok = line.lower().split()
+        if tok[:1] == [".subckt"] and len(tok) > 1 and tok[1] in names:
+            skip = True
+        elif not skip:
+            out.append(line)
+        elif tok[:1] == [".ends"]:
+            skip = False
+    return out
+
+
+def flattened(lines: list[str]) -> list[str]:
+    """lines with each path into the core's subcircuits written as the flat core names it, as
+    signoff does for plain decks: xcore.xswp.ct becomes xcore.xswp_ct."""
+    inner = re.compile(r"(?i)(?<![\w.])(xcore\.)((?:x[\w\[\]]*\.)+)")
+    return [inner.sub(lambda match: match[1] + match[2].replace(".", "_"), line) for line in lines]
+
+
+@dataclass(frozen=True)
+class Deck:
+    """A whole deck and the switch gates' probes in the view of nsh_core that it simulates."""
+    text: str
+    gates: tuple[str, str]
+    view: str
+
+
+def deck(header: Path, netlist: list[Path], seed: int | None, body: str = OFFSET_BODY,
+         extra: tuple[str, ...] = ()) -> Deck:
+    """The whole deck of one sample: seed line first (the first one counts), header, cells, body
+    (less its copies of the cells' subcircuits), the extra body files, the .save line."""
     lines = ["* noshold offset readings (noshold/ngspice.py)"]
     if seed is not None:
         if seed < 1:
@@ -124,9 +214,21 @@ def deck(header: Path, netlist: list[Path], seed: int | None, body: str = OFFSET
         lines.append(f".option seed={int(seed)}")
     lines.append(f'.include "{header}"')
     lines += [f'.include "{p}"' for p in netlist]
-    lines += expand(ROOT / body)
+    cells: list[str] = []
+    for p in netlist:
+        if not Path(p).is_file():
+            raise NgspiceError(f"{p}: no such file")
+        cells += Path(p).read_text().splitlines()
+    rest = expand(ROOT / body)
+    for name in extra:
+        rest += expand(ROOT / name)
+    rest = _without(rest, set(subcircuits(cells)))
+    view = core_view(cells + rest)
+    gate_p, gate_n = GATES[view]
+    lines += flattened(rest) if view == "flat" else rest
+    lines.append(f".save v(outp) v(outn) {gate_p} {gate_n} v(vdd)")
     lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return Deck("\n".join(lines) + "\n", (gate_p, gate_n), view)
 
 
 def spice_environment(folder: Path) -> dict[str, str]:
@@ -157,15 +259,16 @@ class Reading:
     cpu: float        # s: ngspice's CPU time for this reading
 
 
-def read_commands(code: int, vid: float, vdd: float, temp: float) -> list[str]:
+def read_commands(code: int, vid: float, vdd: float, temp: float, gates: tuple[str, str]) -> list[str]:
+    gate_p, gate_n = gates
     half = vdd / 2
     return [
         f"alterparam code={code}", f"alterparam vid={vid!r}", f"alterparam vdd={vdd!r}", "reset",
         f"option temp={temp!r}",
         f"tran {TSTEP!r} {TSTOP!r}",
-        f"meas tran tfp when {GATE_P}={half!r} fall=1",
-        f"meas tran tfn when {GATE_N}={half!r} fall=1",
-        f"meas tran tre when {GATE_P}={half!r} rise=2",
+        f"meas tran tfp when {gate_p}={half!r} fall=1",
+        f"meas tran tfn when {gate_n}={half!r} fall=1",
+        f"meas tran tre when {gate_p}={half!r} rise=2",
         f"let tw1 = tre - {WINDOW + GUARD!r}",
         f"let tw2 = tre - {GUARD!r}",
         "let vd = v(outp) - v(outn)",
@@ -173,8 +276,8 @@ def read_commands(code: int, vid: float, vdd: float, temp: float) -> list[str]:
         "meas tran vos avg vd from=$&tw1 to=$&tw2",
         "meas tran vcm avg vc from=$&tw1 to=$&tw2",
         "meas tran vpp pp vd from=$&tw1 to=$&tw2",
-        f"meas tran gpmax max {GATE_P} from=$&tw1 to=$&tw2",
-        f"meas tran gnmax max {GATE_N} from=$&tw1 to=$&tw2",
+        f"meas tran gpmax max {gate_p} from=$&tw1 to=$&tw2",
+        f"meas tran gnmax max {gate_n} from=$&tw1 to=$&tw2",
         "meas tran vddsim find v(vdd) at=1e-9",
     ] + [f"echo @@val {n} $&{n}" for n in VALUES] + ["destroy all"]
 
@@ -202,11 +305,12 @@ def check_reading(v: dict[str, float], vdd: float) -> None:
 class Session:
     """One ngspice process, one mismatch sample, driven through a pipe."""
 
-    def __init__(self, text: str, folder: Path, name: str = "offset"):
+    def __init__(self, deck: Deck, folder: Path, name: str = "offset"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.gates = deck.gates
         self.deck = self.folder / f"{name}.sp"
-        self.deck.write_text(text)
+        self.deck.write_text(deck.text)
         self.log = open(self.folder / f"{name}.log", "w")
         self._tag = 0
         self.readings = 0
@@ -254,7 +358,7 @@ class Session:
         if not (isinstance(code, int) and 0 <= code <= 31):
             raise ValueError(f"code {code!r}: must be an integer 0..31")
         before = self.cpu_seconds()
-        text = self.exchange(read_commands(code, vid, vdd, temp))
+        text = self.exchange(read_commands(code, vid, vdd, temp, self.gates))
         temps = [float(t) for t in _TEMP.findall(text)]
         if not temps or any(abs(t - temp) > TEMP_TOL for t in temps):
             raise NgspiceError(f"ngspice simulated at {temps} C, asked {temp} C")

@@ -4,12 +4,16 @@ Run from the project's root as `python3 -m noshold.noise` after the deck, with S
 run folder), SIGNOFF_VDD and SIGNOFF_TEMP (C) set. It reads what the deck wrote there:
 
   noise_op.txt     'name value' lines: operating points, the transient's boosted gate level, the
-                   hold nodes' admittance, the follower gain, the rppd check; last line 'end 1'
+                   hold nodes' admittance, the follower gain, the hold nodes' series-resistance
+                   corner and the track limit, the rppd check; last line 'end 1'
   noise_hold.raw   ngspice ASCII raw file, integrated .noise of v(outp, outn) in hold, from ten
                    times the hold node's leakage corner to 100 GHz, with each noise source's part
-  noise_track.raw  the same across the hold capacitors' inner plates (cap_cmim's node behind
-                   its series resistor) in track, switch gates held at their boosted level,
-                   from 1 Hz to 100 GHz
+  noise_track.raw  the same of v(hp, hn) in track, switch gates held at their boosted level, from
+                   1 Hz to the track limit (a decade below the corner of the hold capacitors'
+                   series resistance, whose noise the hold does not keep)
+  noise_track_third.raw, noise_track_three.raw   the track total to a third and three times
+                   that limit
+  run.sp, cells.spice   the run's netlist, for the nets that each noisy device touches
 
 and prints, as 'name = number' (uV rms differential unless the name says otherwise):
 
@@ -18,15 +22,25 @@ and prints, as 'name = number' (uV rms differential unless the name says otherwi
   hold_follower_uv, hold_bias_dac_uv, hold_switch_uv, hold_other_uv: its parts by block
   ch_pf             hold node capacitance in hold (CH and its parasitics), mean of both sides
   ktc_uv            sqrt(kT/Cp + kT/Cn): 2kT/CH for equal sides
-  track_node_uv     noise across the hold capacitors' plates in track: the sample that freezes
-                    at the hold edge
+  series_corner_hz  f |X| / R of the hold nodes in track at 100 GHz, the lower side's
+  track_limit_hz    the track part's upper limit, series_corner_hz / 10
+  track_node_uv     noise of the hold nodes in track: the sample that freezes at the hold edge
   track_node_switch_uv, track_node_follower_uv, track_node_other_uv: its parts by block
-                    (other: the 50 ohm source resistors, the capacitors' series resistance, bias)
+                    (other: the 50 ohm source resistors, the hold capacitors, bias and DAC)
+  track_node_third_uv, track_node_three_uv: track_node_uv integrated to a third and three times
+                    the limit
   ktc_ratio         track_node_uv / ktc_uv
   follower_gain     v(outp, outn) / v(hp, hn) at 1 kHz, in track at the same operating point
   track_uv          follower_gain * track_node_uv, the frozen sample at the outputs
   noise_uv          sqrt(hold_uv^2 + track_uv^2), the row's figure
+  noise_third_uv, noise_three_uv: noise_uv with the track limit a third and three times as high;
+                    each must lie within LIMIT_SPREAD of noise_uv
   rppd_noise_ratio  a stand-alone rppd's .noise over sqrt(4kTR)
+
+The parts go by block in both views of nsh_core, the schematic and the flat extracted one (whose
+devices are X0, X1, ...): a device of the trim DAC, the bias or another block by its instance
+at the top of the bench; a device of the core by the nets it touches (FOLLOWER, SWITCH below),
+read from the run's netlist.
 
 Anything missing, unparsed or outside what makes the estimate valid exits non-zero with the
 reason, and prints no figure (no defaults).
@@ -38,16 +52,24 @@ import math
 import os
 import sys
 
+from . import oxide
+from .waveform import MeasurementError
+
 K_B = 1.380649e-23        # J/K
 T_ZERO_C = 273.15         # K
 
-# Blocks of the macro, by instance path under the bench (xdut is the macro).
-GROUPS = (
-    ("follower", ("xdut.xcore.xbfp.", "xdut.xcore.xbfn.")),
-    ("switch", ("xdut.xcore.xswp.", "xdut.xcore.xswn.")),
-    ("bias", ("xdut.xbias.",)),
-    ("dac", ("xdut.xdac.",)),
-)
+LIMIT_SPREAD = 0.03       # noise_uv moves less than this share between a third and three times the limit
+
+# Blocks at the top of the bench (benches/tb_noshold.sp); any other instance is 'other'.
+BLOCKS = {"xbias": "bias", "xdac": "dac"}
+CORE = "xcore"
+# A device of the core is the follower's if it touches an output (msf, mcs, the output capacitor),
+# else the switch's if it touches an input or an inner net of the core other than the hold nodes
+# (m1, mb, mbp on vin; every other switch device on g, ct, cb, m, p, pn or x), else 'other' (the
+# hold capacitors, from a hold node to vss).
+FOLLOWER_PORTS = ("outp", "outn")
+SWITCH_PORTS = ("inp", "inn")
+HOLD_NETS = ("hp", "hn")
 
 OP_KEYS = (
     "vdd", "gate_rise_p_s", "gate_fall_p_s", "gate_rise_n_s", "gate_fall_n_s",
@@ -57,6 +79,7 @@ OP_KEYS = (
     "hold_g_p_s", "hold_c_p_f", "hold_g_n_s", "hold_c_n_f", "hold_noise_from_hz",
     "track_hp_v", "track_hn_v", "track_gate_p_v", "track_gate_n_v", "track_clk_v",
     "track_outp_v", "track_outn_v", "track_follower_gain", "track_node_over_input", "track_bw_hz",
+    "track_series_corner_p_hz", "track_series_corner_n_hz", "track_noise_to_hz",
     "rppd_ohm", "rppd_noise_v_rthz",
 )
 
@@ -162,21 +185,79 @@ def read_raw(path: str) -> list[tuple[str, float]]:
     return out
 
 
-def integrated(path: str) -> tuple[float, dict[str, float]]:
+GROUPS = ("follower", "switch", "bias", "dac", "other")
+
+
+def devices(run_dir: str) -> dict[str, str]:
+    """{instance path: block} of every kit device of the run (run.sp with its cells), from the
+    instances at the top of the bench down; a device of the core goes by the nets it touches."""
+    lines = oxide.read_netlist(os.path.join(run_dir, "run.sp"))
+    defs = oxide.subckts(lines)
+    top = oxide.top_instances(lines)
+    if CORE not in top:
+        raise NoiseError(f"run.sp has no instance {CORE} at its top")
+    core_nodes = [t for t in top[CORE][1:] if "=" not in t]
+    cell = core_nodes.pop()
+    if cell not in defs or len(defs[cell][0]) != len(core_nodes):
+        raise NoiseError(f"{CORE}: no subcircuit {cell} with {len(core_nodes)} ports in run.sp")
+    port = dict(zip(defs[cell][0], core_nodes))
+    outputs = {port[n] for n in FOLLOWER_PORTS}
+    inputs = {port[n] for n in SWITCH_PORTS}
+    hold = {f"{CORE}.{n}" for n in HOLD_NETS}
+    found: list = []
+    for inst in top.values():
+        oxide.walk(defs, inst, "", {}, found)
+    blocks = {}
+    for path, _, nodes in found:
+        head = path.partition(".")[0]
+        if head != CORE:
+            blocks[path] = BLOCKS.get(head, "other")
+        elif outputs & set(nodes):
+            blocks[path] = "follower"
+        elif inputs & set(nodes) or any(n.startswith(CORE + ".") and n not in hold for n in nodes):
+            blocks[path] = "switch"
+        else:
+            blocks[path] = "other"
+    if not {"follower", "switch"} <= set(blocks.values()):
+        raise NoiseError("run.sp: no follower or no switch device found in the core")
+    return blocks
+
+
+def block_of(source: str, blocks: dict[str, str]) -> str:
+    """The block of a noise source <device letter>.<instance path>.<device and noise source>
+    (a bench element has no path: 'other'). A source inside the core that is no known device
+    raises NoiseError: its part can't be known."""
+    path = source.partition(".")[2]
+    best = ""
+    for inst in blocks:
+        if path.startswith(inst + ".") and len(inst) > len(best):
+            best = inst
+    if best:
+        return blocks[best]
+    if path.startswith(CORE + "."):
+        raise NoiseError(f"noise source {source}: no device of the core holds it")
+    return BLOCKS.get(path.partition(".")[0], "other")
+
+
+def total(path: str) -> float:
+    """The total integrated output noise (V rms) of a raw file."""
+    totals = [v for n, v in read_raw(path) if n == "onoise_total"]
+    if len(totals) != 1:
+        raise NoiseError(f"{path}: {len(totals)} 'onoise_total' values, expected one")
+    if totals[0] <= 0:
+        raise NoiseError(f"{path}: onoise_total = {totals[0]}, expected a positive rms voltage")
+    return totals[0]
+
+
+def integrated(path: str, blocks: dict[str, str]) -> tuple[float, dict[str, float]]:
     """Total integrated output noise (V rms) and its power by block (V^2), from a raw file.
 
     The sources' parts (onoise_total_<source>) must add up in power to onoise_total within 1%,
     so that no part is lost in the grouping.
     """
     entries = read_raw(path)
-    totals = [v for n, v in entries if n == "onoise_total"]
-    if len(totals) != 1:
-        raise NoiseError(f"{path}: {len(totals)} 'onoise_total' values, expected one")
-    total = totals[0]
-    if total <= 0:
-        raise NoiseError(f"{path}: onoise_total = {total}, expected a positive rms voltage")
-    power = {name: 0.0 for name, _ in GROUPS}
-    power["other"] = 0.0
+    total_v = total(path)
+    power = {name: 0.0 for name in GROUPS}
     parts = 0
     # every name that stands before an '_' of another name: the devices that list sources
     listed = set()
@@ -192,22 +273,14 @@ def integrated(path: str) -> tuple[float, dict[str, float]]:
         if name in listed:
             continue
         parts += 1
-        source = name[len("onoise_total_"):]
-        # <device letter>.<instance path>.<device and noise source>: the path follows the letter
-        path_part = source.partition(".")[2]
-        group = "other"
-        for gname, prefixes in GROUPS:
-            if path_part.startswith(prefixes):
-                group = gname
-                break
-        power[group] += v * v
+        power[block_of(name[len("onoise_total_"):], blocks)] += v * v
     if parts == 0:
         raise NoiseError(f"{path}: no per-source parts (run .noise with points per summary)")
     summed = sum(power.values())
-    if abs(summed - total * total) > 0.01 * total * total:
+    if abs(summed - total_v * total_v) > 0.01 * total_v * total_v:
         raise NoiseError(f"{path}: the parts add to {math.sqrt(summed):.4g} V, "
-                         f"onoise_total is {total:.4g} V")
-    return total, power
+                         f"onoise_total is {total_v:.4g} V")
+    return total_v, power
 
 
 def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
@@ -272,11 +345,33 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
         raise NoiseError(f"rppd .noise is {rppd_ratio:.3f} of sqrt(4kTR): poly resistors do not "
                          "make their noise here, so the bias noise is not counted")
 
-    hold_v, hold_p = integrated(os.path.join(run_dir, "noise_hold.raw"))
-    track_node_v, track_p = integrated(os.path.join(run_dir, "noise_track.raw"))
+    # track limit: a decade below the hold nodes' series-resistance corner, the lower side's
+    series = [op[f"track_series_corner_{s}_hz"] for s in ("p", "n")]
+    if min(series) <= 0:
+        raise NoiseError(f"series-resistance corners {series} Hz: expected both positive")
+    limit = min(series) / 10
+    if abs(op["track_noise_to_hz"] - limit) > 1e-3 * limit:
+        raise NoiseError(f"track noise integrated to {op['track_noise_to_hz']} Hz, not a tenth of "
+                         f"the series-resistance corner {min(series):.4g} Hz")
+    if limit < 10 * op["track_bw_hz"]:
+        raise NoiseError(f"track limit {limit:.4g} Hz is under ten times the track bandwidth "
+                         f"{op['track_bw_hz']:.4g} Hz: the sample's noise would be cut off")
+
+    try:
+        blocks = devices(run_dir)
+    except (OSError, MeasurementError) as e:
+        raise NoiseError(f"netlist of the run: {e}") from None
+    hold_v, hold_p = integrated(os.path.join(run_dir, "noise_hold.raw"), blocks)
+    track_node_v, track_p = integrated(os.path.join(run_dir, "noise_track.raw"), blocks)
     if track_node_v == hold_v:
         raise NoiseError("noise_hold.raw and noise_track.raw hold the same total: one .noise "
                          "did not run and 'write' saved an older plot")
+    third_v = total(os.path.join(run_dir, "noise_track_third.raw"))
+    three_v = total(os.path.join(run_dir, "noise_track_three.raw"))
+    if not third_v < track_node_v < three_v:
+        raise NoiseError(f"track totals {third_v:.4g}, {track_node_v:.4g}, {three_v:.4g} V to a "
+                         "third, one and three times the limit do not rise with it: a .noise did "
+                         "not run and 'write' saved another plot")
     cp, cn = op["hold_c_p_f"], op["hold_c_n_f"]
     ktc_v = math.sqrt(kt / cp + kt / cn)
     ratio = track_node_v / ktc_v
@@ -285,6 +380,13 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
                          "is silent in .noise (kT/C is the least a sampler can have)")
     track_v = gain * track_node_v
     total_v = math.sqrt(hold_v ** 2 + track_v ** 2)
+    spread = {}
+    for name, node_v, words in (("third", third_v, "a third of"), ("three", three_v, "three times")):
+        spread[name] = math.sqrt(hold_v ** 2 + (gain * node_v) ** 2)
+        if abs(spread[name] - total_v) > LIMIT_SPREAD * total_v:
+            raise NoiseError(f"noise {spread[name] * 1e6:.2f} uV with the track part integrated to "
+                             f"{words} the limit, {total_v * 1e6:.2f} uV to {limit:.4g} Hz: the "
+                             f"figure depends on the limit by more than {LIMIT_SPREAD:.0%}")
     uv = 1e6
     return {
         "leak_corner_hz": leak_corner,
@@ -295,14 +397,20 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
         "hold_other_uv": math.sqrt(hold_p["other"]) * uv,
         "ch_pf": 0.5 * (cp + cn) * 1e12,
         "ktc_uv": ktc_v * uv,
+        "series_corner_hz": min(series),
+        "track_limit_hz": limit,
         "track_node_uv": track_node_v * uv,
         "track_node_switch_uv": math.sqrt(track_p["switch"]) * uv,
         "track_node_follower_uv": math.sqrt(track_p["follower"]) * uv,
         "track_node_other_uv": math.sqrt(track_p["other"] + track_p["bias"] + track_p["dac"]) * uv,
+        "track_node_third_uv": third_v * uv,
+        "track_node_three_uv": three_v * uv,
         "ktc_ratio": ratio,
         "follower_gain": gain,
         "track_uv": track_v * uv,
         "noise_uv": total_v * uv,
+        "noise_third_uv": spread["third"] * uv,
+        "noise_three_uv": spread["three"] * uv,
         "rppd_noise_ratio": rppd_ratio,
     }
 

@@ -2,8 +2,9 @@
 
 Run as `python3 -m noshold.oxide BENCH` from the project root after a deck that wrote
 $SIGNOFF_DIR/BENCH.raw with every node voltage. The netlist of that run ($SIGNOFF_DIR/run.sp and
-the cells it includes) is flattened from the bench's instance xdut down to the kit's MOS
-(sg13_lv_nmos, sg13_lv_pmos), and for each device over the whole record:
+the cells it includes) is flattened from the macro's blocks at the top of the bench (the
+instances of ip/noshold.sp: xcore, xclk, xbias, xdac) down to the kit's MOS (sg13_lv_nmos,
+sg13_lv_pmos), and for each device over the whole record:
     |VGS|, |VGD|   <= 1.65 V, the kit's gate-oxide limit for sg13_lv  (figure vg_max_v)
     |VDS|          <= the supply, for the devices of nsh_core (the switches, their bootstrap
                    circuits and the followers), as nsh_bootstrap's budget line says
@@ -11,6 +12,8 @@ the cells it includes) is flattened from the bench's instance xdut down to the k
 The largest |VDS| over the whole macro is printed too (vds_margin_macro_mv): the clock
 generator's logic stack nodes overshoot the rails at its edges, which the budget does not bound.
 The worst devices and their node names go to stderr. Any node that the record lacks is an error.
+The same walk serves the schematic core and the flat extracted one (its devices X0, X1, ... and
+nets such as xcore.xswp_g).
 """
 
 from __future__ import annotations
@@ -25,6 +28,7 @@ from .rawfile import read_raw
 from .waveform import MeasurementError
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def read_netlist(path: str) -> list[str]:
@@ -68,18 +72,15 @@ def subckts(lines: list[str]) -> dict[str, tuple[list[str], list[list[str]]]]:
     return defs
 
 
-def flatten(defs, inst: list[str], prefix: str, conn: dict[str, str], out: list) -> None:
-    """Walk one instance; append (device path, d, g, s, b node names) of every kit MOS."""
+def walk(defs, inst: list[str], prefix: str, conn: dict[str, str], out: list) -> None:
+    """Walk one instance; append (instance path, cell, node names) of every instance of a kit
+    cell (a cell that no .subckt of the netlist defines: MOS, cap_cmim, rppd)."""
     nodes = [t for t in inst[1:] if "=" not in t]
     cell, nodes = nodes[-1], nodes[:-1]
     path = prefix + inst[0]
-    if cell in MOS:
-        if len(nodes) != 4:
-            raise MeasurementError(f"{path}: MOS with {len(nodes)} nodes")
-        out.append((path, *[conn.get(n, n) for n in nodes]))
-        return
     if cell not in defs:
-        return                      # a kit passive (cap_cmim, rppd): no gate oxide of its own
+        out.append((path, cell, [conn.get(n, n) for n in nodes]))
+        return
     ports, body = defs[cell]
     if len(ports) != len(nodes):
         raise MeasurementError(f"{path}: {len(nodes)} nodes for {cell} with {len(ports)} ports")
@@ -88,7 +89,47 @@ def flatten(defs, inst: list[str], prefix: str, conn: dict[str, str], out: list)
         local = {}
         for n in [t for t in sub[1:] if "=" not in t][:-1]:
             local[n] = inner.get(n, n if n == "0" else f"{path}.{n}")
-        flatten(defs, sub, path + ".", local, out)
+        walk(defs, sub, path + ".", local, out)
+
+
+def flatten(defs, inst: list[str], prefix: str, conn: dict[str, str], out: list) -> None:
+    """Walk one instance; append (device path, d, g, s, b node names) of every kit MOS."""
+    found: list = []
+    walk(defs, inst, prefix, conn, found)
+    for path, cell, nodes in found:
+        if cell in MOS:
+            if len(nodes) != 4:
+                raise MeasurementError(f"{path}: MOS with {len(nodes)} nodes")
+            out.append((path, *nodes))
+
+
+def top_instances(lines: list[str]) -> dict[str, list[str]]:
+    """{name: token list} of the instance lines outside every .subckt."""
+    found, depth = {}, 0
+    for line in lines:
+        tok = line.lower().split()
+        if not tok:
+            continue
+        if tok[0] == ".subckt":
+            depth += 1
+        elif tok[0] == ".ends":
+            depth -= 1
+        elif depth == 0 and tok[0].startswith("x"):
+            if tok[0] in found:
+                raise MeasurementError(f"instance {tok[0]} stands twice at the top of the deck")
+            found[tok[0]] = tok
+    return found
+
+
+def macro_blocks(lines: list[str], root: str = ROOT) -> list[list[str]]:
+    """The macro's blocks at the top of the bench: the instances that ip/noshold.sp makes."""
+    names = [tok[0] for tok in subckts(read_netlist(os.path.join(root, "ip", "noshold.sp")))["noshold"][1]]
+    top = top_instances(lines)
+    missing = [n for n in names if n not in top]
+    if missing:
+        raise MeasurementError(f"run.sp has no instance {', '.join(missing)} at its top (the blocks "
+                               "of ip/noshold.sp)")
+    return [top[n] for n in names]
 
 
 def stress(rec: dict, devices: list) -> tuple[float, float, str]:
@@ -123,23 +164,21 @@ def main(argv: list[str]) -> int:
         rec = read_raw(os.path.join(run, argv[0] + ".raw"))
         lines = read_netlist(os.path.join(run, "run.sp"))
         defs = subckts(lines)
-        top = [t.lower().split() for t in lines if re.match(r"\s*xdut\s", t, re.I)]
-        if len(top) != 1:
-            raise MeasurementError(f"run.sp has {len(top)} instances xdut, expected 1")
         devices: list = []
-        flatten(defs, top[0], "", {}, devices)
+        for block in macro_blocks(lines):
+            flatten(defs, block, "", {}, devices)
         if len(devices) < 50:
-            raise MeasurementError(f"only {len(devices)} MOS found under xdut")
+            raise MeasurementError(f"only {len(devices)} MOS found in the macro's blocks")
         vg_max, vds_max, worst = stress(rec, devices)
-        core = [d for d in devices if d[0].startswith("xdut.xcore.")]
+        core = [d for d in devices if d[0].startswith("xcore.")]
         if len(core) < 10:
-            raise MeasurementError(f"only {len(core)} MOS found under xdut.xcore")
+            raise MeasurementError(f"only {len(core)} MOS found under xcore")
         _, vds_core, worst_core = stress(rec, core)
     except (KeyError, ValueError, OSError, MeasurementError) as e:
         print(f"oxide: {e}", file=sys.stderr)
         return 1
-    print(f"oxide: {len(devices)} MOS under xdut; worst gate: {worst}", file=sys.stderr)
-    print(f"oxide: {len(core)} MOS under xdut.xcore; {worst_core}", file=sys.stderr)
+    print(f"oxide: {len(devices)} MOS in the macro's blocks; worst gate: {worst}", file=sys.stderr)
+    print(f"oxide: {len(core)} MOS under xcore; {worst_core}", file=sys.stderr)
     print(f"vg_max_v = {vg_max:.6g}")
     print(f"vds_margin_mv = {1e3 * (vdd - vds_core):.6g}")
     print(f"vds_margin_macro_mv = {1e3 * (vdd - vds_max):.6g}")

@@ -30,6 +30,9 @@ Entry points (from the project's root):
                                           when every check passes (doc/trim-procedure.md)
 A bench prints its figures as 'name = number' and exits 0 when the simulations ran, whatever the
 checks said (a failed trim prints trimmed_ok = 0); a simulation that fails exits 3.
+
+The tester's simulated part stays on the schematic, so its deck keeps the core's estimated wire
+loads: benches/core_wireloads.sp once ip/ no longer holds them (schematic_wireloads).
 """
 
 from __future__ import annotations
@@ -290,6 +293,7 @@ def _own_header(folder: Path, process: str, seed: int | None) -> tuple[Path, Pat
              f".lib {root}/cornerMOSlv.lib mos_{process}{mm}",
              f".lib {root}/cornerRES.lib res_{rc}{mm}",
              f".lib {root}/cornerCAP.lib cap_{rc}{mm}",
+             f".lib {root}/cornerDIO.lib dio_{process}",
              f".option seed={seed or 1} {options}", f".temp {TRIM_TEMP:g}", f".param vdd={TRIM_VDD}"]
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -299,6 +303,70 @@ def _own_header(folder: Path, process: str, seed: int | None) -> tuple[Path, Pat
     return header, cells
 
 
+CORE_WIRELOADS = "benches/core_wireloads.sp"
+CORE_CELLS = ("nsh_core", "nsh_bootstrap", "nsh_follower")
+
+
+def _capacitor(tok: list[str], conn: dict[str, str]) -> tuple[str, str, str]:
+    """A capacitor's two nodes (sorted, mapped through conn) and its value."""
+    if len(tok) != 4:
+        raise SetupError(f"capacitor line '{' '.join(tok)}': expected 'name node node value'")
+    a, b = sorted(conn.get(n, n) for n in tok[1:3])
+    return a, b, tok[3]
+
+
+def _wireloads_in(defs, cell: str, path: str, conn: dict[str, str], out: set) -> None:
+    """The estimated wire loads (capacitors cw*) of cell and the cells under it, on the nets of
+    the bench: an inner net n of instance path p is p.n."""
+    def net(n: str) -> str:
+        return conn.get(n, n if n == "0" else f"{path}.{n}")
+
+    for tok in defs[cell][1]:
+        if tok[0].startswith("cw"):
+            out.add(_capacitor([tok[0], net(tok[1]), net(tok[2]), *tok[3:]], {}))
+        elif tok[0].startswith("x"):
+            nodes = [t for t in tok[1:] if "=" not in t]
+            sub = nodes.pop()
+            if sub in defs:
+                sub_ports = defs[sub][0]
+                if len(sub_ports) != len(nodes):
+                    raise SetupError(f"{path}.{tok[0]}: {len(nodes)} nodes for {sub}")
+                _wireloads_in(defs, sub, f"{path}.{tok[0]}", dict(zip(sub_ports, map(net, nodes))), out)
+
+
+def schematic_wireloads(root: Path | None = None) -> tuple[str, ...]:
+    """The extra body of the tester's schematic deck: benches/core_wireloads.sp once ip/ no longer
+    holds the core's estimated wire loads, nothing while it holds them all (they would count
+    twice). ip/ holding only some of them, or other values, is refused (SetupError)."""
+    from . import ngspice as ng
+    root = ng.ROOT if root is None else Path(root)
+    lines = []
+    for cell in CORE_CELLS:
+        lines += (root / f"ip/{cell}.sp").read_text().splitlines()
+    defs = ng.subcircuits(lines)
+    bench = [t.lower().split() for t in (root / "benches/tb_noshold.sp").read_text().splitlines()]
+    core = [t for t in bench if t[:1] == ["xcore"]]
+    if len(core) != 1 or "nsh_core" not in defs:
+        raise SetupError("benches/tb_noshold.sp needs one instance xcore of nsh_core (ip/nsh_core.sp)")
+    ports = defs["nsh_core"][0]
+    nodes = core[0][1:-1]
+    if len(nodes) != len(ports):
+        raise SetupError(f"xcore: {len(nodes)} nodes for nsh_core with {len(ports)} ports")
+    in_ip: set = set()
+    _wireloads_in(defs, "nsh_core", "xcore", dict(zip(ports, nodes)), in_ip)
+    estimates = {_capacitor(t.lower().split(), {})
+                 for t in (root / CORE_WIRELOADS).read_text().splitlines()
+                 if t[:1].lower() == "c"}
+    if not estimates:
+        raise SetupError(f"{CORE_WIRELOADS} holds no capacitor")
+    if not in_ip:
+        return (CORE_WIRELOADS,)
+    if in_ip == estimates:
+        return ()
+    raise SetupError(f"ip/ holds estimated wire loads of the core that differ from {CORE_WIRELOADS}: "
+                     f"{sorted(in_ip ^ estimates)}")
+
+
 def tester(out: Path, process: str, seed: int | None, folder: Path) -> int:
     from . import ngspice as ng
     out, folder = Path(out), Path(folder).resolve()
@@ -306,7 +374,8 @@ def tester(out: Path, process: str, seed: int | None, folder: Path) -> int:
         out.unlink()          # a failed run must leave no code behind, old or new
     try:
         header, cells = _own_header(folder, process, seed)
-        with ng.Session(ng.deck(header, [cells], seed=None), folder, "tester") as s:
+        extra = schematic_wireloads()
+        with ng.Session(ng.deck(header, [cells], seed=None, extra=extra), folder, "tester") as s:
             part = SimulatedPart(s)
             result = trim(part.measure_at(TRIM_VDD, TRIM_TEMP))
     except (ng.NgspiceError, SetupError) as e:

@@ -84,7 +84,7 @@ def test_deck_puts_the_seed_first(tmp_path):
     header, cells = tmp_path / "h.spice", tmp_path / "c.spice"
     header.write_text(".option seed=1\n")
     cells.write_text("")
-    text = ng.deck(header, [cells], seed=2017)
+    text = ng.deck(header, [cells], seed=2017).text
     lines = text.splitlines()
     assert lines[1] == ".option seed=2017"
     assert lines[2] == f'.include "{header}"'
@@ -93,6 +93,92 @@ def test_deck_puts_the_seed_first(tmp_path):
     assert any("nsh_core" in line for line in lines)
     with pytest.raises(ng.NgspiceError):
         ng.deck(header, [cells], seed=0)
+
+
+# --- the switch gates in each view of nsh_core ------------------------------------------------
+
+PORTS = "inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss"
+HIERARCHICAL = f"""* nsh_core, schematic with its subcircuits
+.subckt nsh_core {PORTS}
+xswp inp hp phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
+xswn inn hn phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
+.ends nsh_core
+"""
+FLAT = f"""* nsh_core, extracted by Magic
+.subckt nsh_core {PORTS}
+X0 hp xswp_g inp vss sg13_lv_nmos ad=1.33p pd=7.38u as=2.38p ps=14.68u w=7u l=0.13u
+X1 xswn_g vdd xswn_x vss sg13_lv_nmos ad=1.02p pd=6.68u as=1.02p ps=6.68u
++ w=3u l=0.13u pre_layout=0
+Cw0 xswp_g vss 4.1e-15
+.ends nsh_core
+"""
+
+
+def _deck_with(tmp_path, cells_text):
+    header, cells = tmp_path / "h.spice", tmp_path / "c.spice"
+    header.write_text("")
+    cells.write_text(cells_text)
+    return ng.deck(header, [cells], seed=None)
+
+
+def test_gates_of_the_schematic_body(tmp_path):
+    """The netlist holds no nsh_core (the leaf cells): the body's ip/nsh_core.sp, hierarchical."""
+    d = _deck_with(tmp_path, "")
+    print(d.view, d.gates)
+    assert d.view == "hierarchical"
+    assert d.gates == ("v(xcore.xswp.g)", "v(xcore.xswn.g)")
+    assert ".save v(outp) v(outn) v(xcore.xswp.g) v(xcore.xswn.g) v(vdd)" in d.text.splitlines()
+
+
+def test_gates_of_a_hierarchical_netlist(tmp_path):
+    d = _deck_with(tmp_path, HIERARCHICAL)
+    assert d.view == "hierarchical" and d.gates == ("v(xcore.xswp.g)", "v(xcore.xswn.g)")
+
+
+def test_gates_of_a_flat_netlist(tmp_path):
+    """The extracted core: the netlist's nsh_core counts and the body's copy is left out."""
+    d = _deck_with(tmp_path, FLAT)
+    print(d.view, d.gates)
+    assert d.view == "flat"
+    assert d.gates == ("v(xcore.xswp_g)", "v(xcore.xswn_g)")
+    body = d.text.splitlines()
+    assert not any(line.lower().startswith(".subckt nsh_core") for line in body), \
+        "the body's own nsh_core was kept beside the netlist's"
+    assert any(line.lower().startswith("xcore ") for line in body), "the bench's core instance is gone"
+    assert ".save v(outp) v(outn) v(xcore.xswp_g) v(xcore.xswn_g) v(vdd)" in body
+    assert all("xswp.g" not in c for c in ng.read_commands(16, 0.0, 1.2, 27.0, d.gates))
+
+
+def test_paths_into_a_flat_core_are_flattened(tmp_path):
+    """The body's bench elements on the core's inner nets (the boost wells) follow the flat names."""
+    flat, hierarchical = _deck_with(tmp_path, FLAT), _deck_with(tmp_path, HIERARCHICAL)
+    print([line for line in flat.text.splitlines() if line.startswith("xwell")])
+    assert "xwellp xcore.xswp_ct vss" in flat.text and "xcore.xswp.ct" not in flat.text
+    assert "xwellp xcore.xswp.ct vss" in hierarchical.text
+    assert ".ic v(xcore.hp)" in flat.text
+
+
+def test_flattened_leaves_other_paths_alone():
+    lines = ["r1 xcore.hp xdut.xcore.xswp.g 1", "x1 xcore.xswn.xm1.d vss diode", "v1 xcorex.xa.b 0 1"]
+    assert ng.flattened(lines) == ["r1 xcore.hp xdut.xcore.xswp.g 1", "x1 xcore.xswn_xm1_d vss diode",
+                                   "v1 xcorex.xa.b 0 1"]
+
+
+@pytest.mark.parametrize("text", [
+    FLAT.replace("xswn_g", "xswn_q"),                                  # one side's gate missing
+    HIERARCHICAL.replace("xswn inn", "xswq inn"),                      # one instance missing
+    HIERARCHICAL.replace("xswn inn hn", "X9 xswp_g xswn_g hn"),          # a mixture
+], ids=["flat-one-side", "hierarchical-one-side", "mixed"])
+def test_a_core_with_neither_view_is_refused(tmp_path, text):
+    with pytest.raises(ng.NgspiceError, match="neither"):
+        _deck_with(tmp_path, text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("")
+    with pytest.raises(ng.NgspiceError, match="no such file"):
+        ng.deck(header, [tmp_path / "none.spice"], seed=None)
 
 
 def test_expand_missing_include_fails(tmp_path):

@@ -210,3 +210,101 @@ def test_missing_inputs_exit_3(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert trim.main(["tester", "--out", str(out), "--dir", str(tmp_path / "run")]) == 3
     assert not out.exists()
+
+
+# --- the core's estimated wire loads in the tester's schematic deck ----------------------------
+
+# The core's cells as they stood before the core was drawn, cut down to the lines that matter:
+# their estimated wire loads (cw*) and the instances that place them.
+CORE_CELLS = {
+    "nsh_core": """.subckt nsh_core inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss
+xswp inp hp phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
+xswn inn hn phi1 phi1b phi2 phi2b vdd vss nsh_bootstrap
+xchp hp vss cap_cmim w=44.7u l=44.7u
+xchn hn vss cap_cmim w=44.7u l=44.7u
+xbfp hp outp vdd vss vb nsh_follower
+xbfn hn outn vdd vss vb nsh_follower
+cwhp hp vss 5f
+cwhn hn vss 5f
+.ends nsh_core
+""",
+    "nsh_bootstrap": """.subckt nsh_bootstrap vin vout phi1 phi1b phi2 phi2b vdd vss
+xm1   vout g    vin  vss sg13_lv_nmos w=14u l=0.13u ng=2
+cwg   g    vss 5f
+cwct  ct   vss 3f
+cwcb  cb   vss 3f
+.ends nsh_bootstrap
+""",
+    "nsh_follower": """.subckt nsh_follower in out vdd vss vb
+xmsf  vss  in   out  out sg13_lv_pmos w=270u l=0.5u ng=54
+cwout out  vss 6f
+.ends nsh_follower
+""",
+}
+
+
+def _core_tree(tmp_path, edit=lambda name, text: text):
+    (tmp_path / "ip").mkdir(parents=True)
+    (tmp_path / "benches").mkdir(parents=True)
+    for name, text in CORE_CELLS.items():
+        (tmp_path / "ip" / f"{name}.sp").write_text(edit(name, text))
+    for name in ("tb_noshold.sp", "core_wireloads.sp"):
+        (tmp_path / "benches" / name).write_text((ng.ROOT / "benches" / name).read_text())
+    return tmp_path
+
+
+def _no_wireloads(name, text):
+    return "".join(line for line in text.splitlines(keepends=True) if not line.startswith("cw"))
+
+
+def test_wireloads_counted_once(tmp_path):
+    """While ip/ holds the estimates the tester adds nothing; once they are gone it adds
+    benches/core_wireloads.sp, whose capacitors are the very ones ip/ held."""
+    with_ip = trim.schematic_wireloads(_core_tree(tmp_path / "a"))
+    without = trim.schematic_wireloads(_core_tree(tmp_path / "b", _no_wireloads))
+    print(f"ip/ with estimates: {with_ip}; without: {without}")
+    assert with_ip == ()
+    assert without == (trim.CORE_WIRELOADS,)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda name, text: text.replace("cwout out  vss 6f\n", ""),          # one estimate removed
+    lambda name, text: text.replace("cwg   g    vss 5f", "cwg   g    vss 7f"),   # another value
+], ids=["part", "value"])
+def test_wireloads_half_removed_are_refused(tmp_path, edit):
+    with pytest.raises(trim.SetupError, match="differ"):
+        trim.schematic_wireloads(_core_tree(tmp_path, edit))
+
+
+def test_wireloads_of_this_tree():
+    """The tree as it stands: ip/ holds all of the estimates or none of them."""
+    extra = trim.schematic_wireloads()
+    print(f"tester's extra body files: {extra}")
+    assert extra in ((), (trim.CORE_WIRELOADS,))
+
+
+def test_tester_deck_takes_the_wireloads(tmp_path, monkeypatch):
+    asked = {}
+
+    def deck(*a, **k):
+        asked.update(k)
+        return ""
+
+    monkeypatch.setattr(trim, "_own_header", lambda folder, process, seed: (tmp_path / "h", tmp_path / "c"))
+    monkeypatch.setattr(trim, "schematic_wireloads", lambda: (trim.CORE_WIRELOADS,))
+    monkeypatch.setattr(ng, "deck", deck)
+    monkeypatch.setattr(ng, "Session", lambda *a, **k: FakeSession(FakePart(native_mv=2.0)))
+    assert trim.tester(tmp_path / "code.txt", "tt", None, tmp_path) == 0
+    assert asked.get("extra") == (trim.CORE_WIRELOADS,)
+
+
+def test_tester_refuses_half_removed_wireloads(tmp_path, monkeypatch):
+    def refuse():
+        raise trim.SetupError("ip/ holds estimated wire loads of the core that differ")
+
+    monkeypatch.setattr(trim, "_own_header", lambda folder, process, seed: (tmp_path / "h", tmp_path / "c"))
+    monkeypatch.setattr(trim, "schematic_wireloads", refuse)
+    out = tmp_path / "code.txt"
+    out.write_text("7\n")
+    assert trim.tester(out, "tt", None, tmp_path) == 3
+    assert not out.exists()
