@@ -1,43 +1,68 @@
-"""Writes the results table of README.md from a sign-off run's spec/table.md.
+"""Results table of the README from a sign-off run."""
 
-Usage: python3 tools/readme_table.py [RUN_FOLDER]   (default build/signoff/noshold)
-The table between the lines '<!-- results: start -->' and '<!-- results: end -->' in README.md is
-replaced by the run's table, with each row's name (from signoff/noshold.limits.toml, then
-signoff/noshold.toml, in the order signoff prints them) in place of its description. The text
-above the table, which names the run, is written by hand.
-"""
 import re
 import sys
 import tomllib
+from pathlib import Path
 
 START, END = "<!-- results: start -->", "<!-- results: end -->"
+CONFIGURATION = ("signoff/noshold.limits.toml", "signoff/noshold.toml")
+DRAWN = "nsh_core"
 
 
-def row_names() -> list[str]:
-    names = []
-    for path in ("signoff/noshold.limits.toml", "signoff/noshold.toml"):
+def configuration():
+    """The rows in the order signoff prints them, and the benches by name."""
+    rows, benches = [], {}
+    for path in CONFIGURATION:
         with open(path, "rb") as f:
-            names += [s["name"] for s in tomllib.load(f).get("spec", [])]
-    return names
+            data = tomllib.load(f)
+        rows += data.get("spec", [])
+        benches |= {bench["name"]: bench for bench in data.get("bench", [])}
+    return rows, benches
 
 
-def table(run: str) -> str:
-    lines = [l for l in open(f"{run}/spec/table.md") if l.startswith("|")][2:]
-    names = row_names()
-    if len(lines) != len(names):
-        sys.exit(f"readme_table: {len(lines)} rows in the run's table, {len(names)} in the configuration")
-    out = ["| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
-    for name, line in zip(names, lines):
-        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+def deck_text(path, seen=()):
+    """A deck with the project's own .include files read in."""
+    text = Path(path).read_text()
+    for match in re.finditer(r"(?im)^\.include\s+(\S+)", text):
+        name = match[1].strip("'\"")
+        if Path(name).is_file() and name not in seen:
+            text += "\n" + deck_text(name, (*seen, name))
+    return text
+
+
+def view(bench):
+    """'core extracted' where the bench simulates the drawn core, else 'schematic'."""
+    if "deck" in bench:
+        holds = re.search(rf"(?im)^x\S*\s.*\s{DRAWN}\s*$", deck_text(bench["deck"]))
+    else:
+        holds = DRAWN in bench.get("cell", [])
+    return "core extracted" if holds else "schematic"
+
+
+def table(run):
+    lines = [line for line in open(f"{run}/spec/table.md") if line.startswith("|")][2:]
+    rows, benches = configuration()
+    if len(lines) != len(rows):
+        sys.exit(f"readme_table: {len(lines)} rows in the run's table, {len(rows)} in the configuration")
+    out = ["| row | limit | worst | unit | where | status | view |", "|---|---|---|---|---|---|---|"]
+    for row, line in zip(rows, lines):
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
         if len(cells) != 8:
             sys.exit(f"readme_table: unexpected row {line.strip()!r}")
         _, limit, worst, unit, where, _, _, status = cells
-        out.append(f"| {name} | {limit} | {worst} | {unit} | {where} | {status} |")
+        bench = benches.get(row["figure"].split(".")[0])
+        if bench is None and worst:
+            sys.exit(f"readme_table: row {row['name']} has a figure but names no bench of the configuration")
+        status = status.replace(" on the schematic", "")
+        out.append(f"| {row['name']} | {limit} | {worst} | {unit} | {where} | {status} | {view(bench) if worst else ''} |")
     return "\n".join(out)
 
 
-def main() -> None:
+# replace the table between the markers; the text above it, which names the run, is written by hand
+def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/noshold"
+    print(f"readme_table: rows of {run}/spec/table.md into README.md")
     text = open("README.md").read()
     if START not in text or END not in text:
         sys.exit("readme_table: README.md lacks the results markers")

@@ -218,3 +218,108 @@ moves with temperature, which the 2.0 mV trimmed-offset row covers), so the -40 
 above are recorded, not judged. With 10 fixed-seed mismatch samples at the slow cold crossing
 (`signoff sim crossings/noshold.crossings.toml trimdac --corner ss_1v08_m40 --at ib=12u
 --samples 10`) the 15 to 16 DNL read -0.266..-0.008 LSB and the smallest step 0.349 mV.
+
+## The drawn core
+
+`layout/nsh_core.py` (`make gds`) places each device as a static copy of the kit's PCell (SG13_dev,
+one variant at a time through klayout.db) and wires the core with gdstk: in each half a row of
+switch devices between two routing channels of Metal3 tracks, reached by Metal2 stubs from the
+source, drain and gate pads, with Metal4 links between the channels; the hold capacitor below it,
+then the follower and its current source, each over its own channel, and the output capacitor at
+the bottom. The P half is the N half mirrored about the centre line. The core measures
+122.4 um x 125.2 um. `signoff run signoff/nsh_core.toml --only drc,lvs,pex` passes DRC and LVS
+(2026-12-25, final layout).
+
+Failures met on the way, each from the same run:
+
+- NBL.a at every n-well tie: the kit's ntap1 draws nBuLay, and its union with the buried layer
+  that the DRC deck derives from a large n-well (the well shrunk by 1.5 um and grown by 0.5 um)
+  left notches under 1 um. Fix: the n-well ties are drawn by hand (Activ, contacts, Metal1), with
+  no nBuLay.
+- LU.a in the follower and current-source wells: a tie at one end of a 48 to 55 um device left
+  its far fingers more than 20 um away. Fix: a tie strip under the whole length of each device.
+- M2.d, M3.d, M4.d at single via stacks (0.29 um landings are under 0.144 um2), and M2.b notches
+  between the landings of short stubs. Fix: stack landings of 0.40 um, stubs as wide as the
+  landings and at least 0.6 um long.
+- LVS: the output capacitors' bottom plates were open (their Metal5 tab to the vss strap started
+  beyond the smaller plate). Fix: each tab starts inside its own plate.
+
+## Hold feedthrough on the extracted core
+
+- Seen: the core bench (`signoff sim signoff/nsh_core.toml core --corner tt`, extracted) refused
+  52 of 64 holds: the held output moved 0.17 LSB over the reading window while the input moved
+  124 LSB. The schematic of the same bench read 78.7 dB and passed every hold.
+- Cause: in hold each hold node followed its own input through 4.6 fF (extracted hn to inn),
+  0.15 % of CH. About 1.5 fF of it lies inside the switch itself (the drain and source Metal1
+  strips of the kit's PCell, 7 um long on both sides of each finger: 1.46 fF in a one-device
+  extraction of `nmos w=14u ng=2`), which no wiring can avoid; the rest came from the hold stub
+  running down between the switch's two source stubs.
+- Fix: the inputs now reach the switches from the channel above and the hold node leaves below,
+  and each side has an off copy of its switch (gate at vss) from its hold node to the opposite
+  input, drawn from the same PCell beside the switch. The copy couples the other input by the
+  same amount, so the two cancel in the differential sample: extracted hn to inn 1.478 fF, hn to
+  inp 1.481 fF. The core bench then read 77.97 dB at tt on the extracted core with every hold
+  passing.
+- The same run showed that the two switch gates saw different neighbours (the shared input
+  tracks lay next to the gate track, own input on one side, the other input on the other): g
+  read 7.95 and 8.75 fF. The input tracks now lie between the vss and vdd tracks; both gates read
+  7.15 fF.
+
+## Extracted capacitances against the layout budgets
+
+Each figure is the sum of the wiring capacitors of a net in build/extracted/nsh_core.spice
+(`signoff extract signoff/nsh_core.toml nsh_core`, capacitance only, final layout); the two
+halves read the same to 0.01 fF.
+
+| node | budget | extracted, a side | what sets it |
+|---|---|---|---|
+| g (switch gate) | 5 fF | 7.15 fF | 2.5 fF of it to the own input (the gate bar beside the input stubs), which moves with g in track |
+| ct (boost top plate) | 3 fF of wiring, plus its n-well | 13.5 fF | 4.3 fF to vss is Magic's own figure for the n-well; 2.6 fF to cb and 2.7 fF to p, which follow the input in track |
+| cb | 5 fF | 10.95 fF | the boost NMOS's source and drain strips beside its gate |
+| hp, hn | 15 fF, equal within 1 fF | 50.6 fF, equal | 23.7 fF to the output and 21.9 fF to vss: the follower's gate fingers and strap beside its source and drain strips (54 fingers) |
+| out | 30 fF | 89.3 fF | the follower's and current source's strips and the output capacitor's plate |
+| phi1, phi1b, phi2, phi2b | 30 fF | 15.1, 4.5, 8.6, 6.4 fF | lines from the centre line out to the devices, at twice the track pitch |
+
+Over budget: g, ct (wiring), cb, hp/hn and out. The budgets of hp, hn and out were the schematic's
+estimates; the extra capacitance sits inside the wide follower and current source (their gate
+fingers beside their own source and drain strips), and adds 1.7 % to CH and 3.5 % to the output
+load, equal on both sides. The rows that these budgets serve (k, sfdr, settling, noise) are
+judged on the extracted core itself.
+
+The n-well on ct (8.12 um x 4.62 um a side, 37.5 um2 and 25.5 um of edge) has, from the kit's
+n-well-to-substrate junction data (ddnwpsub in diodes.lib: 70.1 aF/um2 and 471 aF/um at zero
+bias), 14.6 fF at 0 V and 9.1 fF at 1.3 V reverse bias. Magic's extraction gives the well only
+a fixed 4.3 fF (the ct-to-vss figure above), against what the plan assumed (no view at all), and
+it gives each follower's well 34 fF. The benches add the kit's junction model on each ct
+(benches/wells.sp), so that part of it is counted twice; since the top plate moves from vdd to
+vin + k vdd in track, that capacitance widens the spread of k over the input, so k is judged the
+harder way.
+
+## Boost ratio k re-centred on the extracted core
+
+- Seen: with the estimated wire loads gone and the core extracted, k at tt read 0.879..0.899
+  (scratch bench build/lead/kcheck.sp: inputs 0.35 and 0.05 V, read at 33 ns as the bootstrap
+  bench does), and at ss_cold, with the ct wells counted, 0.873..0.904: over 0.90.
+- Attempts, each at ss_cold and at the crossing ff, 1.08 V, 85 C, wells counted: boost NMOS
+  2 x 6.7 um (13.4 um): 0.868..0.900 and 0.859..0.895; ct's tracks moved between tracks that
+  follow the input: 0.866..0.898 and 0.857..0.893; 13.5 um: 0.867..0.898 and 0.858..0.894. The
+  switch rework above put 3 fF more on g (0.860..0.890 and 0.852..0.886), so 14.3 um, then
+  14.1 um once the gates' neighbours were evened out.
+- Now (14.1 um, final layout): k 0.8673..0.8978 at ss_cold, 0.8586..0.8937 at ff, 1.08 V, 85 C,
+  0.8682..0.8954 at tt, 0.8617..0.8938 at ss_hot, 0.8665..0.8933 at ff_hot.
+
+## Operating point of the extracted core at ss_cold
+
+- Seen: from the free DC point the extracted core's operating point failed at ss_cold ("Transient
+  op failed, timestep too small", gmin and source stepping both failed), where the schematic
+  converged; `rshunt`, more gmin steps and ngspice's plain Newton step did not help.
+- Fix: `.ic` on the hold nodes at their inputs, as the offset bench already had, in every
+  transient bench (it also gives the settled start that the sfdr record needs, below).
+
+## Probes into the extracted core
+
+signoff rewrites a probe into an extracted cell (`xcore.xswp.g` becomes `xcore.xswp_g`) only when
+the cell's instance stands at the top of the deck, so `xdut.xcore.xswp.g` through the noshold
+instance found no vector once the core was extracted (a small drawn cell in a scratch
+configuration showed it). The benches therefore instantiate noshold's four blocks at their own
+top level, wired as ip/noshold.sp wires them, and tests/test_bench_structure.py holds them to it.
