@@ -1,10 +1,12 @@
 * Spectrum of the drawn core alone
-* The core is driven as in the macro: the clock generator and the bias (their schematics) and the
-* same drivers and loads as benches/tb_noshold.sp, with no trim DAC. Full scale at 19.375 MHz
-* (31/64 of 40 MHz), 64 held samples; the post is the sfdr row's.
+
+* The core is driven as in the macro, by the schematics of the clock generator and the bias, with
+* the drivers and loads of benches/tb_noshold.sp and no trim DAC.
 .include benches/drivers.sp
 .include ip/nsh_clockgen.sp
 .include ip/nsh_bias.sp
+
+* full scale at 19.375 MHz, 31/64 of 40 MHz
 .param vcm=0.2 amp=0.15 fin=19.375e6 tper=25n ib=10u
 
 * supplies and bias
@@ -27,19 +29,26 @@ xck  ckb clk vddck vss bench_clkinv
 xcore inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss nsh_core
 xclk  clk phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
 xbias ibias vb vb_n vdd vss nsh_bias
+
+* the ADC's 1 pF on each output
 clp  outp 0 1p
 cln  outn 0 1p
+
+* the boost wells' junctions to the substrate
 .include benches/wells.sp
 
-* start with the hold capacitors at the input's common mode, as after many periods: from the free
-* DC point the first track kicks the shared bias node, which recovers over several periods
+* hold capacitors at the input's common mode
+* This starts the run as after many periods. From the free DC point the first track kicks the
+* shared bias node, which recovers over several periods.
 .ic v(xcore.hp)={vcm} v(xcore.hn)={vcm}
 .save v(clk) v(inp) v(inn) v(outp) v(outn) v(xcore.xswp.g) v(xcore.xswn.g)
 
-* 67 periods: 3 of lead-in, 64 recorded
+* 67 periods, 3 of lead-in and 64 recorded
 .tran 20p 1678n 0 40p
 .control
 run
+
+* waveforms for the sfdr post
 let gp = v(xcore.xswp.g)
 let gn = v(xcore.xswn.g)
 let clk = v(clk)

@@ -1,15 +1,25 @@
-* droop: leakage droop of the held nodes (review R8) at ff_hot, full-scale 19.375 MHz input,
-* 19 periods (3 of lead-in, 16 read). The post takes, over each of the last 16 holds, the change of
-* hp - hn from 8 ns after the hold edge (where the settling budget puts droop; before it the hold
-* node still follows the follower's settling through its gate-source capacitance) to the end of
-* the reading window, and prints the largest (row droop: <= 0.05 mV).
+* Hold droop
+
+* The row reads it at ff_hot, where the off switch leaks most. Over each of the last 16 holds the
+* post takes the change of hp - hn from 8 ns after the hold edge to the end of the reading window,
+* and prints the largest. The window starts at 8 ns because the settling budget puts droop there.
+* Before it the hold node still follows the follower's settling through its gate-source
+* capacitance.
 .include benches/tb_noshold.sp
+
+* full-scale 19.375 MHz input
 .param amp=0.15 fin=19.375e6
+
+* outputs, switch gates and hold nodes
 .save v(clk) v(inp) v(inn) v(outp) v(outn) v(xcore.xswp.g) v(xcore.xswn.g)
 + v(xcore.hp) v(xcore.hn)
+
+* 19 periods, 3 of lead-in and 16 read
 .tran 20p 478n 0 40p
 .control
 run
+
+* waveforms for the droop post
 let gp = v(xcore.xswp.g)
 let gn = v(xcore.xswn.g)
 let clk = v(clk)
