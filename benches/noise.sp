@@ -134,14 +134,23 @@ echo "hold_c_p_f $cpf" >> noise_op.txt
 echo "hold_g_n_s $gns" >> noise_op.txt
 echo "hold_c_n_f $cnf" >> noise_op.txt
 
-* second compensation step
-* The compensated hold node misses the pinned level, by up to 3 mV in the extracted core, whose
-* follower puts 54 devices on the hold node. One step more, the remaining offset times the node's
-* conductance, puts it back.
-let ihpc = -$ilp + $gps*$dhp
-let ihnc = -$iln + $gns*$dhn
-alter @ihp[dc] = ihpc
-alter @ihn[dc] = ihnc
+* further compensation steps, four of them
+* The compensated hold node misses the pinned level, by up to 4 mV in the extracted core, whose
+* follower puts 54 devices on the hold node. Each step adds the remaining offset times the node's
+* conductance to the compensation current.
+let ihpc0 = -$ilp
+let ihnc0 = -$iln
+set ihpc = $&ihpc0
+set ihnc = $&ihnc0
+repeat 4
+op
+let ihpc1 = $ihpc + $gps*(v(inp) - v(xcore.hp))
+let ihnc1 = $ihnc + $gns*(v(inn) - v(xcore.hn))
+set ihpc = $&ihpc1
+set ihnc = $&ihnc1
+alter @ihp[dc] = $ihpc
+alter @ihn[dc] = $ihnc
+end
 op
 
 * hold operating point for the post

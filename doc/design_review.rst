@@ -118,36 +118,36 @@ figure in that run's spec/table.md; the README's results table names the run and
        inside a device get no figure.
      - serious
      - Benches read node voltages and bench currents only.
-     - each rewritten bench against its schematic figure (design notes)
-     - open
+     - each rewritten bench against its schematic figure (design notes); the whole run on the extracted core
+     - fixed: benches read node voltages and bench currents, with noshold's blocks at the deck's top
    * - L2
      - Wiring and the n-well on ct let k fall under 0.85 at ff, 1.08 V, 85 C.
      - serious
      - Separate budgets for g and ct, the well counted by hand, the boost NMOS re-centred.
-     - extracted capacitances in the design notes; bootstrap bench at the crossings
-     - open
+     - extracted capacitances in the design notes; k at ss_cold and the crossing ff, 1.08 V, 85 C; ``make crossings`` on the extracted core
+     - fixed: k 0.8586 at that crossing and 0.8978 at ss_cold with the ct wells counted (benches/wells.sp); g, ct, cb, hp, hn and out over their budgets, recorded
    * - L3
      - signoff builds nothing, so a fault that patches the layout script without a build is not
        caught.
      - minor
      - Faults inside the core come with a build that remakes the GDS.
-     - [[fault]] entries of both configurations
-     - open
+     - [[fault]] of signoff/nsh_core.toml (tests/faults/follower_well.patch, build ``make gds``)
+     - fixed for the layout fault (caught by LVS); the model-moving circuit fault is not built (signoff/pending)
    * - L4
      - After extraction the noise figure's view differs from the locked text and the README.
      - minor
      - The locked row's text corrected; each figure takes its view from the run that made it.
-     - README results table after the first extracted run
-     - open
+     - README results table (tools/readme_table.py gives each row's view from its bench)
+     - fixed
    * - D1
      - The held samples at ss_cold alternate by about +-52 uV (fs/2 bin at -69.1 dBc).
      - minor
      - One experiment to find the cause; the sfdr post prints the fs/2 bin.
-     - sfdr bench at ss_cold before and after
-     - open
+     - sfdr post prints fs2_dbc; records of a long run from later starts (design notes)
+     - fixed: the record's start (the bias node recovering from the first track); every transient bench now starts with the hold nodes at their inputs
    * - D2
      - The bias filter's rppd gives OSDI vmax warnings.
      - minor
      - Find when the voltage exceeds the model's range; mend the bias network if in operation.
-     - one bench at ss_cold and ff_hot
-     - open
+     - headroom and power at ss_cold and ff_hot, the bias node's voltages read
+     - explained: the operating-point search only; no mend needed

@@ -267,7 +267,7 @@ BOOST = Device("nmos", 14.1, 2.0, 2)
 FOLLOWER = Device("pmos", 270, 0.5, 54)
 SOURCE = Device("pmos", 200, 1.0, 40)
 HOLD_CAP = Device("cmim", 44.7, 44.7)
-OUT_CAP = Device("cmim", 31.6, 31.6)
+OUT_CAP = Device("cmim", 28.3, 28.3)
 PTAP = Device("ptap1", 0.78, 0.78)
 DEVICES = [SWITCH, BOTTOM_PLATE, SMALL_NMOS, GATE_NMOS, TOP_PLATE, PROTECT, SMALL_PMOS, RECHARGE,
            BOOST, FOLLOWER, SOURCE, HOLD_CAP, OUT_CAP, PTAP]
@@ -385,7 +385,7 @@ def draw_half(cell, library, sign, side):
     half.stack("Metal3", "Metal5", cap_x, bottom.track[out])
     half.top_stack(cap_x, bottom.track[out])
     half.place(OUT_CAP, 2.1, OUT_CAP_Y)
-    half.rect("TopMetal1", cap_x - 1.05, OUT_CAP_Y + 31.0, cap_x + 1.05, bottom.track[out])
+    half.rect("TopMetal1", cap_x - 1.05, OUT_CAP_Y + OUT_CAP.w - 0.6, cap_x + 1.05, bottom.track[out])
     half.label("Metal3", out, 12.0, bottom.track[out])
 
     # supplies: straps on Metal4 at the outer edge

@@ -46,7 +46,7 @@ OFFSET_BODY = "benches/offset.sp"
 # gates fall about 12.9 ns later (the hold edge, near 14.9 ns at tt) and rise again at the next
 # track, near 27.7 ns. The run stops at 28.5 ns; the window is the last 2 ns of the hold, ending
 # GUARD before the gate's next rise through vdd/2.
-TSTOP = 28.5e-9
+TSTOP = 29.5e-9
 TSTEP = 0.5e-9            # output step; ngspice takes its own steps (trial: 0.5 and 2 ns agree to 0.2 uV)
 WINDOW = 2.0e-9
 GUARD = 0.2e-9

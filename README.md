@@ -3,10 +3,12 @@
 noshold is a differential track-and-hold hard macro on IHP SG13G2 (sg13_lv MOS, cap_cmim): the
 input stage of a 10-bit, 40 MS/s baseband ADC in a low-IF radio receiver. Each side has a
 bootstrapped NMOS sampling switch (its gate-source voltage held near k vdd whatever the input), a
-cap_cmim hold capacitor and a PMOS source follower into the ADC's 1 pF; a non-overlapping clock
-generator makes the phases from the ADC's clock, and a 5-bit current DAC trims the offset. Its
-main figure is SFDR near Nyquist at 1.08 V. Everything is hand-written SPICE (ip/), sized from the
-project's own gm/ID and delay tables (tables/).
+cap_cmim hold capacitor and a PMOS source follower into the ADC's 1 pF. An off copy of each
+switch couples the opposite input into each hold node, which cancels the switches' feedthrough
+in hold. A non-overlapping clock generator makes the phases from the ADC's clock, and a 5-bit
+current DAC trims the offset. Its main figure is SFDR near Nyquist at 1.08 V. The circuit is
+hand-written SPICE (ip/), sized from the project's own gm/ID and delay tables (tables/), and the
+core is drawn by a script from the kit's PCells (layout/).
 
 ```
             clk ──► nsh_clockgen ──► phi1, phi1b (track, gate discharge), phi2, phi2b (boost recharge)
@@ -19,10 +21,6 @@ project's own gm/ID and delay tables (tables/).
  trim4..0 ──► nsh_trimdac: 31 NMOS unit sinks steered between outp and outn
 ```
 
-Cells (one file each under ip/): nsh_bootstrap, nsh_follower, nsh_clockgen, nsh_trimdac,
-nsh_bias (leaf cells), nsh_core (both switches, hold capacitors and followers: the block to be
-drawn) and noshold (the top).
-
 ## Ports of `noshold`
 
 | port | kind | meaning |
@@ -32,18 +30,42 @@ drawn) and noshold (the top).
 | outp, outn | analog out | held differential output, each into the ADC's 1 pF |
 | clk | digital in | 40 MHz, 0/vdd; high = track; its falling edge starts the hold (at most 2 ns to the switch gate's fall, row hold_edge) |
 | ibias | current in | 10 uA drawn out of the pin by the bench, to vss (a PMOS diode node) |
-| trim4..trim0 | digital in | static trim code, trim4 = MSB; a step up moves the input-referred offset down, by 0.529 to 0.539 mV at 27 C (trimdac bench in the second full run, schematic); the middle lies between 15 and 16 |
+| trim4..trim0 | digital in | static trim code, trim4 = MSB; a step up moves the input-referred offset down (the trim_lsb row gives the step); the middle lies between 15 and 16 |
+
+## Cells
+
+One subcircuit a file under ip/. signoff lists the leaf cells; the drawn core is listed whole,
+with its layout, and its schematic file (build/ip/nsh_core.sp, made by `make schematic`) holds
+nsh_core with the two cells under it.
+
+| cell | ports | what it is |
+|---|---|---|
+| noshold | vdd vss inp inn outp outn clk ibias trim4 trim3 trim2 trim1 trim0 | the macro: core, clock generator, bias and trim DAC |
+| nsh_core | inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss | both switches, their off copies, the hold capacitors and the followers: the drawn block |
+| nsh_bootstrap | vin vout phi1 phi1b phi2 phi2b vdd vss | bootstrapped switch of one side (vout is the hold node) |
+| nsh_follower | in out vdd vss vb | PMOS follower, its current source on vb and its 1.5 pF output capacitor |
+| nsh_clockgen | clk phi1 phi1b phi2 phi2b vdd vss | non-overlapping phases: phi1 tracks, phi1b discharges the switch gates, phi2 and phi2b recharge the boost capacitors |
+| nsh_bias | ibias vb vb_n vdd vss | the follower sources' shared gate vb and the DAC unit bias vb_n |
+| nsh_trimdac | trim4..trim0 outp outn vb_n vdd vss | 5-bit binary-weighted sinks steered between the outputs (typed out by ip/nsh_trimdac.py) |
+
+## The drawn core
+
+`make gds` runs layout/nsh_core.py, which places the kit's PCells (one variant at a time, through
+the klayout module) and wires them with gdstk into build/gds/nsh_core.gds: two mirror halves,
+P side left, each with its switch row between two routing channels, its hold capacitor, its
+follower and current source and its output capacitor. The phase lines cross both halves at the
+top, and the inputs enter at the top edge. doc/nsh_core_layout.png shows it (`make picture`,
+layout/picture.py). No GDS is committed.
+
+signoff/nsh_core.toml (kind analog) judges the core alone: DRC and LVS, the capacitance-only
+extraction that every other run simulates, and the row core_sfdr on the extracted core driven by
+the clock generator and bias schematics. `make rules` measures two of the kit's rules on the GDS
+with the project's own layout/rules.py and prints each as a margin: LU.b (N+ within 20 um of a
+substrate tie) and the wide-metal spacing.
 
 ## Results
 
-From `signoff run signoff/noshold.toml` on 2026-12-25 (the second full run, after the bootstrap
-changes of doc/design-notes.md; 46 CPU-minutes, SIGNOFF OPEN), written by
-`python3 tools/readme_table.py` from its build/signoff/noshold/spec/table.md. Every figure is
-from the schematic (ip/*.sp with junction areas and estimated wire loads): no layout is drawn yet,
-so sfdr and settling, which the specification takes on the extracted core, stand on the schematic
-until it is. The noise figure is an estimate from .noise. Rows from hold_edge down are the
-project's own (the review's findings and the architecture's budgets); sndr_model and
-model_agreement wait for the model. signoff/pending lists what is open.
+RESULTS_INTRO
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status |
@@ -86,24 +108,33 @@ off; SIGNOFF OPEN means that everything that failed stands in signoff/pending, w
 row not met (with its figure) and every part of the specification not built yet.
 
     make sim      # the whole circuit at typical (function, sfdr, settle, power), printing its figures
-    make check    # pytest, then the whole `signoff run signoff/noshold.toml`; CI (.ci/run) calls this
+    make check    # pytest, the layout rules, then the whole `signoff run` of signoff/nsh_core.toml
+                  # and of signoff/noshold.toml; CI (.ci/run) calls this
 
-Other targets: `make tables` (regenerates tables/*.csv from ngspice sweeps), `make crossings`
-(each block's shortest bench at the crossings, outside CI), `make clean`.
+Both build what they need first (`make gds schematic`). Other targets: `make tables` (regenerates
+tables/*.csv from ngspice sweeps), `make dac` (types out ip/nsh_trimdac.sp), `make picture`,
+`make crossings` (each block's shortest bench at the crossings, outside CI), `make clean`.
 
 ## Layout of the tree
 
-- ip/: the circuit, one hand-written subcircuit a file; ip/junctions.py gives junction areas.
-- benches/: plain ngspice decks, one a row (tb_noshold.sp is the common bench around the macro).
+- ip/: the circuit, one subcircuit a file; ip/junctions.py gives junction areas and
+  ip/nsh_trimdac.py types out the DAC's netlist.
+- layout/: nsh_core.py (the drawn core), rules.py (the layout rules the project measures),
+  picture.py (the layout's PNG).
+- benches/: plain ngspice decks, one a row. tb_noshold.sp is the common bench around the macro;
+  core_sfdr.sp drives the core alone; wells.sp adds the boost wells' junctions;
+  core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the
+  schematic.
 - noshold/: the product code: the posts of the transient benches (post.py, timebase.py,
   sinefit.py, spectrum.py, settle.py), the noise estimate (noise.py), the oxide check (oxide.py),
   and the trim search with its ngspice backend (trim.py, ngspice.py).
-- tests/: pytest; tests/cases/ holds inputs the project wrote; tests/faults/ the planted fault.
-- signoff/: noshold.toml (benches, own rows, the fault), noshold.limits.toml (an equal copy of
-  the locked specification rows), pending.
-- doc/: design-notes.md (each design failure, its cause and fix; CPU-minutes per bench; the
-  crossings), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's
-  procedure).
+- tests/: pytest; tests/cases/ holds inputs the project wrote; tests/faults/ the planted faults.
+- signoff/: noshold.toml (cells, benches, own rows, the clock fault), noshold.limits.toml (an
+  equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the
+  layout fault), pending.
+- doc/: design-notes.md (each design failure, its cause and fix; extraction figures; CPU-minutes
+  per bench; the crossings), design_review.rst (review findings, their tests and states),
+  trim-procedure.md (the tester's procedure), nsh_core_layout.png.
 - crossings/: the corners of `make crossings` (outside CI, which runs only what is in signoff/).
 - tools/readme_table.py: writes the results table above from a run's spec/table.md.
 - tables/: gm/ID and inverter-delay tables with their generator (`make tables`).

@@ -323,3 +323,108 @@ the cell's instance stands at the top of the deck, so `xdut.xcore.xswp.g` throug
 instance found no vector once the core was extracted (a small drawn cell in a scratch
 configuration showed it). The benches therefore instantiate noshold's four blocks at their own
 top level, wired as ip/noshold.sp wires them, and tests/test_bench_structure.py holds them to it.
+
+## Benches rewritten on node voltages and bench currents
+
+With the core extracted its devices are renumbered, so no bench may read a device's parameter or
+a node inside a device. Each rewritten bench was run before and after the change on the same
+schematic (leaf cells listed, the old wire estimates in place; `signoff sim signoff/noshold.toml
+BENCH --corner tt`, and headroom also at ss_cold):
+
+| bench, figure | before | after | how it reads now |
+|---|---|---|---|
+| bootstrap, k_min / k_max | 0.86433 / 0.88326 | 0.86433 / 0.88326 | unchanged, node voltages at 33 ns |
+| bootstrap, ron_ohm | 59.673 | 59.819 | -50 uA then +50 uA into each hold node in the third track phase, 4.7 ns a level; the change of hold node less input pin over 100 uA |
+| clockgen, gap_ns / phi1_high_ns | 0.21699 / 12.151 | 0.21687 / 12.151 | VT of m1, mcb and mct from replicas in the bench, each terminal held at its device's node by a bench-only source |
+| headroom, margin_mv (tt / ss_cold) | 227.64 / 65.907 | 227.64 / 65.917 | the follower's own schematic included by the bench; VDSsat from a replica of mcs whose drain a bench-only source holds at the output |
+| noise, noise_uv (tt, 85 C) | 126.69 | 127.28 | the track part on hp and hn, integrated to a tenth of the hold node's series-resistance corner (about 114 GHz) |
+
+- Ron reads 0.2 to 0.6 % higher (ss_hot 90.00 to 90.58, ss_cold 81.93 to 82.15, ff_hot 55.06 to
+  55.30 ohm): the probe window lies later in track, where the gate has drooped 0.3 to 0.7 mV.
+  With 3.5 ns levels the follower's settling after each current step, through its gate-source
+  capacitance, read 0.6 % high at tt, so each level lasts 4.7 ns.
+- Noise on hp and hn grows with the upper limit (53.1, 58.7, 62.8, 65.7 and 68.1 uV for the track
+  part to 3, 10, 30, 100 and 300 GHz): the followers' induced gate noise rises to about 100 GHz
+  and the cap_cmim's series resistance adds noise above it. The post refuses the estimate if the
+  figure moves more than 3 % between a third and three times the limit (it moves 1.0 %).
+- Noise parts are sorted by the nets that each device touches, since the extracted core names
+  its devices X0, X1 and so on.
+- Extracted noise bench: the hold node, pinned to read its leakage and then released with that
+  current taken out by a noiseless source, sat 2.9 mV off its input (the released operating
+  point lands about 1.1 pA away, a cause not found). The deck adds one correction step (the
+  offset times the measured conductance), which brings it within 0.12 mV; the schematic figure
+  does not move.
+- The trim tester (`python3 -m noshold.trim tester`) stays on the schematic, so it adds the
+  core's old wire estimates from benches/core_wireloads.sp; its offsets match the earlier tree
+  to about six digits.
+
+## Alternation of the sfdr record at ss_cold (D1)
+
+- Seen: the sfdr run at ss_cold (second full run, schematic) printed sfdr_db 65.92 dB, hd3_dbc
+  -65.92 dBc and, with the post's new figure, fs2_dbc -72.05 dBc (bins 30 and 28 at -70.8 and
+  -74.3 dBc).
+- Experiment: the same netlist run for 131 periods, records of 64 holds read from later starts
+  (schematic, ss_cold). From hold 2 (the bench's record) fs2_dbc read -72.05, from hold 10 -90.9,
+  from hold 18 -108.2, and from holds 26 to 66 -115 to -125 dBc, with HD3 at -71.2 to -71.3 dBc.
+  A steady clocked circuit puts nothing new on fs/2 as the record moves, so the cause is the
+  record's start.
+- Cause: from the free DC point the hold nodes float at 0.66 V, so the first track pulls both
+  outputs down by about 0.35 V, which pulls vb down 42 mV through the current sources' gate-drain
+  capacitance. vb recovers with a time constant of about 81 ns (its filter with the sources'
+  gates), so the first samples carry a gain error of -2.3e-3 that decays by 0.83 a period. Near
+  Nyquist the samples alternate in sign, so the decay shows on bins 32, 30 and 28.
+- Fix: every transient bench starts with the hold nodes at their inputs (`.ic` in
+  benches/tb_noshold.sp), as the offset bench already did. On a copy of the ss_cold run it gave
+  71.25 dB and fs2_dbc -106.2 dBc; function at ss_cold 0.104 LSB against 0.377 LSB.
+- For the model: this is start-up, not a steady spur. After a long hold, the first ten or so
+  samples carry a gain error of up to 2.7e-3 at ss_cold.
+
+## OSDI vmax warnings of the bias filter (D2)
+
+- Seen: headroom at ss_cold logged `n.xbias.xrf.nr1: WARNING: V(i1,c) voltage is greater than
+  specified by vmax` once; headroom at ff_hot, power at ss_cold and ff_hot, and sfdr and
+  function at ss_cold logged none.
+- Cause: the rppd model (r3_cmc) compares the voltage of its body at terminal 1 with its bulk
+  terminal (vss) against vmax, which the kit's card leaves at the model's default of 9.9e9 V. In
+  operation that voltage is V(ibias): 0.507 V at ss_cold in headroom (12 uA), 0.521 V in power at
+  ss_cold, 0.899 V at ff_hot, and it moves by at most 17 mV at the first track. Only an early
+  iterate of the operating-point search passes 9.9e9 V: with `.nodeset v(ibias)=0.52 v(vb)=0.52`
+  in a copy of the deck the warning is gone and margin_mv stays 65.9075 mV; removing `noopiter`
+  does not remove it.
+- Fix: none needed; the bias network stays far inside the model's range.
+
+## The kit's wide-metal check and LU.b
+
+layout/rules.py measures the wide-metal spacing and LU.b on the drawn GDS. Run on two-line test
+layouts and on the draft core, the kit's DRC deck found no pair between two wide lines side by
+side: its check compares a metal against its own wide part, where each wide line's own edge
+hides its neighbour (a two-line Metal2 test with 1 um lines 0.22 um apart passed the deck). The
+script also checks the wide parts against each other, and tests/test_rules.py keeps that case.
+The deck's LU.b flags an N+ area only when all of it lies beyond 20 um of a tie and counts
+uncontacted p+ as a tie; the script measures every point of N+ to contacted ties.
+
+## Held output still settling at ss_hot on the extracted core
+
+- Seen: the third full run (`signoff run signoff/noshold.toml`, core extracted) refused the sfdr
+  record at ss_hot: 16 of 64 holds moved 0.052 to 0.053 LSB over the reading window (at most
+  0.05 LSB). Each hold settled exponentially from the follower's tracking lag, 2.5 LSB 5 ns after
+  the edge, with a time constant of 1.47 ns (median over 15 holds of that record).
+- Cause: the extraction adds 89 fF to each output and 50 fF to each hold node (the follower's
+  own gate fingers beside its strips), which the schematic's estimates put at 6 and 5 fF; the
+  follower's time constant passed the 1.2 ns of the plan.
+- Fix: the output capacitor from 1.5 to 1.2 pF (28.3 um square). The same bench then read a
+  time constant of 1.34 ns, every hold passed and sfdr_db 72.06 dB at ss_hot; noise at 85 C
+  read 126.3 uV at ss_hot and 131.9 uV at ff_hot (`signoff sim ... --corner C`, extracted).
+
+## Failures of the third full run, mended
+
+- Noise at ss_hot: the hold node, released with its leakage taken out, sat 4.2 mV off its input
+  after the single correction step (the post allows 2 mV). The deck now takes four correction
+  steps, each the remaining offset times the node's conductance; the run then read 126.3 uV.
+- Trim readings at ss_cold: every reading failed with the gate's second rise out of the run
+  (`meas tre ... out of interval`): the extracted core's heavier gate and phase lines move that
+  rise past the 28.5 ns where a reading stopped. A reading now runs to 29.5 ns; `signoff sim
+  signoff/noshold.toml trim --corner ss_cold --at temp=27 --at vdd=1.08 --samples 0` then
+  trimmed (code 16, -0.239 mV).
+- The planted clock fault no longer applied to the rewritten ip/nsh_clockgen.sp; it was made
+  again from the same two-line change.
