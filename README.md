@@ -13,10 +13,10 @@ core is drawn by a script from the kit's PCells (layout/).
 ```
             clk ──► nsh_clockgen ──► phi1, phi1b (track, gate discharge), phi2, phi2b (boost recharge)
                           │
- inp ──► nsh_bootstrap ──► hp ──┬── CH 3 pF (cap_cmim) ── vss    ┌──► outp ── 1.5 pF ── 1 pF (ADC)
+ inp ──► nsh_bootstrap ──► hp ──┬── CH 3 pF (cap_cmim) ── vss    ┌──► outp ── 1.2 pF ── 1 pF (ADC)
          (boosted NMOS)         └──► nsh_follower (PMOS SF) ─────┤
  inn ──► nsh_bootstrap ──► hn ──┬── CH 3 pF ── vss               │
-                                └──► nsh_follower (PMOS SF) ─────┴──► outn ── 1.5 pF ── 1 pF (ADC)
+                                └──► nsh_follower (PMOS SF) ─────┴──► outn ── 1.2 pF ── 1 pF (ADC)
  ibias ──► nsh_bias ──► vb (one filtered gate for both follower sources), vb_n (DAC unit bias)
  trim4..0 ──► nsh_trimdac: 31 NMOS unit sinks steered between outp and outn
 ```
@@ -43,7 +43,7 @@ nsh_core with the two cells under it.
 | noshold | vdd vss inp inn outp outn clk ibias trim4 trim3 trim2 trim1 trim0 | the macro: core, clock generator, bias and trim DAC |
 | nsh_core | inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss | both switches, their off copies, the hold capacitors and the followers: the drawn block |
 | nsh_bootstrap | vin vout phi1 phi1b phi2 phi2b vdd vss | bootstrapped switch of one side (vout is the hold node) |
-| nsh_follower | in out vdd vss vb | PMOS follower, its current source on vb and its 1.5 pF output capacitor |
+| nsh_follower | in out vdd vss vb | PMOS follower, its current source on vb and its 1.2 pF output capacitor |
 | nsh_clockgen | clk phi1 phi1b phi2 phi2b vdd vss | non-overlapping phases: phi1 tracks, phi1b discharges the switch gates, phi2 and phi2b recharge the boost capacitors |
 | nsh_bias | ibias vb vb_n vdd vss | the follower sources' shared gate vb and the DAC unit bias vb_n |
 | nsh_trimdac | trim4..trim0 outp outn vb_n vdd vss | 5-bit binary-weighted sinks steered between the outputs (typed out by ip/nsh_trimdac.py) |
@@ -65,39 +65,61 @@ substrate tie) and the wide-metal spacing.
 
 ## Results
 
-RESULTS_INTRO
+From `signoff run signoff/noshold.toml` on 2026-12-25 (the fourth full run, the first whole run
+on the final extracted core; 124 CPU-minutes, 16.6 minutes on 8 cores, SIGNOFF OPEN), written by
+`python3 tools/readme_table.py` from its build/signoff/noshold/spec/table.md. The view column
+says where each figure comes from: "core extracted" rows simulate the drawn core from its
+capacitance-only extraction, with the clock generator, bias and trim DAC on their schematics
+(junction areas and estimated wire loads), which have no layout yet; "schematic" rows are block
+benches of the follower, bias and DAC. The noise figure is an estimate from .noise. Rows from
+hold_edge down are the project's own (the review's findings and the architecture's budgets);
+sndr_model and model_agreement wait for the model. signoff/pending lists what is open.
+
+The drawn core alone (`signoff run signoff/nsh_core.toml`, same day, after the last change):
+
+| item | limit | figure | where | view |
+|---|---|---|---|---|
+| DRC (the kit's KLayout deck) | no error | none | | layout |
+| LVS (Magic and netgen) | match | match | | layout |
+| core_sfdr | at least 57 dB | 70.975 dB (worst), 78.35 dB (best) | ss_cold | core extracted |
+| planted layout fault (follower well on vss) | caught | caught by LVS | | layout |
+| LU.b margin (`make rules`) | at least 0 | 5.30 um | | layout |
+| wide-metal spacing margin (`make rules`) | at least 0 | 0.16 um (Metal4) | | layout |
+
+SIGNOFF PASS, 3.2 minutes, 9.4 CPU-minutes; the rules' margins come from `make rules` on the
+same GDS.
 
 <!-- results: start -->
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| function_tt | at most 1 | 0.1896 | LSB | tt | met on the schematic |
-| function | at most 1 | 0.37696 | LSB | ss_cold | met on the schematic |
-| sfdr | at least 57 | 65.916 | dB | ss_cold | met on the schematic |
-| sfdr_stretch | at least 64 | 65.916 | dB | ss_cold | met on the schematic (stretch) |
-| settling | at most 0.3 | 0.0024236 | mV | ss_cold | met on the schematic |
-| offset_trimmed_27c | at most 0.6 | 0.27083 | mV | ff_hot sample 2 | met on the schematic |
-| offset_trimmed | at most 2 | 0.30755 | mV | ss_hot sample 2 | met on the schematic |
-| offset_trimmed_stretch | at most 1 | 0.30755 | mV | ss_hot sample 2 | met on the schematic (stretch) |
-| trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met on the schematic |
-| noise | at most 150 | 130.42 | uV | ff_hot temp=85 | met on the schematic |
-| power | at most 1 | 0.56808 | mW | tt | met on the schematic |
-| sndr_model | at least 55 |  | dB |  | not measured |
-| model_agreement | at most 3 |  | dB |  | not measured |
-| hold_edge | at most 2 | 0.78166 | ns | ss_hot | met on the schematic |
-| headroom | at least 30 | 65.907 | mV | ss_cold | met on the schematic |
-| clockgen_gap | at least 0.1 | 0.13776 | ns | ff_hot | met on the schematic |
-| phi1_high | at least 11 | 11.939 | ns | ss_cold | met on the schematic |
-| droop | at most 0.05 | 0.032703 | mV | ff_hot | met on the schematic |
-| oxide | at most 1.65 | 1.4921 | V | ff_hot | met on the schematic |
-| oxide_abs_max | at most 1.65 | 1.4969 | V | ff_hot | met on the schematic |
-| core_vds | at least 0 | 73.293 | mV | ff_hot | met on the schematic |
-| ron | at most 100 | 90.001 | ohm | ss_hot | met on the schematic |
-| boost_k_min | at least 0.85 | 0.86035 |  | ff_hot | met on the schematic |
-| boost_k_max | at most 0.9 | 0.88769 |  | ss_cold | met on the schematic |
-| trim_lsb | at least 0.45, at most 0.6 | 0.53862 | mV | ff_hot temp=27 | met on the schematic |
-| trim_range | at least 6.75 | 8.2008 | mV | ss_cold temp=27 | met on the schematic |
-| trim_dnl | at least -0.3, at most 0.3 | -0.20721 | LSB | tt temp=27 sample 7 | met on the schematic |
-| trim_monotonic | at least 0 | 0.42518 | mV | tt temp=27 sample 7 | met on the schematic |
+| row | limit | worst | unit | where | status | view |
+|---|---|---|---|---|---|---|
+| function_tt | at most 1 | 0.046695 | LSB | tt | met | core extracted |
+| function | at most 1 | 0.11306 | LSB | ss_cold | met | core extracted |
+| sfdr | at least 57 | 70.76 | dB | ss_cold | met | core extracted |
+| sfdr_stretch | at least 64 | 70.76 | dB | ss_cold | met (stretch) | core extracted |
+| settling | at most 0.3 | 0.012288 | mV | ff_hot | met | core extracted |
+| offset_trimmed_27c | at most 0.6 | 0.21625 | mV | ss_cold sample 1 | met | core extracted |
+| offset_trimmed | at most 2 | 0.33277 | mV | ss_cold sample 1 | met | core extracted |
+| offset_trimmed_stretch | at most 1 | 0.33277 | mV | ss_cold sample 1 | met (stretch) | core extracted |
+| trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met | core extracted |
+| noise | at most 150 | 131.88 | uV | ff_hot temp=85 | met | core extracted |
+| power | at most 1 | 0.53074 | mW | tt | met | core extracted |
+| sndr_model | at least 55 |  | dB |  | not measured |  |
+| model_agreement | at most 3 |  | dB |  | not measured |  |
+| hold_edge | at most 2 | 0.81518 | ns | ss_hot | met | core extracted |
+| headroom | at least 30 | 65.917 | mV | ss_cold | met | schematic |
+| clockgen_gap | at least 0.1 | 0.14793 | ns | ff_hot | met | core extracted |
+| phi1_high | at least 11 | 11.898 | ns | ss_cold | met | core extracted |
+| droop | at most 0.05 | 0.014168 | mV | ff_hot | met | core extracted |
+| oxide | at most 1.65 | 1.4707 | V | ff_hot | met | core extracted |
+| oxide_abs_max | at most 1.65 | 1.4744 | V | ff_hot | met | core extracted |
+| core_vds | at least 0 | 91.423 | mV | ff_hot | met | core extracted |
+| ron | at most 100 | 90.34 | ohm | ss_hot | met | core extracted |
+| boost_k_min | at least 0.85 | 0.86174 |  | ss_hot | met | core extracted |
+| boost_k_max | at most 0.9 | 0.89783 |  | ss_cold | met | core extracted |
+| trim_lsb | at least 0.45, at most 0.6 | 0.53862 | mV | ff_hot temp=27 | met | schematic |
+| trim_range | at least 6.75 | 8.2008 | mV | ss_cold temp=27 | met | schematic |
+| trim_dnl | at least -0.3, at most 0.3 | -0.20721 | LSB | tt temp=27 sample 7 | met | schematic |
+| trim_monotonic | at least 0 | 0.42518 | mV | tt temp=27 sample 7 | met | schematic |
 <!-- results: end -->
 
 ## Sign-off and the two commands

@@ -227,7 +227,7 @@ switch devices between two routing channels of Metal3 tracks, reached by Metal2 
 source, drain and gate pads, with Metal4 links between the channels; the hold capacitor below it,
 then the follower and its current source, each over its own channel, and the output capacitor at
 the bottom. The P half is the N half mirrored about the centre line. The core measures
-122.4 um x 125.2 um. `signoff run signoff/nsh_core.toml --only drc,lvs,pex` passes DRC and LVS
+122.4 um x 125.1 um. `signoff run signoff/nsh_core.toml --only drc,lvs,pex` passes DRC and LVS
 (2026-12-25, final layout).
 
 Failures met on the way, each from the same run:
@@ -268,17 +268,17 @@ Failures met on the way, each from the same run:
 ## Extracted capacitances against the layout budgets
 
 Each figure is the sum of the wiring capacitors of a net in build/extracted/nsh_core.spice
-(`signoff extract signoff/nsh_core.toml nsh_core`, capacitance only, final layout); the two
-halves read the same to 0.01 fF.
+(`signoff extract signoff/nsh_core.toml nsh_core`, capacitance only, final layout with the 1.2 pF
+output capacitors); the two halves read the same to 0.01 fF.
 
 | node | budget | extracted, a side | what sets it |
 |---|---|---|---|
-| g (switch gate) | 5 fF | 7.15 fF | 2.5 fF of it to the own input (the gate bar beside the input stubs), which moves with g in track |
+| g (switch gate) | 5 fF | 7.11 fF | 2.5 fF of it to the own input (the gate bar beside the input stubs), which moves with g in track |
 | ct (boost top plate) | 3 fF of wiring, plus its n-well | 13.5 fF | 4.3 fF to vss is Magic's own figure for the n-well; 2.6 fF to cb and 2.7 fF to p, which follow the input in track |
-| cb | 5 fF | 10.95 fF | the boost NMOS's source and drain strips beside its gate |
+| cb | 5 fF | 10.9 fF | the boost NMOS's source and drain strips beside its gate |
 | hp, hn | 15 fF, equal within 1 fF | 50.6 fF, equal | 23.7 fF to the output and 21.9 fF to vss: the follower's gate fingers and strap beside its source and drain strips (54 fingers) |
-| out | 30 fF | 89.3 fF | the follower's and current source's strips and the output capacitor's plate |
-| phi1, phi1b, phi2, phi2b | 30 fF | 15.1, 4.5, 8.6, 6.4 fF | lines from the centre line out to the devices, at twice the track pitch |
+| out | 30 fF | 88.4 fF | the follower's and current source's strips and the output capacitor's plate |
+| phi1, phi1b, phi2, phi2b | 30 fF | 15.1, 4.5, 8.5, 6.4 fF | lines from the centre line out to the devices, at twice the track pitch |
 
 Over budget: g, ct (wiring), cb, hp/hn and out. The budgets of hp, hn and out were the schematic's
 estimates; the extra capacitance sits inside the wide follower and current source (their gate
@@ -428,3 +428,38 @@ uncontacted p+ as a tie; the script measures every point of N+ to contacted ties
   trimmed (code 16, -0.239 mV).
 - The planted clock fault no longer applied to the rewritten ip/nsh_clockgen.sp; it was made
   again from the same two-line change.
+
+## Crossings on the extracted core (`make crossings`, 2026-12-25)
+
+The same five crossings as before, now with the drawn core extracted and the boost wells counted
+(bootstrap and clockgen); headroom and trimdac are block benches on the follower, bias and DAC
+schematics. Read against the rows of signoff/noshold.toml:
+
+| crossing | k (min..max) | Ron ohm | headroom mV | gap ns | phi1 high ns | trim LSB mV | range mV |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, ibias +20 % | 0.8673..0.8978 | 81.9 | 65.9 | 0.396 | 11.90 | 0.477 | 7.40 |
+| ff, 1.32 V, -40 C (fastest edges) | 0.8736..0.8968 | 44.3 | 396.7 | 0.143 | 12.26 | 0.463 | 7.17 |
+| ff, 1.08 V, 85 C | 0.8586..0.8937 | 74.6 | 168.0 | 0.221 | 12.14 | 0.598 | 9.27 |
+| ss MOS, bcs passives, 1.08 V, 27 C | 0.8643..0.8958 | 84.1 | 61.9 | 0.393 | 11.89 | 0.529 | 8.20 |
+| ff MOS, wcs passives, 1.32 V, 27 C | 0.8707..0.8951 | 48.9 | 396.6 | 0.146 | 12.25 | 0.539 | 8.35 |
+
+Every figure is inside its row's limit, and k at ff, 1.08 V, 85 C is 0.8586, above the 0.856 that
+the re-centring aimed at. As before, the trim LSB rows are defined at 27 C only, so the -40 C and
+85 C steps are recorded, not judged.
+
+## CPU-minutes of each bench on the extracted core
+
+The fourth full run (`signoff run signoff/noshold.toml`, 2026-12-25, 8 cores, 16.6 min wall,
+124 CPU-min by `time`, SIGNOFF OPEN), counted as before from the span of each run folder's file
+times: trim_worst 70.3 (8 runs), trim 20.4 (40 samples), sfdr 15.2 (4), function 4.0 (4),
+settle 3.5 (4), droop 1.2, oxide_sine 1.0, oxide_alt 1.0, bootstrap 0.9 (4), trimdac 0.9 (14),
+clockgen 0.9 (4), noise 0.8 (3), power 0.6, headroom under 0.1; 120.7 in all, against 48.4 on
+the schematic. The extracted core's 222 devices and their wiring capacitors make each transient
+about three times slower; the trim runs dominate, each one track and one hold per reading. The
+planted clock fault reran the function bench at four corners in 64 s wall.
+
+signoff/nsh_core.toml after the last change (2026-12-25): SIGNOFF PASS in 3.2 min wall, the core
+bench 9.4 CPU-min over its three corners, core_sfdr 70.98 dB at ss_cold (extracted), the layout
+fault caught by LVS. `make rules` on the same GDS: LU.b margin 5.30 um, wide-metal margin 0.16 um
+(Metal4, the two power straps 0.4 um apart beside each other; 1.07 um on Metal1, 0.75 um on
+Metal5).
