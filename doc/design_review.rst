@@ -144,7 +144,7 @@ figure in that run's spec/table.md; the README's results table names the run and
      - minor
      - One experiment to find the cause; the sfdr post prints the fs/2 bin.
      - sfdr post prints fs2_dbc; records of a long run from later starts (design notes)
-     - fixed: the record's start (the bias node recovering from the first track); every transient bench now starts with the hold nodes at their inputs
+     - fixed: the record's start (the bias node recovering from the first track); every transient bench now starts with the hold nodes at their inputs; fs/2 at -107.9 dBc at ss_cold in the fourth full run (core extracted)
    * - D2
      - The bias filter's rppd gives OSDI vmax warnings.
      - minor

@@ -375,7 +375,8 @@ BENCH --corner tt`, and headroom also at ss_cold):
   Nyquist the samples alternate in sign, so the decay shows on bins 32, 30 and 28.
 - Fix: every transient bench starts with the hold nodes at their inputs (`.ic` in
   benches/tb_noshold.sp), as the offset bench already did. On a copy of the ss_cold run it gave
-  71.25 dB and fs2_dbc -106.2 dBc; function at ss_cold 0.104 LSB against 0.377 LSB.
+  71.25 dB and fs2_dbc -106.2 dBc; function at ss_cold 0.104 LSB against 0.377 LSB. The fourth
+  full run, core extracted, read fs2_dbc -107.9 dBc and sfdr_db 70.76 dB at ss_cold.
 - For the model: this is start-up, not a steady spur. After a long hold, the first ten or so
   samples carry a gain error of up to 2.7e-3 at ss_cold.
 
