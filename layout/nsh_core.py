@@ -2,7 +2,7 @@
 
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -188,12 +188,6 @@ class Channel:
             offset += 2 * TRACK_PITCH if net in spaced else TRACK_PITCH
         self.span = {net: [] for net in order}
 
-    @property
-    def far(self):
-        """The y of the outer edge of the last track."""
-        ends = [y + self.direction * TRACK_WIDTH / 2 for y in self.track.values()]
-        return max(ends) if self.direction > 0 else min(ends)
-
     def reach(self, net, x, y):
         """A pad on Metal1 at (x, y), a Metal2 stub to the net's track and a cut onto it."""
         half, track = self.half, self.track[net]
@@ -273,7 +267,6 @@ DEVICES = [SWITCH, BOTTOM_PLATE, SMALL_NMOS, GATE_NMOS, TOP_PLATE, PROTECT, SMAL
            BOOST, FOLLOWER, SOURCE, HOLD_CAP, OUT_CAP, PTAP]
 
 # floorplan of a half (um): rows from the bottom edge up
-HALF_WIDTH = 61.6
 VSS_STRAP, VDD_STRAP = 60.2, 61.0
 OUT_CAP_Y = 1.6
 SOURCE_Y = 38.0
@@ -289,7 +282,8 @@ BOOST_WELL = (13.0 - 0.31, ROW_Y - 0.31, 20.5 + 0.31, ROW_Y + PROTECT.finger + 0
 
 
 def draw_half(cell, library, sign, side):
-    """Switch, hold capacitor and follower of one side; returns the shared tracks' ends."""
+    """Switch, hold capacitor and follower of one side; returns the half and the channels that
+    carry the shared lines, where the ports are labelled."""
     half = Half(cell, library, sign)
     hold, source, out = f"h{side}", f"in{side}", f"out{side}"
 
