@@ -1,8 +1,9 @@
 # noshold design notes
 
 Each design failure met while building the macro, with its cause and its fix, and the decisions
-that the plan asked to record. Figures name the run that made them; all are from the schematic
-(ip/*.sp with junction areas and estimated wire loads) unless a note says otherwise.
+that the plan asked to record. Figures name the run that made them. The notes before "The drawn
+core" are from the schematic (ip/*.sp with junction areas and estimated wire loads); from there
+on each figure says whether it comes from the extracted core or from the schematic.
 
 ## Follower current source out of saturation at ss_cold (R1)
 
@@ -382,7 +383,7 @@ BENCH --corner tt`, and headroom also at ss_cold):
 
 ## OSDI vmax warnings of the bias filter (D2)
 
-- Seen: headroom at ss_cold logged `n.xbias.xrf.nr1: WARNING: V(i1,c) voltage is greater than
+- Seen (schematic, before the core was drawn): headroom at ss_cold logged `n.xbias.xrf.nr1: WARNING: V(i1,c) voltage is greater than
   specified by vmax` once; headroom at ff_hot, power at ss_cold and ff_hot, and sfdr and
   function at ss_cold logged none.
 - Cause: the rppd model (r3_cmc) compares the voltage of its body at terminal 1 with its bulk
