@@ -383,9 +383,9 @@ BENCH --corner tt`, and headroom also at ss_cold):
 
 ## OSDI vmax warnings of the bias filter (D2)
 
-- Seen (schematic, before the core was drawn): headroom at ss_cold logged `n.xbias.xrf.nr1: WARNING: V(i1,c) voltage is greater than
-  specified by vmax` once; headroom at ff_hot, power at ss_cold and ff_hot, and sfdr and
-  function at ss_cold logged none.
+- Seen (schematic, before the core was drawn): headroom at ss_cold logged `n.xbias.xrf.nr1: WARNING:
+  V(i1,c) voltage is greater than specified by vmax` once; headroom at ff_hot, power at ss_cold and
+  ff_hot, and sfdr and function at ss_cold logged none.
 - Cause: the rppd model (r3_cmc) compares the voltage of its body at terminal 1 with its bulk
   terminal (vss) against vmax, which the kit's card leaves at the model's default of 9.9e9 V. In
   operation that voltage is V(ibias): 0.507 V at ss_cold in headroom (12 uA), 0.521 V in power at
