@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/noshold.toml
 PYTHON ?= python3
 
-.PHONY: all tables dac gds schematic picture rules sim check test signoff crossings clean
+.PHONY: all tables dac gds schematic picture plots rules sim check test signoff crossings clean
 
 all: check
 
@@ -36,12 +36,16 @@ rules: gds
 picture: gds
 	$(PYTHON) layout/picture.py $(GDS) doc/nsh_core_layout.png
 
-# the whole circuit at typical: function, spectrum, settling and power, figures printed
+# the datasheet's curves from the last whole run, into doc/ (needs matplotlib; CI does not run it)
+plots:
+	$(PYTHON) tools/plots.py build/signoff/noshold
+
+# the whole circuit at typical: function, spectrum, settling, power and the model, figures printed
 sim: gds schematic
-	signoff sim $(CONFIG) function sfdr settle power --corner tt -j 4 --out build/sim
+	signoff sim $(CONFIG) function sfdr settle power model --corner tt -j 4 --out build/sim
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 # tests, then the whole sign-off runs of the drawn core and of the macro; signoff/pending is
 # printed; SIGNOFF FAIL fails the target

@@ -1,33 +1,4 @@
-"""ngspice backend of the offset readings (benches/offset.sp) for the trim search.
-
-One ngspice process holds one mismatch sample: it loads the deck once (its own `.option seed`
-line, then the signoff header with the models, the corner and the mismatch libraries, then the
-leaf cells and benches/offset.sp) and is driven through a pipe (`ngspice -p`). Each reading sets
-the trim code, the DC differential input, the supply and the temperature, then runs one track
-and one hold from the DC point in hold:
-
-    alterparam code=C / vid=V / vdd=S; reset; option temp=T; tran ...; meas ...
-
-`reset` parses the deck again with the new parameters and keeps the sample's mismatch (a trial
-gave the same offset to the last digit after alterparam, reset and back). It also restores the
-deck's `.temp`, so `option temp` comes after it, and every reading checks the temperature that
-ngspice reports and the supply that it simulated.
-
-The first `.option seed` of a deck is the one ngspice uses (trial: a deck with the header's
-seed=1 and then seed=1001 drew sample 1; seed=1001 first drew sample 1001), so a derived seed is
-written before the header.
-
-The switch gates are the time base. Their names depend on the view of nsh_core that the deck
-simulates (core_view): xcore.xswp.g where nsh_core is hierarchical (the schematic, with its
-instances xswp and xswn), xcore.xswp_g where it is flat (the extracted core: one subcircuit, its
-inner nets named as in the schematic, xswp.g written xswp_g). The netlist's nsh_core counts
-where it defines one; the body's own copy of any subcircuit that the netlist defines is left out,
-as signoff leaves out a deck's copy of a listed cell. signoff does not rewrite these decks.
-
-Strict: a value that is missing, printed twice, not a number or not finite, an ngspice error
-line, a failed measure, an operating point that fell back to a transient one, or a process that
-dies all raise NgspiceError. The caller exits non-zero on it.
-"""
+"""ngspice backend of the offset readings."""
 
 from __future__ import annotations
 
@@ -42,22 +13,23 @@ ROOT = Path(__file__).resolve().parents[1]
 LEAF_CELLS = ("nsh_bootstrap", "nsh_follower", "nsh_clockgen", "nsh_trimdac", "nsh_bias")
 OFFSET_BODY = "benches/offset.sp"
 
-# The reading (benches/offset.sp): the bench clock source falls at 2 ns (track), the switch
+# one reading of benches/offset.sp: the bench's clock source falls at 2 ns (track), the switch
 # gates fall about 12.9 ns later (the hold edge, near 14.9 ns at tt) and rise again at the next
-# track, near 27.7 ns. The run stops at 28.5 ns; the window is the last 2 ns of the hold, ending
-# GUARD before the gate's next rise through vdd/2.
-TSTOP = 29.5e-9
-TSTEP = 0.5e-9            # output step; ngspice takes its own steps (trial: 0.5 and 2 ns agree to 0.2 uV)
+# track, near 27.7 ns; the window is the last 2 ns of the hold, GUARD before that rise
+TSTOP = 29.5e-9           # s: past the gates' second rise at ss_cold, core extracted
+TSTEP = 0.5e-9            # s: output step only, ngspice takes its own steps
 WINDOW = 2.0e-9
 GUARD = 0.2e-9
-# The gates in each view of nsh_core (core_view), instance xcore at the top of benches/tb_noshold.sp
+
+# switch gates of instance xcore in each view of nsh_core: the schematic with its instances xswp
+# and xswn, or the flat extracted core with xswp.g written xswp_g
 GATES = {
     "hierarchical": ("v(xcore.xswp.g)", "v(xcore.xswn.g)"),
     "flat": ("v(xcore.xswp_g)", "v(xcore.xswn_g)"),
 }
 CORE = "nsh_core"
 
-# Checks on each reading's time base (measured, not nominal):
+# each reading's time base, measured, not nominal
 HOLD_EDGE = (12e-9, 18e-9)     # s: the hold edge lies here (nominal 14.5 ns + clock path)
 MIN_HOLD = 10e-9               # s: the gate stays low at least this long after the hold edge
 MAX_SKEW = 0.2e-9              # s: the two gates fall together
@@ -203,29 +175,44 @@ class Deck:
     view: str
 
 
+def body_lines(cells: list[str], body: str, extra: tuple[str, ...] = ()) -> tuple[list[str], str]:
+    """A deck body and its extra files with their includes written out, for the netlist's cells,
+    and the view of nsh_core that they make."""
+    rest = expand(ROOT / body)
+    for name in extra:
+        rest += expand(ROOT / name)
+
+    # the netlist's cells count: the body's copies of them are left out, as signoff leaves out a
+    # deck's copy of a listed cell
+    rest = _without(rest, set(subcircuits(cells)))
+
+    # paths into a flat core written flat here, since signoff does not rewrite these decks
+    view = core_view(cells + rest)
+    return (flattened(rest) if view == "flat" else rest), view
+
+
 def deck(header: Path, netlist: list[Path], seed: int | None, body: str = OFFSET_BODY,
          extra: tuple[str, ...] = ()) -> Deck:
-    """The whole deck of one sample: seed line first (the first one counts), header, cells, body
-    (less its copies of the cells' subcircuits), the extra body files, the .save line."""
+    """The whole deck of one sample: seed line, header, cells, body and extra body files, the
+    .save line."""
     lines = ["* noshold offset readings (noshold/ngspice.py)"]
+
+    # seed line first: ngspice uses a deck's first .option seed, and the header holds one too
     if seed is not None:
         if seed < 1:
             raise NgspiceError(f"seed {seed}: must be 1 or more")
         lines.append(f".option seed={int(seed)}")
     lines.append(f'.include "{header}"')
     lines += [f'.include "{p}"' for p in netlist]
+
     cells: list[str] = []
     for p in netlist:
         if not Path(p).is_file():
             raise NgspiceError(f"{p}: no such file")
         cells += Path(p).read_text().splitlines()
-    rest = expand(ROOT / body)
-    for name in extra:
-        rest += expand(ROOT / name)
-    rest = _without(rest, set(subcircuits(cells)))
-    view = core_view(cells + rest)
+    rest, view = body_lines(cells, body, extra)
     gate_p, gate_n = GATES[view]
-    lines += flattened(rest) if view == "flat" else rest
+    lines += rest
     lines.append(f".save v(outp) v(outn) {gate_p} {gate_n} v(vdd)")
     lines.append(".end")
     return Deck("\n".join(lines) + "\n", (gate_p, gate_n), view)
@@ -260,6 +247,8 @@ class Reading:
 
 
 def read_commands(code: int, vid: float, vdd: float, temp: float, gates: tuple[str, str]) -> list[str]:
+    """One reading's commands: reset parses the deck again with the new parameters and keeps the
+    sample's mismatch, but restores the deck's .temp, so option temp comes after it."""
     gate_p, gate_n = gates
     half = vdd / 2
     return [
@@ -303,7 +292,8 @@ def check_reading(v: dict[str, float], vdd: float) -> None:
 
 
 class Session:
-    """One ngspice process, one mismatch sample, driven through a pipe."""
+    """One ngspice process, one mismatch sample, loaded once and driven through a pipe
+    (`ngspice -p`)."""
 
     def __init__(self, deck: Deck, folder: Path, name: str = "offset"):
         self.folder = Path(folder)
@@ -355,6 +345,8 @@ class Session:
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def reading(self, code: int, vid: float, vdd: float, temp: float) -> Reading:
+        """One track and one hold from the DC point in hold at this code, input, supply and
+        temperature; the temperature ngspice reports and the supply it simulated are checked."""
         if not (isinstance(code, int) and 0 <= code <= 31):
             raise ValueError(f"code {code!r}: must be an integer 0..31")
         before = self.cpu_seconds()
