@@ -31,8 +31,16 @@ def deck_text(path, seen=()):
     return text
 
 
+# the model's benches: the figure comes from the model, its parameters from the extracted core
+MODELS = {"model": "model (core extracted parameters)",
+          "model_check": "model against core extracted"}
+
+
 def view(bench):
-    """'core extracted' where the bench simulates the drawn core, else 'schematic'."""
+    """'core extracted' where the bench simulates the drawn core, else 'schematic'; the model's
+    own view for its benches."""
+    if bench["name"] in MODELS:
+        return MODELS[bench["name"]]
     if "deck" in bench:
         holds = re.search(rf"(?im)^x\S*\s.*\s{DRAWN}\s*$", deck_text(bench["deck"]))
     else:
@@ -41,10 +49,13 @@ def view(bench):
 
 
 def table(run):
+    # the run's rows, in the configuration's order
     lines = [line for line in open(f"{run}/spec/table.md") if line.startswith("|")][2:]
     rows, benches = configuration()
     if len(lines) != len(rows):
         sys.exit(f"readme_table: {len(lines)} rows in the run's table, {len(rows)} in the configuration")
+
+    # row, limit, figure, where, status and view
     out = ["| row | limit | worst | unit | where | status | view |", "|---|---|---|---|---|---|---|"]
     for row, line in zip(rows, lines):
         cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
@@ -59,7 +70,7 @@ def table(run):
     return "\n".join(out)
 
 
-# replace the table between the markers; the text above it, which names the run, is written by hand
+# only the table between the markers: the text above it, which names the run, is written by hand
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/noshold"
     print(f"readme_table: rows of {run}/spec/table.md into README.md")

@@ -1,0 +1,176 @@
+# noshold datasheet
+
+noshold is a differential track-and-hold macro on IHP SG13G2 for the input of a 10-bit, 40 MS/s
+ADC. Each side samples its input on a 3 pF cap_cmim through a bootstrapped NMOS switch, whose
+gate-source voltage stays near k vdd whatever the input, and drives the ADC's 1 pF through a PMOS
+source follower with a 1.2 pF output capacitor. An off copy of each switch cancels the switches'
+feedthrough in hold. A clock generator makes the non-overlapping phases from your clock, and a
+5-bit current DAC trims the offset. The switches, hold capacitors and followers form the drawn
+core, nsh_core, 122.4 um x 125.1 um in build/gds/nsh_core.gds (`make gds`).
+
+![drawn core](nsh_core_layout.png)
+
+*The drawn core, nsh_core, from build/gds/nsh_core.gds (`make gds picture`, layout/picture.py).*
+
+## Connecting the macro
+
+| pin | kind | what you connect |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | your differential signal about 0.2 V, 0.6 Vpp differential full scale (0.05 to 0.35 V a side); the benches drive each pin through 50 ohm |
+| outp, outn | analog out | the ADC's inputs, 1 pF each; the held value is valid at the end of each hold |
+| clk | digital in | 40 MHz, 0 to vdd, high = track; its falling edge starts the hold |
+| ibias | current in | 10 uA drawn out of the pin to vss |
+| trim4..trim0 | digital in | the static trim code from the trim procedure (trim4 is the MSB) |
+
+The ADC should sample the outputs at the end of the hold, within the last 2 ns before clk rises
+again. The hold starts at most 2 ns after clk falls (row hold_edge) and the track phase lasts at
+least 11 ns (row phi1_high).
+
+## Absolute maximum ratings
+
+| item | rating | what shows it |
+|---|---|---|
+| input, each of inp and inn | 0 to 0.40 V at vdd up to 1.32 V | row oxide_abs_max: every MOS of the macro stays within 1.65 V of gate voltage with each input alternating between 0 and 0.40 V at ff_hot |
+| supply vdd | 1.32 V | the oxide rows are judged at 1.32 V, 85 C; nothing above 1.32 V was simulated |
+
+## Operating conditions
+
+| item | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| clock | 40 MHz, 50 % duty cycle |
+| input common mode | 0.2 V |
+| bias current | 10 uA |
+| load | 1 pF on each output |
+
+The four corners of the characteristics are tt (typical MOS and passives, 1.2 V, 27 C), ss_cold
+(slow, 1.08 V, -40 C), ss_hot (slow, 1.08 V, 85 C) and ff_hot (fast, 1.32 V, 85 C).
+
+## Electrical characteristics
+
+The table comes from the fifth full run, `signoff run signoff/noshold.toml` on 2026-12-25: SIGNOFF
+PASS with all 26 rows met and both planted circuit faults caught (26.4 minutes on 8 cores, 180
+CPU-minutes). The drawn core alone passes `signoff run signoff/nsh_core.toml` (DRC, LVS, row
+core_sfdr 70.97 dB at ss_cold, core extracted, in the CI run of 2026-12-25).
+
+Each cell holds the figure at that corner, or the range over the mismatch samples where a row
+takes several. The view column says where each figure comes from.
+
+- "core extracted": the whole macro on transistors, the drawn core from its capacitance-only
+  extraction, the clock generator, bias and trim DAC on their schematics with junction areas
+  and estimated wire loads.
+- "schematic": block benches of the follower, bias and DAC.
+- "model": the Python model (noshold/model.py), its parameters from block runs on the extracted
+  core at the same corner. model_agreement compares it with the transistors.
+
+The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The
+rows from hold_edge down are the project's own checks of its design review and budgets.
+`python3 tools/datasheet_table.py` wrote the table from the run's spec/values.csv.
+
+<!-- characteristics: start -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | view |
+|---|---|---|---|---|---|---|---|
+| function_tt | at most 1 | LSB | 0.046695 |  |  |  | core extracted |
+| function | at most 1 | LSB | 0.046695 | 0.11306 | 0.10356 | 0.074624 | core extracted |
+| sfdr | at least 57 | dB | 78.103 | 70.76 | 72.056 | 75.737 | core extracted |
+| sfdr_stretch | at least 64 (stretch) | dB | 78.103 | 70.76 | 72.056 | 75.737 | core extracted |
+| settling | at most 0.3 | mV | 0.00025508 | 0.00017736 | 0.00039295 | 0.012288 | core extracted |
+| offset_trimmed_27c | at most 0.6 | mV | 0.15742 to 0.21305 (2 samples) | 0.14644 to 0.21625 (2 samples) | 0.14644 to 0.21625 (2 samples) | 0.12994 to 0.21214 (2 samples) | core extracted |
+| offset_trimmed | at most 2 | mV | 0.15742 to 0.21305 (2 samples) | 0.062911 to 0.33277 (2 samples) | 0.19241 to 0.26059 (2 samples) | 0.22238 to 0.26197 (2 samples) | core extracted |
+| offset_trimmed_stretch | at most 1 (stretch) | mV | 0.15742 to 0.21305 (2 samples) | 0.062911 to 0.33277 (2 samples) | 0.19241 to 0.26059 (2 samples) | 0.22238 to 0.26197 (2 samples) | core extracted |
+| trim_yield | at least 0.95 |  |  | 1 (temp=27 vdd=1.08 mean of 40 samples) |  |  | core extracted |
+| noise | at most 150 | uV | 127.65 (temp=85) |  | 126.32 (temp=85) | 131.88 (temp=85) | core extracted |
+| power | at most 1 | mW | 0.53074 |  |  |  | core extracted |
+| sndr_model | at least 55 | dB | 64.741 | 64.883 | 63.513 | 63.557 | model (core extracted parameters) |
+| model_agreement | at most 3 | dB | 1.1991 |  |  |  | model against core extracted |
+| hold_edge | at most 2 | ns | 0.51327 | 0.80902 | 0.81518 | 0.37027 | core extracted |
+| headroom | at least 30 | mV | 227.64 | 65.917 | 68.544 | 406.43 | schematic |
+| clockgen_gap | at least 0.1 | ns | 0.22943 | 0.39621 | 0.38666 | 0.14793 | core extracted |
+| phi1_high | at least 11 | ns | 12.126 | 11.898 | 11.901 | 12.244 | core extracted |
+| droop | at most 0.05 | mV |  |  |  | 0.014168 | core extracted |
+| oxide | at most 1.65 | V |  |  |  | 1.4707 | core extracted |
+| oxide_abs_max | at most 1.65 | V |  |  |  | 1.4744 | core extracted |
+| core_vds | at least 0 | mV |  |  |  | 91.423 | core extracted |
+| ron | at most 100 | ohm | 59.3 | 81.912 | 90.34 | 54.804 | core extracted |
+| boost_k_min | at least 0.85 |  | 0.86819 | 0.86725 | 0.86174 | 0.8665 | core extracted |
+| boost_k_max | at most 0.9 |  | 0.89543 | 0.89783 | 0.89378 | 0.8933 | core extracted |
+| trim_lsb | at least 0.45, at most 0.6 | mV | 0.53772 (temp=27) | 0.52908 (temp=27) | 0.52908 (temp=27) | 0.53862 (temp=27) | schematic |
+| trim_range | at least 6.75 | mV | 8.3346 (temp=27) | 8.2008 (temp=27) | 8.2008 (temp=27) | 8.3486 (temp=27) | schematic |
+| trim_dnl | at least -0.3, at most 0.3 | LSB | -0.20721 to 0.025555 (10 samples, temp=27) |  |  |  | schematic |
+| trim_monotonic | at least 0 | mV | 0.42518 to 0.52775 (10 samples, temp=27) |  |  |  | schematic |
+<!-- characteristics: end -->
+
+## Output spectrum
+
+![output spectrum](spectrum.png)
+
+*The held differential output of a full-scale 19.375 MHz input, 64 samples at 40 MS/s, at
+ss_cold, the corner with the lowest SFDR (70.76 dB, set by HD3), core extracted: bench sfdr of
+the fifth full run, `signoff run signoff/noshold.toml` on 2026-12-25, drawn by tools/plots.py.*
+
+## SFDR against input frequency
+
+![SFDR against input frequency](sfdr_frequency.png)
+
+*SFDR of the model, noise-free, against input frequency at each corner, from 256-sample coherent
+records. The parameters are those that the model bench of the fifth full run, `signoff run
+signoff/noshold.toml` on 2026-12-25 wrote at each corner (core extracted). The squares are the
+transistors' own sfdr bench at 19.375 MHz in the same run. Drawn by tools/plots.py.*
+
+## Settling
+
+![settling](settling.png)
+
+*The differential output after a full-scale step applied at the start of track, at ff_hot, the
+corner with the largest settle_error_mv (0.0123 mV against 0.3 mV), core extracted: bench settle
+of the fifth full run, `signoff run signoff/noshold.toml` on 2026-12-25, drawn by tools/plots.py.
+At ff_hot that figure is mostly the held output's drift (3.5 uV/ns, the leakage that row droop
+bounds), not settling: at the other corners the output is within 0.4 uV of its final value 8 ns
+after the edge.*
+
+## Offset trim
+
+The macro's offset before trim comes mostly from the followers' mismatch. You trim it once, at 27
+C and 1.2 V, with the inputs shorted to 0.2 V: a binary search over the code, most significant bit
+first, then the best of the final code and its neighbours. The trim procedure
+(doc/trim-procedure.md) gives the readings, the checks that refuse a part, and the simulated
+tester, `python3 -m noshold.trim tester --out FILE`, which writes the code only when every check
+passes. A higher code moves the offset down by 0.529 to 0.539 mV at the input, and the range
+reaches at least 8.20 mV either side of the middle (rows trim_lsb and trim_range at 27 C, fifth
+full run, schematic).
+
+![offset against trim code](trim.png)
+
+*Input-referred offset against trim code of one simulated part, mismatch sample 1, at tt, 1.2 V
+and 27 C, on the schematic with the core's wire estimates as the trim tester runs it. tools/plots.py
+made the 32 readings itself through the tester's backend on 2026-12-25. The step is about
+0.53 mV, and code 16 reads +0.13 mV, the code that the tester chooses for this part.*
+
+## The model
+
+noshold/model.py is the macro in its equations, per side, with the differential output taken as
+the difference of the two sides. In track, CH dv/dt = (vin - v)/(Rs + Ron(vin)) for the hold node
+v, and tau dy/dt = r(y - g(v)) + f tau dv/dt for the output y, with g the follower's static
+transfer, r its restoring current in volts a time constant and f the share of a fast gate step
+that reaches the output. At the hold edge, vh = v + p(v) less the follower's own share of the
+pedestal. In hold, the hold node floats on CH and the follower's gate, so the output's settling
+moves it by a, vh = vh(edge) + a (y - y(edge)). kT/CH of each side freezes at the edge, and the
+followers' noise in hold (from .noise) adds at the reading. The model reads the output as the ADC
+does, averaged over the last 2 ns of the hold.
+
+`signoff sim signoff/noshold.toml model --corner CORNER` runs the block runs at a corner, writes
+the parameters to model_parameters.json in the run folder and prints each of them, then the
+SNDR of row sndr_model. You can load that file and run your own records:
+
+    from noshold import model
+    p = model.Parameters.from_json(open("model_parameters.json").read())
+    s = model.sndr(p, 0.15, 509, 1024, 0.2, seed=1)      # amplitude a side, cycles, samples, vcm
+    print(s.sndr_db, s.sfdr_db)
+
+The model leaves out two things, both small. It is a periodic steady state, so it has no fs/2
+alternation (the transistors put that bin at -120.8 dBc at tt and -107.9 dBc at ss_cold, bench
+sfdr of the fifth full run, core extracted) and no start-up gain error after a long hold (up to
+2.7e-3 over the first ten or so samples at ss_cold, from records of a long run on the schematic,
+design notes, D1). It has no quantization.
