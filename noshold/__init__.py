@@ -1,1 +1,1 @@
-"""noshold: product code of the noshold track-and-hold macro (measurements, trim, model)."""
+"""Measurements, trim and model of noshold."""

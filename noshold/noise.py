@@ -1,50 +1,4 @@
-"""Post of the noise bench (benches/noise.sp): sampled noise of noshold, an estimate from .noise.
-
-Run from the project's root as `python3 -m noshold.noise` after the deck, with SIGNOFF_DIR (the
-run folder), SIGNOFF_VDD and SIGNOFF_TEMP (C) set. It reads what the deck wrote there:
-
-  noise_op.txt     'name value' lines: operating points, the transient's boosted gate level, the
-                   hold nodes' admittance, the follower gain, the hold nodes' series-resistance
-                   corner and the track limit, the rppd check; last line 'end 1'
-  noise_hold.raw   ngspice ASCII raw file, integrated .noise of v(outp, outn) in hold, from ten
-                   times the hold node's leakage corner to 100 GHz, with each noise source's part
-  noise_track.raw  the same of v(hp, hn) in track, switch gates held at their boosted level, from
-                   1 Hz to the track limit (a decade below the corner of the hold capacitors'
-                   series resistance, whose noise the hold does not keep)
-  noise_track_third.raw, noise_track_three.raw   the track total to a third and three times
-                   that limit
-  run.sp, cells.spice   the run's netlist, for the nets that each noisy device touches
-
-and prints, as 'name = number' (uV rms differential unless the name says otherwise):
-
-  leak_corner_hz    G / (2 pi C) of the hold node in hold, the larger side's
-  hold_uv           output noise in hold (followers, bias, trim DAC, the switches' leakage tail)
-  hold_follower_uv, hold_bias_dac_uv, hold_switch_uv, hold_other_uv: its parts by block
-  ch_pf             hold node capacitance in hold (CH and its parasitics), mean of both sides
-  ktc_uv            sqrt(kT/Cp + kT/Cn): 2kT/CH for equal sides
-  series_corner_hz  f |X| / R of the hold nodes in track at 100 GHz, the lower side's
-  track_limit_hz    the track part's upper limit, series_corner_hz / 10
-  track_node_uv     noise of the hold nodes in track: the sample that freezes at the hold edge
-  track_node_switch_uv, track_node_follower_uv, track_node_other_uv: its parts by block
-                    (other: the 50 ohm source resistors, the hold capacitors, bias and DAC)
-  track_node_third_uv, track_node_three_uv: track_node_uv integrated to a third and three times
-                    the limit
-  ktc_ratio         track_node_uv / ktc_uv
-  follower_gain     v(outp, outn) / v(hp, hn) at 1 kHz, in track at the same operating point
-  track_uv          follower_gain * track_node_uv, the frozen sample at the outputs
-  noise_uv          sqrt(hold_uv^2 + track_uv^2), the row's figure
-  noise_third_uv, noise_three_uv: noise_uv with the track limit a third and three times as high;
-                    each must lie within LIMIT_SPREAD of noise_uv
-  rppd_noise_ratio  a stand-alone rppd's .noise over sqrt(4kTR)
-
-The parts go by block in both views of nsh_core, the schematic and the flat extracted one (whose
-devices are X0, X1, ...): a device of the trim DAC, the bias or another block by its instance
-at the top of the bench; a device of the core by the nets it touches (FOLLOWER, SWITCH below),
-read from the run's netlist.
-
-Anything missing, unparsed or outside what makes the estimate valid exits non-zero with the
-reason, and prints no figure (no defaults).
-"""
+"""Sampled noise of noshold, an estimate from .noise."""
 
 from __future__ import annotations
 
@@ -60,17 +14,20 @@ T_ZERO_C = 273.15         # K
 
 LIMIT_SPREAD = 0.03       # noise_uv moves less than this share between a third and three times the limit
 
-# Blocks at the top of the bench (benches/tb_noshold.sp); any other instance is 'other'.
+# parts by block, the same in the schematic core and the flat extracted one (devices X0, X1, ...):
+# a block at the top of the bench (benches/tb_noshold.sp) by its instance, any other 'other'
 BLOCKS = {"xbias": "bias", "xdac": "dac"}
 CORE = "xcore"
-# A device of the core is the follower's if it touches an output (msf, mcs, the output capacitor),
-# else the switch's if it touches an input or an inner net of the core other than the hold nodes
-# (m1, mb, mbp on vin; every other switch device on g, ct, cb, m, p, pn or x), else 'other' (the
-# hold capacitors, from a hold node to vss).
+# a device of the core by the nets it touches: the follower's on an output (msf, mcs, the output
+# capacitor), else the switch's on an input or an inner net other than the hold nodes (m1, mb,
+# mbp on vin, every other switch device on g, ct, cb, m, p, pn or x), else 'other' (the hold
+# capacitors, from a hold node to vss)
 FOLLOWER_PORTS = ("outp", "outn")
 SWITCH_PORTS = ("inp", "inn")
 HOLD_NETS = ("hp", "hn")
 
+# noise_op.txt: operating points, the transient's boosted gate level, the hold nodes' admittance,
+# the follower gain, the series-resistance corner and the track limit, the rppd check
 OP_KEYS = (
     "vdd", "gate_rise_p_s", "gate_fall_p_s", "gate_rise_n_s", "gate_fall_n_s",
     "gate_track_p_v", "gate_track_n_v", "gate_min_track_p_v", "gate_min_track_n_v",
@@ -122,11 +79,8 @@ def read_op(path: str) -> dict[str, float]:
 
 
 def read_raw(path: str) -> list[tuple[str, float]]:
-    """An ngspice ASCII raw file of one point (integrated noise): [(name, value), ...].
-
-    Names lose their v( ) wrapper. Strict: header fields, variable count and the one point's
-    values must agree; values are finite numbers.
-    """
+    """An ngspice ASCII raw file of one point (integrated noise) as [(name, value), ...], names
+    without their v( ) wrapper. Header, variable count and values must agree, values finite."""
     if not os.path.isfile(path):
         raise NoiseError(f"{path}: no such file")
     with open(path, encoding="ascii", errors="strict") as f:
@@ -250,11 +204,7 @@ def total(path: str) -> float:
 
 
 def integrated(path: str, blocks: dict[str, str]) -> tuple[float, dict[str, float]]:
-    """Total integrated output noise (V rms) and its power by block (V^2), from a raw file.
-
-    The sources' parts (onoise_total_<source>) must add up in power to onoise_total within 1%,
-    so that no part is lost in the grouping.
-    """
+    """Total integrated output noise (V rms) and its power by block (V^2), from a raw file."""
     entries = read_raw(path)
     total_v = total(path)
     power = {name: 0.0 for name in GROUPS}
@@ -276,6 +226,8 @@ def integrated(path: str, blocks: dict[str, str]) -> tuple[float, dict[str, floa
         power[block_of(name[len("onoise_total_"):], blocks)] += v * v
     if parts == 0:
         raise NoiseError(f"{path}: no per-source parts (run .noise with points per summary)")
+
+    # parts add up to the total within 1 %: none lost in the grouping
     summed = sum(power.values())
     if abs(summed - total_v * total_v) > 0.01 * total_v * total_v:
         raise NoiseError(f"{path}: the parts add to {math.sqrt(summed):.4g} V, "
@@ -357,6 +309,9 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
         raise NoiseError(f"track limit {limit:.4g} Hz is under ten times the track bandwidth "
                          f"{op['track_bw_hz']:.4g} Hz: the sample's noise would be cut off")
 
+    # hold: noise_hold.raw, v(outp, outn) from ten times the leakage corner to 100 GHz; track:
+    # noise_track.raw, v(hp, hn) with the gates at their boosted level, from 1 Hz to the limit
+    # (above it the hold capacitors' series resistance adds noise that the hold does not keep)
     try:
         blocks = devices(run_dir)
     except (OSError, MeasurementError) as e:
@@ -366,20 +321,28 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
     if track_node_v == hold_v:
         raise NoiseError("noise_hold.raw and noise_track.raw hold the same total: one .noise "
                          "did not run and 'write' saved an older plot")
+
+    # the track total to a third and three times the limit
     third_v = total(os.path.join(run_dir, "noise_track_third.raw"))
     three_v = total(os.path.join(run_dir, "noise_track_three.raw"))
     if not third_v < track_node_v < three_v:
         raise NoiseError(f"track totals {third_v:.4g}, {track_node_v:.4g}, {three_v:.4g} V to a "
                          "third, one and three times the limit do not rise with it: a .noise did "
                          "not run and 'write' saved another plot")
+
+    # kT/C, the least a sampler can have
     cp, cn = op["hold_c_p_f"], op["hold_c_n_f"]
     ktc_v = math.sqrt(kt / cp + kt / cn)
     ratio = track_node_v / ktc_v
     if ratio < 0.9:
         raise NoiseError(f"track noise of the hold nodes is {ratio:.3f} of kT/C: a noise source "
                          "is silent in .noise (kT/C is the least a sampler can have)")
+
+    # the frozen sample at the outputs, then the row's figure
     track_v = gain * track_node_v
     total_v = math.sqrt(hold_v ** 2 + track_v ** 2)
+
+    # the figure with the limit a third and three times as high
     spread = {}
     for name, node_v, words in (("third", third_v, "a third of"), ("three", three_v, "three times")):
         spread[name] = math.sqrt(hold_v ** 2 + (gain * node_v) ** 2)
@@ -387,16 +350,22 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
             raise NoiseError(f"noise {spread[name] * 1e6:.2f} uV with the track part integrated to "
                              f"{words} the limit, {total_v * 1e6:.2f} uV to {limit:.4g} Hz: the "
                              f"figure depends on the limit by more than {LIMIT_SPREAD:.0%}")
+
+    # uV rms differential unless the name says otherwise
     uv = 1e6
     return {
+        # hold: the outputs' noise and its parts by block, G / (2 pi C) of the larger side
         "leak_corner_hz": leak_corner,
         "hold_uv": hold_v * uv,
         "hold_follower_uv": math.sqrt(hold_p["follower"]) * uv,
         "hold_bias_dac_uv": math.sqrt(hold_p["bias"] + hold_p["dac"]) * uv,
         "hold_switch_uv": math.sqrt(hold_p["switch"]) * uv,
         "hold_other_uv": math.sqrt(hold_p["other"]) * uv,
+        # hold node capacitance in hold (mean of both sides) and its kT/C
         "ch_pf": 0.5 * (cp + cn) * 1e12,
         "ktc_uv": ktc_v * uv,
+        # track: the hold nodes' sample, frozen at the hold edge, and its parts by block (other:
+        # the 50 ohm sources, the hold capacitors, bias and DAC), to the limit and either side
         "series_corner_hz": min(series),
         "track_limit_hz": limit,
         "track_node_uv": track_node_v * uv,
@@ -405,12 +374,16 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
         "track_node_other_uv": math.sqrt(track_p["other"] + track_p["bias"] + track_p["dac"]) * uv,
         "track_node_third_uv": third_v * uv,
         "track_node_three_uv": three_v * uv,
+        # the track sample over kT/C
         "ktc_ratio": ratio,
+        # v(outp, outn) / v(hp, hn) at 1 kHz in track, the sample at the outputs, the row's
+        # figure and the same with the limit a third and three times as high
         "follower_gain": gain,
         "track_uv": track_v * uv,
         "noise_uv": total_v * uv,
         "noise_third_uv": spread["third"] * uv,
         "noise_three_uv": spread["three"] * uv,
+        # a stand-alone rppd's .noise over sqrt(4kTR)
         "rppd_noise_ratio": rppd_ratio,
     }
 
@@ -423,6 +396,7 @@ def _env_float(name: str) -> float:
 
 
 def main() -> int:
+    # anything missing, unparsed or outside what makes the estimate valid: reason, no figure
     try:
         run_dir = os.environ.get("SIGNOFF_DIR")
         if not run_dir:

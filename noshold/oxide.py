@@ -1,20 +1,4 @@
-"""Oxide and drain-source stress over every MOS of the macro (review R12, review case 2).
-
-Run as `python3 -m noshold.oxide BENCH` from the project root after a deck that wrote
-$SIGNOFF_DIR/BENCH.raw with every node voltage. The netlist of that run ($SIGNOFF_DIR/run.sp and
-the cells it includes) is flattened from the macro's blocks at the top of the bench (the
-instances of ip/noshold.sp: xcore, xclk, xbias, xdac) down to the kit's MOS (sg13_lv_nmos,
-sg13_lv_pmos), and for each device over the whole record:
-    |VGS|, |VGD|   <= 1.65 V, the kit's gate-oxide limit for sg13_lv  (figure vg_max_v)
-    |VDS|          <= the supply, for the devices of nsh_core (the switches, their bootstrap
-                   circuits and the followers), as nsh_bootstrap's budget line says
-                                                       (figure vds_margin_mv = 1000 (vdd - max|VDS|))
-The largest |VDS| over the whole macro is printed too (vds_margin_macro_mv): the clock
-generator's logic stack nodes overshoot the rails at its edges, which the budget does not bound.
-The worst devices and their node names go to stderr. Any node that the record lacks is an error.
-The same walk serves the schematic core and the flat extracted one (its devices X0, X1, ... and
-nets such as xcore.xswp_g).
-"""
+"""Gate-oxide and drain-source stress of the macro's MOS."""
 
 from __future__ import annotations
 
@@ -159,16 +143,22 @@ def main(argv: list[str]) -> int:
         print("usage: python3 -m noshold.oxide BENCH", file=sys.stderr)
         return 2
     try:
+        # the run's record of every node, and its netlist
         run = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         rec = read_raw(os.path.join(run, argv[0] + ".raw"))
         lines = read_netlist(os.path.join(run, "run.sp"))
+
+        # the kit's MOS under the macro's blocks (xcore, xclk, xbias, xdac), in either core view
         defs = subckts(lines)
         devices: list = []
         for block in macro_blocks(lines):
             flatten(defs, block, "", {}, devices)
         if len(devices) < 50:
             raise MeasurementError(f"only {len(devices)} MOS found in the macro's blocks")
+
+        # gate stress over the macro; drain-source over the core, as nsh_bootstrap's budget bounds
+        # it (the clock generator's stack nodes overshoot the rails at its edges: printed only)
         vg_max, vds_max, worst = stress(rec, devices)
         core = [d for d in devices if d[0].startswith("xcore.")]
         if len(core) < 10:
@@ -177,6 +167,8 @@ def main(argv: list[str]) -> int:
     except (KeyError, ValueError, OSError, MeasurementError) as e:
         print(f"oxide: {e}", file=sys.stderr)
         return 1
+
+    # worst devices to stderr, figures to stdout
     print(f"oxide: {len(devices)} MOS in the macro's blocks; worst gate: {worst}", file=sys.stderr)
     print(f"oxide: {len(core)} MOS under xcore; {worst_core}", file=sys.stderr)
     print(f"vg_max_v = {vg_max:.6g}")

@@ -1,13 +1,4 @@
-"""Post of the transient benches: python3 -m noshold.post BENCH, from the project's root.
-
-signoff runs it after each run of benches/BENCH.sp with SIGNOFF_DIR (the run folder, which holds
-BENCH.dat, written by the deck's wrdata) and SIGNOFF_VDD (the corner's supply, V). It prints each
-figure as a line 'name = number'. On any reading that can't be made (a missing or garbled record,
-a hold that is not shown to be held, a record that is not the bench's) it prints the reason to
-stderr and exits 1, printing no figure: never a zero or a default.
-
-The numbers below are the decks' own; a change to a deck's input or record changes them here.
-"""
+"""Posts of the transient benches."""
 
 from __future__ import annotations
 
@@ -21,6 +12,7 @@ from . import settle, sinefit, spectrum
 from . import timebase as tb
 from .waveform import REQUIRED, MeasurementError, read_table
 
+# the decks' own figures: change them with the decks
 PERIOD = 25e-9            # s: clk period of tb_noshold
 FULL_SCALE_AMP = 0.3      # V: differential peak of the decks' full-scale sine (0.15 V a side)
 AMP_TOL = 0.02            # share: the record's input must be the deck's sine within this
@@ -29,8 +21,8 @@ EDGE_TOL = 0.1e-9         # s: hold edges one period apart within this (sfdr coh
 FUNCTION_FIN, FUNCTION_HOLDS = 2.5e6, 16                       # benches/function.sp
 SFDR_CYCLES, SFDR_N = 31, 64                                   # benches/sfdr.sp
 SFDR_FIN = SFDR_CYCLES / SFDR_N / PERIOD                       # 19.375 MHz
-# droop is read from 8 ns after the edge, where the settling budget puts it: before that the
-# hold node still moves with the follower's settling through its gate-source capacitance.
+# droop read from 8 ns after the edge, where the settling budget places it: before that the
+# hold node still follows the follower's settling through its gate-source capacitance
 DROOP_FIN, DROOP_HOLDS, DROOP_FROM = SFDR_FIN, 16, 8.0e-9      # benches/droop.sp
 
 
@@ -54,11 +46,12 @@ def _clk_to_hold_ns(holds) -> float:
 
 
 def function(rec, vdd):
-    """The function row's fit; the clk pin is measured, not asserted, here: clk_to_hold_ns, the
-    largest delay from a clk-pin fall to the gate fall after it, is judged by the row hold_edge
-    (an inverted clock reads about half a period and fails it)."""
+    """Sine fit of the held samples, and the clk pin's delay."""
+    # clk pin measured, not checked: row hold_edge judges the delay (an inverted clock reads
+    # about half a period and fails it)
     holds = tb.measure_holds(rec, vdd, FUNCTION_HOLDS, clk_strict=False)
     _check_input(rec, holds, FUNCTION_FIN)
+
     fit = sinefit.function_fit([h.edge for h in holds], [h.sample for h in holds], rec["time"],
                                _diff(rec, "inp", "inn"), FUNCTION_FIN)
     return [("hold_error_lsb", fit.worst_lsb), ("gain", fit.gain), ("delay_ns", fit.delay * 1e9),
@@ -69,6 +62,7 @@ def sfdr(rec, vdd):
     holds = tb.measure_holds(rec, vdd, SFDR_N)
     tb.check_spacing([h.edge for h in holds], PERIOD, EDGE_TOL)
     _check_input(rec, holds, SFDR_FIN)
+
     s = spectrum.analyse([h.sample for h in holds], SFDR_CYCLES, SFDR_N)
     return [("sfdr_db", s.sfdr_db), ("sndr_db", s.sndr_db), ("hd2_dbc", s.hd_dbc(2)),
             ("hd3_dbc", s.hd_dbc(3)), ("hd5_dbc", s.hd_dbc(5)), ("fs2_dbc", s.fs2_dbc),
@@ -85,6 +79,7 @@ def droop(rec, vdd):
     reading window, over the last DROOP_HOLDS holds."""
     holds = tb.measure_holds(rec, vdd, DROOP_HOLDS)
     _check_input(rec, holds, DROOP_FIN)
+
     t, v = rec["time"], _diff(rec, "hp", "hn")
     worst = 0.0
     for h in holds:
@@ -102,6 +97,8 @@ BENCHES = {"function": (function, REQUIRED), "sfdr": (sfdr, REQUIRED),
 def figures(bench: str, env=os.environ) -> list[tuple[str, float]]:
     """The bench's figures from $SIGNOFF_DIR/BENCH.dat; MeasurementError if any can't be read."""
     run, required = BENCHES[bench]
+
+    # run folder and supply
     folder, vdd_text = env.get("SIGNOFF_DIR"), env.get("SIGNOFF_VDD")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set (the run folder holding the record)")
@@ -113,6 +110,8 @@ def figures(bench: str, env=os.environ) -> list[tuple[str, float]]:
         raise MeasurementError(f"SIGNOFF_VDD={vdd_text!r} is not a supply in volts") from None
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"SIGNOFF_VDD={vdd_text!r} is not a supply in volts")
+
+    # figures, finite only
     out = run(read_table(os.path.join(folder, f"{bench}.dat"), required), vdd)
     for name, value in out:
         if not math.isfinite(value):

@@ -1,9 +1,4 @@
-"""Strict reader for ngspice binary raw files (one real-valued plot, e.g. a transient).
-
-Only what the benches write with `write NAME.raw` in batch control: a text header (Title, Date,
-Plotname, Flags, No. Variables, No. Points, Variables:, Binary:) then float64 rows. Anything else
-is refused with a MeasurementError.
-"""
+"""Reader of ngspice binary raw files."""
 
 from __future__ import annotations
 
@@ -15,7 +10,8 @@ from .waveform import MeasurementError
 
 
 def read_raw(path: str | os.PathLike) -> dict[str, np.ndarray]:
-    """{vector name (lower case, without v()): values} of the first plot of a binary raw file."""
+    """{vector name (lower case, without v()): values} of a binary raw file of one real plot, as
+    the benches write it with `write NAME.raw`. Anything else raises MeasurementError."""
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
@@ -23,6 +19,8 @@ def read_raw(path: str | os.PathLike) -> dict[str, np.ndarray]:
     mark = blob.find(b"Binary:\n")
     if mark < 0:
         raise MeasurementError(f"{path}: not a binary ngspice raw file (no 'Binary:' line)")
+
+    # text header
     head = blob[:mark].decode("ascii", errors="replace").splitlines()
     fields, names = {}, []
     in_vars = False
@@ -44,10 +42,12 @@ def read_raw(path: str | os.PathLike) -> dict[str, np.ndarray]:
         npts = int(fields["no. points"])
     except (KeyError, ValueError):
         raise MeasurementError(f"{path}: header lacks 'No. Variables' or 'No. Points'") from None
-    if "complex" in fields.get("flags", "") :
+    if "complex" in fields.get("flags", ""):
         raise MeasurementError(f"{path}: complex data; only real plots are read")
     if len(names) != nvar:
         raise MeasurementError(f"{path}: {len(names)} variables listed, header says {nvar}")
+
+    # float64 rows
     data = np.frombuffer(blob, dtype="<f8", offset=mark + len(b"Binary:\n"))
     if data.size != nvar * npts:
         raise MeasurementError(f"{path}: {data.size} values, expected {nvar} x {npts} "
@@ -55,6 +55,8 @@ def read_raw(path: str | os.PathLike) -> dict[str, np.ndarray]:
     data = data.reshape(npts, nvar)
     if npts < 2 or not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: fewer than 2 points or non-finite values")
+
+    # v(node) named node
     out = {}
     for j, n in enumerate(names):
         if n.startswith("v(") and n.endswith(")"):

@@ -1,18 +1,4 @@
-"""Settling reading of the settling row, and the held output's slope (review R6).
-
-The bench applies one full-scale differential input step at the start of a track phase and
-holds the input there. The reading:
-  - the step's time is where inp - inn crosses halfway between its first and last values, and
-    the record holds exactly one such crossing;
-  - the hold is the first complete hold whose edge (simulated gates, timebase) follows the step,
-    with no other gate fall between the step and it, and the step comes at most `late` after
-    the start of that track (the later gate rise before the edge), so the track is full length;
-  - that hold passes timebase.assert_held with input_static (gates low, window flat, clk pin);
-  - settle error = |v(edge + 8 ns) - v_final|, v = outp - outn, v_final the mean over the
-    reading window at the end of that same hold;
-  - slope = the least-squares slope of v over the last 4.5 ns of that hold (ending `guard`
-    before the gates' rise), each point weighted by its share of time; its magnitude is read.
-"""
+"""Settling of the held output after an input step."""
 
 from __future__ import annotations
 
@@ -68,20 +54,27 @@ def slope(t, v, t0: float, t1: float) -> float:
 
 def settling(rec: dict, vdd: float, read_after: float = READ_AFTER, span: float = SLOPE_SPAN,
              guard: float = tb.GUARD, late: float = LATE, **kw) -> Settling:
-    """Read the settling error and the held slope of the hold that follows the input step."""
+    """Settling error and held slope of the first hold after the one full-scale input step."""
+    # the input step, halfway through its swing
     t = rec["time"]
     ts = step_time(t, rec["inp"] - rec["inn"])
+
+    # first complete hold after it
     level = 0.5 * vdd if kw.get("level") is None else kw["level"]
     after = [iv for iv in tb.pair_intervals(rec, level) if min(iv.fall_p, iv.fall_n) > ts]
     if not after:
         raise tb.NotHeldError(f"no complete hold after the input step at {ts * 1e9:.3f} ns")
     iv = after[0]
     first = min(iv.fall_p, iv.fall_n)
+
+    # no gate fall between the step and that hold
     falls = np.concatenate([tb.falling_edges(t, rec[g], level) for g in ("gp", "gn")])
     if np.any((falls > ts) & (falls < first)):
         raise tb.NotHeldError(f"a gate falls between the input step at {ts * 1e9:.3f} ns and the "
                               f"hold at {iv.edge * 1e9:.3f} ns: the record's first hold after the "
                               "step is not complete")
+
+    # step at most `late` after the track starts, so the track is full length
     rises = [r[r < first] for r in (tb.rising_edges(t, rec[g], level) for g in ("gp", "gn"))]
     if not all(len(r) for r in rises):
         raise tb.NotHeldError(f"hold at {iv.edge * 1e9:.3f} ns: no start of track before it")
@@ -90,11 +83,15 @@ def settling(rec: dict, vdd: float, read_after: float = READ_AFTER, span: float 
         raise tb.NotHeldError(f"the input steps at {ts * 1e9:.3f} ns, {(ts - start) * 1e9:.3f} ns "
                               f"after the track starts at {start * 1e9:.3f} ns (max "
                               f"{late * 1e9:g} ns): not at the start of track")
+
+    # held window, input static
     hold = tb.assert_held(rec, [iv], vdd, input_static=True, guard=guard, **kw)[0]
     if iv.edge + read_after >= hold.window[0]:
         raise tb.NotHeldError(f"hold at {iv.edge * 1e9:.3f} ns: the reading {read_after * 1e9:g} ns "
                               f"after the edge is not before the final window at "
                               f"{hold.window[0] * 1e9:.3f} ns")
+
+    # error against the window's mean, slope over the end of the hold
     v = rec["outp"] - rec["outn"]
     early = float(np.interp(iv.edge + read_after, t, v))
     s1 = iv.end - guard

@@ -1,25 +1,4 @@
-"""Sine fit of the function row (review R4).
-
-The held samples y_k, taken at the measured hold edges t_k, are fitted at the KNOWN input frequency
-f by linear least squares:
-
-    y_k ~ a sin(w t_k) + b cos(w t_k) + c,        w = 2 pi f
-
-so gain, delay and offset are free and only what no delayed, scaled and shifted sine explains is
-left in the residuals. (A gain-and-offset-only fit against the input at t_k would leave the
-hold's delay, about 0.35 ns, as a quadrature error of several LSB at 2.5 MHz.)
-
-The same model fitted to the differential input record, time-weighted over the span of the
-samples and on the same time axis, gives the input's amplitude and phase. (The input is fitted as a
-waveform, not read at t_k: the switch's charge kicks the input pins through the source's 50 ohm
-right at the hold edge, about 2 LSB differential in the function bench's first schematic run at
-tt, which biases a point sample.)
-With y = g x(t - d) + offset:
-    gain   g = amplitude_out / amplitude_in, negative when the phases differ by more than 90 deg
-             (an inverted output reads as a negative gain, not as a delay of half a period);
-    delay  d = (phase_in - phase_out) / w, after removing a sign flip, in (-T/4, T/4];
-    offset   = c_out - g c_in, the output at zero differential input.
-"""
+"""Sine fit of held samples at a known frequency."""
 
 from __future__ import annotations
 
@@ -44,8 +23,8 @@ class Sine:
 
 
 def fit_sine(t, y, f: float, min_samples: int = MIN_SAMPLES, weights=None) -> Sine:
-    """Least-squares fit of a sin(w t) + b cos(w t) + c at the known frequency f (each point
-    weighted by `weights` if given, e.g. its share of time on a non-uniform grid)."""
+    """Least-squares fit of y ~ a sin(w t) + b cos(w t) + c, w = 2 pi f, at the known frequency f
+    (each point weighted by `weights` if given, e.g. its share of time on a non-uniform grid)."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.ndim != 1 or t.shape != y.shape:
@@ -54,11 +33,14 @@ def fit_sine(t, y, f: float, min_samples: int = MIN_SAMPLES, weights=None) -> Si
         raise MeasurementError(f"fit_sine: {len(t)} samples, need at least {min_samples}")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y)) and math.isfinite(f) and f > 0):
         raise MeasurementError("fit_sine: non-finite sample, time or frequency")
+
     w = 2.0 * math.pi * f
     m = np.column_stack((np.sin(w * t), np.cos(w * t), np.ones_like(t)))
     s = np.linalg.svd(m, compute_uv=False)   # unweighted: do the times cover the phase?
     if s[-1] < 1e-6 * s[0]:
         raise MeasurementError("fit_sine: the sample times do not spread over the sine's phase")
+
+    # weighted least squares
     r = np.ones_like(t) if weights is None else np.sqrt(np.asarray(weights, dtype=float))
     if r.shape != t.shape or not np.all(r >= 0):
         raise MeasurementError("fit_sine: weights must be >= 0, one per sample")
@@ -76,7 +58,7 @@ class FunctionFit:
     out: Sine
     inp: Sine
     gain: float              # signed
-    delay: float             # s
+    delay: float             # s, in (-T/4, T/4]
     offset: float            # V, output at zero differential input
     lsb: float
 
@@ -103,14 +85,23 @@ def input_fit(t_in, x_in, t0: float, t1: float, f: float) -> Sine:
 
 def function_fit(t, y, t_in, x_in, f: float, lsb: float = LSB) -> FunctionFit:
     """Fit the held samples y at the hold edges t, and the input record (t_in, x_in) over the
-    same span, at frequency f."""
+    same span, at frequency f: y = gain x(t - delay) + offset."""
+    # delay free: a gain-and-offset fit would read the hold's delay (about 0.35 ns) as a
+    # quadrature error of several LSB at 2.5 MHz
     out = fit_sine(t, y, f)
+
+    # input fitted as a waveform, not read at the edges: the switch kicks the input pins through
+    # the source's 50 ohm right at the hold edge
     inp = input_fit(t_in, x_in, float(np.min(t)), float(np.max(t)), f)
     if not inp.amplitude > 0:
         raise MeasurementError("function_fit: the input has no sine at the fitted frequency")
+
+    # an inverted output reads as a negative gain, not as half a period of delay
     lag = _wrap(inp.phase - out.phase)
     sign = 1.0
     if abs(lag) > 0.5 * math.pi:
         sign, lag = -1.0, _wrap(lag - math.pi)
     gain = sign * out.amplitude / inp.amplitude
+
+    # delay in (-T/4, T/4], offset at zero differential input
     return FunctionFit(out, inp, gain, lag / (2.0 * math.pi * f), out.c - gain * inp.c, lsb)

@@ -1,10 +1,4 @@
-"""Spectrum of a coherent record of held samples: SFDR, SNDR and harmonic levels.
-
-A coherent record holds exactly `cycles` input periods in N samples, N a power of two and
-gcd(cycles, N) = 1, so the fundamental and every harmonic fall each on one bin and no window is
-used. Powers are one-sided mean-square values per bin (V^2): a sine of amplitude A gives A^2/2
-on its bin.
-"""
+"""Spectrum of a coherent record of held samples."""
 
 from __future__ import annotations
 
@@ -59,7 +53,9 @@ def _db(ratio: float) -> float:
 
 
 def check_record(samples, cycles: int, n: int) -> np.ndarray:
-    """The record as a float array, or ValueError if it is not a coherent record of n samples."""
+    """The record as a float array, or ValueError if it is not a coherent record of n samples
+    (n a power of two, gcd(cycles, n) = 1, so the fundamental and every harmonic fall each on one
+    bin)."""
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 16 or n & (n - 1):
         raise ValueError(f"record length n = {n!r} must be a power of two >= 16")
     if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or not 0 < cycles < n // 2:
@@ -80,6 +76,8 @@ def check_record(samples, cycles: int, n: int) -> np.ndarray:
 def analyse(samples, cycles: int, n: int) -> Spectrum:
     """FFT without window of a coherent record of n held samples with `cycles` input cycles."""
     x = check_record(samples, cycles, n)
+
+    # one-sided mean square a bin: a sine of amplitude A puts A^2/2 on its bin
     c = np.fft.rfft(x) / n
     p = 2.0 * np.abs(c) ** 2
     p[0] = np.abs(c[0]) ** 2
@@ -87,16 +85,21 @@ def analyse(samples, cycles: int, n: int) -> Spectrum:
     pf = float(p[cycles])
     if not pf > 0:
         raise ValueError("no power on the fundamental bin")
+
+    # largest other bin, DC left out
     others = p.copy()
     others[0] = 0.0
     others[cycles] = 0.0
     spur = int(np.argmax(others))
+
+    # harmonics 2 to 9, folded
     harmonics = {}
     for k in HARMONICS:
         b = harmonic_bin(k, cycles, n)
         harmonics[k] = (b, _db(float(p[b]) / pf))
     on_spur = [k for k in HARMONICS if harmonics[k][0] == spur]
     total = float(np.sum(others))
+
     return Spectrum(
         n=n, cycles=int(cycles), power=p, fundamental_power=pf, harmonics=harmonics,
         sfdr_db=-_db(float(others[spur]) / pf), sndr_db=-_db(total / pf),

@@ -1,23 +1,4 @@
-"""Time base of a simulated record, taken from the simulated signals only.
-
-The hold edge is the fall of the bootstrapped switch gates (gp, gn) just after the clk pin falls;
-a hold lasts from that fall to the gates' next rise. Nothing here uses a source's nominal edge
-times: with the bench's clock inverter, nominal times put a reading in track (review R5).
-
-Before a hold's value is used, assert_held checks that its reading window (the last `window`
-seconds before the next gate rise, less `guard`) is really held:
-  (a) both gates stay below their threshold over the whole window;
-  (b) the differential output outp - outn is flat within `flat_lsb` LSB over the window, and in
-      enough windows the differential input inp - inn moves by more than `move_factor` times
-      that tolerance meanwhile (so a tracking output can't pass), unless the bench's input is
-      static (settling);
-  (c) gp and gn fall within `max_skew` of each other;
-and the clk-pin check: each gate fall follows a falling edge of the clk pin (at vdd/2) by more
-than 0 and at most `max_clk_delay`, and no clk edge lies between them; gate falls that follow
-the clk pin's rising edges (inverted clock polarity) fail. Likewise the hold's end (the first
-gate rise) must follow a rising edge of the clk pin: a gate that rises in the middle of a hold
-(a glitch) fails rather than shortening the hold.
-"""
+"""Hold timing of a simulated record."""
 
 from __future__ import annotations
 
@@ -28,6 +9,8 @@ import numpy as np
 
 from .waveform import MeasurementError
 
+# every time comes from the simulated gates, none from a source's nominal edges: with the bench's
+# clock inverter, nominal times put a reading in track
 LSB = 0.6 / 1024          # V: 10 bits over 0.6 Vpp differential
 WINDOW = 2.0e-9           # s: reading window at the end of hold
 GUARD = 0.1e-9            # s: kept clear of the next gate rise
@@ -124,9 +107,9 @@ def _rise_start(t, gate, rise: float, low: float) -> float:
 
 
 def pair_intervals(rec: dict, level: float) -> list[Interval]:
-    """All complete holds of the pair, taken from gp's falls; each gets gn's nearest fall and ends
-    at the earlier of the two gates' next rises, taken where the rising gate passes END_FRAC x
-    level. Unchecked: assert_held checks them."""
+    """All complete holds of the pair, unchecked (assert_held checks them). A hold runs from a
+    fall of gp, paired with gn's nearest fall, to the earlier of the two gates' next rises, taken
+    where the rising gate passes END_FRAC x level."""
     t = rec["time"]
     low = END_FRAC * level
     p = hold_intervals(t, rec["gp"], level)
@@ -175,14 +158,9 @@ def window_mean(t, v, t0: float, t1: float) -> float:
 
 def clk_delays(rec: dict, vdd: float, times, max_delay: float = MAX_CLK_DELAY,
                gate_edge: str = "fall", strict: bool = True) -> np.ndarray:
-    """Delay of each gate fall after the clk pin's last falling edge (vdd/2); with
-    gate_edge='rise', of each gate rise after the clk pin's last rising edge.
-
-    Raises NotHeldError when there is no such clk edge; if strict, also when the last clk edge
-    before a gate fall is a rising one (inverted clock polarity or swapped edges), or when the
-    delay is not in (0, max_delay]. Not strict, the delay is returned as it is, so that a row can
-    judge it (an inverted clock gives about half a period).
-    """
+    """Delay of each gate fall after the clk pin's last falling edge (vdd/2), or with
+    gate_edge='rise' of each gate rise after its last rising edge. NotHeldError when there is no
+    such clk edge, or if strict when the check below fails."""
     t, clk = rec["time"], rec["clk"]
     if gate_edge not in ("fall", "rise"):
         raise ValueError(f"clk_delays: gate_edge must be 'fall' or 'rise', not {gate_edge!r}")
@@ -196,9 +174,14 @@ def clk_delays(rec: dict, vdd: float, times, max_delay: float = MAX_CLK_DELAY,
         if i < 0:
             raise NotHeldError(f"gate {same} at {f * 1e9:.3f} ns: no clk pin {same} before it")
         d = f - cs[i]
+
+        # not strict: the delay as it is, for a row to judge (an inverted clock gives about half
+        # a period)
         if not strict:
             out.append(d)
             continue
+
+        # strict: the last clk edge is the same kind, the delay in (0, max_delay]
         if j >= 0 and co[j] > cs[i]:
             raise NotHeldError(
                 f"gate {same} at {f * 1e9:.3f} ns follows a clk pin {other} at {co[j] * 1e9:.3f} ns, "
@@ -216,14 +199,8 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
                 min_moving: float = MIN_MOVING, input_static: bool = False,
                 max_skew: float = MAX_SKEW, max_clk_delay: float = MAX_CLK_DELAY,
                 clk_strict: bool = True) -> list[Hold]:
-    """Check each interval (a, b, c and the clk pin, see the module text) and read its sample.
-
-    With clk_strict False the clk pin is not checked, only measured: each Hold's clk_delay is then
-    the delay from the clk pin's last fall, whatever it is, for a row to judge.
-
-    Raises NotHeldError naming the first failures. Unless input_static, at least `min_moving` of
-    the windows must see the differential input move by more than move_factor * flat_lsb LSB.
-    """
+    """Check each hold interval and read its sample; NotHeldError names the first failures.
+    With clk_strict False the clk pin is only measured, for a row to judge."""
     if not intervals:
         raise NotHeldError("no complete hold interval in the record")
     level = 0.5 * vdd if level is None else level
@@ -236,10 +213,15 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
     moving = 0
     for iv in intervals:
         at = f"hold at {iv.edge * 1e9:.3f} ns"
+
+        # gp and gn fall together
         if abs(iv.skew) > max_skew:
             faults.append(f"{at}: gp and gn fall {abs(iv.skew) * 1e9:.3f} ns apart "
                           f"(max {max_skew * 1e9:.3f} ns)")
             continue
+
+        # gate falls after a clk pin fall, the hold's end after a clk pin rise: a gate that
+        # rises in the middle of a hold (a glitch) fails rather than shortening the hold
         try:
             delay = float(np.max(clk_delays(rec, vdd, [iv.fall_p, iv.fall_n], max_clk_delay,
                                             strict=clk_strict)))
@@ -247,6 +229,8 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
         except NotHeldError as e:
             faults.append(f"{at}: {e}")
             continue
+
+        # reading window: the last `window` before the gates rise, less `guard`
         w1 = iv.end - guard
         w0 = w1 - window
         if w0 <= max(iv.fall_p, iv.fall_n):
@@ -260,9 +244,13 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
         except NotHeldError as e:
             faults.append(f"{at}: {e}")
             continue
+
+        # both gates off over the window
         if gate_hi >= level:
             faults.append(f"{at}: a gate reaches {gate_hi:.4f} V >= {level:.4f} V in the window")
             continue
+
+        # output flat over the window
         out_span = float(np.ptp(vo))
         in_span = float(np.ptp(vi))
         if out_span > tol:
@@ -272,10 +260,13 @@ def assert_held(rec: dict, intervals, vdd: float, *, level: float | None = None,
             continue
         moving += in_span > move_factor * tol
         holds.append(Hold(iv, (w0, w1), window_mean(t, vd_out, w0, w1), out_span, in_span, delay))
+
     if faults:
         more = f" (and {len(faults) - 3} more)" if len(faults) > 3 else ""
         raise NotHeldError(f"{len(faults)} of {len(intervals)} holds fail: "
                            + "; ".join(faults[:3]) + more)
+
+    # input moving in enough windows, unless static: a tracking output can't pass
     need = math.ceil(min_moving * len(holds))
     if not input_static and moving < max(need, 1):
         raise NotHeldError(

@@ -1,39 +1,4 @@
-"""Offset trim of noshold: the search, its checks, and the benches and the tester run that use it.
-
-The search (trim) works on a measure(code) callback, code 0..31 on trim4..trim0 (trim4 the MSB),
-that returns a Reading: the input-referred offset in mV, the output common mode in V and the gain
-from the input to the held output. In nsh_trimdac a bit at 1 steers its units to outp: they sink
-current from outp's follower, its VSG falls, outp falls, so the offset falls as the code rises
-(simulated at tt, 27 C, 1.2 V, mismatch sample 1: +7.68 mV of output offset at code 0, -9.08 mV at
-31). The middle of the range lies between codes 15 and 16, so the offset before trim is the mean
-of the readings at 15 and 16.
-
-Checks (review R10), each failure a plain reason and no code:
-  before the search: every reading is a number; the output common mode lies in CM_WINDOW (the bias
-  is there) and the gain in GAIN_WINDOW (the macro follows its input); offset(0) > 0 > offset(31)
-  (the offset lies inside the range: two readings of one sign put it beyond the range; offset(0) < 0
-  < offset(31) is a reversed DAC);
-  after it: abs(offset) <= LIMIT_MV at the chosen code, and the code is neither 0 nor 31.
-The search: MSB first, each bit kept while the offset at the trial code is still positive; then the
-best of the final code and its neighbours within 0..31.
-
-Entry points (from the project's root):
-  python3 -m noshold.trim bench yield    row trim_yield: this signoff sample, trimmed at the run's
-                                          SIGNOFF_VDD / SIGNOFF_TEMP; prints offset_before_mv,
-                                          code, offset_mv and trimmed_ok (0 or 1)
-  python3 -m noshold.trim bench worst    rows offset_trimmed*: 40 seeds from this signoff sample's
-                                          seed; the three with the largest offset before trim at
-                                          27 C, 1.2 V are trimmed there, then read there
-                                          (offset_27c_mv) and at the run's own supply and
-                                          temperature (offset_mv)
-  python3 -m noshold.trim tester --out FILE   trim at 27 C, 1.2 V; writes the code to FILE only
-                                          when every check passes (doc/trim-procedure.md)
-A bench prints its figures as 'name = number' and exits 0 when the simulations ran, whatever the
-checks said (a failed trim prints trimmed_ok = 0); a simulation that fails exits 3.
-
-The tester's simulated part stays on the schematic, so its deck keeps the core's estimated wire
-loads: benches/core_wireloads.sp once ip/ no longer holds them (schematic_wireloads).
-"""
+"""Offset trim of noshold."""
 
 from __future__ import annotations
 
@@ -51,15 +16,11 @@ BITS = 5
 MID = (15, 16)                 # the middle of the range lies between these codes
 LIMIT_MV = 0.6                 # trimmed offset, input-referred (rows offset_trimmed_27c, trim_yield)
 
-# Output common mode with the bias present, V (trials through noshold/ngspice.py, schematic,
-# mismatch sample 1, codes 0 and 31): at 27 C 0.58 (ff), 0.62 (tt), 0.67 (ss) at 1.08 to 1.32 V;
-# over -40 to 85 C 0.54 (ff, 85 C) to 0.70 (ss, -40 C); ibias -20 % / +20 % moves it by -13 / +11 mV.
-# With no bias current it is 0.22 to 0.24 V (the followers starve), with 10 % of it 0.47 (ff) to
-# 0.57 V (ss). The window keeps about 40 mV to every working case and refuses a missing bias.
+# output common mode, V: about 40 mV clear of every working case, a missing bias refused (the
+# simulated figures are in doc/trim-procedure.md)
 CM_WINDOW = (0.50, 0.75)
-# Gain from the input to the held output: 0.987 simulated at tt, 27 C, 1.2 V (trim_worst, seed 1001;
-# PMOS followers with their wells on their sources). Outside this window the part does not follow
-# its input and an offset referred through it means nothing.
+# gain from the input to the held output, 0.987 at tt: outside this window the part does not
+# follow its input, and an offset referred through it means nothing
 GAIN_WINDOW = (0.90, 1.05)
 VID_GAIN = 4e-3                # V: differential input of the gain reading (at code 16)
 
@@ -109,8 +70,9 @@ def _check(code: int, r) -> Reading:
 
 
 def trim(measure: Callable[[int], Reading], limit_mv: float = LIMIT_MV) -> Result:
-    """Search the code; never raises for a failed check (Result.ok is False with the reason).
-    Errors raised by measure itself (a failed simulation) pass through."""
+    """Search the code of a part read by measure(code), trim4 the MSB. A failed check gives
+    Result.ok False with the reason; an error of measure itself (a failed simulation) passes
+    through."""
     readings: dict[int, Reading] = {}
 
     def read(code: int) -> float:
@@ -120,6 +82,8 @@ def trim(measure: Callable[[int], Reading], limit_mv: float = LIMIT_MV) -> Resul
 
     code = None
     try:
+        # offset inside the range: a higher code lowers it (a bit at 1 sinks current from outp's
+        # follower), so offset(0) > 0 > offset(31)
         low, high = read(CODE_MIN), read(CODE_MAX)
         if low > 0 > high:
             pass
@@ -130,14 +94,20 @@ def trim(measure: Callable[[int], Reading], limit_mv: float = LIMIT_MV) -> Resul
             raise _Refused(f"offset below the trim range: {low:+.3f} mV at code {CODE_MIN}")
         else:
             raise _Refused(f"offset above the trim range: {high:+.3f} mV at code {CODE_MAX}")
+
+        # most significant bit first, each kept while the offset stays above 0
         code = CODE_MIN
         for bit in reversed(range(BITS)):
             trial = code | (1 << bit)
             if read(trial) > 0:
                 code = trial
+
+        # best of the final code and its neighbours
         candidates = [c for c in (code - 1, code, code + 1) if CODE_MIN <= c <= CODE_MAX]
         code = min(candidates, key=lambda c: (abs(read(c)), c))
         offset = readings[code].offset_mv
+
+        # within the limit, the code at neither end
         if code in (CODE_MIN, CODE_MAX):
             raise _Refused(f"final code {code} at the end of the range (offset {offset:+.3f} mV)")
         if abs(offset) > limit_mv:
@@ -212,6 +182,7 @@ def _note(text: str) -> None:
 
 
 def bench_yield() -> int:
+    """Row trim_yield: this signoff sample trimmed at the run's supply and temperature."""
     from . import ngspice as ng
     header, netlist, folder, vdd, temp = _signoff_inputs()
     with ng.Session(ng.deck(header, [netlist], seed=None), folder, "yield") as s:
@@ -233,12 +204,16 @@ def bench_yield() -> int:
 
 
 def bench_worst() -> int:
+    """Rows offset_trimmed*: of 40 seeds drawn from this signoff sample's seed, the three with the
+    largest offset before trim, trimmed at 27 C and 1.2 V, read there and at the run's corner."""
     from . import ngspice as ng
     header, netlist, folder, vdd, temp = _signoff_inputs()
     sample = int(_env("SIGNOFF_SEED"))
     seeds = [SEED_STRIDE * sample + i for i in range(1, WORST_SEEDS + 1)]
     cpu, readings = 0.0, 0
     before, caches = {}, {}
+
+    # offset before trim of every seed
     for seed in seeds:
         with ng.Session(ng.deck(header, [netlist], seed=seed), folder / f"seed{seed}", "offset") as s:
             part = SimulatedPart(s)
@@ -246,6 +221,8 @@ def bench_worst() -> int:
             caches[seed] = part.cache
             cpu += s.cpu_seconds()
             readings += s.readings
+
+    # the three largest offsets, trimmed
     if len({round(v, 6) for v in before.values()}) < len(seeds) // 2:
         raise ng.NgspiceError("offsets before trim nearly all equal: the seeds draw no mismatch")
     worst = sorted(seeds, key=lambda s: (-abs(before[s]), s))[:WORST_TRIMMED]
@@ -262,12 +239,16 @@ def bench_worst() -> int:
             readings += s.readings
         after_27.append(at_27)
         after_corner.append(at_corner)
+
+        # each part's code and readings
         _print(f"code_{rank}", code)
         _note(f"rank {rank}: seed {seed}, offset before trim {before[seed]:+.4f} mV; code {code}: "
               f"{at_27:+.4f} mV at {TRIM_VDD} V, {TRIM_TEMP:g} C, {at_corner:+.4f} mV at {vdd} V, {temp:g} C")
         if not result.ok:
             failures += 1
             _note(f"seed {seed}: trim failed at {TRIM_VDD} V, {TRIM_TEMP:g} C: {result.reason}")
+
+    # the worst of each
     _print("offset_before_mv", max(abs(v) for v in before.values()))
     _print("offset_27c_mv", max(abs(v) for v in after_27))
     _print("offset_mv", max(abs(v) for v in after_corner))
@@ -368,6 +349,7 @@ def schematic_wireloads(root: Path | None = None) -> tuple[str, ...]:
 
 
 def tester(out: Path, process: str, seed: int | None, folder: Path) -> int:
+    """Trim one simulated part at 27 C, 1.2 V; the code is written to out only on PASS."""
     from . import ngspice as ng
     out, folder = Path(out), Path(folder).resolve()
     if out.exists():
@@ -393,7 +375,8 @@ def tester(out: Path, process: str, seed: int | None, folder: Path) -> int:
 
 
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="python3 -m noshold.trim", description=__doc__.split("\n")[0])
+    p = argparse.ArgumentParser(prog="python3 -m noshold.trim", description="Offset trim of noshold: "
+                                "the search, its checks, and the benches and the tester run that use it.")
     sub = p.add_subparsers(dest="command", required=True)
     b = sub.add_parser("bench", help="a signoff command bench (environment from signoff)")
     b.add_argument("which", choices=["yield", "worst"])

@@ -1,15 +1,4 @@
-"""Strict reader for the tables that the benches write with ngspice's wrdata.
-
-The benches end with
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata <bench>.dat clk gp gn inp inn outp outn   (the droop bench adds hp hn)
-
-which gives one header line of column names (ngspice names the scale 'time' and writes
-v(node) where the deck asked for v(node)), then one row per time point, whitespace separated.
-Anything else is refused: a reading that can't be trusted is an error, never a zero.
-"""
+"""Reader of the benches' wrdata tables."""
 
 from __future__ import annotations
 
@@ -18,7 +7,8 @@ import re
 
 import numpy as np
 
-# Columns every transient bench of the macro writes, after the time scale.
+# columns after the time scale: the benches end with 'set wr_singlescale', 'set wr_vecnames' and
+# 'wrdata BENCH.dat clk gp gn inp inn outp outn' (the droop bench adds hp hn)
 REQUIRED = ("clk", "gp", "gn", "inp", "inn", "outp", "outn")
 
 
@@ -45,14 +35,8 @@ def _is_number(token: str) -> bool:
 
 
 def read_table(path: str | os.PathLike, required=REQUIRED) -> dict[str, np.ndarray]:
-    """Read a wrdata table into {'time': t, name: values, ...} of float64 arrays.
-
-    Strict: the file exists and is not empty; the first line is a header of unique,
-    non-numeric names whose first is 'time'; every row has as many fields as the header and
-    every field is a finite number; at least two time points. Time points written twice with
-    exactly the same time (ngspice does this at some breakpoints) are dropped, the first one
-    kept; time that goes backwards is an error. Every name in `required` must be a column.
-    """
+    """A wrdata table as {'time': t, name: values, ...} of float64 arrays, every name in
+    `required` among them. Anything else raises MeasurementError, never a zero."""
     path = os.fspath(path)
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
@@ -67,6 +51,7 @@ def read_table(path: str | os.PathLike, required=REQUIRED) -> dict[str, np.ndarr
     if not lines:
         raise MeasurementError(f"{path}: empty file")
 
+    # header of unique names, 'time' first
     header = lines[0].split()
     if not header:
         raise MeasurementError(f"{path}: first line is blank, expected a header of column names")
@@ -83,6 +68,7 @@ def read_table(path: str | os.PathLike, required=REQUIRED) -> dict[str, np.ndarr
     if missing:
         raise MeasurementError(f"{path}: missing columns {missing}; header has {header}")
 
+    # rows of finite numbers, as wide as the header, at least two
     rows = [line.split() for line in lines[1:]]
     width = len(names)
     for i, row in enumerate(rows):
@@ -99,6 +85,8 @@ def read_table(path: str | os.PathLike, required=REQUIRED) -> dict[str, np.ndarr
         i = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])
         raise MeasurementError(f"{path}: non-finite value on line {i + 2}")
 
+    # time never backwards; a time point written twice (ngspice does at some breakpoints) is
+    # dropped, the first kept
     t = data[:, 0]
     dt = np.diff(t)
     if np.any(dt < 0):

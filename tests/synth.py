@@ -1,12 +1,4 @@
-"""Synthetic transient records for the measurement tests, built in code (no simulation).
-
-An ideal track-and-hold on the bench's clock: clk rises at 2 ns and every 25 ns after (track),
-falls half a period later; the switch gates gp, gn rise GATE_RISE after the clk pin's rise and
-fall GATE_FALL after its fall (the hold edge), with linear edges. The output is F(s(t)), where
-s(t) is the time itself in track and the hold edge's time in hold, so every held value and every
-hold edge is known exactly. Records are dicts like waveform.read_table's; write_dat writes one
-in the benches' wrdata format.
-"""
+"""Synthetic records of an ideal track-and-hold."""
 
 from __future__ import annotations
 
@@ -16,6 +8,8 @@ import numpy as np
 
 from noshold.timebase import END_FRAC
 
+# the bench's clock: clk rises at 2 ns and every 25 ns after (track) and falls half a period
+# later; the gates gp, gn follow its edges with linear edges of their own
 VDD = 1.2
 PERIOD = 25e-9
 CLK_RISE = 2e-9          # s: first clk pin rise (start of track)
@@ -63,13 +57,15 @@ def hold_edges(t_end: float) -> np.ndarray:
 
 
 def sample_time(t) -> np.ndarray:
-    """t in track, the hold edge's time in hold."""
+    """t in track, the hold edge's time in hold: an output F(sample_time(t)) holds values and
+    edges that are known exactly."""
     u = np.mod(t - FIRST_EDGE, PERIOD)
     return np.where(u < HOLD_LEN, t - u, t)
 
 
 def record(t, x, y, **extra) -> dict:
-    """Record from the differential input x(t) and output y(t) arrays (V); extra columns as given."""
+    """Record from the differential input x(t) and output y(t) arrays (V), a dict like
+    waveform.read_table's; extra columns as given."""
     rec = {"time": t, "clk": clk(t), "gp": gate(t), "gn": gate(t),
            "inp": VCM_IN + 0.5 * x, "inn": VCM_IN - 0.5 * x,
            "outp": VCM_OUT + 0.5 * y, "outn": VCM_OUT - 0.5 * y}

@@ -1,6 +1,4 @@
-"""The common bench stays the macro: benches/tb_noshold.sp instantiates the blocks of ip/noshold.sp
-at its top, line for line once the macro's ports are mapped to the bench's pins (signoff maps a
-probe into an extracted cell only where its instance stands at the top of the deck)."""
+"""The common bench against the macro."""
 
 from pathlib import Path
 
@@ -59,6 +57,9 @@ def macro():
 
 
 def test_bench_instantiates_the_macros_blocks():
+    """The blocks of ip/noshold.sp stand at the bench's top, line for line once the macro's ports
+    are mapped to the bench's pins: signoff maps a probe into an extracted cell only where its
+    instance stands at the top of the deck."""
     ports, body = macro()
     print(f"noshold: {len(ports)} ports, instances {', '.join(t[0] for t in body)}")
     assert body and all(t[0].startswith("x") for t in body), "noshold.sp holds other elements than instances"

@@ -1,6 +1,4 @@
-"""The ngspice backend of the offset readings (noshold/ngspice.py): strict parsing of its output
-(tests/cases/trim/ngspice_reading.txt and variants of it made here), the deck it builds, and one
-short run of the real thing at tt (two mismatch seeds, a few readings)."""
+"""ngspice backend of the offset readings."""
 
 import os
 import shutil
@@ -11,6 +9,7 @@ import pytest
 from noshold import ngspice as ng
 from noshold import trim
 
+# a reading as ngspice prints it; the tests below make its variants
 CASE = Path(__file__).parent / "cases" / "trim" / "ngspice_reading.txt"
 
 
@@ -187,7 +186,7 @@ def test_expand_missing_include_fails(tmp_path):
         ng.expand(tmp_path / "a.sp", tmp_path)
 
 
-# --- the real thing ----------------------------------------------------------------------
+# --- one short run at tt -----------------------------------------------------------------
 
 def _have_kit():
     return shutil.which("ngspice") and Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2").is_dir()

@@ -1,9 +1,4 @@
-"""Tests of the noise bench's post (noshold/noise.py) on inputs written here, in the deck's formats.
-
-A known answer reads back, with its parts by block in both views of the core (the schematic and
-the flat extracted one, whose devices are X0, X1, ...); a missing, garbled or inconsistent input
-exits non-zero and prints no figure.
-"""
+"""Post of the noise bench."""
 
 import math
 import os
@@ -229,6 +224,7 @@ def figures(stdout):
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_known_answer(tmp_path, view):
+    """A known answer reads back, its parts by block in both views of the core."""
     r = run_post(make_run(tmp_path, view))
     assert r.returncode == 0, r.stderr
     fig = figures(r.stdout)

@@ -1,5 +1,4 @@
-"""The oxide post's walk of a run's netlist (noshold/oxide.py): from the macro's blocks at the top of
-the bench down to the kit's MOS, in the schematic core and in the flat extracted one."""
+"""Netlist walk of the oxide post."""
 
 import pytest
 

@@ -1,4 +1,4 @@
-"""noshold.post: the figures each transient bench prints, from synthetic records in its run folder."""
+"""Figures of the transient benches' posts."""
 
 import math
 import os

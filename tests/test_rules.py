@@ -1,4 +1,4 @@
-"""layout/rules.py: LU.b and wide-metal margins read back from typed-in layouts."""
+"""Layout rules on typed-in layouts."""
 
 import json
 import os

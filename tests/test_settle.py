@@ -1,4 +1,4 @@
-"""noshold.settle: the settling row's reading and the held slope (review R6) on known records."""
+"""Settling reading on known records."""
 
 import math
 

@@ -1,4 +1,4 @@
-"""noshold.sinefit: the function row's fit (review R4) on known sines."""
+"""Sine fit on known sines."""
 
 import math
 

@@ -1,4 +1,4 @@
-"""noshold.spectrum on synthetic coherent records with known spur levels."""
+"""Spectrum of records with known spurs."""
 
 import math
 

@@ -1,8 +1,4 @@
-"""Checks of the generated design tables (tables/*.csv) and of tables/lookup.py.
-
-The CSVs are committed outputs of `make tables` (python3 tables/gen_tables.py); a missing or
-malformed file fails these tests.
-"""
+"""Generated design tables and their lookup."""
 
 import csv
 import os
@@ -23,6 +19,8 @@ VDD = {"tt": 1.20, "ss_cold": 1.08}
 
 
 def read(name):
+    # committed outputs of `make tables` (python3 tables/gen_tables.py): a missing or malformed
+    # file fails
     path = os.path.join(TABLES, name)
     assert os.path.getsize(path) < 200_000, f"{name} is too large"
     with open(path) as f:

@@ -1,4 +1,4 @@
-"""noshold.timebase: hold intervals and the held-window checks (reviews R5, case "clock polarity")."""
+"""Hold intervals and the held-window checks."""
 
 import numpy as np
 import pytest

@@ -1,5 +1,4 @@
-"""The trim search (noshold/trim.py) on a fake part: tests/cases/trim/search.json, an exhaustive
-sweep against a brute-force best code, and the tester run's exit codes and file (review R10)."""
+"""Trim search, simulated part and tester run."""
 
 import json
 import math
@@ -10,6 +9,7 @@ import pytest
 from noshold import trim
 from noshold import ngspice as ng
 
+# cases of the search on a fake part, typed in
 CASES = os.path.join(os.path.dirname(__file__), "cases", "trim", "search.json")
 
 

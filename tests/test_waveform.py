@@ -1,4 +1,4 @@
-"""noshold.waveform.read_table: the strict wrdata reader."""
+"""Strict wrdata reader."""
 
 import numpy as np
 import pytest
