@@ -61,7 +61,8 @@ figure in that run's spec/table.md; the README's results table names the run and
      - minor
      - model_check runs the model noise-free.
      - model_agreement row; pytest of seed independence
-     - not built (signoff/pending)
+     - met: model_check runs the model noise-free (sfdr_delta_db 1.20 dB at tt in the fifth full
+       run, core extracted); tests/test_model.py holds the noise-free record equal for any seed
    * - R8
      - Switch and follower HD3 add in one bin; droop had no budget line.
      - serious
@@ -131,8 +132,13 @@ figure in that run's spec/table.md; the README's results table names the run and
        caught.
      - minor
      - Faults inside the core come with a build that remakes the GDS.
-     - [[fault]] of signoff/nsh_core.toml (tests/faults/follower_well.patch, build ``make gds``)
-     - fixed for the layout fault (caught by LVS); the model-moving circuit fault is not built (signoff/pending)
+     - [[fault]] of signoff/nsh_core.toml (tests/faults/follower_well.patch, build ``make gds``) and
+       of signoff/noshold.toml (tests/faults/switch_gate.patch, build ``make gds schematic``)
+     - fixed: the layout fault is caught by LVS; the model-moving fault, tests/faults/switch_gate.patch
+       (the switch gate on phi1, in ip/nsh_bootstrap.sp and layout/nsh_core.py alike, build
+       ``make gds schematic``), is read as figures by the model's switch runs and caught by row
+       sndr_model (46.74 dB at ss_cold, model with core extracted parameters, two of the four corners
+       under 55 dB, in the fifth full run)
    * - L4
      - After extraction the noise figure's view differs from the locked text and the README.
      - minor
@@ -144,7 +150,7 @@ figure in that run's spec/table.md; the README's results table names the run and
      - minor
      - One experiment to find the cause; the sfdr post prints the fs/2 bin.
      - sfdr post prints fs2_dbc; records of a long run from later starts (design notes)
-     - fixed: the record's start (the bias node recovering from the first track); every transient bench now starts with the hold nodes at their inputs; fs/2 at -107.9 dBc at ss_cold in the fourth full run (core extracted)
+     - fixed: the record's start (the bias node recovering from the first track); every transient bench now starts with the hold nodes at their inputs; fs/2 at -107.9 dBc at ss_cold in the fourth full run (core extracted). The model leaves the alternation out (a periodic steady state), with its size stated in the datasheet and design notes
    * - D2
      - The bias filter's rppd gives OSDI vmax warnings.
      - minor

@@ -1,14 +1,14 @@
 # noshold
 
-noshold is a differential track-and-hold hard macro on IHP SG13G2 (sg13_lv MOS, cap_cmim): the
+noshold is a differential track-and-hold hard macro on IHP SG13G2 (sg13_lv MOS, cap_cmim), the
 input stage of a 10-bit, 40 MS/s baseband ADC in a low-IF radio receiver. Each side has a
-bootstrapped NMOS sampling switch (its gate-source voltage held near k vdd whatever the input), a
-cap_cmim hold capacitor and a PMOS source follower into the ADC's 1 pF. An off copy of each
+bootstrapped NMOS sampling switch, whose gate-source voltage stays near k vdd whatever the input,
+a cap_cmim hold capacitor and a PMOS source follower into the ADC's 1 pF. An off copy of each
 switch couples the opposite input into each hold node, which cancels the switches' feedthrough
 in hold. A non-overlapping clock generator makes the phases from the ADC's clock, and a 5-bit
-current DAC trims the offset. Its main figure is SFDR near Nyquist at 1.08 V. The circuit is
-hand-written SPICE (ip/), sized from the project's own gm/ID and delay tables (tables/), and the
-core is drawn by a script from the kit's PCells (layout/).
+current DAC trims the offset. The macro's main figure is SFDR near Nyquist at 1.08 V. The
+circuit is hand-written SPICE (ip/), sized from the project's own gm/ID and delay tables
+(tables/), and a script draws the core from the kit's PCells (layout/).
 
 ```
             clk ──► nsh_clockgen ──► phi1, phi1b (track, gate discharge), phi2, phi2b (boost recharge)
@@ -34,9 +34,9 @@ core is drawn by a script from the kit's PCells (layout/).
 
 ## Cells
 
-One subcircuit a file under ip/. signoff lists the leaf cells; the drawn core is listed whole,
-with its layout, and its schematic file (build/ip/nsh_core.sp, made by `make schematic`) holds
-nsh_core with the two cells under it.
+Each subcircuit has a file of its own under ip/. signoff lists the leaf cells, and the drawn core
+whole with its layout. The core's schematic file (build/ip/nsh_core.sp, made by
+`make schematic`) holds nsh_core with the two cells under it.
 
 | cell | ports | what it is |
 |---|---|---|
@@ -51,31 +51,37 @@ nsh_core with the two cells under it.
 ## The drawn core
 
 `make gds` runs layout/nsh_core.py, which places the kit's PCells (one variant at a time, through
-the klayout module) and wires them with gdstk into build/gds/nsh_core.gds: two mirror halves,
-P side left, each with its switch row between two routing channels, its hold capacitor, its
-follower and current source and its output capacitor. The phase lines cross both halves at the
-top, and the inputs enter at the top edge. doc/nsh_core_layout.png shows it (`make picture`,
-layout/picture.py). No GDS is committed.
+the klayout module) and wires them with gdstk into build/gds/nsh_core.gds. The core has two mirror
+halves, the P side on the left. Each half has its switch row between two routing channels, its
+hold capacitor, its follower and current source, and its output capacitor. The phase lines cross
+both halves at the top, and the inputs enter at the top edge. doc/nsh_core_layout.png shows it
+(`make picture`, layout/picture.py). No GDS is committed.
 
-signoff/nsh_core.toml (kind analog) judges the core alone: DRC and LVS, the capacitance-only
-extraction that every other run simulates, and the row core_sfdr on the extracted core driven by
-the clock generator and bias schematics. `make rules` measures two of the kit's rules on the GDS
-with the project's own layout/rules.py and prints each as a margin: LU.b (N+ within 20 um of a
-substrate tie) and the wide-metal spacing.
+signoff/nsh_core.toml (kind analog) judges the core alone. It runs DRC and LVS, the
+capacitance-only extraction that every other run simulates, and the row core_sfdr on the
+extracted core, driven by the clock generator and bias schematics. `make rules` measures two of
+the kit's rules on the GDS with the project's own layout/rules.py, LU.b (N+ within 20 um of a
+substrate tie) and the wide-metal spacing, and prints each as a margin.
+
+## The model
+
+noshold/model.py is the macro in its equations, per side: the track phase of the switch into its
+hold capacitor, the pedestal at the hold edge, the follower's transfer and its settling on its
+restoring current, the share of the follower's settling that reaches the floating hold node in
+hold, and kT/CH with the followers' noise drawn with a fixed seed. Its parameters come from block
+runs that the bench `model` makes at each corner on the extracted core (benches/model_switch.sp,
+benches/model_follower.sp); none is typed in. The bench prints each parameter and the SNDR of row
+sndr_model, and writes the parameters to model_parameters.json in its run folder. model_check runs
+the model noise-free on the sfdr record beside the transistors' own sfdr deck at tt and prints the
+difference of the two SFDRs (row model_agreement). doc/datasheet.md shows how you run your own
+records, and doc/design-notes.md how the model came to agree with the transistors.
 
 ## Results
 
-From `signoff run signoff/noshold.toml` on 2026-12-25 (the fourth full run, the first whole run
-on the final extracted core; 124 CPU-minutes, 16.6 minutes on 8 cores, SIGNOFF OPEN), written by
-`python3 tools/readme_table.py` from its build/signoff/noshold/spec/table.md. The view column
-says where each figure comes from: "core extracted" rows simulate the drawn core from its
-capacitance-only extraction, with the clock generator, bias and trim DAC on their schematics
-(junction areas and estimated wire loads), which have no layout yet; "schematic" rows are block
-benches of the follower, bias and DAC. The noise figure is an estimate from .noise. Rows from
-hold_edge down are the project's own (the review's findings and the architecture's budgets);
-sndr_model and model_agreement wait for the model. signoff/pending lists what is open.
+### The drawn core
 
-The drawn core alone (`signoff run signoff/nsh_core.toml`, same day, after the last change):
+From `signoff run signoff/nsh_core.toml` on 2026-12-25, after the last change: SIGNOFF PASS in
+3.2 minutes and 9.4 CPU-minutes. The rules' margins come from `make rules` on the same GDS.
 
 | item | limit | figure | where | view |
 |---|---|---|---|---|
@@ -86,8 +92,25 @@ The drawn core alone (`signoff run signoff/nsh_core.toml`, same day, after the l
 | LU.b margin (`make rules`) | at least 0 | 5.30 um | | layout |
 | wide-metal spacing margin (`make rules`) | at least 0 | 0.16 um (Metal4) | | layout |
 
-SIGNOFF PASS, 3.2 minutes, 9.4 CPU-minutes; the rules' margins come from `make rules` on the
-same GDS.
+### The macro
+
+From `signoff run signoff/noshold.toml` on 2026-12-25, the fifth full run, with the model: SIGNOFF
+PASS, 26 of 26 rows met and both planted circuit faults caught (180 CPU-minutes, 26.4 minutes on 8
+cores). Apart from the two model rows, every figure is the fourth run's, since no circuit changed.
+`python3 tools/readme_table.py` wrote the table from that run's build/signoff/noshold/spec/table.md.
+
+The view column says where each figure comes from.
+
+- "core extracted" rows simulate the drawn core from its capacitance-only extraction. The clock
+  generator, bias and trim DAC have no layout yet, so they stay on their schematics (with
+  junction areas and estimated wire loads).
+- "schematic" rows are block benches of the follower, bias and DAC.
+- "model" rows come from the Python model, its parameters from block runs on the extracted core
+  at the same corner.
+
+The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
+(the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
+corner. signoff/pending lists what is open: only the plan's CPU budget of model_check.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |
@@ -103,8 +126,8 @@ same GDS.
 | trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met | core extracted |
 | noise | at most 150 | 131.88 | uV | ff_hot temp=85 | met | core extracted |
 | power | at most 1 | 0.53074 | mW | tt | met | core extracted |
-| sndr_model | at least 55 |  | dB |  | not measured |  |
-| model_agreement | at most 3 |  | dB |  | not measured |  |
+| sndr_model | at least 55 | 63.513 | dB | ss_hot | met | model (core extracted parameters) |
+| model_agreement | at most 3 | 1.1991 | dB | tt | met | model against core extracted |
 | hold_edge | at most 2 | 0.81518 | ns | ss_hot | met | core extracted |
 | headroom | at least 30 | 65.917 | mV | ss_cold | met | schematic |
 | clockgen_gap | at least 0.1 | 0.14793 | ns | ff_hot | met | core extracted |
@@ -124,39 +147,71 @@ same GDS.
 
 ## Sign-off and the two commands
 
-The project needs the sign-off command `signoff` (on the machine's PATH, with ngspice 45 and the
-kit under $PDK_ROOT/ihp-sg13g2). Its last line is the verdict, and only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every
-row not met (with its figure) and every part of the specification not built yet.
+You need the sign-off command `signoff` on your PATH, with ngspice 45 and the kit under
+$PDK_ROOT/ihp-sg13g2. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row
+not met (with its figure) and every part of the specification not built yet.
 
-    make sim      # the whole circuit at typical (function, sfdr, settle, power), printing its figures
+    make sim      # the whole circuit at typical (function, sfdr, settle, power, model), printing its figures
     make check    # pytest, the layout rules, then the whole `signoff run` of signoff/nsh_core.toml
                   # and of signoff/noshold.toml; CI (.ci/run) calls this
 
-Both build what they need first (`make gds schematic`). Other targets: `make tables` (regenerates
-tables/*.csv from ngspice sweeps), `make dac` (types out ip/nsh_trimdac.sp), `make picture`,
-`make crossings` (each block's shortest bench at the crossings, outside CI), `make clean`.
+Both build what they need first (`make gds schematic`). The other targets:
+
+| target | what it does |
+|---|---|
+| `make tables` | regenerates tables/*.csv from ngspice sweeps |
+| `make dac` | types out ip/nsh_trimdac.sp |
+| `make picture` | draws doc/nsh_core_layout.png from the GDS |
+| `make plots` | draws the datasheet's curves (doc/*.png) from the last whole run, with tools/plots.py (needs matplotlib, outside CI) |
+| `make crossings` | runs each block's shortest bench at the crossings, outside CI |
+| `make clean` | removes build/ and spec/ |
+
+## The posts and scripts
+
+signoff runs each post after its bench, and each trim bench as its command, from the project's
+root with SIGNOFF_DIR (the run folder) and SIGNOFF_VDD (the corner's supply in volts) set. You run
+the tester and the table writer yourself.
+
+| command | reads | prints |
+|---|---|---|
+| `python3 -m noshold.post BENCH` (function, sfdr, settle, droop) | $SIGNOFF_DIR/BENCH.dat, the record that the deck's wrdata writes | the bench's figures |
+| `python3 -m noshold.noise` | the files that benches/noise.sp writes, the run's netlist, $SIGNOFF_TEMP | noise_uv, its parts by block and the checks of the estimate |
+| `python3 -m noshold.oxide BENCH` (oxide_sine, oxide_alt) | $SIGNOFF_DIR/BENCH.raw with every node, the run's netlist | vg_max_v, vds_margin_mv, vds_margin_macro_mv, the worst devices on stderr |
+| `python3 -m noshold.trim bench yield` (row trim_yield) | $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP | offset_before_mv, code, offset_mv, trimmed_ok |
+| `python3 -m noshold.trim bench worst` (rows offset_trimmed*) | the same and $SIGNOFF_SEED | code_1 to code_3, offset_before_mv, offset_27c_mv, offset_mv, trim_failures |
+| `python3 -m noshold.trim tester --out FILE` | the kit's models and the leaf cells | the code, written to FILE only on PASS (doc/trim-procedure.md) |
+| `python3 -m noshold.model_bench model` (row sndr_model) | $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER, $SIGNOFF_TEMP | each parameter, sndr_db, sfdr_db, HD2, HD3, HD5, cpu_min; model_parameters.json in $SIGNOFF_DIR |
+| `python3 -m noshold.model_bench model_check` (row model_agreement) | the same | each parameter, the model's and the transistors' SFDR and harmonics, sfdr_delta_db, cpu_min |
+| `python3 tools/readme_table.py [RUN]` | RUN/spec/table.md, by default build/signoff/noshold | the results table above, into README.md |
+| `python3 tools/datasheet_table.py [RUN]` | RUN/spec/values.csv | the characteristics table, every row at every corner, into doc/datasheet.md |
+| `python3 tools/plots.py [RUN]` | RUN's run folders and report.json | doc/spectrum.png, settling.png, trim.png, sfdr_frequency.png |
+
+Each figure is a line `name = number`. When a reading can't be made (a missing or garbled record,
+a hold that is not shown to be held, a record that is not the bench's), a post prints the reason
+on stderr and exits 1 with no figure, never a zero or a default. A trim bench exits 0 when its
+simulations ran, whatever its checks said (a failed trim prints trimmed_ok = 0), and 3 when a
+simulation fails.
+
+noise_uv, in uV rms differential at the outputs, adds two parts in power. The first is the output
+noise in hold (followers, bias, trim DAC and the switches' leakage tail). The second is the hold
+nodes' noise in track, which freezes at the hold edge, times the follower's gain.
+The oxide post walks the run's netlist from the macro's blocks (xcore, xclk, xbias, xdac) down to
+the kit's MOS, in the schematic core or the flat extracted one. vds_margin_mv covers nsh_core,
+whose budget bounds drain-source. vds_margin_macro_mv covers the whole macro and is printed only,
+since the clock generator's stack nodes overshoot the rails at their edges.
 
 ## Layout of the tree
 
-- ip/: the circuit, one subcircuit a file; ip/junctions.py gives junction areas and
-  ip/nsh_trimdac.py types out the DAC's netlist.
-- layout/: nsh_core.py (the drawn core), rules.py (the layout rules the project measures),
-  picture.py (the layout's PNG).
-- benches/: plain ngspice decks, one a row. tb_noshold.sp is the common bench around the macro;
-  core_sfdr.sp drives the core alone; wells.sp adds the boost wells' junctions;
-  core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the
-  schematic.
-- noshold/: the product code: the posts of the transient benches (post.py, timebase.py,
-  sinefit.py, spectrum.py, settle.py), the noise estimate (noise.py), the oxide check (oxide.py),
-  and the trim search with its ngspice backend (trim.py, ngspice.py).
-- tests/: pytest; tests/cases/ holds inputs the project wrote; tests/faults/ the planted faults.
-- signoff/: noshold.toml (cells, benches, own rows, the clock fault), noshold.limits.toml (an
-  equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the
-  layout fault), pending.
-- doc/: design-notes.md (each design failure, its cause and fix; extraction figures; CPU-minutes
-  per bench; the crossings), design_review.rst (review findings, their tests and states),
-  trim-procedure.md (the tester's procedure), nsh_core_layout.png.
-- crossings/: the corners of `make crossings` (outside CI, which runs only what is in signoff/).
-- tools/readme_table.py: writes the results table above from a run's spec/table.md.
-- tables/: gm/ID and inverter-delay tables with their generator (`make tables`).
+| folder | what it holds |
+|---|---|
+| ip/ | the circuit, one subcircuit a file, with ip/junctions.py (junction areas) and ip/nsh_trimdac.py (types out the DAC's netlist) |
+| layout/ | nsh_core.py (the drawn core), rules.py (the layout rules that the project measures), picture.py (the layout's PNG) |
+| benches/ | plain ngspice decks, one a row: tb_noshold.sp is the common bench around the macro, core_sfdr.sp drives the core alone, wells.sp adds the boost wells' junctions, core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the schematic |
+| noshold/ | the product code: the posts of the transient benches (post.py, timebase.py, sinefit.py, spectrum.py, settle.py) and their readers (waveform.py, rawfile.py), the noise estimate (noise.py), the oxide check (oxide.py), the trim search with its ngspice backend (trim.py, ngspice.py), the model (model.py) and its parameter runs and benches (model_bench.py) |
+| tests/ | pytest, with the inputs that the project wrote in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | noshold.toml (cells, benches, own rows, the clock and switch-gate faults), noshold.limits.toml (an equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the layout fault), pending |
+| doc/ | datasheet.md (the user's guide to the macro, with its curves), design-notes.md (each design failure with its cause and fix, the extraction figures, CPU-minutes per bench, the crossings, the model's attempts), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's procedure), the PNG curves and nsh_core_layout.png |
+| crossings/ | the corners of `make crossings`, outside CI, which runs only what is in signoff/ |
+| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, and plots.py, which draws the datasheet's curves |
+| tables/ | gm/ID and inverter-delay tables with their generator (`make tables`) |

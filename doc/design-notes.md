@@ -1,210 +1,256 @@
 # noshold design notes
 
-Each design failure met while building the macro, with its cause and its fix, and the decisions
-that the plan asked to record. Figures name the run that made them. The notes before "The drawn
-core" are from the schematic (ip/*.sp with junction areas and estimated wire loads); from there
-on each figure says whether it comes from the extracted core or from the schematic.
+This is the designers' record of each design failure met while building the macro, with its cause
+and its fix, and of the decisions that the plan asked to record. Each figure names the run that
+made it, so that you can repeat it. The notes before "The drawn core" come from the schematic
+(ip/*.sp with junction areas and estimated wire loads). From there on, each figure says whether
+it comes from the extracted core or from the schematic.
 
 ## Follower current source out of saturation at ss_cold (R1)
 
 - Seen: `signoff sim signoff/noshold.toml headroom --corner ss_cold` (ibias +20 %, input swept
   0.05 to 0.35 V) printed margin_mv = 24.8, under the 30 mV that R1 asks for.
 - Cause: the first-cut current source mcs was 15 fingers of 5 um x 1 um at 180 uA (2.4 uA/um,
-  gm/ID about 8 at ss, -40 C in tables/gmid_pmos.csv): VSD_sat near 0.19 V.
-- Fix: mcs doubled to 30 fingers (1.2 uA/um, gm/ID about 12), the bias diode and the DAC mirror to
-  two fingers each, so the ratio stays 15 and the follower current 150 uA. The same run then
-  printed margin_mv = 65.2 (VSG of the follower at most 519 mV). Power at tt went from 0.436 to
-  0.467 mW (`signoff sim ... power --corner tt`).
+  gm/ID about 8 at ss, -40 C in tables/gmid_pmos.csv), so VSD_sat was near 0.19 V.
+- Fix: mcs doubled to 30 fingers (1.2 uA/um, gm/ID about 12), and the bias diode and the DAC
+  mirror to two fingers each, so the ratio stays 15 and the follower current 150 uA. The same run
+  then printed margin_mv = 65.2 (VSG of the follower at most 519 mV). Power at tt went from 0.436
+  to 0.467 mW (`signoff sim ... power --corner tt`).
 
 ## Non-overlap gap short at ff_hot (R11)
 
-- Seen: `signoff sim signoff/noshold.toml clockgen --corner ff_hot` printed gap_ns = 0.096 (switch
-  gate below vin + VT to the first of phi2 rising through VT of mcb or phi2b falling through
-  vdd - abs(VT) of mct), under the 0.1 ns of R11; tt gave 0.162, ss_cold 0.290.
+- Seen: `signoff sim signoff/noshold.toml clockgen --corner ff_hot` printed gap_ns = 0.096, under
+  the 0.1 ns of R11 (tt gave 0.162, ss_cold 0.290). The gap runs from the switch gate falling
+  below vin + VT to the first of phi2 rising through VT of mcb or phi2b falling through
+  vdd - abs(VT) of mct.
 - Cause: the non-overlap chains of nsh_clockgen were three unit inverters (about 25 ps each at ff).
 - Fix: five inverters in each chain. The same bench then printed 0.217 ns (tt), 0.136 ns
-  (ff_hot) and 0.134 ns at ff, 1.32 V, -40 C (`--corner ff_hot --at temp=-40`, the R11 crossing);
-  phi1 stays high 12.2 to 12.3 ns (>= 11 ns).
+  (ff_hot) and 0.134 ns at ff, 1.32 V, -40 C (`--corner ff_hot --at temp=-40`, the R11
+  crossing). phi1 stays high 12.2 to 12.3 ns (>= 11 ns).
 
-## Boost capacitor drained at the hold edge; cb below vss (R12)
+## Boost capacitor drained at the hold edge, cb below vss (R12)
 
-- Seen: `signoff sim signoff/noshold.toml oxide_alt --corner ff_hot` (each input alternating between
-  0 and 0.40 V on successive samples) printed vg_max_v = 1.671 (limit 1.65): mn saw phi1 against
-  its source cb at -0.50 V. The waveforms (every node in oxide_alt.raw) showed ct falling from 1.14
-  to 0.53 V and cb to -0.50 V within 0.2 ns of the hold edge.
+- Seen: `signoff sim signoff/noshold.toml oxide_alt --corner ff_hot` (each input alternating
+  between 0 and 0.40 V on successive samples) printed vg_max_v = 1.671 (limit 1.65), where mn saw
+  phi1 against its source cb at -0.50 V. The waveforms (every node in oxide_alt.raw) showed ct
+  falling from 1.14 to 0.53 V and cb to -0.50 V within 0.2 ns of the hold edge.
 - Cause: phi1b, one inverter after phi1, started the gate discharge before mpp (0.3 um / 0.2 um)
   had pulled p up to ct, so mt was still on and moff discharged the boost capacitor with the gate.
-- Fix: mpp 1 um / 0.13 um (p rises in about 50 ps); phi1b made non-overlapping with phi1 in
-  nsh_clockgen (a NOR of n1 and phi1 delayed two stages: it falls before phi1 rises and rises two
-  stages after phi1 falls).
+- Fix: mpp 1 um / 0.13 um (p rises in about 50 ps), and phi1b made non-overlapping with phi1 in
+  nsh_clockgen. phi1b is now a NOR of n1 and phi1 delayed two stages, which falls before phi1
+  rises and rises two stages after phi1 falls.
 
 ## cb below vss at the start of track (R12)
 
 - Seen: with the hold edge mended, the same bench still showed cb at -0.54 V and then -0.34 V,
   now at the start of each track (vg_max_v = 1.84, then 1.62).
 - Cause: when mt connects the charged capacitor to the gate, cb floats until the gate is high
-  enough for mb; the gate's first charge comes from the floating pair, which drops below vss.
+  enough for mb. The gate's first charge comes from the floating pair, which drops below vss.
   The discharge path (phi1b) also still overlapped phi1's rise by a stage.
-- Fix: xmbp (NMOS, gate phi1, 2 um) ties cb to vin as soon as phi1 rises; phi1b falls a stage
+- Fix: xmbp (NMOS, gate phi1, 2 um) ties cb to vin as soon as phi1 rises, and phi1b falls a stage
   before phi1 rises (the NOR above). cb then dips to -0.25 V at most (ff_hot), and vg_max_v read
   1.53 V.
 
 ## Kick on a clock-generator node (R12)
 
-- Seen: after those fixes the worst gate in the same run was a4 (input of the phi1b NOR) at
-  0.27 V below vss: abs(VGD) 1.586 V on xa4's NMOS.
+- Seen: after those fixes the worst gate in the same run was a4 (input of the phi1b NOR), at
+  0.27 V below vss, with abs(VGD) 1.586 V on xa4's NMOS.
 - Cause: a4 drove the NOR's inner series PMOS, whose gate-drain capacitance sits on phi1b, from a
   unit inverter.
 - Fix: a4 on the NOR's outer PMOS and xa4 at size 4.
 
 ## Drain-source above the supply in the switch's top-plate PMOS (R12)
 
-- Seen: oxide_alt at ff_hot, supply less the largest abs(VDS): -407 mV, on mt (ct at vin + k vdd,
-  up to 1.73 V, against the discharged gate at 0 V, between the hold edge and phi2's rise).
+- Seen: oxide_alt at ff_hot read -407 mV for the supply less the largest abs(VDS), on mt (ct at
+  vin + k vdd, up to 1.73 V, against the discharged gate at 0 V, between the hold edge and phi2's
+  rise).
 - Cause: in this bootstrap topology mt alone stands between the boosted top plate and the
   discharged gate.
-- Fix: xmq, a PMOS in series with mt, gate on cb, well on ct: in hold it holds their middle node
-  at cb + abs(VT), so each sees about half. The core's margin then read -41 mV in the first full
-  run (row core_vds missed), now on mn.
+- Fix: xmq, a PMOS in series with mt, with its gate on cb and its well on ct. In hold it holds
+  their middle node at cb + abs(VT), so each sees about half. The core's margin then read -41 mV
+  in the first full run (row core_vds missed), now on mn.
 
 ## Drain-source above the supply in mn (R12, row core_vds)
 
-- Seen: first full run, oxide_alt at ff_hot: core_vds -41.2 mV. In hold p sits at ct, a full vdd
-  above cb; at the start of track the phi1 edge, through the gates of mbp, mn and mpp, lifts the
-  floating capacitor pair (only about 11 fF to ground) and p more than cb: mn saw 1.361 V.
-- Fix: xmnp, an NMOS with its gate at vdd in series with mn (as mprot is with moff): mn's drain
-  stays at or below vdd - VT. The same bench then printed vds_margin_mv = 83.7 (worst now mpp,
-  1.236 V); oxide_sine 91.4; function at ss_cold 0.381 LSB, settle at ss_cold 0.0026 mV, clockgen
-  gap at ff_hot 0.144 ns, all unchanged within their noise (`signoff sim ... --corner C`).
-- The clock generator's NOR stack nodes overshoot the rails by up to 0.19 V at their edges
-  (printed as vds_margin_macro_mv, not judged: the budget bounds drain-source in the switch).
+- Seen: in the first full run, oxide_alt at ff_hot read core_vds -41.2 mV. In hold p sits at ct, a
+  full vdd above cb. At the start of track the phi1 edge, through the gates of mbp, mn and mpp,
+  lifts the floating capacitor pair (only about 11 fF to ground) and p more than cb, so mn saw
+  1.361 V.
+- Fix: xmnp, an NMOS with its gate at vdd in series with mn (as mprot is with moff), keeps mn's
+  drain at or below vdd - VT. The same bench then printed vds_margin_mv = 83.7 (worst now mpp,
+  1.236 V) and oxide_sine 91.4. Function at ss_cold (0.381 LSB), settle at ss_cold (0.0026 mV)
+  and the clockgen gap at ff_hot (0.144 ns) were all unchanged within their noise
+  (`signoff sim ... --corner C`).
+- The clock generator's NOR stack nodes overshoot the rails by up to 0.19 V at their edges. This
+  is printed as vds_margin_macro_mv and not judged, since the budget bounds drain-source in the
+  switch.
 
-## Noise over the limit; hold capacitor decision (R2)
+## Noise over the limit and the hold capacitor decision (R2)
 
 - Seen: `signoff sim signoff/noshold.toml noise --corner tt --at temp=85` printed noise_uv = 179.2
-  (ss_hot 183.0, ff_hot 181.5; all .noise estimates on the schematic), against 150. The followers
-  gave 159 uV in hold against a budget of 107 uV: the current source mcs is as noisy as msf (noise
-  factor about 2, not the 1.5 of the plan), and the R1 widening of mcs added about 8 uV.
-- Attempts (each one run of the same bench at tt, 85 C): CH = 3 pF alone, 166.9 uV; an extra
-  1 pF at each output, 147.2 uV (2 % margin); cap_cmim 1.2 pF at each output in nsh_follower,
-  143.5 uV (4 % margin).
+  against 150 (ss_hot 183.0, ff_hot 181.5, all .noise estimates on the schematic). The followers
+  gave 159 uV in hold against a budget of 107 uV. The current source mcs is as noisy as msf
+  (noise factor about 2, not the 1.5 of the plan), and the R1 widening of mcs added about 8 uV.
+- Attempts, each one run of the same bench at tt, 85 C, read 166.9 uV with CH = 3 pF alone,
+  147.2 uV (2 % margin) with an extra 1 pF at each output, and 143.5 uV (4 % margin) with
+  cap_cmim 1.2 pF at each output in nsh_follower.
 - Fix: cap_cmim 1.5 pF at each follower output (C_L about 2.8 pF, tau about 1.17 ns at tt) and,
-  as R2 asks when the margin is under 10 %, CH raised from 2 to 3 pF: 125.9 uV at tt, 85 C (16 %
-  margin). The figures at ss_hot and ff_hot are those of the first full run (below).
+  as R2 asks when the margin is under 10 %, CH raised from 2 to 3 pF. The bench then read
+  125.9 uV at tt, 85 C (16 % margin). The figures at ss_hot and ff_hot are those of the first
+  full run (below).
 
 ## Reading window ran into the next track at ss_cold
 
-- Seen: `signoff sim signoff/noshold.toml settle --corner ss_cold`: the post refused the record,
-  "output moves 0.0513 LSB over the window (max 0.05 LSB)".
+- Seen: with `signoff sim signoff/noshold.toml settle --corner ss_cold` the post refused the
+  record, "output moves 0.0513 LSB over the window (max 0.05 LSB)".
 - Cause: at ss_cold the switch gate takes about 0.3 ns to rise to vdd/2, and xmbp (gate phi1)
-  kicks the inputs before that; the window ended 0.1 ns before the gate's mid level, inside the
-  start of the next track. (A slow start-up of the bias node vb, about 70 ns from the DC point
-  behind the sources' 2.4 pF of gate, was found on the way: the bias filter went from 39 to
-  10 kohm and the settle bench's step moved to 252 ns; neither mended the reading.)
+  kicks the inputs before that. The window ended 0.1 ns before the gate's mid level, inside the
+  start of the next track. A slow start-up of the bias node vb, about 70 ns from the DC point
+  behind the sources' 2.4 pF of gate, was found on the way. The bias filter went from 39 to
+  10 kohm and the settle bench's step moved to 252 ns, but neither mended the reading.
 - Fix: noshold/timebase.py ends a hold where a gate, rising again, passes 0.1 vdd. The same
   record then read settle_error_mv = 0.00065.
 
 ## Held outputs still settling at the end of hold at ss_hot
 
-- Seen: `signoff sim signoff/noshold.toml sfdr --corner ss_hot` (with the 1.5 pF output
-  capacitors above and 150 uA a follower): the post refused 52 of 64 holds, the output moving
-  0.05 to 0.08 LSB over the reading window. The output settled after each hold edge with a time
+- Seen: with `signoff sim signoff/noshold.toml sfdr --corner ss_hot` (with the 1.5 pF output
+  capacitors above and 150 uA a follower) the post refused 52 of 64 holds, the output moving
+  0.05 to 0.08 LSB over the reading window. After each hold edge the output settled with a time
   constant near 2 ns, from the 20 mV or so by which it lags a near-Nyquist input in track.
-- Cause: tau = C_L / gm_sf over the 1.2 ns budget at ss_hot once C_L grew to about 2.8 pF.
-- Fix: followers at 200 uA (msf 54 fingers, mcs 40 fingers: the same current densities, so VSG,
-  VSD_sat and the R1 margin stay), and the DAC unit raised to 0.83 uA (NMOS diode of 12 units) so
-  that the trim step stays near 0.55 mV. Runs after the change: sfdr at ss_hot 66.3 dB (HD3
-  -66.3 dBc), headroom at ss_cold 65.9 mV, trimdac at tt 0.548 mV a step, power at tt 0.568 mW,
-  noise at ss_hot, 85 C 130 uV (all schematic; `signoff sim ... --corner C`).
+- Cause: tau = C_L / gm_sf passed the 1.2 ns budget at ss_hot once C_L grew to about 2.8 pF.
+- Fix: followers at 200 uA (msf 54 fingers, mcs 40 fingers) at the same current densities, so
+  VSG, VSD_sat and the R1 margin stay. The DAC unit rose to 0.83 uA (NMOS diode of 12 units), so
+  that the trim step stays near 0.55 mV. The runs after the change, all on the schematic
+  (`signoff sim ... --corner C`), read as follows.
+
+| bench | corner | figure |
+|---|---|---|
+| sfdr | ss_hot | 66.3 dB (HD3 -66.3 dBc) |
+| headroom | ss_cold | 65.9 mV |
+| trimdac | tt | 0.548 mV a step |
+| power | tt | 0.568 mW |
+| noise | ss_hot, 85 C | 130 uV |
 
 ## Trim DNL at the 15 to 16 step with mismatch (R9), found at a crossing
 
 - Seen: `make crossings` (trimdac at ss, 1.08 V, 27 C with 10 fixed-seed mismatch samples) printed
-  dnl_15_16 from -0.314 to 0.002 LSB (sigma 0.107): sample 7 outside abs(DNL) <= 0.3.
-- Cause: DAC units of 0.5 um x 8 um: sigma of a unit about 1.9 %, over the 1.8 % of the budget, on
-  a systematic step error of -0.09 LSB.
+  dnl_15_16 from -0.314 to 0.002 LSB (sigma 0.107), with sample 7 outside abs(DNL) <= 0.3.
+- Cause: DAC units of 0.5 um x 8 um. The sigma of a unit, about 1.9 %, was over the 1.8 % of the
+  budget, on a systematic step error of -0.09 LSB.
 - Fix: units (and the NMOS bias diode) at L = 16 um. The same run then read -0.253 to -0.010 LSB
-  (sigma 0.075) at ss, 1.08 V, 27 C and -0.207 to 0.026 at tt (`signoff sim ... trimdac --samples 10`).
+  (sigma 0.075) at ss, 1.08 V, 27 C and -0.207 to 0.026 at tt
+  (`signoff sim ... trimdac --samples 10`).
 
 ## Offset reading from the DC point (R13)
 
 - Seen (trim benches, benches/offset.sp, seed 1 at tt): one track and one hold from the free DC
-  point read -0.155 mV, and -0.184 mV after four periods, still moving; ngspice's DC point leaves
+  point read -0.155 mV, and -0.184 mV after four periods, still moving. ngspice's DC point leaves
   the hold nodes floating at about 0.73 V (the follower's gate leakage against the off switch),
   so the first track kicks vb.
-- Fix: `.ic` on the hold nodes at the input level (without uic: it holds them only while the DC
-  point is solved). One reading then gave -0.19666 mV against -0.19628 mV after four periods.
+- Fix: `.ic` on the hold nodes at the input level, without uic, so that it holds them only while
+  the DC point is solved. One reading then gave -0.19666 mV against -0.19628 mV after four
+  periods.
 - Seen next: with `.ic`, the operating point failed at ss, 1.08 V, -40 C ("timestep too small").
-  Fix: `.option noopiter` (skip the plain Newton step); a sweep over ss, tt, ff x 1.08, 1.2,
+  Fix: `.option noopiter` (skip the plain Newton step). A sweep over ss, tt, ff x 1.08, 1.2,
   1.32 V x -40, 27, 85 C at codes 0 and 31 then converged everywhere.
 - The runs' logs carry OSDI warnings from the bias filter resistor xdut.xbias.xrf ("voltage is
-  greater than specified by vmax"); not yet looked into.
+  greater than specified by vmax"), not looked into at the time (the note on D2 below covers
+  them).
+- Trials through `noshold/ngspice.py` (runs not named) that the backend rests on. `reset` keeps
+  the sample's mismatch: a trial gave the same offset to the last digit after alterparam, reset
+  and back, and `test_session_at_tt` checks it on every run. ngspice uses a deck's first
+  `.option seed`: a deck with the header's seed=1 and then seed=1001 drew sample 1, and with
+  seed=1001 first it drew sample 1001. Output steps of 0.5 and 2 ns agreed to 0.2 uV.
 
 ## Failures met in the measurement code and the noise bench
 
-- Input read at the hold edges (function post): on the tt record of the first whole-circuit run,
+- Input read at the hold edges (function post). On the tt record of the first whole-circuit run,
   reading the input at each hold edge gave 0.3022 V differential amplitude and a delay of
   0.112 ns, because the switch kicks the input pins through the 50 ohm source at the edge (about
   2 LSB). Fix: the input's amplitude and phase come from a fit of the whole input waveform over
-  the samples' span: 0.29998 V and 0.026 ns; the held samples are still read at the edges.
+  the samples' span, which gave 0.29998 V and 0.026 ns. The held samples are still read at the
+  edges.
 - A gate glitch in the middle of a hold shortened the hold and still passed the held-window check
   (found by a planted one-line bug in a throwaway copy of noshold/timebase.py). Fix: each hold's
   end (the gate's next rise) must also follow a clk-pin rise by at most 2 ns.
 - Droop first read from 1 ns after the hold edge gave 2.18 mV at ff_hot (`signoff sim
-  signoff/noshold.toml droop --corner ff_hot`): the hold node still followed the follower's
+  signoff/noshold.toml droop --corner ff_hot`). The hold node still followed the follower's
   settling through its gate-source capacitance for a few ns, a linear effect, not leakage. Fix:
   droop is read from 8 ns after the edge, where the settling budget places it (0.032 mV in the
   second full run).
-- Noise, hold DC point: the follower's gate leakage (about 80 pA) pulled each hold node to about
+- Noise, hold DC point. The follower's gate leakage (about 80 pA) pulled each hold node to about
   0.63 V at DC, putting the followers at the wrong operating point. Fix: the deck reads that
   current with the hold nodes pinned at the input, then removes it with noiseless DC current
   sources, so the hold nodes sit within 0.3 mV of the input.
-- Noise, track part: read on hp/hn it kept growing with the upper frequency limit (the cap_cmim
+- Noise, track part. Read on hp/hn it kept growing with the upper frequency limit (the cap_cmim
   model's series resistance adds noise there). Fix: read on the capacitors' inner plate nodes,
   whose charge is what the hold keeps (79.3 against 80.1 uV at tt in the first cut).
-- Noise, device list: ngspice lists a line for each OSDI device itself with a meaningless value
-  (172 V) beside the lines of its noise sources; the post leaves that line out and checks that the
-  parts add up to the total within 1 %.
+- Noise, device list. ngspice lists a line for each OSDI device itself, with a meaningless value
+  (172 V), beside the lines of its noise sources. The post leaves that line out and checks that
+  the parts add up to the total within 1 %.
 
 ## CPU-minutes of each bench in the first full run (R13)
 
-`signoff run signoff/noshold.toml` on 2026-12-25 (8 cores, 6.5 min wall, 47.5 CPU-min by `time`,
-SIGNOFF OPEN). report.json gives seconds per check only, so each bench's figure below is the sum
-over its run folders of the span of their files' times (one ngspice thread a run, so about its CPU
-time): trim_worst 27.5 (8 runs: 4 corners x 2 samples, each 40 seeds of one track and one hold
-plus three trims), trim 8.3 (40 samples), sfdr 6.3 (4), function 1.6 (4), settle 1.4 (4), trimdac
-1.0 (14 with 10 mismatch samples), noise 0.6 (3), droop 0.4, oxide_sine 0.4, oxide_alt 0.4,
-clockgen 0.3 (4), power 0.3, headroom under 0.1; 48.4 in all, against the 150 of the plan. The
-planted fault reran the function bench at four corners in 23 s wall. The second full run, after
-the bootstrap changes, took 6.3 min wall and 46.4 CPU-min (`time`).
+From `signoff run signoff/noshold.toml` on 2026-12-25 (8 cores, 6.5 min wall, 47.5 CPU-min by
+`time`, SIGNOFF OPEN). report.json gives seconds per check only, so each bench's figure below is
+the sum over its run folders of the span of their files' times. Each run has one ngspice thread,
+so this is about its CPU time.
+
+| bench | CPU-min | runs |
+|---|---|---|
+| trim_worst | 27.5 | 8 (4 corners x 2 samples, each 40 seeds of one track and one hold plus three trims) |
+| trim | 8.3 | 40 samples |
+| sfdr | 6.3 | 4 |
+| function | 1.6 | 4 |
+| settle | 1.4 | 4 |
+| trimdac | 1.0 | 14, with 10 mismatch samples |
+| noise | 0.6 | 3 |
+| droop | 0.4 | |
+| oxide_sine | 0.4 | |
+| oxide_alt | 0.4 | |
+| clockgen | 0.3 | 4 |
+| power | 0.3 | |
+| headroom | under 0.1 | |
+| in all | 48.4 | against the 150 of the plan |
+
+The planted fault reran the function bench at four corners in 23 s wall. The second full run,
+after the bootstrap changes, took 6.3 min wall and 46.4 CPU-min (`time`).
 
 ## Switch on-resistance and boost ratio k (nsh_bootstrap budget)
 
-- Seen: `signoff sim signoff/noshold.toml bootstrap --corner C` (whole macro, inputs 0.35 and
-  0.05 V static, read halfway through a track phase): with m1 at 12 um and cboost 300 fF, Ron 72,
-  104, 68, 96 ohm and k 0.854..0.873, 0.869..0.888, 0.831..0.854, 0.872..0.891 at tt, ss_hot,
-  ff_hot, ss_cold: Ron over 100 ohm at ss_hot, k under 0.85 at ff_hot.
-- Fix (first attempt): m1 to 14 um and cboost to 350 fF (15.2 um square): Ron 60, 86, 57, 78 ohm;
-  k 0.864..0.882, 0.878..0.896, 0.842..0.864, 0.880..0.898.
-- Still missed after it: k_min 0.842 at ff_hot. k fell with the input (the top plate's
-  parasitics to ground are charged from the boost capacitor, about 0.02 over 0.3 V) and with the
-  corner (about 0.035 from ss_cold to ff_hot, of which 0.028 came from cap_cmim alone: the same ff
-  transistors with wcs passives gave 0.870..0.886 where bcs gave 0.842..0.864, `signoff sim
-  crossings/noshold.crossings.toml bootstrap --corner ff_passives_wcs`): a span of 0.056 against
-  the window's 0.05, so a larger cap_cmim only moved the miss to k_max at ss_cold.
-- Fix (second attempt): the boost capacitor made an NMOS in inversion (gate ct, channel cb,
+The bench is `signoff sim signoff/noshold.toml bootstrap --corner C` (whole macro, inputs 0.35
+and 0.05 V static, read halfway through a track phase). The table gives its figures for the
+first cut and for the two attempts below.
+
+| corner | Ron, first cut | k, first cut | Ron, first attempt | k, first attempt | Ron, second attempt | k, second attempt |
+|---|---|---|---|---|---|---|
+| tt | 72 ohm | 0.854..0.873 | 60 ohm | 0.864..0.882 | 60 ohm | 0.864..0.883 |
+| ss_hot | 104 ohm | 0.869..0.888 | 86 ohm | 0.878..0.896 | 90 ohm | 0.861..0.883 |
+| ff_hot | 68 ohm | 0.831..0.854 | 57 ohm | 0.842..0.864 | 55 ohm | 0.860..0.880 |
+| ss_cold | 96 ohm | 0.872..0.891 | 78 ohm | 0.880..0.898 | 82 ohm | 0.866..0.888 |
+
+- Seen: with m1 at 12 um and cboost 300 fF (the first cut), Ron was over 100 ohm at ss_hot and k
+  under 0.85 at ff_hot.
+- Fix, first attempt: m1 to 14 um and cboost to 350 fF (15.2 um square).
+- Still missed after it: k_min 0.842 at ff_hot. k fell with the input, about 0.02 over 0.3 V,
+  since the top plate's parasitics to ground are charged from the boost capacitor. It fell with
+  the corner too, about 0.035 from ss_cold to ff_hot, of which 0.028 came from cap_cmim alone
+  (the same ff transistors with wcs passives gave 0.870..0.886 where bcs gave 0.842..0.864,
+  `signoff sim crossings/noshold.crossings.toml bootstrap --corner ff_passives_wcs`). That is a
+  span of 0.056 against the window's 0.05, so a larger cap_cmim only moved the miss to k_max at
+  ss_cold.
+- Fix, second attempt: the boost capacitor made an NMOS in inversion (gate ct, channel cb,
   2 x 7 um x 2 um, about 320 fF), whose oxide tracks the switch's gate oxide. k then read
-  0.864..0.883 (tt), 0.861..0.883 (ss_hot), 0.860..0.880 (ff_hot), 0.866..0.888 (ss_cold), and
-  0.855..0.888 over the five crossing corners; Ron 60, 90, 55, 82 ohm (44.8 to 84.1 at the
-  crossings). oxide_alt at ff_hot: 1.497 V, core drain-source margin 73 mV.
-- On the way the DC point at ss_cold failed ("timestep too small"); `noopiter` (skip the plain
+  0.855..0.888 over the five crossing corners, and Ron 44.8 to 84.1 ohm at the crossings.
+  oxide_alt at ff_hot read 1.497 V, with a core drain-source margin of 73 mV.
+- On the way the DC point at ss_cold failed ("timestep too small"). `noopiter` (skip the plain
   Newton step, as the offset bench had found) is now in the [spice] options of every bench.
 
 ## Crossings (`make crossings`, 2026-12-25, schematic)
 
-Each block's shortest bench (bootstrap: switch and boost; headroom: follower and bias; clockgen;
-trimdac: DAC and bias) at the five corners of crossings/noshold.crossings.toml, outside CI.
-Figures read against the rows of signoff/noshold.toml:
+Each block's shortest bench ran at the five corners of crossings/noshold.crossings.toml, outside
+CI. The benches are bootstrap (switch and boost), headroom (follower and bias), clockgen, and
+trimdac (DAC and bias). Read the figures against the rows of signoff/noshold.toml.
 
 | crossing | k (min..max) | Ron ohm | headroom mV | gap ns | phi1 high ns | trim LSB mV | range mV |
 |---|---|---|---|---|---|---|---|
@@ -214,63 +260,64 @@ Figures read against the rows of signoff/noshold.toml:
 | ss MOS, bcs passives, 1.08 V, 27 C | 0.864..0.885 | 84.1 | 61.8 | 0.374 | 11.94 | 0.529 | 8.20 |
 | ff MOS, wcs passives, 1.32 V, 27 C | 0.864..0.881 | 49.2 | 396.6 | 0.136 | 12.27 | 0.539 | 8.35 |
 
-Every figure is inside its row's limit; the trim LSB rows are defined at 27 C only (R9: the step
-moves with temperature, which the 2.0 mV trimmed-offset row covers), so the -40 C and 85 C steps
-above are recorded, not judged. With 10 fixed-seed mismatch samples at the slow cold crossing
-(`signoff sim crossings/noshold.crossings.toml trimdac --corner ss_1v08_m40 --at ib=12u
---samples 10`) the 15 to 16 DNL read -0.266..-0.008 LSB and the smallest step 0.349 mV.
+Every figure is inside its row's limit. The trim LSB rows are defined at 27 C only, since the
+step moves with temperature and the 2.0 mV trimmed-offset row covers that (R9). The -40 C and
+85 C steps above are therefore recorded, not judged. With 10 fixed-seed mismatch samples at the
+slow cold crossing (`signoff sim crossings/noshold.crossings.toml trimdac --corner ss_1v08_m40
+--at ib=12u --samples 10`) the 15 to 16 DNL read -0.266..-0.008 LSB and the smallest step
+0.349 mV.
 
 ## The drawn core
 
-`layout/nsh_core.py` (`make gds`) places each device as a static copy of the kit's PCell (SG13_dev,
-one variant at a time through klayout.db) and wires the core with gdstk: in each half a row of
-switch devices between two routing channels of Metal3 tracks, reached by Metal2 stubs from the
-source, drain and gate pads, with Metal4 links between the channels; the hold capacitor below it,
-then the follower and its current source, each over its own channel, and the output capacitor at
-the bottom. The P half is the N half mirrored about the centre line. The core measures
-122.4 um x 125.1 um. `signoff run signoff/nsh_core.toml --only drc,lvs,pex` passes DRC and LVS
-(2026-12-25, final layout).
+`layout/nsh_core.py` (`make gds`) places each device as a static copy of the kit's PCell
+(SG13_dev, one variant at a time through klayout.db) and wires the core with gdstk. Each half has
+a row of switch devices between two routing channels of Metal3 tracks, reached by Metal2 stubs
+from the source, drain and gate pads, with Metal4 links between the channels. Below it lie the
+hold capacitor, then the follower and its current source, each over its own channel, and the
+output capacitor at the bottom. The P half is the N half mirrored about the centre line. The core
+measures 122.4 um x 125.1 um. `signoff run signoff/nsh_core.toml --only drc,lvs,pex` passes DRC
+and LVS (2026-12-25, final layout).
 
-Failures met on the way, each from the same run:
+Failures met on the way, each from that same run:
 
-- NBL.a at every n-well tie: the kit's ntap1 draws nBuLay, and its union with the buried layer
+- NBL.a at every n-well tie. The kit's ntap1 draws nBuLay, and its union with the buried layer
   that the DRC deck derives from a large n-well (the well shrunk by 1.5 um and grown by 0.5 um)
   left notches under 1 um. Fix: the n-well ties are drawn by hand (Activ, contacts, Metal1), with
   no nBuLay.
-- LU.a in the follower and current-source wells: a tie at one end of a 48 to 55 um device left
+- LU.a in the follower and current-source wells. A tie at one end of a 48 to 55 um device left
   its far fingers more than 20 um away. Fix: a tie strip under the whole length of each device.
 - M2.d, M3.d, M4.d at single via stacks (0.29 um landings are under 0.144 um2), and M2.b notches
   between the landings of short stubs. Fix: stack landings of 0.40 um, stubs as wide as the
   landings and at least 0.6 um long.
-- LVS: the output capacitors' bottom plates were open (their Metal5 tab to the vss strap started
+- LVS found the output capacitors' bottom plates open (their Metal5 tab to the vss strap started
   beyond the smaller plate). Fix: each tab starts inside its own plate.
 
 ## Hold feedthrough on the extracted core
 
 - Seen: the core bench (`signoff sim signoff/nsh_core.toml core --corner tt`, extracted) refused
-  52 of 64 holds: the held output moved 0.17 LSB over the reading window while the input moved
-  124 LSB. The schematic of the same bench read 78.7 dB and passed every hold.
+  52 of 64 holds, where the held output moved 0.17 LSB over the reading window while the input
+  moved 124 LSB. The schematic of the same bench read 78.7 dB and passed every hold.
 - Cause: in hold each hold node followed its own input through 4.6 fF (extracted hn to inn),
-  0.15 % of CH. About 1.5 fF of it lies inside the switch itself (the drain and source Metal1
-  strips of the kit's PCell, 7 um long on both sides of each finger: 1.46 fF in a one-device
-  extraction of `nmos w=14u ng=2`), which no wiring can avoid; the rest came from the hold stub
-  running down between the switch's two source stubs.
-- Fix: the inputs now reach the switches from the channel above and the hold node leaves below,
-  and each side has an off copy of its switch (gate at vss) from its hold node to the opposite
-  input, drawn from the same PCell beside the switch. The copy couples the other input by the
-  same amount, so the two cancel in the differential sample: extracted hn to inn 1.478 fF, hn to
-  inp 1.481 fF. The core bench then read 77.97 dB at tt on the extracted core with every hold
+  0.15 % of CH. About 1.5 fF of it lies inside the switch itself, which no wiring can avoid. These
+  are the drain and source Metal1 strips of the kit's PCell, 7 um long on both sides of each
+  finger (1.46 fF in a one-device extraction of `nmos w=14u ng=2`). The rest came from the hold
+  stub running down between the switch's two source stubs.
+- Fix: the inputs now reach the switches from the channel above and the hold node leaves below.
+  Each side has an off copy of its switch (gate at vss) from its hold node to the opposite input,
+  drawn from the same PCell beside the switch. The copy couples the other input by the same
+  amount, so the two cancel in the differential sample (extracted, hn to inn 1.478 fF and hn to
+  inp 1.481 fF). The core bench then read 77.97 dB at tt on the extracted core with every hold
   passing.
-- The same run showed that the two switch gates saw different neighbours (the shared input
-  tracks lay next to the gate track, own input on one side, the other input on the other): g
-  read 7.95 and 8.75 fF. The input tracks now lie between the vss and vdd tracks; both gates read
-  7.15 fF.
+- The same run showed that the two switch gates saw different neighbours. The shared input tracks
+  lay next to the gate track, the own input on one side and the other input on the other, and g
+  read 7.95 and 8.75 fF. The input tracks now lie between the vss and vdd tracks, and both gates
+  read 7.15 fF.
 
 ## Extracted capacitances against the layout budgets
 
 Each figure is the sum of the wiring capacitors of a net in build/extracted/nsh_core.spice
 (`signoff extract signoff/nsh_core.toml nsh_core`, capacitance only, final layout with the 1.2 pF
-output capacitors); the two halves read the same to 0.01 fF.
+output capacitors). The two halves read the same to 0.01 fF.
 
 | node | budget | extracted, a side | what sets it |
 |---|---|---|---|
@@ -281,56 +328,63 @@ output capacitors); the two halves read the same to 0.01 fF.
 | out | 30 fF | 88.4 fF | the follower's and current source's strips and the output capacitor's plate |
 | phi1, phi1b, phi2, phi2b | 30 fF | 15.1, 4.5, 8.5, 6.4 fF | lines from the centre line out to the devices, at twice the track pitch |
 
-Over budget: g, ct (wiring), cb, hp/hn and out. The budgets of hp, hn and out were the schematic's
-estimates; the extra capacitance sits inside the wide follower and current source (their gate
-fingers beside their own source and drain strips), and adds 1.7 % to CH and 3.5 % to the output
-load, equal on both sides. The rows that these budgets serve (k, sfdr, settling, noise) are
-judged on the extracted core itself.
+g, ct (wiring), cb, hp/hn and out are over budget. The budgets of hp, hn and out were the
+schematic's estimates. The extra capacitance sits inside the wide follower and current source
+(their gate fingers beside their own source and drain strips), and adds 1.7 % to CH and 3.5 % to
+the output load, equal on both sides. The rows that these budgets serve (k, sfdr, settling,
+noise) are judged on the extracted core itself.
 
-The n-well on ct (8.12 um x 4.62 um a side, 37.5 um2 and 25.5 um of edge) has, from the kit's
-n-well-to-substrate junction data (ddnwpsub in diodes.lib: 70.1 aF/um2 and 471 aF/um at zero
-bias), 14.6 fF at 0 V and 9.1 fF at 1.3 V reverse bias. Magic's extraction gives the well only
-a fixed 4.3 fF (the ct-to-vss figure above), against what the plan assumed (no view at all), and
-it gives each follower's well 34 fF. The benches add the kit's junction model on each ct
-(benches/wells.sp), so that part of it is counted twice; since the top plate moves from vdd to
+The n-well on ct (8.12 um x 4.62 um a side, 37.5 um2 and 25.5 um of edge) has 14.6 fF at 0 V and
+9.1 fF at 1.3 V reverse bias, from the kit's n-well-to-substrate junction data (ddnwpsub in
+diodes.lib, 70.1 aF/um2 and 471 aF/um at zero bias). Magic's extraction gives the well only a
+fixed 4.3 fF (the ct-to-vss figure above), against what the plan assumed (no view at all), and it
+gives each follower's well 34 fF. The benches add the kit's junction model on each ct
+(benches/wells.sp), so that part of it is counted twice. Since the top plate moves from vdd to
 vin + k vdd in track, that capacitance widens the spread of k over the input, so k is judged the
 harder way.
 
 ## Boost ratio k re-centred on the extracted core
 
 - Seen: with the estimated wire loads gone and the core extracted, k at tt read 0.879..0.899
-  (scratch bench build/lead/kcheck.sp: inputs 0.35 and 0.05 V, read at 33 ns as the bootstrap
-  bench does), and at ss_cold, with the ct wells counted, 0.873..0.904: over 0.90.
-- Attempts, each at ss_cold and at the crossing ff, 1.08 V, 85 C, wells counted: boost NMOS
-  2 x 6.7 um (13.4 um): 0.868..0.900 and 0.859..0.895; ct's tracks moved between tracks that
-  follow the input: 0.866..0.898 and 0.857..0.893; 13.5 um: 0.867..0.898 and 0.858..0.894. The
-  switch rework above put 3 fF more on g (0.860..0.890 and 0.852..0.886), so 14.3 um, then
-  14.1 um once the gates' neighbours were evened out.
-- Now (14.1 um, final layout): k 0.8673..0.8978 at ss_cold, 0.8586..0.8937 at ff, 1.08 V, 85 C,
-  0.8682..0.8954 at tt, 0.8617..0.8938 at ss_hot, 0.8665..0.8933 at ff_hot.
+  (scratch bench build/lead/kcheck.sp with inputs 0.35 and 0.05 V, read at 33 ns as the
+  bootstrap bench does). At ss_cold, with the ct wells counted, it read 0.873..0.904, over 0.90.
+- Attempts, each at ss_cold and at the crossing ff, 1.08 V, 85 C, with the wells counted:
+
+| attempt | k at ss_cold | k at ff, 1.08 V, 85 C |
+|---|---|---|
+| boost NMOS 2 x 6.7 um (13.4 um) | 0.868..0.900 | 0.859..0.895 |
+| ct's tracks moved between tracks that follow the input | 0.866..0.898 | 0.857..0.893 |
+| 13.5 um | 0.867..0.898 | 0.858..0.894 |
+| the switch rework above, 3 fF more on g | 0.860..0.890 | 0.852..0.886 |
+
+- After the switch rework the boost NMOS went to 14.3 um, then to 14.1 um once the gates'
+  neighbours were evened out.
+- Now, with 14.1 um in the final layout, k reads 0.8673..0.8978 at ss_cold, 0.8586..0.8937 at ff,
+  1.08 V, 85 C, 0.8682..0.8954 at tt, 0.8617..0.8938 at ss_hot and 0.8665..0.8933 at ff_hot.
 
 ## Operating point of the extracted core at ss_cold
 
 - Seen: from the free DC point the extracted core's operating point failed at ss_cold ("Transient
   op failed, timestep too small", gmin and source stepping both failed), where the schematic
-  converged; `rshunt`, more gmin steps and ngspice's plain Newton step did not help.
+  converged. `rshunt`, more gmin steps and ngspice's plain Newton step did not help.
 - Fix: `.ic` on the hold nodes at their inputs, as the offset bench already had, in every
   transient bench (it also gives the settled start that the sfdr record needs, below).
 
 ## Probes into the extracted core
 
 signoff rewrites a probe into an extracted cell (`xcore.xswp.g` becomes `xcore.xswp_g`) only when
-the cell's instance stands at the top of the deck, so `xdut.xcore.xswp.g` through the noshold
+the cell's instance stands at the top of the deck. So `xdut.xcore.xswp.g` through the noshold
 instance found no vector once the core was extracted (a small drawn cell in a scratch
 configuration showed it). The benches therefore instantiate noshold's four blocks at their own
 top level, wired as ip/noshold.sp wires them, and tests/test_bench_structure.py holds them to it.
+If you write a bench that probes into the core, put its blocks at the deck's top level too.
 
 ## Benches rewritten on node voltages and bench currents
 
 With the core extracted its devices are renumbered, so no bench may read a device's parameter or
-a node inside a device. Each rewritten bench was run before and after the change on the same
-schematic (leaf cells listed, the old wire estimates in place; `signoff sim signoff/noshold.toml
-BENCH --corner tt`, and headroom also at ss_cold):
+a node inside a device. Each rewritten bench ran before and after the change on the same
+schematic, with the leaf cells listed and the old wire estimates in place (`signoff sim
+signoff/noshold.toml BENCH --corner tt`, and headroom also at ss_cold).
 
 | bench, figure | before | after | how it reads now |
 |---|---|---|---|
@@ -341,22 +395,22 @@ BENCH --corner tt`, and headroom also at ss_cold):
 | noise, noise_uv (tt, 85 C) | 126.69 | 127.28 | the track part on hp and hn, integrated to a tenth of the hold node's series-resistance corner (about 114 GHz) |
 
 - Ron reads 0.2 to 0.6 % higher (ss_hot 90.00 to 90.58, ss_cold 81.93 to 82.15, ff_hot 55.06 to
-  55.30 ohm): the probe window lies later in track, where the gate has drooped 0.3 to 0.7 mV.
-  With 3.5 ns levels the follower's settling after each current step, through its gate-source
-  capacitance, read 0.6 % high at tt, so each level lasts 4.7 ns.
+  55.30 ohm), since the probe window lies later in track, where the gate has drooped 0.3 to
+  0.7 mV. With 3.5 ns levels the follower's settling after each current step, through its
+  gate-source capacitance, read 0.6 % high at tt, so each level lasts 4.7 ns.
 - Noise on hp and hn grows with the upper limit (53.1, 58.7, 62.8, 65.7 and 68.1 uV for the track
-  part to 3, 10, 30, 100 and 300 GHz): the followers' induced gate noise rises to about 100 GHz
+  part to 3, 10, 30, 100 and 300 GHz). The followers' induced gate noise rises to about 100 GHz
   and the cap_cmim's series resistance adds noise above it. The post refuses the estimate if the
   figure moves more than 3 % between a third and three times the limit (it moves 1.0 %).
 - Noise parts are sorted by the nets that each device touches, since the extracted core names
   its devices X0, X1 and so on.
-- Extracted noise bench: the hold node, pinned to read its leakage and then released with that
-  current taken out by a noiseless source, sat 2.9 mV off its input (the released operating
+- In the extracted noise bench the hold node, pinned to read its leakage and then released with
+  that current taken out by a noiseless source, sat 2.9 mV off its input (the released operating
   point lands about 1.1 pA away, a cause not found). The deck adds one correction step (the
-  offset times the measured conductance), which brings it within 0.12 mV; the schematic figure
+  offset times the measured conductance), which brings it within 0.12 mV. The schematic figure
   does not move.
 - The trim tester (`python3 -m noshold.trim tester`) stays on the schematic, so it adds the
-  core's old wire estimates from benches/core_wireloads.sp; its offsets match the earlier tree
+  core's old wire estimates from benches/core_wireloads.sp. Its offsets match the earlier tree
   to about six digits.
 
 ## Alternation of the sfdr record at ss_cold (D1)
@@ -364,11 +418,18 @@ BENCH --corner tt`, and headroom also at ss_cold):
 - Seen: the sfdr run at ss_cold (second full run, schematic) printed sfdr_db 65.92 dB, hd3_dbc
   -65.92 dBc and, with the post's new figure, fs2_dbc -72.05 dBc (bins 30 and 28 at -70.8 and
   -74.3 dBc).
-- Experiment: the same netlist run for 131 periods, records of 64 holds read from later starts
-  (schematic, ss_cold). From hold 2 (the bench's record) fs2_dbc read -72.05, from hold 10 -90.9,
-  from hold 18 -108.2, and from holds 26 to 66 -115 to -125 dBc, with HD3 at -71.2 to -71.3 dBc.
-  A steady clocked circuit puts nothing new on fs/2 as the record moves, so the cause is the
-  record's start.
+- Experiment: the same netlist ran for 131 periods (schematic, ss_cold), and records of 64 holds
+  were read from later starts (below). From holds 26 to 66, HD3 read -71.2 to -71.3 dBc. A steady
+  clocked circuit puts nothing new on fs/2 as the record moves, so the cause is the record's
+  start.
+
+| record from hold | fs2_dbc, dBc |
+|---|---|
+| 2 (the bench's record) | -72.05 |
+| 10 | -90.9 |
+| 18 | -108.2 |
+| 26 to 66 | -115 to -125 |
+
 - Cause: from the free DC point the hold nodes float at 0.66 V, so the first track pulls both
   outputs down by about 0.35 V, which pulls vb down 42 mV through the current sources' gate-drain
   capacitance. vb recovers with a time constant of about 81 ns (its filter with the sources'
@@ -376,66 +437,66 @@ BENCH --corner tt`, and headroom also at ss_cold):
   Nyquist the samples alternate in sign, so the decay shows on bins 32, 30 and 28.
 - Fix: every transient bench starts with the hold nodes at their inputs (`.ic` in
   benches/tb_noshold.sp), as the offset bench already did. On a copy of the ss_cold run it gave
-  71.25 dB and fs2_dbc -106.2 dBc; function at ss_cold 0.104 LSB against 0.377 LSB. The fourth
-  full run, core extracted, read fs2_dbc -107.9 dBc and sfdr_db 70.76 dB at ss_cold.
-- For the model: this is start-up, not a steady spur. After a long hold, the first ten or so
-  samples carry a gain error of up to 2.7e-3 at ss_cold.
+  71.25 dB and fs2_dbc -106.2 dBc, and function at ss_cold read 0.104 LSB against 0.377 LSB. The
+  fourth full run, core extracted, read fs2_dbc -107.9 dBc and sfdr_db 70.76 dB at ss_cold.
+- For the model, this is start-up, not a steady spur. If you model a record that starts after a
+  long hold, its first ten or so samples carry a gain error of up to 2.7e-3 at ss_cold.
 
 ## OSDI vmax warnings of the bias filter (D2)
 
-- Seen (schematic, before the core was drawn): headroom at ss_cold logged `n.xbias.xrf.nr1: WARNING:
-  V(i1,c) voltage is greater than specified by vmax` once; headroom at ff_hot, power at ss_cold and
-  ff_hot, and sfdr and function at ss_cold logged none.
+- Seen (schematic, before the core was drawn): headroom at ss_cold logged `n.xbias.xrf.nr1:
+  WARNING: V(i1,c) voltage is greater than specified by vmax` once. Headroom at ff_hot, power at
+  ss_cold and ff_hot, and sfdr and function at ss_cold logged none.
 - Cause: the rppd model (r3_cmc) compares the voltage of its body at terminal 1 with its bulk
   terminal (vss) against vmax, which the kit's card leaves at the model's default of 9.9e9 V. In
-  operation that voltage is V(ibias): 0.507 V at ss_cold in headroom (12 uA), 0.521 V in power at
-  ss_cold, 0.899 V at ff_hot, and it moves by at most 17 mV at the first track. Only an early
-  iterate of the operating-point search passes 9.9e9 V: with `.nodeset v(ibias)=0.52 v(vb)=0.52`
-  in a copy of the deck the warning is gone and margin_mv stays 65.9075 mV; removing `noopiter`
-  does not remove it.
-- Fix: none needed; the bias network stays far inside the model's range.
+  operation that voltage is V(ibias), 0.507 V at ss_cold in headroom (12 uA), 0.521 V in power at
+  ss_cold and 0.899 V at ff_hot, and it moves by at most 17 mV at the first track. Only an early
+  iterate of the operating-point search passes 9.9e9 V. With `.nodeset v(ibias)=0.52
+  v(vb)=0.52` in a copy of the deck the warning is gone and margin_mv stays 65.9075 mV. Removing
+  `noopiter` does not remove it.
+- Fix: none needed, since the bias network stays far inside the model's range.
 
 ## The kit's wide-metal check and LU.b
 
 layout/rules.py measures the wide-metal spacing and LU.b on the drawn GDS. Run on two-line test
 layouts and on the draft core, the kit's DRC deck found no pair between two wide lines side by
-side: its check compares a metal against its own wide part, where each wide line's own edge
-hides its neighbour (a two-line Metal2 test with 1 um lines 0.22 um apart passed the deck). The
-script also checks the wide parts against each other, and tests/test_rules.py keeps that case.
-The deck's LU.b flags an N+ area only when all of it lies beyond 20 um of a tie and counts
-uncontacted p+ as a tie; the script measures every point of N+ to contacted ties.
+side. Its check compares a metal against its own wide part, where each wide line's own edge hides
+its neighbour (a two-line Metal2 test with 1 um lines 0.22 um apart passed the deck). The script
+also checks the wide parts against each other, and tests/test_rules.py keeps that case. The
+deck's LU.b flags an N+ area only when all of it lies beyond 20 um of a tie, and it counts
+uncontacted p+ as a tie. The script measures every point of N+ to contacted ties.
 
 ## Held output still settling at ss_hot on the extracted core
 
 - Seen: the third full run (`signoff run signoff/noshold.toml`, core extracted) refused the sfdr
-  record at ss_hot: 16 of 64 holds moved 0.052 to 0.053 LSB over the reading window (at most
-  0.05 LSB). Each hold settled exponentially from the follower's tracking lag, 2.5 LSB 5 ns after
-  the edge, with a time constant of 1.47 ns (median over 15 holds of that record).
+  record at ss_hot, where 16 of 64 holds moved 0.052 to 0.053 LSB over the reading window (at
+  most 0.05 LSB). Each hold settled exponentially from the follower's tracking lag, 2.5 LSB 5 ns
+  after the edge, with a time constant of 1.47 ns (median over 15 holds of that record).
 - Cause: the extraction adds 89 fF to each output and 50 fF to each hold node (the follower's
-  own gate fingers beside its strips), which the schematic's estimates put at 6 and 5 fF; the
+  own gate fingers beside its strips), which the schematic's estimates put at 6 and 5 fF. The
   follower's time constant passed the 1.2 ns of the plan.
 - Fix: the output capacitor from 1.5 to 1.2 pF (28.3 um square). The same bench then read a
-  time constant of 1.34 ns, every hold passed and sfdr_db 72.06 dB at ss_hot; noise at 85 C
-  read 126.3 uV at ss_hot and 131.9 uV at ff_hot (`signoff sim ... --corner C`, extracted).
+  time constant of 1.34 ns, every hold passed and sfdr_db read 72.06 dB at ss_hot. Noise at
+  85 C read 126.3 uV at ss_hot and 131.9 uV at ff_hot (`signoff sim ... --corner C`, extracted).
 
 ## Failures of the third full run, mended
 
-- Noise at ss_hot: the hold node, released with its leakage taken out, sat 4.2 mV off its input
+- Noise at ss_hot. The hold node, released with its leakage taken out, sat 4.2 mV off its input
   after the single correction step (the post allows 2 mV). The deck now takes four correction
-  steps, each the remaining offset times the node's conductance; the run then read 126.3 uV.
-- Trim readings at ss_cold: every reading failed with the gate's second rise out of the run
-  (`meas tre ... out of interval`): the extracted core's heavier gate and phase lines move that
-  rise past the 28.5 ns where a reading stopped. A reading now runs to 29.5 ns; `signoff sim
-  signoff/noshold.toml trim --corner ss_cold --at temp=27 --at vdd=1.08 --samples 0` then
-  trimmed (code 16, -0.239 mV).
-- The planted clock fault no longer applied to the rewritten ip/nsh_clockgen.sp; it was made
+  steps, each the remaining offset times the node's conductance, and the run then read 126.3 uV.
+- Trim readings at ss_cold. Every reading failed with the gate's second rise out of the run
+  (`meas tre ... out of interval`), since the extracted core's heavier gate and phase lines move
+  that rise past the 28.5 ns where a reading stopped. A reading now runs to 29.5 ns, and
+  `signoff sim signoff/noshold.toml trim --corner ss_cold --at temp=27 --at vdd=1.08 --samples 0`
+  then trimmed (code 16, -0.239 mV).
+- The planted clock fault no longer applied to the rewritten ip/nsh_clockgen.sp. It was made
   again from the same two-line change.
 
 ## Crossings on the extracted core (`make crossings`, 2026-12-25)
 
 The same five crossings as before, now with the drawn core extracted and the boost wells counted
-(bootstrap and clockgen); headroom and trimdac are block benches on the follower, bias and DAC
-schematics. Read against the rows of signoff/noshold.toml:
+(bootstrap and clockgen). headroom and trimdac are block benches on the follower, bias and DAC
+schematics. Read the figures against the rows of signoff/noshold.toml.
 
 | crossing | k (min..max) | Ron ohm | headroom mV | gap ns | phi1 high ns | trim LSB mV | range mV |
 |---|---|---|---|---|---|---|---|
@@ -451,17 +512,145 @@ the re-centring aimed at. As before, the trim LSB rows are defined at 27 C only,
 
 ## CPU-minutes of each bench on the extracted core
 
-The fourth full run (`signoff run signoff/noshold.toml`, 2026-12-25, 8 cores, 16.6 min wall,
+From the fourth full run (`signoff run signoff/noshold.toml`, 2026-12-25, 8 cores, 16.6 min wall,
 124 CPU-min by `time`, SIGNOFF OPEN), counted as before from the span of each run folder's file
-times: trim_worst 70.3 (8 runs), trim 20.4 (40 samples), sfdr 15.2 (4), function 4.0 (4),
-settle 3.5 (4), droop 1.2, oxide_sine 1.0, oxide_alt 1.0, bootstrap 0.9 (4), trimdac 0.9 (14),
-clockgen 0.9 (4), noise 0.8 (3), power 0.6, headroom under 0.1; 120.7 in all, against 48.4 on
-the schematic. The extracted core's 222 devices and their wiring capacitors make each transient
-about three times slower; the trim runs dominate, each one track and one hold per reading. The
-planted clock fault reran the function bench at four corners in 64 s wall.
+times.
 
-signoff/nsh_core.toml after the last change (2026-12-25): SIGNOFF PASS in 3.2 min wall, the core
-bench 9.4 CPU-min over its three corners, core_sfdr 70.98 dB at ss_cold (extracted), the layout
-fault caught by LVS. `make rules` on the same GDS: LU.b margin 5.30 um, wide-metal margin 0.16 um
-(Metal4, the two power straps 0.4 um apart beside each other; 1.07 um on Metal1, 0.75 um on
-Metal5).
+| bench | CPU-min | runs |
+|---|---|---|
+| trim_worst | 70.3 | 8 |
+| trim | 20.4 | 40 samples |
+| sfdr | 15.2 | 4 |
+| function | 4.0 | 4 |
+| settle | 3.5 | 4 |
+| droop | 1.2 | |
+| oxide_sine | 1.0 | |
+| oxide_alt | 1.0 | |
+| bootstrap | 0.9 | 4 |
+| trimdac | 0.9 | 14 |
+| clockgen | 0.9 | 4 |
+| noise | 0.8 | 3 |
+| power | 0.6 | |
+| headroom | under 0.1 | |
+| in all | 120.7 | against 48.4 on the schematic |
+
+The extracted core's 222 devices and their wiring capacitors make each transient about three
+times slower. The trim runs dominate, each one track and one hold per reading. The planted clock
+fault reran the function bench at four corners in 64 s wall.
+
+signoff/nsh_core.toml after the last change (2026-12-25) gave SIGNOFF PASS in 3.2 min wall, with
+the core bench at 9.4 CPU-min over its three corners, core_sfdr 70.98 dB at ss_cold (extracted)
+and the layout fault caught by LVS. `make rules` on the same GDS read an LU.b margin of 5.30 um
+and a wide-metal margin of 0.16 um on Metal4, where the two power straps lie 0.4 um apart beside
+each other (1.07 um on Metal1, 0.75 um on Metal5).
+
+## The model's parameter runs
+
+The model bench (noshold/model_bench.py) runs two decks at each corner through the signoff header
+and netlist, core extracted. benches/model_switch.sp gives Ron, k and the pedestal at seven input
+levels, both sides at once. benches/model_follower.sp gives the follower's transfer at 41 levels,
+its restoring current at 17 output offsets, its small-step time constant, the share of a gate
+step that reaches the output, the share of an output kick that reaches the floating hold node,
+the output noise in hold and the hold capacitors' value. Five failures were met on the way.
+
+| seen | cause | fix |
+|---|---|---|
+| singular matrix at the copies of the hold capacitors | the copies float at DC | a noiseless 1 Gohm to ground, 0.02 % of the reactance at 1 MHz |
+| `dc` sweep of the hold node fails its first point at ss_cold (gmin and source stepping) | ngspice's DC sweep start, where an operating point at the same level converges | one operating point a level, 41 levels of 10 mV |
+| a value line read `@@val gn2Note: vhn: dc value used ...` at ss_cold | ngspice writes its notes on the error stream, merged into the output | the two streams are read apart |
+| `&before: no such variable` | a vector of one analysis is gone once the next analysis makes its plot | each analysis prints its values before the next, and the middle level's output goes into a variable |
+| the planted switch fault stopped at `Warning: singular matrix` | an intermediate step of a dynamic gmin stepping that then completed | such a warning counts only when the stepping does not complete (pytest case) |
+
+## Model against transistors at tt (row model_agreement)
+
+You can repeat each attempt with `signoff sim signoff/noshold.toml model_check --corner tt`.
+Both attempts ran on the extracted core on 2026-12-25.
+
+- Attempt 1, the plan's equations (Ron(vin), p(v), g(v), a linear follower with tau). The model
+  read 81.48 dB and the transistors 78.10 dB on the sfdr record, so sfdr_delta_db was 3.37 dB,
+  over the 3 dB limit. Taking each effect out in turn showed that the follower's static transfer
+  sets the model's HD3 (-81.5 dBc), with Ron and the pedestal under 0.4 dB each.
+- Experiment. The sfdr deck at tt ran again with the hold nodes saved (build/exp/diag_tt). The
+  differential hold node carried HD3 at -95 dBc just after the edge and -87.3 dBc in the reading
+  window, and the output -78.1 dBc. In hold the hold node moved by 0.211 times the output's own
+  change, with 2.2 uV rms left over by that fit. The follower's gate capacitance, with its well on
+  the output, couples the output's settling back into the floating hold node. What the output
+  settles from is the follower's lag at the edge (9.8 mV rms a side), and that lag carries the
+  follower's large-signal nonlinearity. Operating points with the output forced off balance gave
+  a restoring current of -3.16 mS, -17.4 mA/V2 and -21 mA/V3 about balance at tt, nearly the same
+  at every level (the slope moves 0.4 % from 0.05 to 0.35 V).
+- Attempt 2, the model as it stands. The follower now settles on its restoring current r(d), its
+  gate's fast steps reach the output by f (0.216 at tt), and in hold the output's change reaches
+  the hold node by a (0.210 at tt). The pedestal table is read at the end of a static hold, which
+  already holds a's share of the pedestal's own step, so the model takes it out at the edge. The
+  model read 76.90 dB and the transistors 78.10 dB, so sfdr_delta_db is 1.20 dB. The table below
+  takes each new effect out in turn (model only, parameters of the same run).
+
+| model at tt, 19.375 MHz | SFDR, dB | HD3, dBc |
+|---|---|---|
+| everything | 76.90 | -76.90 |
+| no hold coupling (a = 0) | 81.49 | -81.49 |
+| no feedforward (f = 0) | 73.80 | -73.80 |
+| linear restoring current | 80.90 | -80.90 |
+| attempt 1 (linear, a = f = 0) | 81.49 | -81.49 |
+
+- The fs/2 alternation (the review's D1) is left out of the model. The model is a periodic steady
+  state: each track starts from the hold before it, and that start decays by e^-30 within the
+  track. The transistors put the fs/2 bin at -120.8 dBc at tt and -107.9 dBc at ss_cold (fourth
+  full run, core extracted). A record that starts after a long hold carries a gain error of up to
+  2.7e-3 over its first ten or so samples at ss_cold, which the model does not show either.
+
+## Cost of the model benches
+
+The model bench costs 1.3 to 1.7 CPU-min a corner (switch runs 47 s, follower runs 28 s and the
+model's two records at tt), within the plan's 3: `signoff sim signoff/noshold.toml model` at each
+corner on 2026-12-25 and the fifth full run, core extracted. model_check costs 6.3 CPU-min at tt
+in a run of its own and 5.8 CPU-min in the fifth full run, over the plan's 3, since the sfdr row's
+transistor record alone takes about 4.5 CPU-min on the extracted core (295 s with other runs
+beside it). A larger largest time step was tried on that record at tt (build/exp, core
+extracted): 100 ps took 203 s and 200 ps took 162 s, and the SFDR moved by 0.2 dB while HD5 and
+the fs/2 bin rose by 3 to 15 dB (the time step's numerical floor). model_check therefore runs the
+row's own deck unchanged, and signoff/pending lists the budget as not met.
+
+## The planted switch fault
+
+tests/faults/switch_gate.patch wires the main switch's gate to phi1 in ip/nsh_bootstrap.sp and in
+layout/nsh_core.py alike, so that the core's LVS still matches, and its build is
+`make gds schematic`. On a patched copy (`signoff sim ... model`, 2026-12-25, the patched core extracted)
+the model bench read the broken switch as figures at ss_cold: Ron 56 ohm at 0.05 V and 226 ohm at
+0.35 V, and sndr_model 46.7 dB, which fails 55 dB. At tt it read 59.3 dB. signoff reruns row
+sndr_model at every corner, so the fault is caught at ss_cold: 46.74 dB there in the fifth full
+run and in CI, two of the four corners under 55 dB.
+
+## Settling figure at ff_hot is hold drift
+
+- Seen: the worst settling figure, 0.0123 mV at ff_hot (fourth and fifth full runs, core
+  extracted), is not settling. From 8 ns after the edge the output falls almost linearly, +12.3,
+  +9.1, +5.7, +2.1 and -1.5 uV at 8 to 12 ns, about 3.5 uV/ns, which is the post's printed slope
+  (3.51 uV/ns). At tt, ss_hot and ss_cold the output is within 0.4 uV of its final value by 8 ns.
+- Cause: the held output drifts at ff_hot with the off switch's leakage (row droop, 0.014 mV), and
+  the reading compares 8 ns with the window's mean about 3.6 ns later.
+- Fix: none needed, the margin is 0.012 against 0.3 mV. The datasheet's settling curve says so.
+
+## The fifth full run, with the model
+
+`signoff run signoff/noshold.toml` on 2026-12-25 after the model and the switch fault went in:
+SIGNOFF PASS, 26 of 26 rows met, both planted circuit faults caught, 26.4 minutes on 8 cores and
+180 CPU-min by `time`. The model rows read sndr_model 63.51 dB at ss_hot (the worst corner,
+64.74 dB at tt) and model_agreement 1.20 dB. The switch fault read 46.74 dB at ss_cold, two of the
+four corners under 55 dB. Every other figure is the fourth run's to the digits printed, since no
+circuit changed. The span of each bench's run folders, counted as before, with all 8 cores busy:
+
+| bench | CPU-min | runs |
+|---|---|---|
+| trim_worst | 92.6 | 8 |
+| trim | 26.3 | 40 |
+| sfdr | 21.5 | 4 |
+| function | 6.2 | 4 |
+| model_check | 5.8 | 1 |
+| model | 5.7 | 4 |
+| settle | 4.8 | 4 |
+| droop, oxide_alt, oxide_sine, bootstrap, trimdac, clockgen, noise, power, headroom | 9.0 | 33 |
+
+The spans are longer than the fourth run's (trim_worst 70.3, sfdr 15.2) for the same decks, since
+the model's runs now share the cores, so read them as wall time a run rather than pure CPU time.
