@@ -612,6 +612,23 @@ extracted): 100 ps took 203 s and 200 ps took 162 s, and the SFDR moved by 0.2 d
 the fs/2 bin rose by 3 to 15 dB (the time step's numerical floor). model_check therefore runs the
 row's own deck unchanged, and signoff/pending lists the budget as not met.
 
+Two more attempts on 2026-12-25, each on a copy of the sfdr row's deck at tt from `signoff sim
+signoff/noshold.toml sfdr --corner tt` (core extracted), one ngspice thread each, the three runs side
+by side on an otherwise idle machine:
+
+| deck | CPU time | SFDR | HD5 | fs/2 bin |
+|---|---|---|---|---|
+| the row's own (gear, reltol 1e-4) | 6.85 min | 78.10 dB | -109.4 dBc | -120.8 dBc |
+| with `.option klu` (sparse solver) | 6.74 min | 77.95 dB | -115.4 dBc | -112.7 dBc |
+| with `trtol=20` (against 7) | 5.85 min | 78.32 dB | -96.1 dBc | -115.6 dBc |
+
+The KLU solver saves 2 % on a netlist this small (154 capacitors, about 60 transistors), and a
+looser truncation tolerance saves 15 % while HD5 rises by 13 dB, the same numerical floor as the
+larger time step. The row's record has 52,500 time points (40 ps at most, 1678 ns) at some 8 ms
+each. It took 6.85 CPU-min on this machine against the 4.5 read before, and model_check would need
+it about three times faster to meet 3 CPU-min. With three attempts
+recorded the budget stays in signoff/pending as not met, with its best figure of 5.8 CPU-min.
+
 ## The planted switch fault
 
 tests/faults/switch_gate.patch wires the main switch's gate to phi1 in ip/nsh_bootstrap.sp and in
