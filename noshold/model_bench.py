@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import resource
 import subprocess
@@ -457,13 +456,6 @@ def transistor_sfdr(header: Path, netlist: Path, folder: Path, vdd: float) -> di
 
 # --- benches ------------------------------------------------------------------------------------
 
-def _env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set (run by signoff)")
-    return value
-
-
 def _print(name: str, value: float) -> None:
     if not math.isfinite(value):
         raise BenchError(f"{name} = {value}: no finite figure")
@@ -477,12 +469,8 @@ def cpu_seconds() -> float:
 
 
 def bench(kind: str) -> int:
-    header, netlist = Path(_env("SIGNOFF_HEADER")), Path(_env("SIGNOFF_NETLIST"))
-    folder = Path(_env("SIGNOFF_DIR"))
-    corner, vdd, temp = _env("SIGNOFF_CORNER"), float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_TEMP"))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
+    header, netlist, folder, vdd, temp = ngspice.signoff_inputs()
+    corner = ngspice.signoff_value("SIGNOFF_CORNER")
     folder.mkdir(parents=True, exist_ok=True)
     say(f"{kind} at {corner}, {vdd} V, {temp} C")
 
@@ -522,7 +510,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         return bench(args.kind)
-    except (BenchError, model.ModelError, ngspice.NgspiceError, OSError) as e:
+    except (BenchError, model.ModelError, ngspice.NgspiceError, ngspice.SetupError, OSError) as e:
         print(f"noshold.model_bench {args.kind}: {e}", file=sys.stderr)
         return 3
 

@@ -52,6 +52,36 @@ class NgspiceError(RuntimeError):
     """A simulation that failed or whose output can't be read: the bench exits non-zero."""
 
 
+class SetupError(RuntimeError):
+    """A missing input (environment, file, kit): nothing can be measured; exits 3."""
+
+
+def signoff_value(name: str) -> str:
+    """One of the values that signoff gives a command bench in its environment."""
+    value = os.environ.get(name)
+    if not value:
+        raise SetupError(f"{name} is not set (run by signoff)")
+    return value
+
+
+def signoff_inputs() -> tuple[Path, Path, Path, float, float]:
+    """Header, netlist, run folder, supply and temperature of a command bench's run."""
+    header = Path(signoff_value("SIGNOFF_HEADER"))
+    netlist = Path(signoff_value("SIGNOFF_NETLIST"))
+    folder = Path(signoff_value("SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SetupError(f"{path}: no such file")
+    numbers = []
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        text = signoff_value(name)
+        try:
+            numbers.append(float(text))
+        except ValueError:
+            raise SetupError(f"{name}={text!r} is not a number") from None
+    return header, netlist, folder, numbers[0], numbers[1]
+
+
 def errors(text: str) -> list[str]:
     """The lines of ngspice's output that void a reading."""
     return [line.strip()[:200] for line in text.splitlines() if _ERROR.search(line)]

@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+from .ngspice import SetupError
+
 CODE_MIN, CODE_MAX = 0, 31
 BITS = 5
 MID = (15, 16)                 # the middle of the range lies between these codes
@@ -152,27 +154,6 @@ class SimulatedPart:
 
 # --- decks, environment -------------------------------------------------------------------
 
-class SetupError(RuntimeError):
-    """A missing input (environment, file, kit): nothing can be measured; exits 3."""
-
-
-def _env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise SetupError(f"{name} is not set (run by signoff, or see --help)")
-    return value
-
-
-def _signoff_inputs():
-    header = Path(_env("SIGNOFF_HEADER"))
-    netlist = Path(_env("SIGNOFF_NETLIST"))
-    folder = Path(_env("SIGNOFF_DIR"))
-    for p in (header, netlist):
-        if not p.is_file():
-            raise SetupError(f"{p}: no such file")
-    return header, netlist, folder, float(_env("SIGNOFF_VDD")), float(_env("SIGNOFF_TEMP"))
-
-
 def _print(name: str, value) -> None:
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
@@ -184,7 +165,7 @@ def _note(text: str) -> None:
 def bench_yield() -> int:
     """Row trim_yield: this signoff sample trimmed at the run's supply and temperature."""
     from . import ngspice as ng
-    header, netlist, folder, vdd, temp = _signoff_inputs()
+    header, netlist, folder, vdd, temp = ng.signoff_inputs()
     with ng.Session(ng.deck(header, [netlist], seed=None), folder, "yield") as s:
         part = SimulatedPart(s)
         measure = part.measure_at(vdd, temp)
@@ -207,8 +188,8 @@ def bench_worst() -> int:
     """Rows offset_trimmed*: of 40 seeds drawn from this signoff sample's seed, the three with the
     largest offset before trim, trimmed at 27 C and 1.2 V, read there and at the run's corner."""
     from . import ngspice as ng
-    header, netlist, folder, vdd, temp = _signoff_inputs()
-    sample = int(_env("SIGNOFF_SEED"))
+    header, netlist, folder, vdd, temp = ng.signoff_inputs()
+    sample = int(ng.signoff_value("SIGNOFF_SEED"))
     seeds = [SEED_STRIDE * sample + i for i in range(1, WORST_SEEDS + 1)]
     cpu, readings = 0.0, 0
     before, caches = {}, {}

@@ -215,3 +215,37 @@ def test_session_at_tt(tmp_path):
                 with pytest.raises(ng.NgspiceError):
                     s.exchange(["meas tran nope when v(outp)=5 rise=1", "echo @@val nope $&nope"])
     assert vos[1001] != vos[1002], "two seeds drew the same mismatch"
+
+
+# --- a command bench's inputs from signoff -------------------------------------------------------
+
+def signoff_environment(folder: Path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (folder / name).write_text("")
+        monkeypatch.setenv(name, str(folder / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+
+
+def test_signoff_inputs_read(tmp_path, monkeypatch):
+    signoff_environment(tmp_path, monkeypatch)
+    header, netlist, folder, vdd, temp = ng.signoff_inputs()
+    assert (header.name, netlist.name, folder) == ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", tmp_path)
+    assert (vdd, temp) == (1.08, -40.0)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_NETLIST", None, "SIGNOFF_NETLIST is not set"),
+    ("SIGNOFF_HEADER", "/nonexistent/header.spice", "no such file"),
+    ("SIGNOFF_VDD", "1.08V", "not a number"),
+    ("SIGNOFF_TEMP", "", "SIGNOFF_TEMP is not set"),
+])
+def test_signoff_inputs_missing_or_garbled_fail(tmp_path, monkeypatch, name, value, message):
+    signoff_environment(tmp_path, monkeypatch)
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    with pytest.raises(ng.SetupError, match=message):
+        ng.signoff_inputs()
