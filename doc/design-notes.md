@@ -629,6 +629,10 @@ each. It took 6.85 CPU-min on this machine against the 4.5 read before, and mode
 it about three times faster to meet 3 CPU-min. With three attempts
 recorded the budget stays in signoff/pending as not met, with its best figure of 5.8 CPU-min.
 
+The CI run of the same tree on a clean clone (commit f16a129, this session's machine) read the
+bench's own `cpu_min` figure, which counts ngspice's CPU time: 2.13 to 2.33 CPU-min a corner for
+model, within the budget, and 8.60 CPU-min for model_check.
+
 ## The planted switch fault
 
 tests/faults/switch_gate.patch wires the main switch's gate to phi1 in ip/nsh_bootstrap.sp and in
@@ -671,3 +675,15 @@ circuit changed. The span of each bench's run folders, counted as before, with a
 
 The spans are longer than the fourth run's (trim_worst 70.3, sfdr 15.2) for the same decks, since
 the model's runs now share the cores, so read them as wall time a run rather than pure CPU time.
+
+## Time of CI
+
+- Seen: .ci/run on a clean clone took 32.5 minutes on the machine of the fifth full run and 50.2
+  minutes (320 CPU-min by `time`, 8 cores) on this session's, for the same tree (commit f16a129),
+  against the specification's aim of 30 minutes. The sfdr row's record alone took 6.85 CPU-min
+  here against 4.5 there.
+- Cause: the run is bound by CPU time. 320 CPU-min on 8 cores is 40 minutes at the least, and
+  trim_worst's eight runs (18 to 21 minutes each, 154 minutes of run spans) are about half of it,
+  then trim (48), sfdr (32) and model_check (8.6).
+- Fix: none yet. signoff/pending lists the aim as not met (ci_time).
+
