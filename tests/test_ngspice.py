@@ -219,19 +219,10 @@ def test_session_at_tt(tmp_path):
 
 # --- a command bench's inputs from signoff -------------------------------------------------------
 
-def signoff_environment(folder: Path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (folder / name).write_text("")
-        monkeypatch.setenv(name, str(folder / name))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+def test_signoff_inputs_read(signoff_environment, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-
-
-def test_signoff_inputs_read(tmp_path, monkeypatch):
-    signoff_environment(tmp_path, monkeypatch)
     header, netlist, folder, vdd, temp = ng.signoff_inputs()
-    assert (header.name, netlist.name, folder) == ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", tmp_path)
+    assert (header.name, netlist.name, folder) == ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", signoff_environment)
     assert (vdd, temp) == (1.08, -40.0)
 
 
@@ -241,8 +232,7 @@ def test_signoff_inputs_read(tmp_path, monkeypatch):
     ("SIGNOFF_VDD", "1.08V", "not a number"),
     ("SIGNOFF_TEMP", "", "SIGNOFF_TEMP is not set"),
 ])
-def test_signoff_inputs_missing_or_garbled_fail(tmp_path, monkeypatch, name, value, message):
-    signoff_environment(tmp_path, monkeypatch)
+def test_signoff_inputs_missing_or_garbled_fail(signoff_environment, monkeypatch, name, value, message):
     if value is None:
         monkeypatch.delenv(name)
     else:

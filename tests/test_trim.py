@@ -181,14 +181,8 @@ def test_tester_simulation_fails_writes_nothing(tmp_path, monkeypatch):
     assert not out.exists()
 
 
-def test_bench_yield_prints_failed_trim(tmp_path, monkeypatch, capsys):
+def test_bench_yield_prints_failed_trim(signoff_environment, monkeypatch, capsys):
     """A failed check prints trimmed_ok = 0 and exits 0; only a failed simulation exits non-zero."""
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(ng, "deck", lambda *a, **k: "")
     monkeypatch.setattr(ng, "Session", lambda *a, **k: FakeSession(FakePart(native_mv=9.0)))
     assert trim.main(["bench", "yield"]) == 0
