@@ -111,7 +111,8 @@ The view column says where each figure comes from.
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
 (the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
 corner. signoff/pending lists what is open: the plan's CPU budget of model_check, and the
-specification's aim of 30 minutes for CI, which took 50.2 minutes in its last run.
+specification's aim of 30 minutes for CI, which took 50.2 minutes on a clean clone of f16a129
+and 46.0 minutes of 47d8a9e.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |

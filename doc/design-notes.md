@@ -681,7 +681,8 @@ the model's runs now share the cores, so read them as wall time a run rather tha
 - Seen: .ci/run on a clean clone took 32.5 minutes on the machine of the fifth full run and 50.2
   minutes (320 CPU-min by `time`, 8 cores) on this session's, for the same tree (commit f16a129),
   against the specification's aim of 30 minutes. The sfdr row's record alone took 6.85 CPU-min
-  here against 4.5 there.
+  here against 4.5 there. The CI run of commit 47d8a9e on the same machine took 46.0 minutes and
+  299 CPU-min, with the same figures, model 1.98 to 2.55 CPU-min a corner and model_check 7.65.
 - Cause: the run is bound by CPU time. 320 CPU-min on 8 cores is 40 minutes at the least, and
   trim_worst's eight runs (18 to 21 minutes each, 154 minutes of run spans) are about half of it,
   then trim (48), sfdr (32) and model_check (8.6).
