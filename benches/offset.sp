@@ -2,9 +2,10 @@
 
 * A deck body, not a whole deck. noshold/ngspice.py writes its own .option seed line (a derived
 * mismatch seed), then $SIGNOFF_HEADER (models, corner, mismatch) and $SIGNOFF_NETLIST (the leaf
-* cells) before it, and drives one ngspice process a mismatch sample. Each reading is alterparam
-* of code, vid and vdd, reset, option temp, then one track and one hold from the DC point in hold
-* (read_commands in noshold/ngspice.py).
+* cells) before it, and drives one ngspice process a mismatch sample. A reading is one track and
+* one hold. The first of a record starts from the DC point in hold, and each next one is the
+* next clock period, with the trim pins and the input step sources set at the start of its track
+* (start_commands and next_commands in noshold/ngspice.py).
 .include benches/tb_noshold.sp
 
 * DC input, no sine
@@ -14,13 +15,19 @@
 
 * starting point
 * The DC point is the hold state with each hold capacitor at its input, the .ic of tb_noshold.sp,
-* so that one track and one hold read what four periods read. From the free DC point the reading
-* still moves after four periods.
+* so that a record's first track and hold read nearly what later periods read. From the free DC
+* point the reading still moves after four periods.
 
 * saved nodes
 * Only the nodes that the reading uses, the outputs, both switch gates (the time base) and the
 * supply. noshold/ngspice.py writes that .save line after this body, since the gates' names depend
 * on the netlist (xcore.xswp.g in the schematic, xcore.xswp_g in the flat extracted core).
+
+* time steps
+* ngspice's charge tolerance is 1e-14 C by default. At 3e-14 C each reading lies as close to
+* one made with ten times tighter tolerances as at the default (within 1.7 uV on five seeds at
+* tt), with a quarter fewer time steps.
+.option chgtol=3e-14
 
 * operating point
 * Plain Newton does not converge on this circuit from ngspice's start, and with the hold nodes set

@@ -13,13 +13,25 @@ ROOT = Path(__file__).resolve().parents[1]
 LEAF_CELLS = ("nsh_bootstrap", "nsh_follower", "nsh_clockgen", "nsh_trimdac", "nsh_bias")
 OFFSET_BODY = "benches/offset.sp"
 
-# one reading of benches/offset.sp: the bench's clock source falls at 2 ns (track), the switch
-# gates fall about 12.9 ns later (the hold edge, near 14.9 ns at tt) and rise again at the next
-# track, near 27.7 ns; the window is the last 2 ns of the hold, GUARD before that rise
-TSTOP = 29.5e-9           # s: past the gates' second rise at ss_cold, core extracted
-TSTEP = 0.5e-9            # s: output step only, ngspice takes its own steps
+# one reading of benches/offset.sp is one track and one hold. The first of a record starts from the
+# DC point in hold: the bench's clock source falls at 2 ns (track), the switch gates fall about
+# 12.9 ns later (the hold edge, near 14.9 ns at tt) and rise again at the next track, near 27.7 ns.
+# Each later reading of the record is the next clock period at its own code and input. The run
+# pauses where the gate rises, which ends the hold, and the window is the last 2 ns of that hold,
+# GUARD before the rise.
+TPER = 25e-9              # s: the bench's clock period
+TSTEP = 2e-9              # s: output step only, ngspice takes its own steps
+PERIODS = 64              # readings in one record before it starts again from the DC point
+RECORD = (PERIODS + 2) * TPER   # s: the transient's end, never reached by a whole record
+PAUSE = 20e-9             # s: after the last pause, the gate's next rise ends the next hold
 WINDOW = 2.0e-9
 GUARD = 0.2e-9
+EDGE = 100e-12            # s: rise and fall of a trim pin or input step between readings
+
+# the bench's sources that a reading sets between periods: trim4..trim0 of tb_noshold.sp, and the
+# differential step in series with each input
+TRIM_SOURCES = ("vt4", "vt3", "vt2", "vt1", "vt0")
+STEP_SOURCES = ("vsp", "vsn")
 
 # switch gates of instance xcore in each view of nsh_core: the schematic with its instances xswp
 # and xswn, or the flat extracted core with xswp.g written xswp_g
@@ -30,7 +42,7 @@ GATES = {
 CORE = "nsh_core"
 
 # each reading's time base, measured, not nominal
-HOLD_EDGE = (12e-9, 18e-9)     # s: the hold edge lies here (nominal 14.5 ns + clock path)
+HOLD_EDGE = (12e-9, 18e-9)     # s: the first period's hold edge lies here (nominal 14.5 ns + clock path)
 MIN_HOLD = 10e-9               # s: the gate stays low at least this long after the hold edge
 MAX_SKEW = 0.2e-9              # s: the two gates fall together
 GATE_OFF = 0.1                 # V: both gates below this over the whole window (switches off)
@@ -242,6 +254,15 @@ def deck(header: Path, netlist: list[Path], seed: int | None, body: str = OFFSET
         cells += Path(p).read_text().splitlines()
     rest, view = body_lines(cells, body, extra)
     gate_p, gate_n = GATES[view]
+
+    # the sources that a reading sets between periods
+    defined = {tok[0] for tok in (line.lower().split() for line in _without(rest, set(subcircuits(rest))))
+               if tok}
+    missing = [name for name in TRIM_SOURCES + STEP_SOURCES if name not in defined]
+    if missing:
+        raise NgspiceError(f"{body}: the deck defines no source {', '.join(missing)} "
+                           "(benches/tb_noshold.sp)")
+
     lines += rest
     lines.append(f".save v(outp) v(outn) {gate_p} {gate_n} v(vdd)")
     lines.append(".end")
@@ -271,23 +292,36 @@ class Reading:
     """One reading: held outputs over the window, and its time base."""
     vos: float        # V: mean of outp - outn over the window
     vcm: float        # V: mean of (outp + outn)/2 over the window
-    hold_edge: float  # s: switch gate p falls through vdd/2
+    hold_edge: float  # s: switch gate p falls through vdd/2, from the record's start
     hold_end: float   # s: its next rise through vdd/2
     cpu: float        # s: ngspice's CPU time for this reading
 
 
-def read_commands(code: int, vid: float, vdd: float, temp: float, gates: tuple[str, str]) -> list[str]:
-    """One reading's commands: reset parses the deck again with the new parameters and keeps the
-    sample's mismatch, but restores the deck's .temp, so option temp comes after it."""
+@dataclass
+class Record:
+    """The transient that a session runs at one supply and temperature."""
+    vdd: float
+    temp: float
+    vid: float             # V: the differential input that the deck's sources hold
+    code: int              # the code on the trim pins now
+    step: float            # V: the differential step now on the input step sources
+    periods: int = 0       # readings made so far
+    now: float = 0.0       # s: where the run is paused
+
+
+def bits(code: int, vdd: float) -> list[float]:
+    """Voltages of trim4..trim0 for a code."""
+    return [vdd * ((code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+
+
+def measure_commands(gates: tuple[str, str], vdd: float) -> list[str]:
+    """Read the hold that ended where the run paused: its edges, the window and the supply."""
     gate_p, gate_n = gates
     half = vdd / 2
     return [
-        f"alterparam code={code}", f"alterparam vid={vid!r}", f"alterparam vdd={vdd!r}", "reset",
-        f"option temp={temp!r}",
-        f"tran {TSTEP!r} {TSTOP!r}",
-        f"meas tran tfp when {gate_p}={half!r} fall=1",
-        f"meas tran tfn when {gate_n}={half!r} fall=1",
-        f"meas tran tre when {gate_p}={half!r} rise=2",
+        f"meas tran tfp when {gate_p}={half!r} fall=last",
+        f"meas tran tfn when {gate_n}={half!r} fall=last",
+        f"meas tran tre when {gate_p}={half!r} rise=last",
         f"let tw1 = tre - {WINDOW + GUARD!r}",
         f"let tw2 = tre - {GUARD!r}",
         "let vd = v(outp) - v(outn)",
@@ -297,22 +331,62 @@ def read_commands(code: int, vid: float, vdd: float, temp: float, gates: tuple[s
         "meas tran vpp pp vd from=$&tw1 to=$&tw2",
         f"meas tran gpmax max {gate_p} from=$&tw1 to=$&tw2",
         f"meas tran gnmax max {gate_n} from=$&tw1 to=$&tw2",
-        "meas tran vddsim find v(vdd) at=1e-9",
-    ] + [f"echo @@val {n} $&{n}" for n in VALUES] + ["destroy all"]
+        "meas tran vddsim find v(vdd) at=$&tw2",
+        "let now = time[length(time) - 1]",
+    ] + [f"echo @@val {n} $&{n}" for n in VALUES]
 
 
-VALUES = ("tfp", "tfn", "tre", "vos", "vcm", "vpp", "gpmax", "gnmax", "vddsim")
+VALUES = ("tfp", "tfn", "tre", "vos", "vcm", "vpp", "gpmax", "gnmax", "vddsim", "now")
 
 
-def check_reading(v: dict[str, float], vdd: float) -> None:
-    """The reading's time base and window, from the simulated gates (never nominal times)."""
-    if not HOLD_EDGE[0] <= v["tfp"] <= HOLD_EDGE[1]:
+def start_commands(code: int, vid: float, vdd: float, temp: float, gates: tuple[str, str],
+                   reset: bool = True) -> list[str]:
+    """Start a record at this code, input, supply and temperature, and run its first period.
+    reset parses the deck again with the new parameters and keeps the sample's mismatch, but
+    restores the deck's .temp, so option temp comes after it. A deck just loaded with these
+    parameters needs no reset."""
+    parameters = [f"alterparam code={code}", f"alterparam vid={vid!r}", f"alterparam vdd={vdd!r}", "reset"]
+    return ["destroy all", "delete all"] + (parameters if reset else []) + [
+        f"option temp={temp!r}",
+        f"stop when time > {PAUSE!r} when {gates[0]} > {vdd / 2!r}",
+        f"tran {TSTEP!r} {RECORD!r}",
+    ] + measure_commands(gates, vdd)
+
+
+def next_commands(record: Record, code: int, vid: float, gates: tuple[str, str]) -> list[str]:
+    """Run the record's next period at this code and input. The trim pins and the input step
+    change with 100 ps edges from where the run paused, at the start of the track."""
+    commands = []
+    now = f"{record.now:.12g}"
+    for name, old, new in zip(TRIM_SOURCES, bits(record.code, record.vdd), bits(code, record.vdd)):
+        if old != new:
+            commands.append(f"alter @{name}[pulse] = [ {old!r} {new!r} {now} {EDGE!r} {EDGE!r} 1 2 ]")
+    step = vid - record.vid
+    if step != record.step:
+        for name, sign in zip(STEP_SOURCES, (0.5, -0.5)):
+            commands.append(f"alter @{name}[pulse] = [ {sign * record.step!r} {sign * step!r} {now} "
+                            f"{EDGE!r} {EDGE!r} 1 2 ]")
+    return commands + [
+        "delete all",
+        f"stop when time > {record.now + PAUSE!r} when {gates[0]} > {record.vdd / 2!r}",
+        "resume",
+    ] + measure_commands(gates, record.vdd)
+
+
+def check_reading(v: dict[str, float], vdd: float, period: int = 0) -> None:
+    """The reading's time base and window, from the simulated gates (never nominal times), for
+    the record's period 0, 1, ..."""
+    start = period * TPER
+    if not HOLD_EDGE[0] <= v["tfp"] - start <= HOLD_EDGE[1]:
         raise NgspiceError(f"hold edge at {v['tfp'] * 1e9:.3f} ns, outside "
-                           f"{HOLD_EDGE[0] * 1e9:g}..{HOLD_EDGE[1] * 1e9:g} ns")
+                           f"{(HOLD_EDGE[0] + start) * 1e9:g}..{(HOLD_EDGE[1] + start) * 1e9:g} ns")
     if abs(v["tfn"] - v["tfp"]) > MAX_SKEW:
         raise NgspiceError(f"gates fall {abs(v['tfn'] - v['tfp']) * 1e9:.3f} ns apart")
     if v["tre"] - v["tfp"] < MIN_HOLD:
         raise NgspiceError(f"hold of {(v['tre'] - v['tfp']) * 1e9:.3f} ns, under {MIN_HOLD * 1e9:g} ns")
+    if not v["tre"] <= v["now"] < v["tre"] + TPER / 2:
+        raise NgspiceError(f"run paused at {v['now'] * 1e9:.3f} ns, not at the hold's end "
+                           f"({v['tre'] * 1e9:.3f} ns)")
     if max(v["gpmax"], v["gnmax"]) > GATE_OFF:
         raise NgspiceError(f"a switch gate reaches {max(v['gpmax'], v['gnmax']):.3f} V in the window")
     if v["vpp"] > FLAT:
@@ -322,23 +396,34 @@ def check_reading(v: dict[str, float], vdd: float) -> None:
 
 
 class Session:
-    """One ngspice process, one mismatch sample, loaded once and driven through a pipe
-    (`ngspice -p`)."""
+    """One ngspice process, one mismatch sample, driven through a pipe (`ngspice -p`). The deck
+    is loaded at the first reading, with that reading's code, input and supply as its last
+    parameters, so that the first record needs no reset."""
 
     def __init__(self, deck: Deck, folder: Path, name: str = "offset"):
-        self.folder = Path(folder)
+        if not deck.text.endswith("\n.end\n"):
+            raise NgspiceError("a deck must end with its .end line")
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.gates = deck.gates
+        self.text = deck.text
         self.deck = self.folder / f"{name}.sp"
-        self.deck.write_text(deck.text)
         self.log = open(self.folder / f"{name}.log", "w")
         self._tag = 0
         self.readings = 0
+        self.loaded = False
+        self.record: Record | None = None
         self.proc = subprocess.Popen(
-            ["ngspice", "-p", str(self.deck)], cwd=self.folder, env=spice_environment(self.folder),
+            ["ngspice", "-p"], cwd=self.folder, env=spice_environment(self.folder),
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.exchange(["set noaskquit"])
-        self.load_cpu = self.cpu_seconds()
+
+    def load(self, code: int, vid: float, vdd: float) -> None:
+        """Write the deck with these parameters last and load it."""
+        body = self.text[:-len(".end\n")]
+        self.deck.write_text(f"{body}.param code={code} vid={vid!r} vdd={vdd!r}\n.end\n")
+        self.exchange([f"source {self.deck}"])
+        self.loaded = True
 
     def exchange(self, commands: list[str]) -> str:
         """Send commands, return ngspice's output up to a marker; errors raise."""
@@ -375,17 +460,33 @@ class Session:
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def reading(self, code: int, vid: float, vdd: float, temp: float) -> Reading:
-        """One track and one hold from the DC point in hold at this code, input, supply and
-        temperature; the temperature ngspice reports and the supply it simulated are checked."""
+        """One track and one hold at this code, input, supply and temperature: the next period
+        of the running record, or the first of a new one from the DC point in hold when the
+        supply or the temperature changes. The temperature that ngspice reports and the supply
+        that it simulated are checked."""
         if not (isinstance(code, int) and 0 <= code <= 31):
             raise ValueError(f"code {code!r}: must be an integer 0..31")
         before = self.cpu_seconds()
-        text = self.exchange(read_commands(code, vid, vdd, temp, self.gates))
-        temps = [float(t) for t in _TEMP.findall(text)]
-        if not temps or any(abs(t - temp) > TEMP_TOL for t in temps):
-            raise NgspiceError(f"ngspice simulated at {temps} C, asked {temp} C")
+        record = self.record
+        if record is None or (record.vdd, record.temp) != (vdd, temp) or record.periods >= PERIODS:
+            record = Record(vdd, temp, vid, code, 0.0)
+            self.record = None
+            reset = self.loaded
+            if not self.loaded:
+                self.load(code, vid, vdd)
+            text = self.exchange(start_commands(code, vid, vdd, temp, self.gates, reset))
+            temps = [float(t) for t in _TEMP.findall(text)]
+            if not temps or any(abs(t - temp) > TEMP_TOL for t in temps):
+                raise NgspiceError(f"ngspice simulated at {temps} C, asked {temp} C")
+        else:
+            self.record = None
+            text = self.exchange(next_commands(record, code, vid, self.gates))
+            record.code, record.step = code, vid - record.vid
         v = parse_values(text, VALUES)
-        check_reading(v, vdd)
+        check_reading(v, vdd, record.periods)
+        record.periods += 1
+        record.now = v["now"]
+        self.record = record
         self.readings += 1
         return Reading(v["vos"], v["vcm"], v["tfp"], v["tre"], self.cpu_seconds() - before)
 
@@ -408,12 +509,17 @@ class Session:
     def __enter__(self):
         return self
 
+    def kill(self) -> None:
+        """End ngspice at once, after a failure."""
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+        self.log.close()
+
     def __exit__(self, *exc):
         if self.proc.poll() is None:
             if exc[0] is None:
                 self.close()
             else:
-                self.proc.kill()
-                self.proc.wait()
-                self.log.close()
+                self.kill()
         return False

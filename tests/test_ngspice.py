@@ -21,19 +21,20 @@ def test_good_reading_parses():
     text = reading_text()
     assert ng.errors(text) == []
     v = ng.parse_values(text, ng.VALUES)
-    assert v["vos"] == pytest.approx(0.00321251)
-    assert v["vcm"] == pytest.approx(0.671565)
-    assert v["tfp"] == pytest.approx(1.50579e-08)
+    assert v["vos"] == pytest.approx(0.0036074)
+    assert v["vcm"] == pytest.approx(0.671656)
+    assert v["tfp"] == pytest.approx(1.5393e-08)
+    assert v["now"] == pytest.approx(2.86591e-08)
     ng.check_reading(v, 1.08)
 
 
 @pytest.mark.parametrize("old,new", [
-    ("@@val vos 0.00321251\n", ""),                              # missing
-    ("@@val vcm 0.671565\n", "@@val vcm\n"),                     # no value ($&vcm undefined)
-    ("@@val vos 0.00321251", "@@val vos 0.0032x251"),            # garbled number
-    ("@@val vos 0.00321251", "@@val vos nan"),                   # not finite
-    ("@@val vos 0.00321251", "@@val vos 0.00321251 V"),          # extra word
-    ("@@val tre 2.80805E-08\n", "@@val tre 2.80805E-08\n@@val tre 2.9E-08\n"),   # printed twice
+    ("@@val vos 0.0036074\n", ""),                              # missing
+    ("@@val vcm 0.671656\n", "@@val vcm\n"),                     # no value ($&vcm undefined)
+    ("@@val vos 0.0036074", "@@val vos 0.0036x074"),            # garbled number
+    ("@@val vos 0.0036074", "@@val vos nan"),                   # not finite
+    ("@@val vos 0.0036074", "@@val vos 0.0036074 V"),          # extra word
+    ("@@val tre 2.85897E-08\n", "@@val tre 2.85897E-08\n@@val tre 2.9E-08\n"),   # printed twice
 ], ids=["missing", "empty", "garbled", "nan", "extra", "twice"])
 def test_bad_values_fail(old, new):
     text = reading_text()
@@ -66,17 +67,63 @@ def test_ladder_notes_are_not_errors():
 
 @pytest.mark.parametrize("name,value,words", [
     ("tfp", 2.5e-9, "hold edge"),            # an edge at the start of track: wrong polarity
-    ("tfn", 1.55e-08, "apart"),              # gates 0.45 ns apart
+    ("tfn", 1.585e-08, "apart"),             # gates 0.46 ns apart
     ("tre", 2.0e-08, "hold of"),             # next rise too soon
     ("gpmax", 0.3, "gate reaches"),          # the switch is not off in the window
     ("vpp", 1e-4, "not held"),               # the output moves in the window
     ("vddsim", 1.2, "supply"),               # alterparam vdd did not act
+    ("now", 4.5e-08, "paused"),              # the run went on past the hold's end
 ])
 def test_reading_checks(name, value, words):
     v = ng.parse_values(reading_text(), ng.VALUES)
     v[name] = value
     with pytest.raises(ng.NgspiceError, match=words):
         ng.check_reading(v, 1.08)
+
+
+def test_later_period_is_timed_from_its_own_start():
+    """A reading of the record's period k has its hold edge k clock periods later."""
+    v = ng.parse_values(reading_text(), ng.VALUES)
+    shifted = {**v, **{name: v[name] + 3 * ng.TPER for name in ("tfp", "tfn", "tre", "now")}}
+    ng.check_reading(shifted, 1.08, period=3)
+    for period in (0, 2, 4):
+        with pytest.raises(ng.NgspiceError, match="hold edge"):
+            ng.check_reading(shifted, 1.08, period=period)
+
+
+def test_next_period_sets_only_what_changes():
+    record = ng.Record(1.2, 27.0, 0.0, 16, 0.0, periods=2, now=52.96e-9)
+    gates = ("v(g1)", "v(g2)")
+    commands = ng.next_commands(record, 15, 0.0, gates)
+    alters = [c for c in commands if c.startswith("alter")]
+    # 16 = 10000 to 15 = 01111: every pin, from the old level to the new one at the pause
+    assert alters[0] == "alter @vt4[pulse] = [ 1.2 0.0 5.296e-08 1e-10 1e-10 1 2 ]"
+    assert [a.split()[1] for a in alters] == [f"@{n}[pulse]" for n in ng.TRIM_SOURCES]
+    assert "stop when time > 7.296e-08 when v(g1) > 0.6" in commands
+    assert commands.index("resume") > commands.index("delete all")
+
+    # one pin and the input step
+    record.code = 15
+    alters = [c for c in ng.next_commands(record, 14, 4e-3, gates) if c.startswith("alter")]
+    assert alters == ["alter @vt0[pulse] = [ 1.2 0.0 5.296e-08 1e-10 1e-10 1 2 ]",
+                      "alter @vsp[pulse] = [ 0.0 0.002 5.296e-08 1e-10 1e-10 1 2 ]",
+                      "alter @vsn[pulse] = [ -0.0 -0.002 5.296e-08 1e-10 1e-10 1 2 ]"]
+
+    # back from a step
+    record.code, record.step = 14, 4e-3
+    alters = [c for c in ng.next_commands(record, 14, 0.0, gates) if c.startswith("alter")]
+    assert alters == ["alter @vsp[pulse] = [ 0.002 0.0 5.296e-08 1e-10 1e-10 1 2 ]",
+                      "alter @vsn[pulse] = [ -0.002 -0.0 5.296e-08 1e-10 1e-10 1 2 ]"]
+
+
+def test_deck_without_the_sources_fails(tmp_path):
+    header, cells, body = tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "body.sp"
+    header.write_text("")
+    cells.write_text("")
+    body.write_text("".join(line for line in (ng.ROOT / "benches/tb_noshold.sp").read_text().splitlines(True)
+                            if not line.startswith("vt2 ")))
+    with pytest.raises(ng.NgspiceError, match="vt2"):
+        ng.deck(header, [cells], seed=None, body=str(body))
 
 
 def test_deck_puts_the_seed_first(tmp_path):
@@ -145,7 +192,10 @@ def test_gates_of_a_flat_netlist(tmp_path):
         "the body's own nsh_core was kept beside the netlist's"
     assert any(line.lower().startswith("xcore ") for line in body), "the bench's core instance is gone"
     assert ".save v(outp) v(outn) v(xcore.xswp_g) v(xcore.xswn_g) v(vdd)" in body
-    assert all("xswp.g" not in c for c in ng.read_commands(16, 0.0, 1.2, 27.0, d.gates))
+    record = ng.Record(1.2, 27.0, 0.0, 16, 0.0, periods=1, now=28e-9)
+    for commands in (ng.start_commands(16, 0.0, 1.2, 27.0, d.gates),
+                     ng.next_commands(record, 15, 0.0, d.gates)):
+        assert all("xswp.g" not in c for c in commands)
 
 
 def test_paths_into_a_flat_core_are_flattened(tmp_path):
@@ -193,10 +243,11 @@ def _have_kit():
 
 
 def test_session_at_tt(tmp_path):
-    """Two seeds differ; a reading repeats exactly after other readings in the same process
-    (alterparam and reset keep the sample's mismatch); the trim code moves the offset down; a
-    failed measure fails. About 10 s of CPU. The kit and ngspice must be there: this fails, not
-    skips, without them."""
+    """Two seeds differ; the trim code moves the offset down; a record's later period at the
+    same code reads what its first read, within 2 uV; a new record after a change of supply
+    repeats the first reading exactly (reset keeps the sample's mismatch); a failed measure
+    fails. About 20 s of CPU. The kit and ngspice must be there: this fails, not skips, without
+    them."""
     assert _have_kit(), "ngspice or the kit ($PDK_ROOT/ihp-sg13g2) is missing"
     vos = {}
     for seed in (1001, 1002):
@@ -205,13 +256,17 @@ def test_session_at_tt(tmp_path):
             first = s.reading(16, 0.0, 1.2, 27.0)
             low = s.reading(0, 0.0, 1.2, 27.0)
             again = s.reading(16, 0.0, 1.2, 27.0)
-            assert again.vos == first.vos and again.vcm == first.vcm
+            assert low.hold_edge - first.hold_edge == pytest.approx(ng.TPER, abs=1e-11)
+            assert abs(again.vos - first.vos) < 2e-6
             assert low.vos > first.vos + 5e-3
             assert trim.CM_WINDOW[0] < first.vcm < trim.CM_WINDOW[1]
             assert 14e-9 < first.hold_edge < 16e-9
             assert 0 < first.cpu < 10
             vos[seed] = first.vos
             if seed == 1002:
+                other = s.reading(16, 0.0, 1.08, 27.0)
+                assert other.hold_edge < 16e-9 and other.vos != first.vos
+                assert s.reading(16, 0.0, 1.2, 27.0).vos == first.vos
                 with pytest.raises(ng.NgspiceError):
                     s.exchange(["meas tran nope when v(outp)=5 rise=1", "echo @@val nope $&nope"])
     assert vos[1001] != vos[1002], "two seeds drew the same mismatch"
