@@ -192,49 +192,68 @@ def bench_worst() -> int:
     sample = int(ng.signoff_value("SIGNOFF_SEED"))
     seeds = [SEED_STRIDE * sample + i for i in range(1, WORST_SEEDS + 1)]
     cpu, readings = 0.0, 0
-    before, caches = {}, {}
+    before_out: dict[int, float] = {}
+    parts: dict[int, SimulatedPart] = {}
 
-    # offset before trim of every seed
-    for seed in seeds:
-        with ng.Session(ng.deck(header, [netlist], seed=seed), folder / f"seed{seed}", "offset") as s:
-            part = SimulatedPart(s)
-            before[seed] = offset_before(part.measure_at(TRIM_VDD, TRIM_TEMP))
-            caches[seed] = part.cache
-            cpu += s.cpu_seconds()
-            readings += s.readings
+    def ranked() -> list[int]:
+        return sorted(before_out, key=lambda seed: (-abs(before_out[seed]), seed))
 
-    # the three largest offsets, trimmed
-    if len({round(v, 6) for v in before.values()}) < len(seeds) // 2:
-        raise ng.NgspiceError("offsets before trim nearly all equal: the seeds draw no mismatch")
-    worst = sorted(seeds, key=lambda s: (-abs(before[s]), s))[:WORST_TRIMMED]
-    after_27, after_corner, failures = [], [], 0
-    for rank, seed in enumerate(worst, 1):
-        with ng.Session(ng.deck(header, [netlist], seed=seed), folder / f"seed{seed}", "trim") as s:
-            part = SimulatedPart(s, caches[seed])
-            result = trim(part.measure_at(TRIM_VDD, TRIM_TEMP))
+    def close(seed: int) -> None:
+        nonlocal cpu, readings
+        session = parts.pop(seed).session
+        readings += session.readings
+        cpu += session.close()
+
+    try:
+        # offset before trim of every seed, at the output
+        # The gains of a population differ by about 0.03 %, which can reorder only offsets within
+        # 0.3 uV of each other, so the ranking reads no gain; the three chosen read theirs.
+        # The sessions of the three largest so far stay open, and their trims go on from there.
+        for seed in seeds:
+            session = ng.Session(ng.deck(header, [netlist], seed=seed), folder / f"seed{seed}", "offset")
+            parts[seed] = SimulatedPart(session)
+            before_out[seed] = sum(parts[seed].raw(c, 0.0, TRIM_VDD, TRIM_TEMP).vos for c in MID) / len(MID)
+            for other in ranked()[WORST_TRIMMED:]:
+                if other in parts:
+                    close(other)
+        if len({round(v, 9) for v in before_out.values()}) < len(seeds) // 2:
+            raise ng.NgspiceError("offsets before trim nearly all equal: the seeds draw no mismatch")
+
+        # the three largest offsets, trimmed
+        worst = ranked()[:WORST_TRIMMED]
+        before, after_27, after_corner, failures = {}, [], [], 0
+        for rank, seed in enumerate(worst, 1):
+            part = parts[seed]
+            at_trim = part.measure_at(TRIM_VDD, TRIM_TEMP)
+            result = trim(at_trim)
+            before[seed] = offset_before(at_trim)
+
             # a part whose trim fails keeps the code the search ended on, or code 16 if it never ran
             code = result.code if result.code is not None else 16
-            at_27 = part.measure_at(TRIM_VDD, TRIM_TEMP)(code).offset_mv
+            at_27 = at_trim(code).offset_mv
             at_corner = part.measure_at(vdd, temp)(code).offset_mv
-            cpu += s.cpu_seconds()
-            readings += s.readings
-        after_27.append(at_27)
-        after_corner.append(at_corner)
+            close(seed)
+            after_27.append(at_27)
+            after_corner.append(at_corner)
 
-        # each part's code and readings
-        _print(f"code_{rank}", code)
-        _note(f"rank {rank}: seed {seed}, offset before trim {before[seed]:+.4f} mV; code {code}: "
-              f"{at_27:+.4f} mV at {TRIM_VDD} V, {TRIM_TEMP:g} C, {at_corner:+.4f} mV at {vdd} V, {temp:g} C")
-        if not result.ok:
-            failures += 1
-            _note(f"seed {seed}: trim failed at {TRIM_VDD} V, {TRIM_TEMP:g} C: {result.reason}")
+            # each part's code and readings
+            _print(f"code_{rank}", code)
+            _note(f"rank {rank}: seed {seed}, offset before trim {before[seed]:+.4f} mV; code {code}: "
+                  f"{at_27:+.4f} mV at {TRIM_VDD} V, {TRIM_TEMP:g} C, {at_corner:+.4f} mV at {vdd} V, {temp:g} C")
+            if not result.ok:
+                failures += 1
+                _note(f"seed {seed}: trim failed at {TRIM_VDD} V, {TRIM_TEMP:g} C: {result.reason}")
+    finally:
+        for part in parts.values():
+            part.session.kill()
 
     # the worst of each
     _print("offset_before_mv", max(abs(v) for v in before.values()))
     _print("offset_27c_mv", max(abs(v) for v in after_27))
     _print("offset_mv", max(abs(v) for v in after_corner))
     _print("trim_failures", failures)
-    _note(f"{len(seeds)} seeds {seeds[0]}..{seeds[-1]}; {readings} readings, ngspice CPU {cpu:.1f} s")
+    _note(f"{len(seeds)} seeds {seeds[0]}..{seeds[-1]}, ranked at the output; {readings} readings, "
+          f"ngspice CPU {cpu:.1f} s")
     return 0
 
 

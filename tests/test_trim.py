@@ -115,6 +115,7 @@ class FakeSession:
         self.part, self.fail_at, self.gain, self.cm = part, fail_at, gain, cm
         self.readings = 0
         self.asked = []
+        self.closed = self.killed = False
 
     def reading(self, code, vid, vdd, temp):
         self.asked.append((code, vid, vdd, temp))
@@ -126,6 +127,13 @@ class FakeSession:
 
     def cpu_seconds(self):
         return float(self.readings)
+
+    def close(self):
+        self.closed = True
+        return self.cpu_seconds()
+
+    def kill(self):
+        self.killed = True
 
     def __enter__(self):
         return self
@@ -192,6 +200,50 @@ def test_bench_yield_prints_failed_trim(signoff_environment, monkeypatch, capsys
     monkeypatch.setattr(ng, "Session", lambda *a, **k: FakeSession(FakePart(native_mv=2.0), fail_at=24))
     assert trim.main(["bench", "yield"]) == 3
     assert "trimmed_ok" not in capsys.readouterr().out
+
+
+# offsets before trim of a population of 40, mV: the three largest in size have both signs
+POPULATION = {**{i: 0.01 * i * (-1) ** i for i in range(1, 41)}, 7: -1.1, 23: 0.9, 31: -0.7, 12: 0.69}
+
+
+def _run_worst(monkeypatch, fail_at=None):
+    """bench_worst on fake sessions: the deck stands for its seed, and each session's part has
+    that seed's offset."""
+    sessions = {}
+
+    def session(seed, folder, name):
+        sessions[seed] = FakeSession(FakePart(native_mv=POPULATION[seed % 1000]),
+                                     fail_at=fail_at if seed % 1000 == 7 else None,
+                                     gain=0.986 + 1e-4 * (seed % 3))
+        open_now = [s for s in sessions.values() if not (s.closed or s.killed)]
+        assert len(open_now) <= trim.WORST_TRIMMED + 1, "more sessions open than the ranking needs"
+        return sessions[seed]
+
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    monkeypatch.setattr(ng, "deck", lambda header, netlist, seed: seed)
+    monkeypatch.setattr(ng, "Session", session)
+    return trim.main(["bench", "worst"]), sessions
+
+
+def test_bench_worst_trims_the_three_largest(signoff_environment, monkeypatch, capsys):
+    rc, sessions = _run_worst(monkeypatch)
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert len(sessions) == 40 and all(s.closed and not s.killed for s in sessions.values())
+    ranks = [line.split()[4].rstrip(",") for line in out.splitlines() if line.startswith("note: rank")]
+    assert ranks == ["1007", "1023", "1031"]
+    assert "offset_before_mv = 1.1" in out and "trim_failures = 0" in out
+    assert all(sessions[seed].asked.count((16, trim.VID_GAIN, 1.2, 27.0)) == 1 for seed in (1007, 1023, 1031))
+    assert all((16, trim.VID_GAIN, 1.2, 27.0) not in sessions[seed].asked for seed in (1001, 1012, 1040)), \
+        "the ranking read a gain"
+    assert (16, trim.VID_GAIN, 1.08, 27.0) in sessions[1007].asked, "no reading at the corner"
+
+
+def test_bench_worst_simulation_fails(signoff_environment, monkeypatch, capsys):
+    rc, sessions = _run_worst(monkeypatch, fail_at=31)
+    assert rc == 3
+    assert all(s.closed or s.killed for s in sessions.values())
+    assert "offset_mv" not in capsys.readouterr().out
 
 
 def test_missing_inputs_exit_3(tmp_path, monkeypatch):

@@ -22,9 +22,10 @@ FILE` runs the same procedure on a simulated part (the kit's models, see the las
 
 Set a code on the trim pins, then average the held differential output `outp - outn` over the
 last 2 ns of the hold phase, ending just before the switches close again (where the ADC samples).
-Average the output common mode `(outp + outn) / 2` over the same window. In simulation a reading
-is one track and one hold from the circuit's DC state in hold. On a tester you may take any
-number of clock periods after you set the code, averaged the same way.
+Average the output common mode `(outp + outn) / 2` over the same window. In simulation a part's
+first reading is one track and one hold from the circuit's DC state in hold, and each later
+reading is the next clock period, with its code on the trim pins from the start of its track. On
+a tester you may take any number of clock periods after you set the code, averaged the same way.
 
 - Gain, once, at code 16, is the reading with the +4 mV differential input minus the reading with
   the inputs shorted, divided by 4 mV. It is about 0.99 in the simulated runs of the trim benches
@@ -84,13 +85,13 @@ Write the code to the part's trim register or fuses as trim4..trim0 = its five b
 `python3 -m noshold.trim tester --out FILE [--process tt|ss|ff] [--seed N] [--dir FOLDER]`
 simulates the part with the kit's models at the process corner that you give (default tt), at
 27 C and 1.2 V. With a seed N it draws the kit's mismatch models by that seed. It runs
-`benches/offset.sp` through `noshold/ngspice.py` in one ngspice process, about 1.7 s of CPU a
-reading with the deck's load (33 readings took 55.5 s for the datasheet's trim curve, tools/plots.py
-on 2026-12-25), and keeps its working files in FOLDER (default `build/trim_tester`).
+`benches/offset.sp` through `noshold/ngspice.py` in one ngspice process and keeps its working
+files in FOLDER (default `build/trim_tester`). With `--seed 1` at tt it read code 16 and
++0.131 mV in 9 readings and 5.3 s of CPU, the deck's load included (2026-12-25, schematic).
 
 The signoff rows use the same search.
 
 | row | command | what it trims and reads |
 |---|---|---|
 | `trim_yield` | `python3 -m noshold.trim bench yield` | each of 40 mismatch samples, trimmed at ss, 1.08 V, 27 C, printing `trimmed_ok` (0 or 1) |
-| `offset_trimmed*` | `python3 -m noshold.trim bench worst` | for each signoff sample, the three of 40 seeds (1000 x sample + 1..40) with the largest offset before trim (the mean of the readings at codes 15 and 16), trimmed at 27 C and 1.2 V and read there and at the corner |
+| `offset_trimmed*` | `python3 -m noshold.trim bench worst` | for each signoff sample, the three of 40 seeds (1000 x sample + 1..40) with the largest offset before trim (the mean of the readings at codes 15 and 16, ranked at the output, since the gains differ by about 0.03 %), trimmed at 27 C and 1.2 V and read there and at the corner |
