@@ -4,12 +4,24 @@ SHELL := /bin/bash
 CONFIG := signoff/noshold.toml
 PYTHON ?= python3
 
-.PHONY: all tables dac gds schematic picture plots rules sim check test signoff crossings clean
+.PHONY: all requirements tables dac gds schematic picture plots rules sim check test signoff crossings clean
 
 all: check
 
+# the Python packages of requirements.txt, installed once into $(PYTHON): the stamp is named
+# after that interpreter's path, so another Python gets its own install
+PYTHON_KEY := $(shell $(PYTHON) -c "import hashlib, sys; print(hashlib.sha1(sys.executable.encode()).hexdigest()[:10])")
+REQUIREMENTS := build/requirements-$(PYTHON_KEY).installed
+
+requirements: $(REQUIREMENTS)
+
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install -r requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -c "import sys; print(sys.executable)" > $@
+
 # gm/ID and inverter-delay tables from ngspice sweeps in the kit's models (generated, committed)
-tables:
+tables: $(REQUIREMENTS)
 	$(PYTHON) tables/gen_tables.py
 
 # the trim DAC's netlist, typed out by its generator (committed)
@@ -22,7 +34,7 @@ GDS := build/gds/nsh_core.gds
 CORE_SCHEMATIC := build/ip/nsh_core.sp
 CORE_PARTS := ip/nsh_bootstrap.sp ip/nsh_follower.sp ip/nsh_core.sp
 
-gds:
+gds: $(REQUIREMENTS)
 	$(PYTHON) layout/nsh_core.py $(GDS)
 
 schematic:
@@ -44,7 +56,7 @@ plots:
 sim: gds schematic
 	signoff sim $(CONFIG) function sfdr settle power model --corner tt -j 4 --out build/sim
 
-test:
+test: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -v tests
 
 # tests, then the whole sign-off runs of the drawn core and of the macro; signoff/pending is
