@@ -2,7 +2,8 @@ Design review of noshold
 ========================
 
 This table keeps the findings of the reviews of the plan: the first round (R1 to R13), the cases
-of the second round (C1, C2) and those of the review of the drawn core (L1 to L4, D1, D2). Each
+of the second round (C1, C2), those of the review of the drawn core (L1 to L4, D1, D2) and the
+third round on power-down, the whole macro drawn and the cost of CI (M1 to M6). Each
 row gives the failing case, its severity, the fix (or the reason for none), the test or run that
 covers it and its state in this tree. A row of ``signoff run signoff/noshold.toml`` has its
 figure in that run's spec/table.md; the README's results table names the run and its view.
@@ -157,3 +158,51 @@ figure in that run's spec/table.md; the README's results table names the run and
      - Find when the voltage exceeds the model's range; mend the bias network if in operation.
      - headroom and power at ss_cold and ff_hot, the bias node's voltages read
      - explained: the operating-point search only; no mend needed
+   * - M1
+     - Gating only the clock generator's input inverter leaves the recharge NOR on the raw clk pin,
+       so phi2 and its chain toggle at 40 MHz in power-down (about 6 to 7 uA).
+     - serious
+     - clk gated in one place, a NAND of clk and the complement of pd, then an inverter that feeds
+       the recharge NOR; the raw pin reaches no other gate.
+     - benches/pd.sp, row pd_current at every corner, with a count of the clock generator's nodes
+       that toggle in power-down; the clockgen bench at the crossings
+     - open: belongs to the power-down step, not built yet (signoff/pending)
+   * - M2
+     - The CI budget does not close. The trim benches alone take about 90 CPU-minutes on the faster
+       machine and 200 on the slower, and a 2-core machine would pass CI's limit.
+     - serious
+     - A budget line by line, measured side by side on one machine; the trim readings made cheaper
+       or fewer without changing a row, corner, sample count or population.
+     - CPU of each trim bench and of the whole .ci/run before and after, and of every bench from the
+       final CI run, in the design notes ("Cost of the trim readings", "Time of CI")
+     - built: readings in one record a part, fewer readings in trim_worst's ranking, chgtol 3e-14
+       (design notes); the targets not reached stay in signoff/pending (ci_time)
+   * - M3
+     - The wires between blocks have no place to go: ip/noshold.sp is the macro's LVS source, the
+       benches place the blocks at their own top level, and macro_sfdr's deck would find no cell.
+     - serious
+     - Estimates in benches/macro_wires.sp, included by tb_noshold.sp; benches/macro_sfdr.sp
+       instantiates noshold with the flat net names.
+     - signoff/noshold_macro.toml whole; the bench-structure test
+     - open: belongs to the drawn blocks and macro, not built yet (signoff/pending)
+   * - M4
+     - Without mismatch the output does not depend on vb, and at code 16 the DAC's correction is
+       under the criterion, so a DAC that never wakes passes the wake-up row.
+     - minor
+     - The wake-up row is read at code 0, where the correction is largest.
+     - wake bench at ss_cold and ff_hot; pytest of the wake post
+     - open: belongs to the power-down step, not built yet (signoff/pending)
+   * - M5
+     - A bias wake-up limit of 0.5 us to 1 mV has no margin at ss_cold (0.49 to 0.66 us).
+     - minor
+     - vb within 5 mV and the DAC diode's current within 2 %, at most 0.75 us.
+     - signoff/nsh_bias.toml, row bias_wake at three corners
+     - open: belongs to the drawn blocks, not built yet (signoff/pending)
+   * - M6
+     - Figures "unchanged within run-to-run noise" cannot be judged, since ngspice repeats a run to
+       the last digit.
+     - minor
+     - Tolerances at tt: SFDR within 0.5 dB and the function residual within 0.02 LSB; the
+       clk-to-hold-edge delay printed before and after.
+     - function and sfdr at tt before and after the pd pin, in the design notes
+     - open: belongs to the power-down step, not built yet (signoff/pending)

@@ -150,7 +150,12 @@ and 46.0 minutes of 47d8a9e.
 ## Sign-off and the two commands
 
 You need the sign-off command `signoff` on your PATH, with ngspice 45 and the kit under
-$PDK_ROOT/ihp-sg13g2. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+$PDK_ROOT/ihp-sg13g2. Its last line is the verdict, and only SIGNOFF PASS is signed off. The
+Python packages that the project imports (numpy, gdstk, klayout and the test runner pytest) are
+in requirements.txt, and both commands below install them once into the `python3` on your PATH.
+Work in a virtual environment, since signoff runs the posts with that same `python3`:
+
+    python3 -m venv build/venv && . build/venv/bin/activate
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row
 not met (with its figure) and every part of the specification not built yet.
 
@@ -158,10 +163,12 @@ not met (with its figure) and every part of the specification not built yet.
     make check    # pytest, the layout rules, then the whole `signoff run` of signoff/nsh_core.toml
                   # and of signoff/noshold.toml; CI (.ci/run) calls this
 
-Both build what they need first (`make gds schematic`). The other targets:
+Both install the packages and build what they need first (`make gds schematic`). The other
+targets:
 
 | target | what it does |
 |---|---|
+| `make requirements` | installs requirements.txt into `python3` (once for each interpreter) |
 | `make tables` | regenerates tables/*.csv from ngspice sweeps |
 | `make dac` | types out ip/nsh_trimdac.sp |
 | `make picture` | draws doc/nsh_core_layout.png from the GDS |
@@ -187,6 +194,7 @@ the tester and the table writer yourself.
 | `python3 -m noshold.model_bench model_check` (row model_agreement) | the same | each parameter, the model's and the transistors' SFDR and harmonics, sfdr_delta_db, cpu_min |
 | `python3 tools/readme_table.py [RUN]` | RUN/spec/table.md, by default build/signoff/noshold | the results table above, into README.md |
 | `python3 tools/datasheet_table.py [RUN]` | RUN/spec/values.csv | the characteristics table, every row at every corner, into doc/datasheet.md |
+| `python3 tools/bench_cpu.py [RUN]` | RUN's run folders, by default build/signoff/noshold | the CPU-minutes of each bench, from the span of each run folder's files and, for the trim and model benches, their own ngspice CPU |
 | `python3 tools/plots.py [RUN]` | RUN's run folders and report.json | doc/spectrum.png, settling.png, trim.png, sfdr_frequency.png |
 
 Each figure is a line `name = number`. When a reading can't be made (a missing or garbled record,
@@ -215,5 +223,5 @@ since the clock generator's stack nodes overshoot the rails at their edges.
 | signoff/ | noshold.toml (cells, benches, own rows, the clock and switch-gate faults), noshold.limits.toml (an equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the layout fault), pending |
 | doc/ | datasheet.md (the user's guide to the macro, with its curves), design-notes.md (each design failure with its cause and fix, the extraction figures, CPU-minutes per bench, the crossings, the model's attempts), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's procedure), the PNG curves and nsh_core_layout.png |
 | crossings/ | the corners of `make crossings`, outside CI, which runs only what is in signoff/ |
-| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, and plots.py, which draws the datasheet's curves |
+| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, plots.py, which draws the datasheet's curves, and bench_cpu.py, which counts each bench's CPU-minutes in a run |
 | tables/ | gm/ID and inverter-delay tables with their generator (`make tables`) |

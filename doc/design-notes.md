@@ -676,6 +676,107 @@ circuit changed. The span of each bench's run folders, counted as before, with a
 The spans are longer than the fourth run's (trim_worst 70.3, sfdr 15.2) for the same decks, since
 the model's runs now share the cores, so read them as wall time a run rather than pure CPU time.
 
+## Cost of the trim readings (M2)
+
+The two trim benches were about two thirds of CI's CPU. Every figure below is from this
+session's machine on 2026-12-25, core extracted, with `time` (user + sys) around `signoff sim
+signoff/noshold.toml BENCH --corner C`, the runs side by side. On that machine the sfdr bench
+took 223.5 CPU-s at ss_cold and 223.0 CPU-s at tt.
+
+### Where the CPU went
+
+At 324395f one trim_worst run at tt took 504 CPU-s for 138 readings (two samples, 1008 CPU-s),
+and one trim sample at ss_cold 28 to 31 CPU-s for 8 or 9 readings. One session, profiled reading
+by reading through noshold/ngspice.py with ngspice's `rusage` (seed 1001, tt), split as follows.
+
+| part | CPU-s | how often |
+|---|---|---|
+| loading the kit's models and the netlist (9,851 lines) | 0.8 | once a process (a seed) |
+| reset (alterparam takes effect) | 0.5 | every reading |
+| operating point (gmin stepping) | 0.27, once 2.07 | every reading |
+| transient of one track and one hold, 29.5 ns | 2.5, of which 2.33 is device evaluation | every reading |
+
+The cost is per time step, not per process. A reading had 529 time points (146 of them
+rejected) and 1,907 Newton iterations, at about 1.2 ms an iteration. The time points sit at three
+clock edges, the start of track, the hold edge and the next start of track at 27 ns, which a
+reading needed only to time its window. Between edges there are five points per 2.5 ns. Each
+iteration evaluates every device. The extracted core has 196 PMOS instances, one for each finger
+of the followers and their current sources, each with its own mismatch draw, so merging them would
+change every sample's offset. ngspice's device bypass and looser abstol or vntol changed nothing,
+and a tolerance changed while a run is paused does not take effect.
+
+### Attempts
+
+1. Readings in one record. A part's readings now run as one transient. The first starts from the
+   DC point in hold as before. Each later reading is the next clock period, with its trim code
+   and input step set by `alter` of the bench's sources (100 ps edges) where the run paused, at
+   the gate's rise, which is the start of the track. The run pauses there (`stop when`), reads the
+   hold that just ended and resumes. The output step went from 0.5 to 2 ns. A later reading then
+   costs 1.7 CPU-s against 3.6, and the first 3.1.
+2. Fewer readings. trim_worst ranks its 40 seeds by the mean of codes 15 and 16 at the output,
+   without a gain reading for each seed, since over 16 seeds at tt the gain lay within 0.9864 to
+   0.9868 (0.033 %), which can reorder only offsets within 0.3 uV. The three chosen read their
+   gain, and offset_before_mv is input-referred as before. The sessions of the three largest so
+   far stay open, so each trim goes on in the same record. A session loads its deck with the
+   first reading's code, input and supply as its last parameters, so a record's first reading
+   needs no reset. A run now makes 101 readings at tt and 110 at the other corners, against 138
+   and 147.
+3. Tolerances, each against the same reading with reltol 1e-5 (converged), seeds 1002 to 1006 at
+   tt, one reading each.
+
+| deck | CPU-s | largest distance from converged |
+|---|---|---|
+| the row's own (gear, reltol 1e-4, chgtol 1e-14) | 2.7 to 2.9 | 1.64 uV |
+| reltol 1e-3 | 1.4 to 1.8 | 11.9 uV |
+| reltol 3e-4 | 2.0 to 2.2 | 2.0 uV |
+| trtol 20 | 2.1 to 2.5 | 0.7 uV, but 9 uV inside a record of eight readings (seed 1002) |
+| trapezoidal and reltol 1e-3 | 1.2 | 43 uV |
+| chgtol 2e-14 | 2.2 to 2.4 | 1.59 uV |
+| chgtol 3e-14 | 2.0 to 2.2 | 1.65 uV |
+| chgtol 5e-14 | 1.7 to 2.0 | 4.9 uV |
+
+   benches/offset.sp now sets chgtol 3e-14, which keeps the reading within the band of the
+   default. In a record at ss, 1.08 V, 27 C (trim sample 2 at ss_cold, nine readings), the
+   default chgtol lay 0.85 to 3.05 uV below a converged record and 3e-14 lay 1.6 to 3.1 uV above
+   it. A later reading of a record then costs 1.26 CPU-s and the first 2.65, the load included.
+
+### The same offsets
+
+A reading from the DC point is not fully settled where the DAC moves the output far. At code 0
+(seed 1002, tt) successive periods from the DC point read 8315.2, 8317.6, 8318.8, 8319.5 and
+8319.8 uV, while at code 16 they stay within 0.1 uV. A reading of a record at code 0 read 8320.3 uV
+after four other readings, so the old reading's own error at the ends of the range is about 5 uV.
+Near the middle codes, where trims end, the record and the old reading agree within 0.5 uV.
+
+The same runs before (324395f) and after, two samples each:
+
+| run | before | after |
+|---|---|---|
+| trim_worst, tt, sample 1 | seeds 1026, 1025, 1036; codes 14, 17, 17; before trim -0.9947, +0.7067, +0.6130 mV; trimmed -0.2130, -0.0857, -0.1909 mV | the same seeds and codes; -0.9942, +0.7075, +0.6156 mV; -0.2119, -0.0855, -0.1891 mV |
+| trim_worst, tt, sample 2 | seeds 2037, 2004, 2026; codes 14, 17, 17; -0.7088, +0.6329, +0.6316 mV; +0.0593, -0.1390, -0.1574 mV | seeds 2037, 2004, 2040; codes 14, 17, 14; -0.7090, +0.6342, -0.6315 mV; +0.0599, -0.1382, +0.1330 mV |
+| trim, ss_cold, 27 C, 1.08 V | codes 15, 16; before trim -0.0726, +0.2710 mV; trimmed +0.1910, +0.0240 mV | codes 15, 16; -0.0729, +0.2746 mV; +0.1899, +0.0284 mV |
+
+Every figure moved by at most 4.4 uV, inside the two readings' distances from a converged one.
+In sample 2 at tt the third rank changed. At the output, the mean of codes 15 and 16 of seeds
+2026 and 2040 read +623.25 and -622.60 uV before, and +622.86 and -623.09 uV after, so they tie
+within the readings' resolution and either is the third largest. The rows' worst figures at tt went from 0.2130 to 0.2119 mV
+(offset_trimmed_27c) and from 0.9947 to 0.9942 mV (offset before trim). The tester runs the same
+record. `python3 -m noshold.trim tester --seed 1` read code 16 and +0.131 mV in 9 readings and
+5.3 CPU-s (schematic).
+
+### CPU before and after, side by side
+
+| run | 324395f | now | ratio |
+|---|---|---|---|
+| trim_worst at tt, two samples | 1008 CPU-s | 371 CPU-s | 2.7 |
+| trim_worst at ss_cold, two samples | | 415 CPU-s (208 a run, against 224 for sfdr there) | |
+| trim at ss_cold, 27 C, 1.08 V, two samples | 61.8 CPU-s | 26.3 CPU-s | 2.35 |
+
+A trim_worst run (185 CPU-s at tt, 208 at ss_cold) is now shorter than the sfdr bench's run at
+the same corner (223 CPU-s). The two trim benches are about 2.6 times cheaper, short of the
+fivefold target. Each reading still costs two clock edges of the whole extracted macro, about
+330 time points, and the ranking still needs two readings of each of the 40 seeds.
+
 ## Time of CI
 
 - Seen: .ci/run on a clean clone took 32.5 minutes on the machine of the fifth full run and 50.2
