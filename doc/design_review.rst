@@ -175,8 +175,11 @@ figure in that run's spec/table.md; the README's results table names the run and
        or fewer without changing a row, corner, sample count or population.
      - CPU of each trim bench and of the whole .ci/run before and after, and of every bench from the
        final CI run, in the design notes ("Cost of the trim readings", "Time of CI")
-     - built: readings in one record a part, fewer readings in trim_worst's ranking, chgtol 3e-14
-       (design notes); the targets not reached stay in signoff/pending (ci_time)
+     - built: readings in one record a part, fewer readings in trim_worst's ranking, chgtol 3e-14.
+       .ci/run took 94.4 against 151.0 CPU-min and 17.5 against 24.9 minutes on 8 cores, the trim
+       benches 35.5 against 93.1 CPU-min, and no trim run is longer than the sfdr run at its
+       corner (CI runs of a6c1b31 and 324395f side by side). The fivefold and half targets are not
+       reached and stay in signoff/pending (ci_time)
    * - M3
      - The wires between blocks have no place to go: ip/noshold.sp is the macro's LVS source, the
        benches place the blocks at their own top level, and macro_sfdr's deck would find no cell.

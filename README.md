@@ -94,10 +94,13 @@ From `signoff run signoff/nsh_core.toml` on 2026-12-25, after the last change: S
 
 ### The macro
 
-From `signoff run signoff/noshold.toml` on 2026-12-25, the fifth full run, with the model: SIGNOFF
-PASS, 26 of 26 rows met and both planted circuit faults caught (180 CPU-minutes, 26.4 minutes on 8
-cores). Apart from the two model rows, every figure is the fourth run's, since no circuit changed.
-`python3 tools/readme_table.py` wrote the table from that run's build/signoff/noshold/spec/table.md.
+From `signoff run signoff/noshold.toml` in the CI run of commit a6c1b31 on 2026-12-25 (`.ci/run`
+on a clean clone): SIGNOFF PASS, 26 of 26 rows met and both planted circuit faults caught. The
+whole .ci/run took 94.4 CPU-minutes and 17.5 minutes on 8 cores, against 151.0 CPU-minutes and
+24.9 minutes for 324395f side by side on the same machine, where the sfdr bench takes 3.6 to 4.0
+CPU-minutes a corner. Only the three offset_trimmed rows moved from the fifth full run, by at most
+2.6 uV, since the trim readings now run in one record a part (doc/design-notes.md, "Cost of the
+trim readings"). `python3 tools/readme_table.py` wrote the table from that run's spec/table.md.
 
 The view column says where each figure comes from.
 
@@ -110,9 +113,10 @@ The view column says where each figure comes from.
 
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
 (the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
-corner. signoff/pending lists what is open: the plan's CPU budget of model_check, and the
-specification's aim of 30 minutes for CI, which took 50.2 minutes on a clean clone of f16a129
-and 46.0 minutes of 47d8a9e.
+corner. signoff/pending lists what is open: the plan's CPU budget of model_check, the cost targets
+of CI that were not reached (the trim benches 2.6 times cheaper against 5, and .ci/run at 62 % of
+its former CPU against 50 %), and the power-down step and the drawn macro, which are not built
+yet.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |
@@ -122,9 +126,9 @@ and 46.0 minutes of 47d8a9e.
 | sfdr | at least 57 | 70.76 | dB | ss_cold | met | core extracted |
 | sfdr_stretch | at least 64 | 70.76 | dB | ss_cold | met (stretch) | core extracted |
 | settling | at most 0.3 | 0.012288 | mV | ff_hot | met | core extracted |
-| offset_trimmed_27c | at most 0.6 | 0.21625 | mV | ss_cold sample 1 | met | core extracted |
-| offset_trimmed | at most 2 | 0.33277 | mV | ss_cold sample 1 | met | core extracted |
-| offset_trimmed_stretch | at most 1 | 0.33277 | mV | ss_cold sample 1 | met (stretch) | core extracted |
+| offset_trimmed_27c | at most 0.6 | 0.21488 | mV | ss_cold sample 1 | met | core extracted |
+| offset_trimmed | at most 2 | 0.33021 | mV | ss_cold sample 1 | met | core extracted |
+| offset_trimmed_stretch | at most 1 | 0.33021 | mV | ss_cold sample 1 | met (stretch) | core extracted |
 | trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met | core extracted |
 | noise | at most 150 | 131.88 | uV | ff_hot temp=85 | met | core extracted |
 | power | at most 1 | 0.53074 | mW | tt | met | core extracted |

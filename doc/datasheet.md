@@ -50,10 +50,10 @@ The four corners of the characteristics are tt (typical MOS and passives, 1.2 V,
 
 ## Electrical characteristics
 
-The table comes from the fifth full run, `signoff run signoff/noshold.toml` on 2026-12-25: SIGNOFF
-PASS with all 26 rows met and both planted circuit faults caught (26.4 minutes on 8 cores, 180
-CPU-minutes). The drawn core alone passes `signoff run signoff/nsh_core.toml` (DRC, LVS, row
-core_sfdr 70.97 dB at ss_cold, core extracted, in the CI run of 2026-12-25).
+The table comes from `signoff run signoff/noshold.toml` in the CI run of commit a6c1b31 on
+2026-12-25: SIGNOFF PASS with all 26 rows met and both planted circuit faults caught. The drawn
+core alone passes `signoff run signoff/nsh_core.toml` in the same run (DRC, LVS, row core_sfdr
+70.975 dB at ss_cold, core extracted).
 
 Each cell holds the figure at that corner, or the range over the mismatch samples where a row
 takes several. The view column says where each figure comes from.
@@ -77,9 +77,9 @@ rows from hold_edge down are the project's own checks of its design review and b
 | sfdr | at least 57 | dB | 78.103 | 70.76 | 72.056 | 75.737 | core extracted |
 | sfdr_stretch | at least 64 (stretch) | dB | 78.103 | 70.76 | 72.056 | 75.737 | core extracted |
 | settling | at most 0.3 | mV | 0.00025508 | 0.00017736 | 0.00039295 | 0.012288 | core extracted |
-| offset_trimmed_27c | at most 0.6 | mV | 0.15742 to 0.21305 (2 samples) | 0.14644 to 0.21625 (2 samples) | 0.14644 to 0.21625 (2 samples) | 0.12994 to 0.21214 (2 samples) | core extracted |
-| offset_trimmed | at most 2 | mV | 0.15742 to 0.21305 (2 samples) | 0.062911 to 0.33277 (2 samples) | 0.19241 to 0.26059 (2 samples) | 0.22238 to 0.26197 (2 samples) | core extracted |
-| offset_trimmed_stretch | at most 1 (stretch) | mV | 0.15742 to 0.21305 (2 samples) | 0.062911 to 0.33277 (2 samples) | 0.19241 to 0.26059 (2 samples) | 0.22238 to 0.26197 (2 samples) | core extracted |
+| offset_trimmed_27c | at most 0.6 | mV | 0.13824 to 0.21188 (2 samples) | 0.14705 to 0.21488 (2 samples) | 0.14705 to 0.21488 (2 samples) | 0.13002 to 0.21221 (2 samples) | core extracted |
+| offset_trimmed | at most 2 | mV | 0.13824 to 0.21188 (2 samples) | 0.063362 to 0.33021 (2 samples) | 0.19187 to 0.25998 (2 samples) | 0.22287 to 0.26525 (2 samples) | core extracted |
+| offset_trimmed_stretch | at most 1 (stretch) | mV | 0.13824 to 0.21188 (2 samples) | 0.063362 to 0.33021 (2 samples) | 0.19187 to 0.25998 (2 samples) | 0.22287 to 0.26525 (2 samples) | core extracted |
 | trim_yield | at least 0.95 |  |  | 1 (temp=27 vdd=1.08 mean of 40 samples) |  |  | core extracted |
 | noise | at most 150 | uV | 127.65 (temp=85) |  | 126.32 (temp=85) | 131.88 (temp=85) | core extracted |
 | power | at most 1 | mW | 0.53074 |  |  |  | core extracted |

@@ -775,7 +775,9 @@ record. `python3 -m noshold.trim tester --seed 1` read code 16 and +0.131 mV in 
 A trim_worst run (185 CPU-s at tt, 208 at ss_cold) is now shorter than the sfdr bench's run at
 the same corner (223 CPU-s). The two trim benches are about 2.6 times cheaper, short of the
 fivefold target. Each reading still costs two clock edges of the whole extracted macro, about
-330 time points, and the ranking still needs two readings of each of the 40 seeds.
+330 time points, and the ranking still needs two readings of each of the 40 seeds. Reading only
+code 16 for most seeds would need a bound on each seed's 15 to 16 step that no reading gives, so
+it was not tried. "Time of CI" below has the figures of the whole CI run.
 
 ## Time of CI
 
@@ -787,5 +789,55 @@ fivefold target. Each reading still costs two clock edges of the whole extracted
 - Cause: the run is bound by CPU time. 320 CPU-min on 8 cores is 40 minutes at the least, and
   trim_worst's eight runs (18 to 21 minutes each, 154 minutes of run spans) are about half of it,
   then trim (48), sfdr (32) and model_check (8.6).
-- Fix: none yet. signoff/pending lists the aim as not met (ci_time).
+- Fix, in this order: the trim readings (the section above). Then .ci/run ran on clean clones of
+  324395f and of a6c1b31, one after the other on the same machine (8 cores, empty HOME, `time`
+  around the whole script), both green with SIGNOFF PASS for both configurations.
+
+| | 324395f | a6c1b31 | target |
+|---|---|---|---|
+| .ci/run, CPU | 151.0 CPU-min | 94.4 CPU-min (62.5 %) | at most half |
+| .ci/run, wall on 8 cores | 24.9 min | 17.5 min | at most 30 min |
+| trim_worst, 8 runs (their ngspice CPU) | 72.7 CPU-min | 26.9 CPU-min | |
+| trim, 40 samples (their ngspice CPU) | 20.4 CPU-min | 8.6 CPU-min | |
+| the two trim benches | 93.1 CPU-min | 35.5 CPU-min (38 %) | at most a fifth |
+| longest trim_worst run against sfdr at its corner | 9.6 against 3.8 CPU-min (ss_cold) | 3.6 against 3.7 CPU-min (ss_cold) | shorter |
+
+- Each trim_worst run of a6c1b31 against the sfdr run at the same corner, in CPU-min from the
+  spans: tt 3.18 and 3.12 against 3.82, ss_cold 3.63 and 3.58 against 3.72, ss_hot 3.56 and 3.58
+  against 3.61, ff_hot 3.22 and 3.32 against 3.96.
+- Figures. Only the three offset_trimmed rows moved: offset_trimmed_27c from 0.21625 to 0.21488
+  mV and offset_trimmed from 0.33277 to 0.33021 mV (both at ss_cold, sample 1). All 40 samples of
+  trim_yield chose the code they chose before, with offset_mv within 4.7 uV and the offset before
+  trim within 5.7 uV of the old figures. That is within the old reading's own settling error at
+  codes far from the middle (about 5 uV) and the two readings' distances from a converged one
+  (about 3 uV each). Every other row repeats 324395f's figure to the digit.
+- Aims met: the wall time (17.5 minutes) and no trim run longer than the sfdr run at its corner.
+  Not met after the three recorded attempts: the trim benches are 2.6 times cheaper, not 5, and
+  .ci/run's CPU is 62.5 % of what it was, not 50 %. On 2 cores of this machine the run would take
+  at least 47 minutes. The machine that took 320 CPU-min for 324395f, 2.1 times this one's 151,
+  would need about 200 CPU-min, at least 100 minutes on 2 cores, inside CI's 120 minutes with
+  little margin. signoff/pending keeps ci_time with these figures.
+
+The CPU-minutes of every bench in that CI run (a6c1b31), from `python3 tools/bench_cpu.py` on its
+run folders: the span of each run folder's files, which on 8 cores with one ngspice thread a run
+is about its CPU time, and the trim and model benches' own count of ngspice's CPU. The sfdr bench
+took 3.61 to 3.96 CPU-min a corner on this machine.
+
+| bench | runs | CPU-min (spans) | CPU-min (own count) |
+|---|---|---|---|
+| trim_worst | 8 | 27.2 | 26.9 |
+| sfdr | 4 | 15.1 | |
+| trim | 40 | 8.7 | 8.6 |
+| model_check | 1 | 4.8 | 4.8 |
+| model | 4 | 4.4 | 4.4 |
+| function | 4 | 4.3 | |
+| settle | 4 | 3.5 | |
+| droop, oxide_sine, oxide_alt, bootstrap, trimdac, clockgen, noise, power, headroom | 33 | 6.2 | |
+| noshold in all | 98 | 75.1 | |
+| core (signoff/nsh_core.toml) | 3 | 8.8 | |
+
+The rest of the 94.4 CPU-min is pytest, the layout builds and rules, DRC, LVS and extraction of
+the core twice, and the planted faults, whose reruns (the function bench at four corners, and
+the model bench at four corners after `make gds schematic`) leave no run folders of their own
+(the faults took 75 s of wall time).
 
