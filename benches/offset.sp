@@ -24,9 +24,9 @@
 * on the netlist (xcore.xswp.g in the schematic, xcore.xswp_g in the flat extracted core).
 
 * time steps
-* ngspice's charge tolerance is 1e-14 C by default. At 3e-14 C each reading lies as close to
-* one made with ten times tighter tolerances as at the default (within 1.7 uV on five seeds at
-* tt), with a quarter fewer time steps.
+* The charge tolerance is loosened from ngspice's 1e-14 C to 3e-14 C for a quarter fewer time
+* steps. Each reading still lies as close to one made with ten times tighter tolerances as at the
+* default (within 1.7 uV on five seeds at tt).
 .option chgtol=3e-14
 
 * operating point

@@ -246,7 +246,7 @@ def test_session_at_tt(tmp_path):
     """Two seeds differ; the trim code moves the offset down; a record's later period at the
     same code reads what its first read, within 2 uV; a new record after a change of supply
     repeats the first reading exactly (reset keeps the sample's mismatch); a failed measure
-    fails. About 20 s of CPU. The kit and ngspice must be there: this fails, not skips, without
+    fails. About 10 s of CPU. The kit and ngspice must be there: this fails, not skips, without
     them."""
     assert _have_kit(), "ngspice or the kit ($PDK_ROOT/ihp-sg13g2) is missing"
     vos = {}

@@ -679,8 +679,10 @@ the model's runs now share the cores, so read them as wall time a run rather tha
 ## Cost of the trim readings (M2)
 
 The two trim benches were about two thirds of CI's CPU. Every figure below is from this
-session's machine on 2026-12-25, core extracted, with `time` (user + sys) around `signoff sim
-signoff/noshold.toml BENCH --corner C`, the runs side by side. On that machine the sfdr bench
+session's machine on 2026-12-25, core extracted. The CPU of whole benches is `time` (user + sys)
+around `signoff sim signoff/noshold.toml BENCH --corner C`, the runs side by side. The profile
+and the trials of tolerances and records ran single readings through noshold/ngspice.py with
+short throwaway scripts (not committed), on the extracted netlist and headers of those runs. On that machine the sfdr bench
 took 223.5 CPU-s at ss_cold and 223.0 CPU-s at tt.
 
 ### Where the CPU went
@@ -722,7 +724,7 @@ and a tolerance changed while a run is paused does not take effect.
    needs no reset. A run now makes 101 readings at tt and 110 at the other corners, against 138
    and 147.
 3. Tolerances, each against the same reading with reltol 1e-5 (converged), seeds 1002 to 1006 at
-   tt, one reading each.
+   tt, one reading each (the table below).
 
 | deck | CPU-s | largest distance from converged |
 |---|---|---|
@@ -735,10 +737,10 @@ and a tolerance changed while a run is paused does not take effect.
 | chgtol 3e-14 | 2.0 to 2.2 | 1.65 uV |
 | chgtol 5e-14 | 1.7 to 2.0 | 4.9 uV |
 
-   benches/offset.sp now sets chgtol 3e-14, which keeps the reading within the band of the
-   default. In a record at ss, 1.08 V, 27 C (trim sample 2 at ss_cold, nine readings), the
-   default chgtol lay 0.85 to 3.05 uV below a converged record and 3e-14 lay 1.6 to 3.1 uV above
-   it. A later reading of a record then costs 1.26 CPU-s and the first 2.65, the load included.
+benches/offset.sp now sets chgtol 3e-14, which keeps the reading within the band of the default.
+In a record at ss, 1.08 V, 27 C (trim sample 2 at ss_cold, nine readings), the default chgtol lay
+0.85 to 3.05 uV below a converged record and 3e-14 lay 1.6 to 3.1 uV above it. A later reading of
+a record then costs 1.26 CPU-s and the first 2.65, the load included.
 
 ### The same offsets
 
