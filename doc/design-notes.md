@@ -728,11 +728,11 @@ and a tolerance changed while a run is paused does not take effect.
 
 | deck | CPU-s | largest distance from converged |
 |---|---|---|
-| the row's own (gear, reltol 1e-4, chgtol 1e-14) | 2.7 to 2.9 | 1.64 uV |
+| the reading's own (gear, reltol 1e-4, chgtol 1e-14) | 2.7 to 2.9 | 1.64 uV |
 | reltol 1e-3 | 1.4 to 1.8 | 11.9 uV |
 | reltol 3e-4 | 2.0 to 2.2 | 2.0 uV |
-| trtol 20 | 2.1 to 2.5 | 0.7 uV, but 9 uV inside a record of eight readings (seed 1002) |
-| trapezoidal and reltol 1e-3 | 1.2 | 43 uV |
+| trtol 20 | 2.1 to 2.5 | 0.7 uV on seeds 1003 to 1006, 4.8 uV on seed 1002, 9 uV inside a record of eight readings (seed 1002) |
+| trapezoidal and reltol 1e-3 | 1.2 | 43 uV (seed 1002) |
 | chgtol 2e-14 | 2.2 to 2.4 | 1.59 uV |
 | chgtol 3e-14 | 2.0 to 2.2 | 1.65 uV |
 | chgtol 5e-14 | 1.7 to 2.0 | 4.9 uV |
