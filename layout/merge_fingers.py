@@ -1,0 +1,352 @@
+"""Fingers of an extracted netlist merged per schematic instance."""
+
+import argparse
+import re
+import sys
+
+# the kit's MOS subcircuits
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# parameters summed over the fingers of one instance
+SUMMED = ("w", "as", "ad", "ps", "pd")
+
+# widths and lengths agree within the 1 % that LVS allows
+RELATIVE_TOLERANCE = 0.01
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+
+
+class MergeError(Exception):
+    """A line that can't be read, or fingers that can't be given to one instance."""
+
+
+def say(text):
+    print(f"merge_fingers: {text}", flush=True)
+
+
+def number(text, where):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MergeError(f"{where}: '{text}' is not a number")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SCALE.get(suffix, 1.0)
+
+
+def close(a, b):
+    return abs(a - b) <= RELATIVE_TOLERANCE * max(abs(a), abs(b))
+
+
+def logical_lines(text, source):
+    """Lines with their continuations joined, each with the numbers of its physical lines."""
+    lines = []
+    for number_, raw in enumerate(text.splitlines(), start=1):
+        if raw.startswith("+"):
+            if not lines or lines[-1][1].lstrip().startswith("*"):
+                raise MergeError(f"{source}:{number_}: continuation with no line before it: {raw}")
+            first, joined, physical = lines[-1]
+            lines[-1] = (first, joined + " " + raw[1:], physical + [raw])
+        else:
+            lines.append((number_, raw, [raw]))
+    return lines
+
+
+class Mos:
+    """One MOS line: nodes, model and parameters in their written order."""
+
+    def __init__(self, name, nodes, model, parameters, where):
+        self.name = name
+        self.drain, self.gate, self.source, self.bulk = nodes
+        self.model = model
+        self.parameters = parameters
+        self.where = where
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise MergeError(f"{where}: MOS {name} has no {key}")
+        self.values = {key: number(parameters[key], where) for key in SUMMED + ("l",)
+                       if key in parameters}
+        self.fingers = int(round(number(parameters.get("ng", "1"), where)))
+        if self.fingers < 1:
+            raise MergeError(f"{where}: MOS {name} has ng={parameters['ng']}")
+
+    def key(self):
+        """What fingers of one instance share: model, gate, bulk and the pair of channel nets."""
+        return (self.model, self.gate, self.bulk, frozenset((self.drain, self.source)))
+
+
+def mos_line(tokens, where):
+    """A MOS from the tokens of an X line, or None for another subcircuit."""
+    models = [index for index, token in enumerate(tokens) if token.lower() in MOS_MODELS]
+    if not models:
+        return None
+    if models != [5]:
+        raise MergeError(f"{where}: a MOS line needs four nodes before its model: "
+                         + " ".join(tokens))
+    parameters = {}
+    for token in tokens[6:]:
+        if token.count("=") != 1 or token.startswith("=") or token.endswith("="):
+            raise MergeError(f"{where}: parameter '{token}' is not NAME=VALUE")
+        key, value = token.split("=")
+        key = key.lower()
+        if key in parameters:
+            raise MergeError(f"{where}: parameter {key} given twice")
+        parameters[key] = value
+    return Mos(tokens[0], tokens[1:5], tokens[5].lower(), parameters, where)
+
+
+def read_extracted(path):
+    """Magic's flat netlist: its lines in order, each a MOS or a line that passes unchanged."""
+    with open(path) as handle:
+        text = handle.read()
+    entries = []
+    for first, joined, physical in logical_lines(text, path):
+        where = f"{path}:{first}"
+        stripped = joined.strip()
+        if not stripped or stripped.startswith("*"):
+            entries.append(("text", physical))
+            continue
+        letter = stripped[0].lower()
+        if stripped.startswith("."):
+            entries.append(("text", physical))
+        elif letter == "x":
+            mos = mos_line(stripped.split(), where)
+            entries.append(("text", physical) if mos is None else ("mos", mos))
+        elif letter == "c":
+            tokens = stripped.split()
+            if len(tokens) < 4:
+                raise MergeError(f"{where}: a capacitor needs two nodes and a value: {stripped}")
+            entries.append(("capacitor", physical, number(tokens[3], where)))
+        elif letter == "r":
+            tokens = stripped.split()
+            if len(tokens) < 4:
+                raise MergeError(f"{where}: a resistor needs two nodes and a value: {stripped}")
+            number(tokens[3], where)
+            entries.append(("text", physical))
+        else:
+            raise MergeError(f"{where}: can't read this line: {stripped}")
+    return entries
+
+
+def read_subcircuits(path):
+    """The schematic's subcircuits: ports and element lines of each."""
+    with open(path) as handle:
+        text = handle.read()
+    circuits = {}
+    current = None
+    for first, joined, _ in logical_lines(text, path):
+        where = f"{path}:{first}"
+        tokens = joined.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise MergeError(f"{where}: .subckt inside subcircuit {current}")
+            current = tokens[1]
+            ports = [token for token in tokens[2:] if "=" not in token]
+            circuits[current] = (ports, [])
+        elif head == ".ends":
+            if current is None:
+                raise MergeError(f"{where}: .ends with no subcircuit open")
+            current = None
+        elif current is not None and head[0] == "x":
+            circuits[current][1].append((tokens, where))
+    if current is not None:
+        raise MergeError(f"{path}: subcircuit {current} has no .ends")
+    return circuits
+
+
+def flatten(circuits, cell):
+    """The schematic's MOS instances with flat names and nets, as the extraction names them."""
+    if cell not in circuits:
+        raise MergeError(f"the schematic has no subcircuit {cell}")
+    devices = []
+
+    def walk(name, prefix, nets):
+        ports, elements = circuits[name]
+        for tokens, where in elements:
+            flat_name = prefix + tokens[0]
+            mos = mos_line(tokens, where)
+            if mos is not None:
+                mos.name = flat_name
+                mos.drain, mos.gate, mos.source, mos.bulk = (
+                    net(node, prefix, nets) for node in tokens[1:5])
+                devices.append(mos)
+                continue
+
+            # a subcircuit of the schematic: nodes up to its name
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            inner = nodes[-1] if nodes else None
+            if inner in circuits:
+                inner_ports = circuits[inner][0]
+                outer = nodes[:-1]
+                if len(outer) != len(inner_ports):
+                    raise MergeError(f"{where}: {tokens[0]} gives {len(outer)} nodes to {inner}, "
+                                     f"which has {len(inner_ports)} ports")
+                mapping = {port: net(node, prefix, nets)
+                           for port, node in zip(inner_ports, outer)}
+                walk(inner, flat_name + "_", mapping)
+
+    def net(node, prefix, nets):
+        return nets.get(node, prefix + node)
+
+    top_ports = circuits[cell][0]
+    walk(cell, "", {port: port for port in top_ports})
+    return devices
+
+
+def give_fingers(instances, fingers):
+    """Fingers of one key shared out among the schematic instances on it, in netlist order."""
+    left = list(fingers)
+    shares = []
+    for instance in instances:
+        width = instance.values["w"] / instance.fingers
+        share = []
+        for finger in list(left):
+            if len(share) == instance.fingers:
+                break
+            if close(finger.values["w"] / finger.fingers, width) and \
+                    close(finger.values["l"], instance.values["l"]):
+                share.append(finger)
+                left.remove(finger)
+        if sum(finger.fingers for finger in share) != instance.fingers:
+            found = ", ".join(finger.where for finger in share) or "none"
+            raise MergeError(f"schematic instance {instance.name} ({instance.where}) needs "
+                             f"{instance.fingers} fingers of w={width * 1e6:.6g}u "
+                             f"l={instance.values['l'] * 1e6:.6g}u, found {found}")
+        shares.append((instance, share))
+    if left:
+        raise MergeError(f"{left[0].where}: finger {left[0].name} belongs to no schematic "
+                         f"instance on the same nets, gate, bulk and l")
+    return shares
+
+
+def unit(value, scale, suffix):
+    return f"{value / scale:.7g}{suffix}"
+
+
+def merged_line(instance, share):
+    """One MOS line for the fingers of one schematic instance, oriented as the schematic."""
+    sums = dict.fromkeys(SUMMED, 0.0)
+    first = share[0]
+    for finger in share:
+        for key in ("as", "ad", "ps", "pd"):
+            if key not in finger.values:
+                raise MergeError(f"{finger.where}: finger {finger.name} has no {key}")
+        others = {key: value for key, value in finger.parameters.items()
+                  if key not in SUMMED + ("ng",)}
+        first_others = {key: value for key, value in first.parameters.items()
+                        if key not in SUMMED + ("ng",)}
+        if others != first_others:
+            raise MergeError(f"{finger.where}: finger {finger.name} has parameters other than "
+                             f"those of {first.name} ({first.where})")
+
+        # each finger's areas by its own orientation
+        reversed_ = finger.drain != instance.drain
+        sums["w"] += finger.values["w"]
+        sums["ad"] += finger.values["as" if reversed_ else "ad"]
+        sums["as"] += finger.values["ad" if reversed_ else "as"]
+        sums["pd"] += finger.values["ps" if reversed_ else "pd"]
+        sums["ps"] += finger.values["pd" if reversed_ else "ps"]
+
+    fingers = sum(finger.fingers for finger in share)
+    written = {"w": unit(sums["w"], 1e-6, "u"), "ng": str(fingers),
+               "as": unit(sums["as"], 1e-12, "p"), "ad": unit(sums["ad"], 1e-12, "p"),
+               "ps": unit(sums["ps"], 1e-6, "u"), "pd": unit(sums["pd"], 1e-6, "u")}
+    parameters = []
+    for key, value in first.parameters.items():
+        parameters.append(f"{key}={written.get(key, value)}")
+        if key == "l" and "ng" not in first.parameters:
+            parameters.append(f"ng={fingers}")
+    nodes = (instance.drain, instance.gate, instance.source, instance.bulk)
+    return " ".join([instance.name, *nodes, first.model, *parameters])
+
+
+def merge(extracted_path, schematic_path, cell):
+    """The merged netlist's lines, and the capacitance of the extraction and of the result."""
+    entries = read_extracted(extracted_path)
+    schematic = flatten(read_subcircuits(schematic_path), cell)
+
+    # fingers and schematic instances by key
+    fingers = {}
+    for entry in entries:
+        if entry[0] == "mos":
+            fingers.setdefault(entry[1].key(), []).append(entry[1])
+    instances = {}
+    for device in schematic:
+        instances.setdefault(device.key(), []).append(device)
+    for key, group in instances.items():
+        if key not in fingers:
+            device = group[0]
+            raise MergeError(f"schematic instance {device.name} ({device.where}): no finger of "
+                             f"{device.model} with gate {device.gate}, bulk {device.bulk} and "
+                             f"channel {' '.join(sorted(key[3]))} in {extracted_path}")
+    for key, group in fingers.items():
+        if key not in instances:
+            finger = group[0]
+            raise MergeError(f"{finger.where}: finger {finger.name} belongs to no schematic "
+                             f"instance on the same nets, gate and bulk")
+
+    # each instance written where its first finger stood
+    lines_at = {}
+    for key, group in instances.items():
+        for instance, share in give_fingers(group, fingers[key]):
+            lines_at[id(share[0])] = merged_line(instance, share)
+
+    lines = []
+    capacitance = 0.0
+    for entry in entries:
+        if entry[0] == "mos":
+            if id(entry[1]) in lines_at:
+                lines.append(lines_at[id(entry[1])])
+        else:
+            lines.extend(entry[1])
+            if entry[0] == "capacitor":
+                capacitance += entry[2]
+    return lines, capacitance, len(schematic), sum(1 for entry in entries if entry[0] == "mos")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted", help="Magic's flat netlist of the cell")
+    parser.add_argument("schematic", help="the cell's schematic, with its subcircuits")
+    parser.add_argument("output", help="the merged netlist to write")
+    parser.add_argument("--cell", required=True, help="the cell's subcircuit name")
+    arguments = parser.parse_args()
+
+    say(f"reading {arguments.extracted} against {arguments.schematic} ({arguments.cell})")
+    try:
+        lines, capacitance, devices, finger_count = merge(
+            arguments.extracted, arguments.schematic, arguments.cell)
+    except (MergeError, OSError) as error:
+        print(f"merge_fingers: stopped: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # the title says how the file was made; Magic's own title gives way to it
+    title = (f"* {arguments.cell}, extracted by Magic, fingers merged per schematic instance "
+             "by layout/merge_fingers.py (made by make, not edited by hand)")
+    if lines and lines[0].startswith("*"):
+        lines = lines[1:]
+    with open(arguments.output, "w") as handle:
+        handle.write("\n".join([title] + lines) + "\n")
+
+    # capacitance read back from the written file
+    try:
+        written = sum(entry[2] for entry in read_extracted(arguments.output)
+                      if entry[0] == "capacitor")
+    except (MergeError, OSError) as error:
+        print(f"merge_fingers: stopped: the written netlist can't be read back: {error}",
+              file=sys.stderr, flush=True)
+        return 1
+
+    say(f"{finger_count} MOS fingers into {devices} devices, as many as the schematic has")
+    say(f"capacitance: {capacitance * 1e15:.3f} fF in Magic's netlist, "
+        f"{written * 1e15:.3f} fF in the merged one")
+    say(f"wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
