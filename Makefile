@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/noshold.toml
 PYTHON ?= python3
 
-.PHONY: all requirements tables dac gds schematic picture plots rules sim check test signoff crossings clean
+.PHONY: all requirements tables dac gds schematic merged picture plots rules sim check test signoff crossings clean
 
 all: check
 
@@ -42,6 +42,56 @@ schematic:
 	{ echo "* nsh_core with its subcircuits: made by make from $(CORE_PARTS), not edited by hand"; \
 	  cat $(CORE_PARTS); } > $(CORE_SCHEMATIC)
 
+# the drawn cells' netlists that every configuration simulates (their `extracted` key). signoff
+# extracts through a configuration of make's own under build/extract/, which has no such key,
+# since signoff copies the project's netlist, never Magic's, where a cell has one. Magic's flat
+# netlist goes to build/magic/, and layout/merge_fingers.py writes each schematic instance's
+# fingers as one device into build/merged/, which only this target writes. A failed match leaves
+# no merged netlist, so no run simulates a stale one.
+DRAWN := nsh_core
+
+define EXTRACT_CONFIG
+# made by make (target merged) for `signoff extract` alone, not edited by hand
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.08
+temp = -40
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.32
+temp = 85
+
+[library]
+cells = [$(foreach cell,$(DRAWN),"$(cell)",)]
+layout = "build/gds/{cell}.gds"
+schematic = "build/ip/{cell}.sp"
+parasitics = "c"
+endef
+export EXTRACT_CONFIG
+
+merged: gds schematic $(REQUIREMENTS)
+	mkdir -p build/extract build/magic build/merged
+	printf '%s\n' "$$EXTRACT_CONFIG" > build/extract/drawn.toml
+	set -e; for cell in $(DRAWN); do \
+	  rm -f build/merged/$$cell.spice build/magic/$$cell.spice build/extracted/$$cell.spice; \
+	  signoff extract build/extract/drawn.toml $$cell; \
+	  mv build/extracted/$$cell.spice build/magic/$$cell.spice; \
+	  $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice build/ip/$$cell.sp \
+	    build/merged/$$cell.spice --cell $$cell || { rm -f build/merged/$$cell.spice; exit 1; }; \
+	done
+
 rules: gds
 	$(PYTHON) layout/rules.py $(GDS) --top nsh_core
 
@@ -53,7 +103,7 @@ plots:
 	$(PYTHON) tools/plots.py build/signoff/noshold
 
 # the whole circuit at typical: function, spectrum, settling, power and the model, figures printed
-sim: gds schematic
+sim: merged
 	signoff sim $(CONFIG) function sfdr settle power model --corner tt -j 4 --out build/sim
 
 test: $(REQUIREMENTS)
@@ -62,7 +112,7 @@ test: $(REQUIREMENTS)
 # tests, then the whole sign-off runs of the drawn core and of the macro; signoff/pending is
 # printed; SIGNOFF FAIL fails the target
 # (signoff exits non-zero on FAIL or ERROR; the last line must also be a verdict of PASS or OPEN)
-signoff: gds schematic
+signoff: merged
 	@echo "--- signoff/pending (rows not met and parts not built yet) ---"; cat signoff/pending
 	@mkdir -p build
 	set -o pipefail; signoff run signoff/nsh_core.toml 2>&1 | tee build/signoff_core.log && \
@@ -79,7 +129,7 @@ check: test
 # too); the slow cold crossing runs with the bench current 20 % high
 XCONFIG := crossings/noshold.crossings.toml
 XBENCHES := bootstrap headroom clockgen trimdac
-crossings: gds schematic
+crossings: merged
 	mkdir -p build/crossings
 	set -o pipefail; { \
 	  signoff sim $(XCONFIG) $(XBENCHES) --corner ss_1v08_m40 --at ib=12u -j 4 --out build/crossings/ss_1v08_m40; \
