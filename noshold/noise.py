@@ -5,6 +5,7 @@ from __future__ import annotations
 import math
 import os
 import sys
+from typing import NamedTuple
 
 from . import oxide
 from .waveform import MeasurementError
@@ -235,15 +236,32 @@ def integrated(path: str, blocks: dict[str, str]) -> tuple[float, dict[str, floa
     return total_v, power
 
 
-def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
-    """All figures of one run, or NoiseError."""
-    op = read_op(os.path.join(run_dir, "noise_op.txt"))
-    kt = K_B * (temp_c + T_ZERO_C)
+class Noise(NamedTuple):
+    """Integrated noise of a run: totals in V rms, parts by block in V^2."""
+    hold_v: float
+    hold_parts: dict[str, float]
+    track_node_v: float
+    track_parts: dict[str, float]
+    third_v: float
+    three_v: float
 
+
+class Estimate(NamedTuple):
+    """The sampled noise and what it rests on, in V rms."""
+    ktc_v: float
+    ktc_ratio: float
+    track_v: float
+    total_v: float
+    total_third_v: float
+    total_three_v: float
+
+
+def check_transient(op: dict[str, float], vdd: float) -> None:
+    """Supply and boosted gates of the transient."""
     if abs(op["vdd"] - vdd) > 1e-3:
         raise NoiseError(f"the deck ran at vdd = {op['vdd']} V, the corner is {vdd} V")
 
-    # transient: the boosted gate level in track, read from the simulated gates
+    # the boosted gate level in track, read from the simulated gates
     for s in ("p", "n"):
         t_on = op[f"gate_fall_{s}_s"] - op[f"gate_rise_{s}_s"]
         if not 8e-9 < t_on < 14e-9:
@@ -253,7 +271,10 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
             raise NoiseError(f"gate {s}: {op[f'gate_min_track_{s}_v']:.3f} V in track, not "
                              "boosted above the input by half of vdd")
 
-    # hold: DC point with the hold nodes at the sampled (input) level and the switches off
+
+def check_hold(op: dict[str, float], vdd: float) -> float:
+    """Hold point: the switches off, the leakage corner (Hz)."""
+    # DC point with the hold nodes at the sampled (input) level
     for s in ("p", "n"):
         if abs(op[f"hold_h{s}_v"] - op[f"hold_in{s}_v"]) > 2e-3:
             raise NoiseError(f"hold node {s} sits at {op[f'hold_h{s}_v']:.4f} V in hold, "
@@ -263,6 +284,8 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
         if op[f"hold_g_{s}_s"] <= 0 or op[f"hold_c_{s}_f"] <= 0:
             raise NoiseError(f"hold node {s}: G = {op[f'hold_g_{s}_s']} S, "
                              f"C = {op[f'hold_c_{s}_f']} F; expected both positive")
+
+    # hold noise from ten times the larger side's G / (2 pi C)
     corners = [op[f"hold_g_{s}_s"] / (2 * math.pi * op[f"hold_c_{s}_f"]) for s in ("p", "n")]
     leak_corner = max(corners)
     if abs(op["hold_noise_from_hz"] - 10 * leak_corner) > 1e-3 * 10 * leak_corner:
@@ -271,8 +294,12 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
     if op["hold_noise_from_hz"] > 1e6:
         raise NoiseError(f"leakage corner {leak_corner:.4g} Hz: integrating hold noise from "
                          "ten times it would leave out the followers' band; estimate not valid")
+    return leak_corner
 
-    # track: the gate sources reach the switch gates, the switches conduct
+
+def check_track(op: dict[str, float], vdd: float) -> float:
+    """Track point: the switches on, the follower gain."""
+    # the gate sources reach the switch gates, the switches conduct
     for s in ("p", "n"):
         if abs(op[f"track_gate_{s}_v"] - op[f"gate_track_{s}_v"]) > 1e-3:
             raise NoiseError(f"gate {s} at {op[f'track_gate_{s}_v']:.4f} V in the track DC point, "
@@ -287,17 +314,25 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
     if op["track_bw_hz"] < 40e6:
         raise NoiseError(f"hold nodes' bandwidth in track {op['track_bw_hz']:.4g} Hz, below the "
                          "clock rate: the switches are not on")
+
     gain = op["track_follower_gain"]
     if not 0.5 < gain < 1.05:
         raise NoiseError(f"follower gain {gain} outside 0.5 to 1.05")
+    return gain
 
-    # the poly resistor makes thermal noise in .noise
-    rppd_ratio = op["rppd_noise_v_rthz"] / math.sqrt(4 * kt * op["rppd_ohm"])
-    if not 0.9 < rppd_ratio < 1.5:
-        raise NoiseError(f"rppd .noise is {rppd_ratio:.3f} of sqrt(4kTR): poly resistors do not "
+
+def check_rppd(op: dict[str, float], kt: float) -> float:
+    """Poly resistor noise: .noise over sqrt(4kTR)."""
+    ratio = op["rppd_noise_v_rthz"] / math.sqrt(4 * kt * op["rppd_ohm"])
+    if not 0.9 < ratio < 1.5:
+        raise NoiseError(f"rppd .noise is {ratio:.3f} of sqrt(4kTR): poly resistors do not "
                          "make their noise here, so the bias noise is not counted")
+    return ratio
 
-    # track limit: a decade below the hold nodes' series-resistance corner, the lower side's
+
+def check_track_limit(op: dict[str, float]) -> tuple[float, float]:
+    """Track limit: the series-resistance corner and a decade below it (Hz)."""
+    # the lower side's corner
     series = [op[f"track_series_corner_{s}_hz"] for s in ("p", "n")]
     if min(series) <= 0:
         raise NoiseError(f"series-resistance corners {series} Hz: expected both positive")
@@ -308,7 +343,11 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
     if limit < 10 * op["track_bw_hz"]:
         raise NoiseError(f"track limit {limit:.4g} Hz is under ten times the track bandwidth "
                          f"{op['track_bw_hz']:.4g} Hz: the sample's noise would be cut off")
+    return min(series), limit
 
+
+def read_noise(run_dir: str) -> Noise:
+    """Hold and track noise of the run's raw files."""
     # hold: noise_hold.raw, v(outp, outn) from ten times the leakage corner to 100 GHz; track:
     # noise_track.raw, v(hp, hn) with the gates at their boosted level, from 1 Hz to the limit
     # (above it the hold capacitors' series resistance adds noise that the hold does not keep)
@@ -329,63 +368,92 @@ def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
         raise NoiseError(f"track totals {third_v:.4g}, {track_node_v:.4g}, {three_v:.4g} V to a "
                          "third, one and three times the limit do not rise with it: a .noise did "
                          "not run and 'write' saved another plot")
+    return Noise(hold_v, hold_p, track_node_v, track_p, third_v, three_v)
 
+
+def check_estimate(op: dict[str, float], kt: float, noise: Noise, gain: float,
+                   limit: float) -> Estimate:
+    """Estimate checks: kT/C and the spread with the track limit."""
     # kT/C, the least a sampler can have
     cp, cn = op["hold_c_p_f"], op["hold_c_n_f"]
     ktc_v = math.sqrt(kt / cp + kt / cn)
-    ratio = track_node_v / ktc_v
+    ratio = noise.track_node_v / ktc_v
     if ratio < 0.9:
         raise NoiseError(f"track noise of the hold nodes is {ratio:.3f} of kT/C: a noise source "
                          "is silent in .noise (kT/C is the least a sampler can have)")
 
     # the frozen sample at the outputs, then the row's figure
-    track_v = gain * track_node_v
-    total_v = math.sqrt(hold_v ** 2 + track_v ** 2)
+    track_v = gain * noise.track_node_v
+    total_v = math.sqrt(noise.hold_v ** 2 + track_v ** 2)
 
     # the figure with the limit a third and three times as high
     spread = {}
-    for name, node_v, words in (("third", third_v, "a third of"), ("three", three_v, "three times")):
-        spread[name] = math.sqrt(hold_v ** 2 + (gain * node_v) ** 2)
+    for name, node_v, words in (("third", noise.third_v, "a third of"),
+                                ("three", noise.three_v, "three times")):
+        spread[name] = math.sqrt(noise.hold_v ** 2 + (gain * node_v) ** 2)
         if abs(spread[name] - total_v) > LIMIT_SPREAD * total_v:
             raise NoiseError(f"noise {spread[name] * 1e6:.2f} uV with the track part integrated to "
                              f"{words} the limit, {total_v * 1e6:.2f} uV to {limit:.4g} Hz: the "
                              f"figure depends on the limit by more than {LIMIT_SPREAD:.0%}")
+    return Estimate(ktc_v, ratio, track_v, total_v, spread["third"], spread["three"])
+
+
+def named_figures(op: dict[str, float], leak_corner: float, gain: float, rppd_ratio: float,
+                  series_corner: float, limit: float, noise: Noise,
+                  estimate: Estimate) -> dict[str, float]:
+    """Figures by name, in the printed order."""
+    hold_p, track_p = noise.hold_parts, noise.track_parts
+    cp, cn = op["hold_c_p_f"], op["hold_c_n_f"]
 
     # uV rms differential unless the name says otherwise
     uv = 1e6
     return {
         # hold: the outputs' noise and its parts by block, G / (2 pi C) of the larger side
         "leak_corner_hz": leak_corner,
-        "hold_uv": hold_v * uv,
+        "hold_uv": noise.hold_v * uv,
         "hold_follower_uv": math.sqrt(hold_p["follower"]) * uv,
         "hold_bias_dac_uv": math.sqrt(hold_p["bias"] + hold_p["dac"]) * uv,
         "hold_switch_uv": math.sqrt(hold_p["switch"]) * uv,
         "hold_other_uv": math.sqrt(hold_p["other"]) * uv,
         # hold node capacitance in hold (mean of both sides) and its kT/C
         "ch_pf": 0.5 * (cp + cn) * 1e12,
-        "ktc_uv": ktc_v * uv,
+        "ktc_uv": estimate.ktc_v * uv,
         # track: the hold nodes' sample, frozen at the hold edge, and its parts by block (other:
         # the 50 ohm sources, the hold capacitors, bias and DAC), to the limit and either side
-        "series_corner_hz": min(series),
+        "series_corner_hz": series_corner,
         "track_limit_hz": limit,
-        "track_node_uv": track_node_v * uv,
+        "track_node_uv": noise.track_node_v * uv,
         "track_node_switch_uv": math.sqrt(track_p["switch"]) * uv,
         "track_node_follower_uv": math.sqrt(track_p["follower"]) * uv,
         "track_node_other_uv": math.sqrt(track_p["other"] + track_p["bias"] + track_p["dac"]) * uv,
-        "track_node_third_uv": third_v * uv,
-        "track_node_three_uv": three_v * uv,
+        "track_node_third_uv": noise.third_v * uv,
+        "track_node_three_uv": noise.three_v * uv,
         # the track sample over kT/C
-        "ktc_ratio": ratio,
+        "ktc_ratio": estimate.ktc_ratio,
         # v(outp, outn) / v(hp, hn) at 1 kHz in track, the sample at the outputs, the row's
         # figure and the same with the limit a third and three times as high
         "follower_gain": gain,
-        "track_uv": track_v * uv,
-        "noise_uv": total_v * uv,
-        "noise_third_uv": spread["third"] * uv,
-        "noise_three_uv": spread["three"] * uv,
+        "track_uv": estimate.track_v * uv,
+        "noise_uv": estimate.total_v * uv,
+        "noise_third_uv": estimate.total_third_v * uv,
+        "noise_three_uv": estimate.total_three_v * uv,
         # a stand-alone rppd's .noise over sqrt(4kTR)
         "rppd_noise_ratio": rppd_ratio,
     }
+
+
+def evaluate(run_dir: str, vdd: float, temp_c: float) -> dict[str, float]:
+    """All figures of one run, or NoiseError."""
+    op = read_op(os.path.join(run_dir, "noise_op.txt"))
+    kt = K_B * (temp_c + T_ZERO_C)
+    check_transient(op, vdd)
+    leak_corner = check_hold(op, vdd)
+    gain = check_track(op, vdd)
+    rppd_ratio = check_rppd(op, kt)
+    series_corner, limit = check_track_limit(op)
+    noise = read_noise(run_dir)
+    estimate = check_estimate(op, kt, noise, gain, limit)
+    return named_figures(op, leak_corner, gain, rppd_ratio, series_corner, limit, noise, estimate)
 
 
 def _env_float(name: str) -> float:
