@@ -219,6 +219,14 @@ def bench_worst() -> int:
         if len({round(v, 9) for v in before_out.values()}) < len(seeds) // 2:
             raise ng.NgspiceError("offsets before trim nearly all equal: the seeds draw no mismatch")
 
+        # spread of the population before trim, at the output
+        population = [value * 1e3 for value in before_out.values()]
+        mean = sum(population) / len(population)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in population) / (len(population) - 1))
+        _print("output_offset_sigma_mv", sigma)
+        _note(f"offsets before trim at the output, {len(population)} seeds: mean {mean:+.4f} mV, "
+              f"sigma {sigma:.4f} mV")
+
         # the three largest offsets, trimmed
         worst = ranked()[:WORST_TRIMMED]
         before, after_27, after_corner, failures = {}, [], [], 0

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import statistics
 
 import pytest
 
@@ -233,6 +234,8 @@ def test_bench_worst_trims_the_three_largest(signoff_environment, monkeypatch, c
     ranks = [line.split()[4].rstrip(",") for line in out.splitlines() if line.startswith("note: rank")]
     assert ranks == ["1007", "1023", "1031"]
     assert "offset_before_mv = 1.1" in out and "trim_failures = 0" in out
+    sigma = float(out.split("output_offset_sigma_mv = ")[1].split()[0])
+    assert sigma == pytest.approx(statistics.stdev(POPULATION.values()), rel=0.05)
     assert all(sessions[seed].asked.count((16, trim.VID_GAIN, 1.2, 27.0)) == 1 for seed in (1007, 1023, 1031))
     assert all((16, trim.VID_GAIN, 1.2, 27.0) not in sessions[seed].asked for seed in (1001, 1012, 1040)), \
         "the ranking read a gain"
