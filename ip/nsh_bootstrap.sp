@@ -32,6 +32,6 @@ xmprot g   vdd  x    vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.6
 xmoff x    phi1b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * boost capacitor, an NMOS in inversion whose oxide tracks the switch's over process;
-* 2 x 7.05 um x 2 um centres k in 0.856..0.90 on the extracted core, the ct well counted
-xcboost cb ct cb vss sg13_lv_nmos w=14.1u l=2u ng=2 as=4.794p ad=2.679p ps=29.56u pd=14.86u
+* 2 x 6.55 um x 2 um centres k in 0.856..0.90 on the merged extracted core, the ct well counted
+xcboost cb ct cb vss sg13_lv_nmos w=13.1u l=2u ng=2 as=4.454p ad=2.489p ps=27.56u pd=13.86u
 .ends nsh_bootstrap
