@@ -23,12 +23,6 @@
 * supply. noshold/ngspice.py writes that .save line after this body, since the gates' names depend
 * on the netlist (xcore.xswp.g in the schematic, xcore.xswp_g in the flat extracted core).
 
-* time steps
-* The charge tolerance is loosened from ngspice's 1e-14 C to 3e-14 C for a quarter fewer time
-* steps. Each reading still lies as close to one made with ten times tighter tolerances as at the
-* default (within 1.7 uV on five seeds at tt).
-.option chgtol=3e-14
-
 * operating point
 * Plain Newton does not converge on this circuit from ngspice's start, and with the hold nodes set
 * by .ic the default ladder of gmin stepping, then source stepping, fails at ss, 1.08 V, -40 C.
