@@ -3,7 +3,8 @@ Design review of noshold
 
 This table keeps the findings of the reviews of the plan: the first round (R1 to R13), the cases
 of the second round (C1, C2), those of the review of the drawn core (L1 to L4, D1, D2) and the
-third round on power-down, the whole macro drawn and the cost of CI (M1 to M6). Each
+third round on power-down, the whole macro drawn and the cost of CI (M1 to M6), and the fourth
+round on the merged extracted netlists and the bottom-plate variant (B1 to B5, m1 to m5). Each
 row gives the failing case, its severity, the fix (or the reason for none), the test or run that
 covers it and its state in this tree. A row of ``signoff run signoff/noshold.toml`` has its
 figure in that run's spec/table.md; the README's results table names the run and its view.
@@ -174,12 +175,14 @@ figure in that run's spec/table.md; the README's results table names the run and
      - A budget line by line, measured side by side on one machine; the trim readings made cheaper
        or fewer without changing a row, corner, sample count or population.
      - CPU of each trim bench and of the whole .ci/run before and after, and of every bench from the
-       final CI run, in the design notes ("Cost of the trim readings", "Time of CI")
-     - built: readings in one record a part, fewer readings in trim_worst's ranking, chgtol 3e-14.
-       .ci/run took 94.4 against 151.0 CPU-min and 17.5 against 24.9 minutes on 8 cores, the trim
-       benches 35.5 against 93.1 CPU-min, and no trim run is longer than the sfdr run at its
-       corner (CI runs of a6c1b31 and 324395f side by side). The fivefold and half targets are not
-       reached and stay in signoff/pending (ci_time)
+       final CI run, in the design notes ("Cost of the trim readings", "Time of CI", "Cost of CI
+       with merged fingers")
+     - built: readings in one record a part, fewer readings in trim_worst's ranking, and the
+       extracted core's fingers merged per schematic instance. .ci/run took 53.5 against 110.6
+       CPU-min and 10.1 against 22.4 minutes on 8 cores (CI runs of 82692fa and ffb96b2 side by
+       side), about 30 % of 324395f's CPU by the ratio measured before, and model_check 2.3
+       CPU-min; ci_time and model_check_cpu have left signoff/pending (design notes, "Cost of CI
+       with merged fingers")
    * - M3
      - The wires between blocks have no place to go: ip/noshold.sp is the macro's LVS source, the
        benches place the blocks at their own top level, and macro_sfdr's deck would find no cell.
@@ -209,3 +212,96 @@ figure in that run's spec/table.md; the README's results table names the run and
        clk-to-hold-edge delay printed before and after.
      - function and sfdr at tt before and after the pd pin, in the design notes
      - open: belongs to the power-down step, not built yet (signoff/pending)
+   * - B1
+     - In hold each hold capacitor keeps vin - vcmi, so the variant's OTA inputs sit at
+       vcmi + vocm - vin_cm, past a PMOS pair's range; each hold edge also drops the output common
+       mode, so the worst side slews 0.25 V.
+     - serious
+     - Hold common mode stated as vcmi + vocm - vin_cm and vcmi chosen from it; slew budget
+       0.25 V; the common-mode loop restores the step within the hold.
+     - the OTA's operating point in hold at ss_cold with VDS - VDSsat of each device; the settle
+       bench prints the output common mode at 10 ns
+     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+   * - B2
+     - At ss_cold and 1.08 V no transmission gate serves the variant's feedback switch S3 over
+       vocm +- 0.2 V, and an NMOS reset at the outputs is off too, leaving the OTA open loop in
+       track.
+     - serious
+     - S3 bootstrapped on the top plate with its own phases; the OTA reset in track at an inner node
+       with overdrive, outputs within 10 mV at the end of track.
+     - R_S3 over the output range at the five crossings; bp_oxide over S3's boost; the settle bench
+       prints the outputs' difference at the end of track
+     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+   * - B3
+     - The variant's noise budget left out terms: the OTA's sampled noise, kT/C with the bottom
+       plate's parasitic and S3 inside the loop come to at least 89 uV against 70.
+     - serious
+     - Noise budget with every term (total 69 uV), output capacitors sized by it, R_S3 at most
+       40 ohm, the power row re-budgeted at most 4.5 mW.
+     - the variant's noise bench prints each part at ss_hot and ff_hot; the power bench
+     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+   * - B4
+     - Once a cell's ``extracted`` key is set, ``signoff extract`` on that configuration copies the
+       project's netlist instead of running Magic: a clean clone has no file, later an old merged
+       netlist comes back, and neither planted fault is caught.
+     - serious
+     - ``make merged`` extracts through a configuration of its own under build/extract/ with no such
+       key, moves Magic's netlist to build/magic/, merges into build/merged/ (written only there)
+       and deletes the merged file when the match or the merge fails. The layout fault's build
+       remakes the GDS only; the switch-gate fault's build is ``make merged``.
+     - .ci/run on a clean clone; both planted faults of the drawn core caught; a wider routing
+       track moved the merged netlist's capacitance (design notes, "Extracted netlists with
+       merged fingers")
+     - built
+   * - B5
+     - The kit's mismatch model also draws w and l per instance with a fixed absolute sigma, so
+       fingers merged on four shared nets would carry one length draw where they carried many, and
+       would merge the trim DAC's units of one bit.
+     - serious
+     - layout/merge_fingers.py merges only the fingers of one schematic instance, as many devices as
+       the schematic has on those nets and l, and never two instances; the merged core carries the
+       schematic's draws.
+     - pytest on typed-in netlists (two instances on the same nets stay two); the spread of
+       trim_worst's 40 offsets before trim on the schematic, per finger and merged at tt (design
+       notes); the trimdac bench's DNL on the three once the DAC is drawn
+     - built for the core; the DAC's comparison waits for the drawn DAC (signoff/pending,
+       macro_drawn)
+   * - m1
+     - -84 and -82 dBc add to -76.9 dBc, not -77; the variant's extracted line leaves no margin.
+     - minor
+     - Switch at most -86, OTA at most -84, sum at most -79 dBc on the schematic, -77 extracted.
+     - the variant's sfdr bench prints HD2, HD3 and HD5
+     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+   * - m2
+     - The plan took the per-finger and merged netlists to be the same circuit without mismatch,
+       so a difference between their converged figures needed a cause.
+     - minor
+     - The difference explained before the merge is adopted.
+     - sfdr at ss_cold and tt per finger and merged at reltol 1e-4, 1e-5 and 1e-6, settle and
+       function at ss_cold, noise at ff_hot, one offset reading at tt (design notes)
+     - explained: the kit's model cards write the outer fringe (cfrw/ng) and a gate-current term
+       per instance, so ng single-finger devices carry 26.5 fF more fringe on each follower's gate;
+       with that fringe restored as capacitors, the merged core reads within 0.007 dB of the
+       per-finger one at 1e-6 (design notes, "The two netlists are not the same circuit in the
+       kit's model"). The merged netlist is adopted as the kit's model of the drawn device
+   * - m3
+     - The CI budget left out the variant's 30 CPU-minutes.
+     - minor
+     - The merge's saving booked in the plan's cost of CI, with the variant.
+     - CPU-minutes of every bench from the CI run after the merge (design notes) and after the
+       variant
+     - built for the merge: .ci/run 53.5 CPU-min on this machine, about 30 % of 324395f's; the
+       variant's share waits for the variant (signoff/pending, bottom_plate_variant)
+   * - m4
+     - The variant's text opened its OTA reset on one phase and its diagram on another.
+     - minor
+     - The OTA reset follows phi1 throughout.
+     - the variant's clock bench prints each gap
+     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+   * - m5
+     - The variant's offset readings, if they start from the DC point in hold, find the OTA open
+       loop with its outputs near a rail.
+     - minor
+     - The variant's offset readings start from the DC point in track.
+     - the variant's trim bench at tt
+     - open: belongs to the bottom-plate variant's trim rows, not built yet (its own issue)
