@@ -57,8 +57,20 @@ hold capacitor, its follower and current source, and its output capacitor. The p
 both halves at the top, and the inputs enter at the top edge. doc/nsh_core_layout.png shows it
 (`make picture`, layout/picture.py). No GDS is committed.
 
-signoff/nsh_core.toml (kind analog) judges the core alone. It runs DRC and LVS, the
-capacitance-only extraction that every other run simulates, and the row core_sfdr on the
+Magic writes each finger of a multi-finger MOS as a device of its own (222 MOS for the 32 of the
+schematic), and a transient pays for each one. `make merged` extracts the core with Magic through
+signoff, into build/magic/, and layout/merge_fingers.py writes the fingers of each schematic
+instance back as one device with ng fingers and the summed w, as, ad, ps and pd, each finger's
+areas taken by its own orientation. Every capacitor of the extraction passes unchanged, and two
+schematic instances are never merged, so the merged core carries the schematic's mismatch draws.
+A line that the script can't read, or a finger that it can't give to one instance, stops it and
+leaves no netlist. The result, build/merged/nsh_core.spice, is the core's `extracted` netlist in
+every configuration, and signoff accepts it only if it matches the schematic and holds at least
+half of Magic's capacitance. make extracts through a configuration of its own
+(build/extract/drawn.toml), since signoff copies the project's netlist where a cell has that key.
+
+signoff/nsh_core.toml (kind analog) judges the core alone. It runs DRC and LVS on the GDS, the
+check of the merged netlist that every other run simulates, and the row core_sfdr on the
 extracted core, driven by the clock generator and bias schematics. `make rules` measures two of
 the kit's rules on the GDS with the project's own layout/rules.py, LU.b (N+ within 20 um of a
 substrate tie) and the wide-metal spacing, and prints each as a margin.
@@ -80,71 +92,74 @@ records, and doc/design-notes.md how the model came to agree with the transistor
 
 ### The drawn core
 
-From `signoff run signoff/nsh_core.toml` on 2026-12-25, after the last change: SIGNOFF PASS in
-3.2 minutes and 9.4 CPU-minutes. The rules' margins come from `make rules` on the same GDS.
+From `signoff run signoff/nsh_core.toml` in the CI run of commit 82692fa on 2026-12-25 (`.ci/run`
+on a clean clone): SIGNOFF PASS, with 3.3 CPU-minutes for the row's three runs on the merged
+netlist. The rules' margins come from `make rules` in the same run.
 
 | item | limit | figure | where | view |
 |---|---|---|---|---|
 | DRC (the kit's KLayout deck) | no error | none | | layout |
 | LVS (Magic and netgen) | match | match | | layout |
-| core_sfdr | at least 57 dB | 70.975 dB (worst), 78.35 dB (best) | ss_cold | core extracted |
+| pex (the merged netlist) | matches, at least half of Magic's capacitance | 464.8 fF of wiring, Magic's own total | | layout |
+| core_sfdr | at least 57 dB | 71.177 dB (worst), 78.553 dB (best) | ss_cold | core extracted |
 | planted layout fault (follower well on vss) | caught | caught by LVS | | layout |
-| LU.b margin (`make rules`) | at least 0 | 5.30 um | | layout |
+| LU.b margin (`make rules`) | at least 0 | 5.50 um | | layout |
 | wide-metal spacing margin (`make rules`) | at least 0 | 0.16 um (Metal4) | | layout |
 
 ### The macro
 
-From `signoff run signoff/noshold.toml` in the CI run of commit a6c1b31 on 2026-12-25 (`.ci/run`
-on a clean clone): SIGNOFF PASS, 26 of 26 rows met and both planted circuit faults caught. The
-whole .ci/run took 94.4 CPU-minutes and 17.5 minutes on 8 cores, against 151.0 CPU-minutes and
-24.9 minutes for 324395f side by side on the same machine, where the sfdr bench takes 3.6 to 4.0
-CPU-minutes a corner. Only the three offset_trimmed rows moved from the fifth full run, by at most
-2.6 uV, since the trim readings now run in one record a part (doc/design-notes.md, "Cost of the
-trim readings"). `python3 tools/readme_table.py` wrote the table from that run's spec/table.md.
+From `signoff run signoff/noshold.toml` in the CI run of commit 82692fa on 2026-12-25 (`.ci/run`
+on a clean clone): SIGNOFF PASS, 26 of 26 rows met and both planted circuit faults caught. Every
+run simulates the drawn core from its merged netlist (one device for each schematic instance,
+"Extracted netlists with merged fingers" in doc/design-notes.md). The whole .ci/run took 53.5
+CPU-minutes and 10.1 minutes on 8 cores, against 110.6 CPU-minutes and 22.4 minutes for ffb96b2,
+the tree before the merge, on the same machine, where the sfdr bench took 4.3 to 4.5
+CPU-minutes a corner before and 1.7 to 1.9 now. The merged netlist moved the figures as the design notes explain, and the
+boost NMOS went from 14.1 to 13.1 um to keep boost_k_max under its limit. `python3
+tools/readme_table.py` wrote the table from that run's spec/table.md.
 
 The view column says where each figure comes from.
 
-- "core extracted" rows simulate the drawn core from its capacitance-only extraction. The clock
-  generator, bias and trim DAC have no layout yet, so they stay on their schematics (with
-  junction areas and estimated wire loads).
+- "core extracted" rows simulate the drawn core from its capacitance-only extraction, with each
+  schematic instance's fingers merged into one device. The clock generator, bias and trim DAC
+  have no layout yet, so they stay on their schematics (with junction areas and estimated wire
+  loads).
 - "schematic" rows are block benches of the follower, bias and DAC.
 - "model" rows come from the Python model, its parameters from block runs on the extracted core
   at the same corner.
 
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
 (the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
-corner. signoff/pending lists what is open: the plan's CPU budget of model_check, the cost targets
-of CI that were not reached (the trim benches 2.6 times cheaper against 5, and .ci/run at 62 % of
-its former CPU against 50 %), and the power-down step and the drawn macro, which are not built
-yet.
+corner. signoff/pending lists what is not built yet: the power-down step, the drawn macro and
+the bottom-plate variant.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
-| function_tt | at most 1 | 0.046695 | LSB | tt | met | core extracted |
-| function | at most 1 | 0.11306 | LSB | ss_cold | met | core extracted |
-| sfdr | at least 57 | 70.76 | dB | ss_cold | met | core extracted |
-| sfdr_stretch | at least 64 | 70.76 | dB | ss_cold | met (stretch) | core extracted |
-| settling | at most 0.3 | 0.012288 | mV | ff_hot | met | core extracted |
-| offset_trimmed_27c | at most 0.6 | 0.21488 | mV | ss_cold sample 1 | met | core extracted |
-| offset_trimmed | at most 2 | 0.33021 | mV | ss_cold sample 1 | met | core extracted |
-| offset_trimmed_stretch | at most 1 | 0.33021 | mV | ss_cold sample 1 | met (stretch) | core extracted |
+| function_tt | at most 1 | 0.047933 | LSB | tt | met | core extracted |
+| function | at most 1 | 0.11331 | LSB | ss_cold | met | core extracted |
+| sfdr | at least 57 | 71.126 | dB | ss_cold | met | core extracted |
+| sfdr_stretch | at least 64 | 71.126 | dB | ss_cold | met (stretch) | core extracted |
+| settling | at most 0.3 | 0.012242 | mV | ff_hot | met | core extracted |
+| offset_trimmed_27c | at most 0.6 | 0.20129 | mV | ss_cold sample 2 | met | core extracted |
+| offset_trimmed | at most 2 | 0.24602 | mV | ss_hot sample 2 | met | core extracted |
+| offset_trimmed_stretch | at most 1 | 0.24602 | mV | ss_hot sample 2 | met (stretch) | core extracted |
 | trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met | core extracted |
-| noise | at most 150 | 131.88 | uV | ff_hot temp=85 | met | core extracted |
-| power | at most 1 | 0.53074 | mW | tt | met | core extracted |
-| sndr_model | at least 55 | 63.513 | dB | ss_hot | met | model (core extracted parameters) |
-| model_agreement | at most 3 | 1.1991 | dB | tt | met | model against core extracted |
-| hold_edge | at most 2 | 0.81518 | ns | ss_hot | met | core extracted |
+| noise | at most 150 | 132.73 | uV | ff_hot temp=85 | met | core extracted |
+| power | at most 1 | 0.53034 | mW | tt | met | core extracted |
+| sndr_model | at least 55 | 63.49 | dB | ss_hot | met | model (core extracted parameters) |
+| model_agreement | at most 3 | 1.1509 | dB | tt | met | model against core extracted |
+| hold_edge | at most 2 | 0.80893 | ns | ss_hot | met | core extracted |
 | headroom | at least 30 | 65.917 | mV | ss_cold | met | schematic |
-| clockgen_gap | at least 0.1 | 0.14793 | ns | ff_hot | met | core extracted |
-| phi1_high | at least 11 | 11.898 | ns | ss_cold | met | core extracted |
-| droop | at most 0.05 | 0.014168 | mV | ff_hot | met | core extracted |
-| oxide | at most 1.65 | 1.4707 | V | ff_hot | met | core extracted |
-| oxide_abs_max | at most 1.65 | 1.4744 | V | ff_hot | met | core extracted |
-| core_vds | at least 0 | 91.423 | mV | ff_hot | met | core extracted |
-| ron | at most 100 | 90.34 | ohm | ss_hot | met | core extracted |
-| boost_k_min | at least 0.85 | 0.86174 |  | ss_hot | met | core extracted |
-| boost_k_max | at most 0.9 | 0.89783 |  | ss_cold | met | core extracted |
+| clockgen_gap | at least 0.1 | 0.1507 | ns | ff_hot | met | core extracted |
+| phi1_high | at least 11 | 11.896 | ns | ss_cold | met | core extracted |
+| droop | at most 0.05 | 0.012353 | mV | ff_hot | met | core extracted |
+| oxide | at most 1.65 | 1.4664 | V | ff_hot | met | core extracted |
+| oxide_abs_max | at most 1.65 | 1.4699 | V | ff_hot | met | core extracted |
+| core_vds | at least 0 | 94.468 | mV | ff_hot | met | core extracted |
+| ron | at most 100 | 90.479 | ohm | ss_hot | met | core extracted |
+| boost_k_min | at least 0.85 | 0.86117 |  | ss_hot | met | core extracted |
+| boost_k_max | at most 0.9 | 0.89765 |  | ss_cold | met | core extracted |
 | trim_lsb | at least 0.45, at most 0.6 | 0.53862 | mV | ff_hot temp=27 | met | schematic |
 | trim_range | at least 6.75 | 8.2008 | mV | ss_cold temp=27 | met | schematic |
 | trim_dnl | at least -0.3, at most 0.3 | -0.20721 | LSB | tt temp=27 sample 7 | met | schematic |
@@ -154,27 +169,29 @@ yet.
 ## Sign-off and the two commands
 
 You need the sign-off command `signoff` on your PATH, with ngspice 45 and the kit under
-$PDK_ROOT/ihp-sg13g2. Its last line is the verdict, and only SIGNOFF PASS is signed off. The
-Python packages that the project imports (numpy, gdstk, klayout and the test runner pytest) are
-in requirements.txt, and both commands below install them once into the `python3` on your PATH.
-Work in a virtual environment, since signoff runs the posts with that same `python3`:
+$PDK_ROOT/ihp-sg13g2. The Python packages that the project imports (numpy, gdstk, klayout, psutil
+for the kit's PCell library, and the test runner pytest) are in requirements.txt. Work in a
+virtual environment, since signoff runs the posts with the `python3` on your PATH. From a fresh
+clone, follow these lines from top to bottom:
 
     python3 -m venv build/venv && . build/venv/bin/activate
-SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row
-not met (with its figure) and every part of the specification not built yet.
-
     make sim      # the whole circuit at typical (function, sfdr, settle, power, model), printing its figures
     make check    # pytest, the layout rules, then the whole `signoff run` of signoff/nsh_core.toml
                   # and of signoff/noshold.toml; CI (.ci/run) calls this
 
-Both install the packages and build what they need first (`make gds schematic`). The other
-targets:
+The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in signoff/pending, which lists every row not met
+(with its figure) and every part of the specification not built yet.
+
+Both install the packages once into that `python3` and build what they need first (`make
+merged`, below). The other targets:
 
 | target | what it does |
 |---|---|
 | `make requirements` | installs requirements.txt into `python3` (once for each interpreter) |
 | `make tables` | regenerates tables/*.csv from ngspice sweeps |
 | `make dac` | types out ip/nsh_trimdac.sp |
+| `make merged` | draws the core (`make gds schematic`), extracts it with Magic through signoff and merges its fingers into build/merged/nsh_core.spice, the netlist that every run simulates |
 | `make picture` | draws doc/nsh_core_layout.png from the GDS |
 | `make plots` | draws the datasheet's curves (doc/*.png) from the last whole run, with tools/plots.py (needs matplotlib, outside CI) |
 | `make crossings` | runs each block's shortest bench at the crossings, outside CI |
@@ -192,13 +209,15 @@ the tester and the table writer yourself.
 | `python3 -m noshold.noise` | the files that benches/noise.sp writes, the run's netlist, $SIGNOFF_TEMP | noise_uv, its parts by block and the checks of the estimate |
 | `python3 -m noshold.oxide BENCH` (oxide_sine, oxide_alt) | $SIGNOFF_DIR/BENCH.raw with every node, the run's netlist | vg_max_v, vds_margin_mv, vds_margin_macro_mv, the worst devices on stderr |
 | `python3 -m noshold.trim bench yield` (row trim_yield) | $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP | offset_before_mv, code, offset_mv, trimmed_ok |
-| `python3 -m noshold.trim bench worst` (rows offset_trimmed*) | the same and $SIGNOFF_SEED | code_1 to code_3, offset_before_mv, offset_27c_mv, offset_mv, trim_failures |
+| `python3 -m noshold.trim bench worst` (rows offset_trimmed*) | the same and $SIGNOFF_SEED | output_offset_sigma_mv (the spread of the 40 offsets before trim at the output), code_1 to code_3, offset_before_mv, offset_27c_mv, offset_mv, trim_failures |
 | `python3 -m noshold.trim tester --out FILE` | the kit's models and the leaf cells | the code, written to FILE only on PASS (doc/trim-procedure.md) |
 | `python3 -m noshold.model_bench model` (row sndr_model) | $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER, $SIGNOFF_TEMP | each parameter, sndr_db, sfdr_db, HD2, HD3, HD5, cpu_min; model_parameters.json in $SIGNOFF_DIR |
 | `python3 -m noshold.model_bench model_check` (row model_agreement) | the same | each parameter, the model's and the transistors' SFDR and harmonics, sfdr_delta_db, cpu_min |
 | `python3 tools/readme_table.py [RUN]` | RUN/spec/table.md, by default build/signoff/noshold | the results table above, into README.md |
 | `python3 tools/datasheet_table.py [RUN]` | RUN/spec/values.csv | the characteristics table, every row at every corner, into doc/datasheet.md |
 | `python3 tools/bench_cpu.py [RUN]` | RUN's run folders, by default build/signoff/noshold | the CPU-minutes of each bench, from the span of each run folder's files and, for the trim and model benches, their own ngspice CPU |
+| `python3 layout/merge_fingers.py MAGIC SCHEMATIC OUT --cell CELL` (`make merged`) | Magic's flat netlist and the cell's schematic with its subcircuits | the count of fingers and devices and both capacitance totals; OUT only when every finger has its instance |
+| `python3 tools/netlist_compare.py BENCH --corner C [--reltol R,...] [--netlists finger,merged,schematic] [--samples N] [-j N]` | signoff/noshold.toml, copied under build/compare/ with one netlist and reltol each | each run's CPU-seconds and every figure that its post printed |
 | `python3 tools/plots.py [RUN]` | RUN's run folders and report.json | doc/spectrum.png, settling.png, trim.png, sfdr_frequency.png |
 
 Each figure is a line `name = number`. When a reading can't be made (a missing or garbled record,
@@ -220,12 +239,12 @@ since the clock generator's stack nodes overshoot the rails at their edges.
 | folder | what it holds |
 |---|---|
 | ip/ | the circuit, one subcircuit a file, with ip/junctions.py (junction areas) and ip/nsh_trimdac.py (types out the DAC's netlist) |
-| layout/ | nsh_core.py (the drawn core), rules.py (the layout rules that the project measures), picture.py (the layout's PNG) |
+| layout/ | nsh_core.py (the drawn core), merge_fingers.py (the extracted netlist with its fingers merged), rules.py (the layout rules that the project measures), picture.py (the layout's PNG) |
 | benches/ | plain ngspice decks, one a row: tb_noshold.sp is the common bench around the macro, core_sfdr.sp drives the core alone, wells.sp adds the boost wells' junctions, core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the schematic |
 | noshold/ | the product code: the posts of the transient benches (post.py, timebase.py, sinefit.py, spectrum.py, settle.py) and their readers (waveform.py, rawfile.py), the noise estimate (noise.py), the oxide check (oxide.py), the trim search with its ngspice backend (trim.py, ngspice.py), the model (model.py) and its parameter runs and benches (model_bench.py) |
 | tests/ | pytest, with the inputs that the project wrote in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | noshold.toml (cells, benches, own rows, the clock and switch-gate faults), noshold.limits.toml (an equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the layout fault), pending |
 | doc/ | datasheet.md (the user's guide to the macro, with its curves), design-notes.md (each design failure with its cause and fix, the extraction figures, CPU-minutes per bench, the crossings, the model's attempts), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's procedure), the PNG curves and nsh_core_layout.png |
 | crossings/ | the corners of `make crossings`, outside CI, which runs only what is in signoff/ |
-| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, plots.py, which draws the datasheet's curves, and bench_cpu.py, which counts each bench's CPU-minutes in a run |
+| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, plots.py, which draws the datasheet's curves, bench_cpu.py, which counts each bench's CPU-minutes in a run, and netlist_compare.py, which runs a bench per finger and merged side by side |
 | tables/ | gm/ID and inverter-delay tables with their generator (`make tables`) |

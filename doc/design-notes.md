@@ -359,7 +359,7 @@ harder way.
 
 - After the switch rework the boost NMOS went to 14.3 um, then to 14.1 um once the gates'
   neighbours were evened out.
-- Now, with 14.1 um in the final layout, k reads 0.8673..0.8978 at ss_cold, 0.8586..0.8937 at ff,
+- Then, with 14.1 um in the layout, k read 0.8673..0.8978 at ss_cold, 0.8586..0.8937 at ff,
   1.08 V, 85 C, 0.8682..0.8954 at tt, 0.8617..0.8938 at ss_hot and 0.8665..0.8933 at ff_hot.
 
 ## Operating point of the extracted core at ss_cold
@@ -737,7 +737,8 @@ and a tolerance changed while a run is paused does not take effect.
 | chgtol 3e-14 | 2.0 to 2.2 | 1.65 uV |
 | chgtol 5e-14 | 1.7 to 2.0 | 4.9 uV |
 
-benches/offset.sp now sets chgtol 3e-14, which keeps the reading within the band of the default.
+benches/offset.sp then set chgtol 3e-14, which keeps the reading within the band of the default
+(taken back later, "A record stopped at ff_hot" under the merged netlists).
 In a record at ss, 1.08 V, 27 C (trim sample 2 at ss_cold, nine readings), the default chgtol lay
 0.85 to 3.05 uV below a converged record and 3e-14 lay 1.6 to 3.1 uV above it. A later reading of
 a record then costs 1.26 CPU-s and the first 2.65, the load included.
@@ -842,4 +843,243 @@ The rest of the 94.4 CPU-min is pytest, the layout builds and rules, DRC, LVS an
 the core twice, and the planted faults, whose reruns (the function bench at four corners, and
 the model bench at four corners after `make gds schematic`) leave no run folders of their own
 (the faults took 75 s of wall time).
+
+
+## Extracted netlists with merged fingers
+
+Magic writes each finger of a multi-finger MOS as a device of its own: the drawn core's netlist
+had 222 MOS instances where its schematic has 32 (each follower 54 fingers, each current source
+40), and a transient's cost is almost all device evaluation. layout/merge_fingers.py (`make
+merged`) now writes the fingers of each schematic instance back as one device with ng fingers and
+the summed w, as, ad, ps and pd, each finger's areas taken by its own orientation, and keeps every
+other parameter, every capacitor and every other line. It matches fingers to the schematic's
+flat instances by model, gate, bulk, l and the pair of channel nets, and shares the fingers of
+one key out among the instances on it, so two schematic instances are never merged. It writes the
+core's 32 devices and 465.509 fF of wiring, the same total as Magic's netlist.
+
+Every figure below is from this session's machine on 2026-12-25, core extracted, at 8 cores with
+other runs beside them, on the layout with the 14.1 um boost NMOS and with the offset readings
+at a charge tolerance of 3e-14 C (both changed later, below). Each run is `signoff sim` of one
+bench at one corner on a copy of signoff/noshold.toml under build/compare/, made by `python3
+tools/netlist_compare.py`, one ngspice thread each. "Per finger" is the copy with no `extracted` key, so signoff simulates
+Magic's own netlist; "merged" is build/merged/nsh_core.spice. The CPU is that of the whole
+`signoff sim` process tree (user + sys), the extraction included.
+
+### The flow
+
+Once a cell has its `extracted` key, `signoff extract` on that configuration copies the project's
+netlist instead of running Magic. So `make merged` writes a configuration of its own,
+build/extract/drawn.toml, with the same layout, schematic and corners and no such key, runs
+`signoff extract` on it, moves Magic's netlist to build/magic/ and merges it into build/merged/,
+which nothing else writes. A failed match leaves no merged file: with the layout fault's patch
+applied to a copy, `signoff extract` refused the match (the followers' bodies on vss), make
+stopped with exit 2 and build/merged/ stayed empty. `make sim`, `make check` and `make crossings`
+build it first.
+
+- The layout fault's build remakes the GDS only (`make gds`), so LVS on the GDS catches it while
+  the merged netlist is the clean one.
+- The switch-gate fault's build is `make merged`: the GDS, the core's schematic, Magic's netlist
+  and the merge, so that sndr_model sees the faulty switch and not a stale netlist.
+- A small layout change moves the merged netlist's capacitance. On a copy of the tree, routing
+  tracks of 0.34 um in place of 0.30 um (TRACK_WIDTH in layout/nsh_core.py) took both Magic's
+  netlist and the merged one from 465.509 fF to 479.841 fF.
+- signoff's pex check accepts the merged netlist (465.5 fF of wiring, 0 resistors) in
+  `signoff run signoff/nsh_core.toml` (SIGNOFF PASS, with DRC, LVS and the layout fault caught).
+
+### The two netlists are not the same circuit in the kit's model
+
+The plan took the merged core to be the same circuit as the per-finger one without mismatch. It
+is not, by the kit's own model cards. In sg13g2_moslv_parm.lib two parameters are written per
+instance rather than per finger:
+
+- cfrw, the outer fringe capacitance per micron of width, is 2e-16/ng for the NMOS and 1e-16/ng
+  for the PMOS. ng single-finger instances carry ng times the outer fringe of one instance with ng
+  fingers, cfrw w (1 - 1/ng) more on each side of the gate.
+- iginvlw, the gate tunnelling, has a factor (1 + 5.1659e-08/w) for the PMOS and
+  (1 - 2.1167e-08/w) for the NMOS in the instance's total w.
+
+Everything else scales through PSP's own width per finger, and the DC point of a follower is the
+same in both to seven digits. An AC run of one follower at tt (gate at 0.2 V, 200 uA, its 54
+extracted fingers against the merged device) read a gate capacitance of 97.6 fF per finger and
+70.8 fF merged. The difference, 26.8 fF, is the 26.5 fF of fringe from gate to drain (vss) and
+the bootstrapped share of the gate-to-source fringe. So each hold node of the per-finger core
+carries about 27 fF more, 0.9 % of CH, and the gate current was 0.57 % higher.
+
+The merged netlist follows the kit's model of the device that the PCell draws (one instance with
+its ng fingers), which is also what the schematic simulates. It is adopted as it is: no
+capacitor is added to the extraction. The check that this explains every difference is a third
+netlist, made for these runs only by a throwaway script in build/compare/fringe/: the merged one
+with cfrw w (1 - 1/ng) added as capacitors from gate to drain and gate to source of each merged
+device (26.5 fF on each follower, 19.5 fF on each current source, 1.4 fF on each switch, off copy
+and boost capacitor). Its figures are in the "merged + fringe" column.
+
+### The same figures
+
+sfdr at ss_cold and tt, the table of the plan measured again on this machine.
+
+| corner | reltol | per finger CPU-s | per finger sfdr_db | merged CPU-s | merged sfdr_db | merged + fringe sfdr_db |
+|---|---|---|---|---|---|---|
+| ss_cold | 1e-4 (the bench's) | 282.9 | 70.760 | 109.1 | 70.813 | 70.817 |
+| ss_cold | 1e-5 | 447.3 | 70.942 | 200.6 | 71.084 | 70.967 |
+| ss_cold | 1e-6 | 678.1 | 70.974 | 304.0 | 71.099 | |
+| tt | 1e-4 (the bench's) | 257.8 | 78.103 | 102.4 | 78.149 | |
+| tt | 1e-5 | 416.5 | 78.056 | 160.8 | 78.189 | 78.059 |
+| tt | 1e-6 | 632.5 | 78.054 | 237.3 | 78.190 | |
+
+- Converged (1e-5 and 1e-6 within 0.03 dB of each other), the merged core reads 0.125 dB
+  (ss_cold) and 0.136 dB (tt) above the per-finger one. With the fringe restored it reads within
+  0.007 dB (ss_cold) and 0.005 dB (tt) of the per-finger figure at 1e-6, so the kit's fringe per
+  instance is the whole difference. HD3 sets the SFDR at both corners.
+- At the bench's reltol, 1e-4, the per-finger run lies 0.21 dB (ss_cold) and 0.05 dB (tt) from
+  its converged value, more than the distance between the two netlists at that reltol (0.05 dB at
+  both). The sfdr row's figure at ss_cold moves from 70.760 to 70.813 dB.
+- The merged core is 2.6 times cheaper at 1e-4 (2.5 at tt), 2.2 to 2.6 at 1e-5 and 2.2 to 2.7 at
+  1e-6.
+
+The other benches, at the bench's reltol (1e-4):
+
+| bench, corner | figure | per finger | merged | merged + fringe | per finger CPU-s | merged CPU-s |
+|---|---|---|---|---|---|---|
+| settle, ss_cold | settle_error_mv | 0.000177 | 0.000190 | 0.000187 | 65.9 | 31.3 |
+| function, ss_cold | hold_error_lsb | 0.11306 | 0.11246 | 0.11236 | 71.1 | 31.0 |
+| function, ss_cold | gain | 0.984096 | 0.984390 | 0.984092 | | |
+| function, ss_cold | clk_to_hold_ns | 0.80902 | 0.80471 | 0.80904 | | |
+| noise, ff_hot | noise_uv | 131.879 | 132.727 | 131.993 | 16.0 | 7.8 |
+| noise, ff_hot | ch_pf | 2.8537 | 2.8240 | 2.8536 | | |
+| noise, ff_hot | hold_uv | 113.074 | 113.703 | 113.070 | | |
+| noise, ff_hot | track_node_uv | 68.679 | 69.285 | 68.909 | | |
+| offset reading, tt, code 16, no mismatch | output offset, uV | -249.713 | -248.526 | -248.446 | 5.7 (ngspice) | 2.7 (ngspice) |
+| offset reading, tt, no mismatch | gain | 0.986618 | 0.987014 | 0.986599 | | |
+
+- settle_error_mv is a few tenths of a microvolt at ss_cold, far below any reading's
+  resolution, against a row of 0.3 mV.
+- The function bench's gain and its clock-to-hold delay return to the per-finger figures with the
+  fringe restored (the follower's gate-to-drain fringe divides the held charge with CH). The
+  residual moves by 0.0006 LSB.
+- The noise estimate's hold part (ch_pf, hold_uv, ktc_uv) returns to the per-finger figures
+  within 0.01 % with the fringe restored, and noise_uv's difference falls from 0.85 to 0.11 uV.
+  The rest lies in the track part, whose integration limit follows the switch's series corner
+  (1.2574e12 Hz per finger, 1.2598e12 with the fringe, 1.2447e12 merged). The row's figure at
+  ff_hot moves from 131.88 to 132.73 uV, against 150.
+- The offset reading (noshold/ngspice.py's record on benches/offset.sp with the header of the tt
+  runs, at 1.2 V and 27 C, one reading through noshold.trim's simulated part, by a throwaway script
+  in build/compare/) moves by 1.2 uV, inside the reading's own distance from a converged one
+  (1.65 uV, "Cost of the trim readings").
+
+### Boost ratio over its limit on the merged netlist
+
+- Seen: the first CI run on the merged netlist (commit 00d3053) failed one row, boost_k_max
+  0.90374 at ss_cold against 0.90 (0.89783 per finger). k rose by 0.006 to 0.0075 at every
+  corner, k_min to 0.86924 at ss_hot.
+- Cause: the kit's fringe per instance (above). On the merged core the switch's gate g and the
+  boost capacitor each lost the fringe that their two single-finger instances carried, 1.4 fF on
+  each side. The 2.8 fF less on g raises k by about 0.009, the 2.8 fF less across the boost
+  capacitor lowers it by less.
+- Fix: k re-centred with the boost NMOS's width in ip/nsh_bootstrap.sp and layout/nsh_core.py
+  alike, each width on a copy of the tree through `make merged` and the bootstrap bench
+  (`signoff sim signoff/noshold.toml bootstrap`, and the crossing from crossings/).
+
+| boost NMOS | k at ss_cold | k at ss_hot | k at ff, 1.08 V, 85 C | Ron at ss_hot, ohm |
+|---|---|---|---|---|
+| 14.1 um (2 x 7.05) | 0.8747..0.9037 | 0.8692..0.8997 | | 88.4 |
+| 13.8 um | 0.8725..0.9020 | 0.8670..0.8980 | | 89.0 |
+| 13.6 um | 0.8710..0.9008 | 0.8654..0.8967 | | 89.4 |
+| 13.4 um | 0.8694..0.8996 | 0.8637..0.8954 | | 89.8 |
+| 13.1 um (2 x 6.55), chosen | 0.8669..0.8977 | 0.8612..0.8934 | 0.8572..0.8928 | 90.5 |
+| 13.0 um | 0.8661..0.8970 | 0.8603..0.8927 | 0.8564..0.8922 | 90.7 |
+
+13.1 um keeps k_max 0.0023 under its limit at ss_cold, as 14.1 um did per finger, and k_min at
+the crossing ff, 1.08 V, 85 C at 0.857, above the plan's 0.856. The merged netlist then holds
+464.819 fF of wiring. DRC, LVS and the layout rules pass on the new GDS.
+
+### A record stopped at ff_hot
+
+- Seen: the second CI run on the merged netlist (commit c78c16d) stopped one trim_worst record,
+  ff_hot sample 1, seed 1031: "Timestep too small; time = 2.7e-08 ... trouble with
+  xwellp:dsub_mod-instance d.xwellp.douter". It was the first transient after the reset to
+  1.32 V and 85 C, at code 16 with the gain's 4 mV input, at the clock edge that starts the
+  second track. The row's figure could not be read, so signoff ended in an error.
+- Cause: the charge tolerance of 3e-14 C that benches/offset.sp set for fewer time steps ("Cost of
+  the trim readings"). The n-well diode of benches/wells.sp has no capacitance behind its 500 kohm
+  series resistance, and at the looser tolerance the step at the edge collapsed. The same deck,
+  copied and run alone in batch (1.9 s), stopped the same way. With ngspice's default 1e-14 C, or
+  the trapezoidal method, it ran through. A sweep of that first transient over seeds 1001 to 1040
+  at ff_hot, code 16, inputs 0 and 4 mV, stopped once at 3e-14 and once at 2e-14 (both seed 1031,
+  4 mV) and never at 1e-14 (80 runs each). reltol 1e-5, gmin, rshunt, maxord 2, itl4, abstol,
+  vntol, xmu and trtol 5 did not help.
+- Fix: benches/offset.sp keeps ngspice's default charge tolerance. The readings cost about a
+  quarter more time steps again (the CPU of the final CI run is in "Cost of CI with merged
+  fingers").
+
+### With mismatch
+
+With mismatch the merged core carries the schematic's draws, one for each schematic instance,
+where the per-finger netlist drew each of the 54 fingers of a follower apart, and the kit draws
+w and l with a fixed absolute sigma per instance. The 40 seeds of trim_worst's samples 1 and 2 at
+tt (`python3 tools/netlist_compare.py trim_worst --corner tt --samples 2 --netlists
+schematic,finger,merged -j 3`) read these spreads of the offset before trim at the output (the
+bench's new figure output_offset_sigma_mv, the standard deviation of the 40 means of codes 15 and
+16):
+
+| netlist | sample 1, mV | sample 2, mV | both, rms, mV | worst offset before trim, mV (input) | CPU-s, both samples |
+|---|---|---|---|---|---|
+| schematic (`--schematic`, the core with no wire load) | 0.412 | 0.351 | 0.382 | 0.948, 1.120 | 190.0 |
+| per finger | 0.298 | 0.346 | 0.323 | 0.994, 0.709 | 434.9 |
+| merged | 0.392 | 0.426 | 0.409 | 0.910, 1.496 | 187.3 |
+
+The merged core's spread lies within 7 % of the schematic's and 27 % above the per-finger one,
+as the plan expected (a 40-seed spread has a standard error of about 11 %). The draws fall on
+other seeds, since the instances come in another order, so the three seeds that each netlist
+trims differ, and the offset_trimmed rows' figures change with them. Every trim ended inside the
+limits (trim_failures 0, worst trimmed 0.212 mV per finger, 0.169 mV merged at tt). The trimdac
+bench's DNL with 10 samples on the three netlists waits for the drawn DAC (signoff/pending,
+macro_drawn).
+
+### Cost of CI with merged fingers
+
+.ci/run ran on clean clones of ffb96b2 (the tree before the merge) and of 82692fa, one after the
+other on this session's machine (8 cores, an empty HOME, `/usr/bin/time -v` around the whole
+script). Both were green with SIGNOFF PASS for both configurations. The last five minutes of the
+ffb96b2 run shared the machine with the first side-by-side runs above, so its wall time is an
+upper bound; the CPU counts each process's own time.
+
+| | ffb96b2 | 82692fa | target |
+|---|---|---|---|
+| .ci/run, CPU (user + sys) | 110.6 CPU-min | 53.5 CPU-min (48.4 %) | at most 40 % of 324395f's |
+| .ci/run, wall on 8 cores | 22.4 min | 10.1 min | at most 30 min |
+| model_check at tt (its own ngspice count) | 5.8 CPU-min | 2.3 CPU-min | at most 3 |
+| the two trim benches (their own count) | 41.7 CPU-min | 23.3 CPU-min | |
+| sfdr, a corner (spans) | 4.3 to 4.5 CPU-min | 1.7 to 1.9 CPU-min | |
+
+324395f did not run here. On the machine that ran both, ffb96b2 took 62.5 % of 324395f's CPU, so
+82692fa comes to about 0.484 x 0.625 = 30 % of 324395f's, inside the 40 % target. The trim
+benches are cheaper by less than the rest (1.8 times against 2.1 for the whole), since the
+readings went back to the default charge tolerance ("A record stopped at ff_hot"). By the same
+ratio the two trim benches are about 4.7 times cheaper than at 324395f (93.1 against 35.5 CPU-min
+on the other machine). The rows ci_time and model_check_cpu have left signoff/pending. On 2 cores
+the 53.5 CPU-min come to about 27 minutes here, and the slower machine of "Time of CI", at about
+twice the CPU, would need about 55 minutes, inside CI's 120.
+
+The CPU-minutes of every bench in both CI runs, from `python3 tools/bench_cpu.py` on their run
+folders (spans; the trim and model benches' own ngspice count in brackets):
+
+| bench | runs | ffb96b2 | 82692fa |
+|---|---|---|---|
+| trim_worst | 8 | 33.0 (32.0) | 17.3 (17.1) |
+| sfdr | 4 | 17.6 | 7.1 |
+| trim | 40 | 10.1 (9.7) | 6.3 (6.2) |
+| model | 4 | 5.1 (5.0) | 2.6 (2.6) |
+| model_check | 1 | 5.8 (5.8) | 2.3 (2.3) |
+| function | 4 | 4.6 | 2.0 |
+| settle | 4 | 4.0 | 1.7 |
+| droop, oxide_sine, oxide_alt, bootstrap, trimdac, clockgen, noise, power, headroom | 33 | 7.7 | 4.2 |
+| noshold in all | 98 | 87.9 | 43.4 |
+| core (signoff/nsh_core.toml) | 3 | 10.3 | 3.3 |
+
+The rest, 12.4 and 6.8 CPU-min, is pytest, the layout builds and rules, DRC, LVS and the
+extractions, and the planted faults' reruns.
+
+The first two CI runs on the merged netlist were not green, and are in the sections above: 00d3053
+(boost_k_max 0.90374, 45.9 CPU-min and 8.8 minutes) and c78c16d (a trim_worst record stopped at
+ff_hot, 49.1 CPU-min and 9.4 minutes, at chgtol 3e-14).
 
