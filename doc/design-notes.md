@@ -1030,7 +1030,9 @@ bench's new figure output_offset_sigma_mv, the standard deviation of the 40 mean
 The merged core's spread lies within 7 % of the schematic's and 27 % above the per-finger one,
 as the plan expected (a 40-seed spread has a standard error of about 11 %). The draws fall on
 other seeds, since the instances come in another order, so the three seeds that each netlist
-trims differ, and the offset_trimmed rows' figures change with them. Every trim ended inside the
+trims differ, and the offset_trimmed rows' figures change with them. In the CI run of 82692fa
+offset_trimmed_27c reads 0.20129 mV (0.21488 in the CI run of a6c1b31) and offset_trimmed
+0.24602 mV (0.33021), both far inside their limits of 0.6 and 2 mV. Every trim ended inside the
 limits (trim_failures 0, worst trimmed 0.212 mV per finger, 0.169 mV merged at tt). The trimdac
 bench's DNL with 10 samples on the three netlists waits for the drawn DAC (signoff/pending,
 macro_drawn).
@@ -1083,3 +1085,19 @@ The first two CI runs on the merged netlist were not green, and are in the secti
 (boost_k_max 0.90374, 45.9 CPU-min and 8.8 minutes) and c78c16d (a trim_worst record stopped at
 ff_hot, 49.1 CPU-min and 9.4 minutes, at chgtol 3e-14).
 
+
+## Repairs from the review of the merged-netlist step's plan
+
+- README: the set-up and the two commands stand as one block that you follow from top to bottom,
+  and the verdict's meaning follows it.
+- doc/trim.png and the datasheet's other curves were drawn again by `python3 tools/plots.py` on the
+  run folders of the CI run of 82692fa (matplotlib installed by hand, outside CI), and the
+  datasheet names that run.
+- noshold/noise.py's evaluate (151 lines) is split into named steps: the transient, hold and track
+  checks, the poly resistor's noise, the track limit, the reading of the noise files, the
+  estimate's checks and the figures by name; evaluate calls them in order in 12 lines. The post,
+  run alone by old and new code on the run folders of two noise runs at ff_hot, printed the same
+  log byte for byte, and pytest's 31 noise cases pass as before.
+- requirements.txt holds psutil 7.2.2, which the kit's PCell library imports. The CI log of
+  ffb96b2 held 24 lines of "Python package 'psutil' not found!" while the core was drawn, and that
+  of 82692fa none.
