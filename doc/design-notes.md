@@ -1086,7 +1086,7 @@ The first two CI runs on the merged netlist were not green, and are in the secti
 ff_hot, 49.1 CPU-min and 9.4 minutes, at chgtol 3e-14).
 
 
-## Repairs from the review of the merged-netlist step's plan
+## Repairs from the review of the trim step
 
 - README: the set-up and the two commands stand as one block that you follow from top to bottom,
   and the verdict's meaning follows it.
