@@ -43,50 +43,20 @@ schematic:
 	  cat $(CORE_PARTS); } > $(CORE_SCHEMATIC)
 
 # the drawn cells' netlists that every configuration simulates (their `extracted` key). signoff
-# extracts through a configuration of make's own under build/extract/, which has no such key,
-# since signoff copies the project's netlist, never Magic's, where a cell has one. Magic's flat
-# netlist goes to build/magic/, and layout/merge_fingers.py writes each schematic instance's
+# copies the project's netlist, never Magic's, where a cell has that key, so make extracts each
+# cell through a copy of its own configuration without the key, build/extract/CELL.toml. Magic's
+# flat netlist goes to build/magic/, and layout/merge_fingers.py writes each schematic instance's
 # fingers as one device into build/merged/, which only this target writes. A failed match leaves
 # no merged netlist, so no run simulates a stale one.
 DRAWN := nsh_core
 
-define EXTRACT_CONFIG
-# made by make (target merged) for `signoff extract` alone, not edited by hand
-kind = "analog"
-kit = "ihp-sg13g2"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.2
-temp = 27
-
-[[corner]]
-name = "ss_cold"
-process = "ss"
-vdd = 1.08
-temp = -40
-
-[[corner]]
-name = "ff_hot"
-process = "ff"
-vdd = 1.32
-temp = 85
-
-[library]
-cells = [$(foreach cell,$(DRAWN),"$(cell)",)]
-layout = "build/gds/{cell}.gds"
-schematic = "build/ip/{cell}.sp"
-parasitics = "c"
-endef
-export EXTRACT_CONFIG
-
 merged: gds schematic $(REQUIREMENTS)
 	mkdir -p build/extract build/magic build/merged
-	printf '%s\n' "$$EXTRACT_CONFIG" > build/extract/drawn.toml
 	set -e; for cell in $(DRAWN); do \
 	  rm -f build/merged/$$cell.spice build/magic/$$cell.spice build/extracted/$$cell.spice; \
-	  signoff extract build/extract/drawn.toml $$cell; \
+	  { echo "# made by make (target merged) from signoff/$$cell.toml, without its extracted key"; \
+	    grep -v '^extracted = ' signoff/$$cell.toml; } > build/extract/$$cell.toml; \
+	  signoff extract build/extract/$$cell.toml $$cell; \
 	  mv build/extracted/$$cell.spice build/magic/$$cell.spice; \
 	  $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice build/ip/$$cell.sp \
 	    build/merged/$$cell.spice --cell $$cell || { rm -f build/merged/$$cell.spice; exit 1; }; \

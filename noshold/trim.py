@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import statistics
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -221,8 +222,7 @@ def bench_worst() -> int:
 
         # spread of the population before trim, at the output
         population = [value * 1e3 for value in before_out.values()]
-        mean = sum(population) / len(population)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in population) / (len(population) - 1))
+        mean, sigma = statistics.mean(population), statistics.stdev(population)
         _print("output_offset_sigma_mv", sigma)
         _note(f"offsets before trim at the output, {len(population)} seeds: mean {mean:+.4f} mV, "
               f"sigma {sigma:.4f} mV")

@@ -66,8 +66,8 @@ schematic instances are never merged, so the merged core carries the schematic's
 A line that the script can't read, or a finger that it can't give to one instance, stops it and
 leaves no netlist. The result, build/merged/nsh_core.spice, is the core's `extracted` netlist in
 every configuration, and signoff accepts it only if it matches the schematic and holds at least
-half of Magic's capacitance. make extracts through a configuration of its own
-(build/extract/drawn.toml), since signoff copies the project's netlist where a cell has that key.
+half of Magic's capacitance. make extracts through a copy of signoff/nsh_core.toml without that
+key (build/extract/nsh_core.toml), since signoff copies the project's netlist where a cell has it.
 
 signoff/nsh_core.toml (kind analog) judges the core alone. It runs DRC and LVS on the GDS, the
 check of the merged netlist that every other run simulates, and the row core_sfdr on the

@@ -868,13 +868,19 @@ Magic's own netlist; "merged" is build/merged/nsh_core.spice. The CPU is that of
 ### The flow
 
 Once a cell has its `extracted` key, `signoff extract` on that configuration copies the project's
-netlist instead of running Magic. So `make merged` writes a configuration of its own,
-build/extract/drawn.toml, with the same layout, schematic and corners and no such key, runs
-`signoff extract` on it, moves Magic's netlist to build/magic/ and merges it into build/merged/,
-which nothing else writes. A failed match leaves no merged file: with the layout fault's patch
-applied to a copy, `signoff extract` refused the match (the followers' bodies on vss), make
-stopped with exit 2 and build/merged/ stayed empty. `make sim`, `make check` and `make crossings`
-build it first.
+netlist instead of running Magic. So `make merged` copies signoff/nsh_core.toml without that key
+to build/extract/nsh_core.toml, runs `signoff extract` on the copy, moves Magic's netlist to
+build/magic/ and merges it into build/merged/, which nothing else writes. A failed match leaves
+no merged file: with the layout fault's patch applied to a copy, `signoff extract` refused the
+match (the followers' bodies on vss), make stopped with exit 2 and build/merged/ stayed empty.
+`make sim`, `make check` and `make crossings` build it first.
+
+- Failure met: the first cut wrote the extraction's configuration with make's `$(file ...)` in
+  the recipe. make expands every line of a recipe before it runs the first, so in a fresh tree the
+  write came before the `mkdir` of its folder and make stopped ("open: No such file or
+  directory"). Seen on a copy of the tree before any commit. Fix: the recipe writes the file with
+  the shell, after the folder exists. The configuration is now a copy of signoff/nsh_core.toml
+  without its `extracted` key, so its corners and paths can't drift from the real one.
 
 - The layout fault's build remakes the GDS only (`make gds`), so LVS on the GDS catches it while
   the merged netlist is the clean one.
@@ -1036,6 +1042,23 @@ offset_trimmed_27c reads 0.20129 mV (0.21488 in the CI run of a6c1b31) and offse
 limits (trim_failures 0, worst trimmed 0.212 mV per finger, 0.169 mV merged at tt). The trimdac
 bench's DNL with 10 samples on the three netlists waits for the drawn DAC (signoff/pending,
 macro_drawn).
+
+### Crossings on the merged netlist (`make crossings`, 2026-12-25)
+
+The five crossings again, at commit f5b80ad: the drawn core from its merged netlist with the
+13.1 um boost NMOS, the boost wells counted (bootstrap and clockgen), headroom and trimdac as block
+benches on the follower, bias and DAC schematics. The whole target took 135.6 CPU-s and 61 s.
+
+| crossing | k (min..max) | Ron ohm | headroom mV | gap ns | phi1 high ns | trim LSB mV | range mV |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, ibias +20 % | 0.8669..0.8977 | 82.0 | 65.9 | 0.400 | 11.90 | 0.477 | 7.40 |
+| ff, 1.32 V, -40 C (fastest edges) | 0.8726..0.8959 | 44.4 | 396.7 | 0.145 | 12.26 | 0.463 | 7.17 |
+| ff, 1.08 V, 85 C | 0.8572..0.8928 | 74.8 | 168.0 | 0.224 | 12.14 | 0.598 | 9.27 |
+| ss MOS, bcs passives, 1.08 V, 27 C | 0.8639..0.8955 | 84.2 | 61.9 | 0.397 | 11.89 | 0.529 | 8.20 |
+| ff MOS, wcs passives, 1.32 V, 27 C | 0.8697..0.8942 | 49.0 | 396.6 | 0.148 | 12.25 | 0.539 | 8.35 |
+
+Every figure is inside its row's limit. k at ff, 1.08 V, 85 C is 0.8572, above the plan's 0.856.
+The trim LSB rows are defined at 27 C only, so the -40 C and 85 C steps are recorded, not judged.
 
 ### Cost of CI with merged fingers
 
