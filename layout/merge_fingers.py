@@ -1,8 +1,14 @@
 """Fingers of an extracted netlist merged per schematic instance."""
 
 import argparse
-import re
 import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from noshold import ngspice                      # noqa: E402
 
 # the kit's MOS subcircuits
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -13,9 +19,6 @@ SUMMED = ("w", "as", "ad", "ps", "pd")
 # widths and lengths agree within the 1 % that LVS allows
 RELATIVE_TOLERANCE = 0.01
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
 class MergeError(Exception):
@@ -27,12 +30,10 @@ def say(text):
 
 
 def number(text, where):
-    match = NUMBER.match(text.strip())
-    if not match:
+    try:
+        return ngspice.value(text)
+    except ValueError:
         raise MergeError(f"{where}: '{text}' is not a number")
-    value = float(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return value * SCALE.get(suffix, 1.0)
 
 
 def close(a, b):
@@ -73,7 +74,9 @@ class Mos:
 
     def key(self):
         """What fingers of one instance share: model, gate, bulk and the pair of channel nets."""
-        return (self.model, self.gate, self.bulk, frozenset((self.drain, self.source)))
+        nets = (self.gate, self.bulk, self.drain, self.source)
+        gate, bulk, drain, source = (net.lower() for net in nets)
+        return (self.model, gate, bulk, frozenset((drain, source)))
 
 
 def mos_line(tokens, where):
@@ -130,43 +133,23 @@ def read_extracted(path):
 
 
 def read_subcircuits(path):
-    """The schematic's subcircuits: ports and element lines of each."""
+    """The schematic's subcircuits: ports and element lines of each, lower case."""
     with open(path) as handle:
-        text = handle.read()
-    circuits = {}
-    current = None
-    for first, joined, _ in logical_lines(text, path):
-        where = f"{path}:{first}"
-        tokens = joined.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        head = tokens[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise MergeError(f"{where}: .subckt inside subcircuit {current}")
-            current = tokens[1]
-            ports = [token for token in tokens[2:] if "=" not in token]
-            circuits[current] = (ports, [])
-        elif head == ".ends":
-            if current is None:
-                raise MergeError(f"{where}: .ends with no subcircuit open")
-            current = None
-        elif current is not None and head[0] == "x":
-            circuits[current][1].append((tokens, where))
-    if current is not None:
-        raise MergeError(f"{path}: subcircuit {current} has no .ends")
-    return circuits
+        return ngspice.subcircuits(handle.read().splitlines())
 
 
-def flatten(circuits, cell):
+def flatten(circuits, cell, source):
     """The schematic's MOS instances with flat names and nets, as the extraction names them."""
-    if cell not in circuits:
+    if cell.lower() not in circuits:
         raise MergeError(f"the schematic has no subcircuit {cell}")
     devices = []
 
     def walk(name, prefix, nets):
         ports, elements = circuits[name]
-        for tokens, where in elements:
+        for tokens in elements:
+            if not tokens[0].startswith("x"):
+                continue
+            where = f"{source}, {tokens[0]} in {name}"
             flat_name = prefix + tokens[0]
             mos = mos_line(tokens, where)
             if mos is not None:
@@ -192,8 +175,8 @@ def flatten(circuits, cell):
     def net(node, prefix, nets):
         return nets.get(node, prefix + node)
 
-    top_ports = circuits[cell][0]
-    walk(cell, "", {port: port for port in top_ports})
+    top_ports = circuits[cell.lower()][0]
+    walk(cell.lower(), "", {port: port for port in top_ports})
     return devices
 
 
@@ -244,7 +227,7 @@ def merged_line(instance, share):
                              f"those of {first.name} ({first.where})")
 
         # each finger's areas by its own orientation
-        reversed_ = finger.drain != instance.drain
+        reversed_ = finger.drain.lower() != instance.drain
         sums["w"] += finger.values["w"]
         sums["ad"] += finger.values["as" if reversed_ else "ad"]
         sums["as"] += finger.values["ad" if reversed_ else "as"]
@@ -267,7 +250,7 @@ def merged_line(instance, share):
 def merge(extracted_path, schematic_path, cell):
     """The merged netlist's lines, and the capacitance of the extraction and of the result."""
     entries = read_extracted(extracted_path)
-    schematic = flatten(read_subcircuits(schematic_path), cell)
+    schematic = flatten(read_subcircuits(schematic_path), cell, schematic_path)
 
     # fingers and schematic instances by key
     fingers = {}

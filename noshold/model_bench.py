@@ -236,14 +236,11 @@ def source_resistance() -> float:
     return found["rsp"]
 
 
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def _value(text: str) -> float:
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not m:
-        raise BenchError(f"'{text}' is not a SPICE value")
-    return float(m[1]) * _SUFFIX.get(m[2] or "", 1.0)
+    try:
+        return ngspice.value(text)
+    except ValueError as error:
+        raise BenchError(str(error))
 
 
 def follower_extra(capacitors: dict[str, tuple[str, str]]) -> list[str]:

@@ -151,6 +151,19 @@ def _joined(lines: list[str]) -> list[str]:
     return out
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
+
+
+def value(text: str) -> float:
+    """A SPICE number with its scale suffix (10u, 1meg, 3e-14), or ValueError."""
+    m = VALUE.fullmatch(text.strip().lower())
+    if not m:
+        raise ValueError(f"'{text}' is not a SPICE value")
+    return float(m[1]) * SCALE.get(m[2] or "", 1.0)
+
+
 def subcircuits(lines: list[str]) -> dict[str, tuple[list[str], list[list[str]]]]:
     """{name: (ports, element lines as lower-case token lists)} of every .subckt in lines (the
     first definition of a name, as ngspice keeps it)."""

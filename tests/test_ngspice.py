@@ -294,3 +294,17 @@ def test_signoff_inputs_missing_or_garbled_fail(signoff_environment, monkeypatch
         monkeypatch.setenv(name, value)
     with pytest.raises(ng.SetupError, match=message):
         ng.signoff_inputs()
+
+
+# SPICE values with their scale suffixes, and what is no value
+@pytest.mark.parametrize("text, expected", [
+    ("10u", 10e-6), ("1meg", 1e6), ("1M", 1e-3), ("3e-14", 3e-14), ("2.5p", 2.5e-12),
+    ("-.5n", -0.5e-9), ("465.5f", 465.5e-15), ("7", 7.0)])
+def test_spice_values(text, expected):
+    assert ng.value(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["0.1pp", "u", "", "1e", "{w}"])
+def test_what_is_no_spice_value_fails(text):
+    with pytest.raises(ValueError):
+        ng.value(text)
