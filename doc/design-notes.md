@@ -854,8 +854,9 @@ merged`) now writes the fingers of each schematic instance back as one device wi
 the summed w, as, ad, ps and pd, each finger's areas taken by its own orientation, and keeps every
 other parameter, every capacitor and every other line. It matches fingers to the schematic's
 flat instances by model, gate, bulk, l and the pair of channel nets, and shares the fingers of
-one key out among the instances on it, so two schematic instances are never merged. It writes the
-core's 32 devices and 465.509 fF of wiring, the same total as Magic's netlist.
+one key out among the instances on it, so two schematic instances are never merged. On the layout
+of ffb96b2 it wrote the core's 32 devices and 465.509 fF of wiring, the same total as Magic's
+netlist (464.819 fF after the re-centring of k below).
 
 Every figure below is from this session's machine on 2026-12-25, core extracted, at 8 cores with
 other runs beside them, on the layout with the 14.1 um boost NMOS and with the offset readings
