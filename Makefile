@@ -98,7 +98,7 @@ check: test
 # corners in crossings/noshold.crossings.toml (results recorded in doc/design-notes.md, failures
 # too); the slow cold crossing runs with the bench current 20 % high
 XCONFIG := crossings/noshold.crossings.toml
-XBENCHES := bootstrap headroom clockgen trimdac
+XBENCHES := bootstrap headroom clockgen trimdac pd wake
 crossings: merged
 	mkdir -p build/crossings
 	set -o pipefail; { \

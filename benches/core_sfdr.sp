@@ -9,10 +9,11 @@
 * full scale at 19.375 MHz, 31/64 of 40 MHz
 .param vcm=0.2 amp=0.15 fin=19.375e6 tper=25n ib=10u
 
-* supplies and bias
+* supplies, bias, pd low
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 ib   ibias 0 {ib}
+vpd  pd 0 0
 
 * inputs through 50 ohm a side
 vip  sp 0 dc {vcm} sin({vcm} {amp} {fin} 0 0 0)
@@ -27,8 +28,8 @@ xck  ckb clk vddck vss bench_clkinv
 
 * the core, its clock generator and bias, as noshold wires them
 xcore inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss nsh_core
-xclk  clk phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
-xbias ibias vb vb_n vdd vss nsh_bias
+xclk  clk pd phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
+xbias ibias pd vb vb_n vdd vss nsh_bias
 
 * the ADC's 1 pF on each output
 clp  outp 0 1p

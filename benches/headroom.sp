@@ -12,16 +12,17 @@
 * bias current 20 % high
 .param ib=12u
 
-* supplies and bias current
+* supplies, bias current, pd low
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 ib   ibias 0 {ib}
+vpd  pd 0 0
 
 * swept input
 vin  in  0 0.2
 
 * bias and the follower under test
-xbias ibias vb vb_n vdd vss nsh_bias
+xbias ibias pd vb vb_n vdd vss nsh_bias
 xbf   in  out  vdd vss vb nsh_follower
 
 * second follower, loading vb as in the macro

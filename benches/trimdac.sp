@@ -11,10 +11,11 @@
 .include ip/nsh_follower.sp
 .param code=16 vd=0 ib=10u
 
-* supplies and bias current
+* supplies, bias current, pd low
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 ib   ibias 0 {ib}
+vpd  pd 0 0
 
 * hold nodes forced at the common mode
 vhp  hp  0 {0.2+vd/2}
@@ -28,7 +29,7 @@ vt1  t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0  t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 
 * bias, followers and DAC
-xbias ibias vb vb_n vdd vss nsh_bias
+xbias ibias pd vb vb_n vdd vss nsh_bias
 xbfp  hp outp vdd vss vb nsh_follower
 xbfn  hn outn vdd vss vb nsh_follower
 xdac  t4 t3 t2 t1 t0 outp outn vb_n vdd vss nsh_trimdac

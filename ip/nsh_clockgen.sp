@@ -14,10 +14,22 @@ xpa m a vdd vdd sg13_lv_pmos w={2u*s} l=0.13u ng=1 as={0.68p*s} ad={0.68p*s} ps=
 xpb y b m   vdd sg13_lv_pmos w={2u*s} l=0.13u ng=1 as={0.68p*s} ad={0.68p*s} ps={(4.0*s+0.68)*1u} pd={(4.0*s+0.68)*1u}
 .ends nsh_cg_nor2
 
-.subckt nsh_clockgen clk phi1 phi1b phi2 phi2b vdd vss
+* two-input NAND, series NMOS at twice the unit width so it drives like an inverter of size s
+.subckt nsh_cg_nand2 a b y vdd vss s=1
+xna y a m   vss sg13_lv_nmos w={1u*s} l=0.13u ng=1 as={0.34p*s} ad={0.34p*s} ps={(2.0*s+0.68)*1u} pd={(2.0*s+0.68)*1u}
+xnb m b vss vss sg13_lv_nmos w={1u*s} l=0.13u ng=1 as={0.34p*s} ad={0.34p*s} ps={(2.0*s+0.68)*1u} pd={(2.0*s+0.68)*1u}
+xpa y a vdd vdd sg13_lv_pmos w={1u*s} l=0.13u ng=1 as={0.34p*s} ad={0.34p*s} ps={(2.0*s+0.68)*1u} pd={(2.0*s+0.68)*1u}
+xpb y b vdd vdd sg13_lv_pmos w={1u*s} l=0.13u ng=1 as={0.34p*s} ad={0.34p*s} ps={(2.0*s+0.68)*1u} pd={(2.0*s+0.68)*1u}
+.ends nsh_cg_nand2
 
-* input buffer
-xib  clk  clkb vdd vss nsh_cg_inv s=1
+.subckt nsh_clockgen clk pd phi1 phi1b phi2 phi2b vdd vss
+
+* clock gated in one place
+* clk reaches this NAND only. In power-down clkb stays high and the gated clock clkg low, which is
+* the hold state, so no node below toggles whatever clk does.
+xpd  pd   pdb  vdd vss nsh_cg_inv s=1
+xib  clk  pdb  clkb vdd vss nsh_cg_nand2 s=1
+xig  clkb clkg vdd vss nsh_cg_inv s=1
 
 * track phase: NOR of clkb and the delayed phi2, then two stages; phi1 drives the mn, mpp and mbp
 * gates of both switches
@@ -32,8 +44,9 @@ xa3  phi1 a3   vdd vss nsh_cg_inv s=1
 xa4  a3   a4   vdd vss nsh_cg_inv s=4
 xnb  a4   n1   phi1b vdd vss nsh_cg_nor2 s=4
 
-* boost recharge phase: NOR of clk and the delayed phi1b, then phi2 (mcb gates) and phi2b (mct gates)
-xn2  clk  d1   n2   vdd vss nsh_cg_nor2
+* boost recharge phase: NOR of the gated clock and the delayed phi1b, then phi2 (mcb gates) and
+* phi2b (mct gates)
+xn2  clkg d1   n2   vdd vss nsh_cg_nor2
 xb1  n2   b1   vdd vss nsh_cg_inv s=1
 xb2  b1   phi2 vdd vss nsh_cg_inv s=3
 xb3  phi2 phi2b vdd vss nsh_cg_inv s=3

@@ -5,6 +5,7 @@ from __future__ import annotations
 import os
 import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -138,43 +139,67 @@ def stress(rec: dict, devices: list) -> tuple[float, float, str]:
     return vg_max, vds_max, worst + "; worst drain-source: " + worst_ds
 
 
+@dataclass(frozen=True)
+class Stress:
+    """The macro's stress over one or more records of one run."""
+    vg_max: float                 # V: largest abs(VGS) or abs(VGD), every MOS, every record
+    vds_core: float               # V: largest abs(VDS) over the MOS of nsh_core
+    vds_macro: float              # V: largest abs(VDS) over every MOS
+    devices: int
+    core: int
+    worst: str                    # the worst devices in words
+    each: dict                    # {record: its vg_max}
+
+
+def macro_stress(folder: str, records: list[str]) -> Stress:
+    """Gate stress over every MOS of the macro's blocks and drain-source stress over the core's,
+    in each record NAME.raw of the run folder, with the run's netlist run.sp."""
+    lines = read_netlist(os.path.join(folder, "run.sp"))
+
+    # the kit's MOS under the macro's blocks (xcore, xclk, xbias, xdac), in either core view
+    defs = subckts(lines)
+    devices: list = []
+    for block in macro_blocks(lines):
+        flatten(defs, block, "", {}, devices)
+    if len(devices) < 50:
+        raise MeasurementError(f"only {len(devices)} MOS found in the macro's blocks")
+    core = [d for d in devices if d[0].startswith("xcore.")]
+    if len(core) < 10:
+        raise MeasurementError(f"only {len(core)} MOS found under xcore")
+
+    # the worst over the records
+    vg_max, vds_core, vds_macro, worst, each = 0.0, 0.0, 0.0, "", {}
+    for name in records:
+        rec = read_raw(os.path.join(folder, name + ".raw"))
+        vg, vds, text = stress(rec, devices)
+        _, vds_c, text_core = stress(rec, core)
+        each[name] = vg
+        if vg >= vg_max:
+            worst = f"{name}: {text}; under xcore: {text_core}"
+        vg_max, vds_core, vds_macro = max(vg_max, vg), max(vds_core, vds_c), max(vds_macro, vds)
+    return Stress(vg_max, vds_core, vds_macro, len(devices), len(core), worst, each)
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 1:
         print("usage: python3 -m noshold.oxide BENCH", file=sys.stderr)
         return 2
     try:
-        # the run's record of every node, and its netlist
-        run = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        rec = read_raw(os.path.join(run, argv[0] + ".raw"))
-        lines = read_netlist(os.path.join(run, "run.sp"))
-
-        # the kit's MOS under the macro's blocks (xcore, xclk, xbias, xdac), in either core view
-        defs = subckts(lines)
-        devices: list = []
-        for block in macro_blocks(lines):
-            flatten(defs, block, "", {}, devices)
-        if len(devices) < 50:
-            raise MeasurementError(f"only {len(devices)} MOS found in the macro's blocks")
-
         # gate stress over the macro; drain-source over the core, as nsh_bootstrap's budget bounds
         # it (the clock generator's stack nodes overshoot the rails at its edges: printed only)
-        vg_max, vds_max, worst = stress(rec, devices)
-        core = [d for d in devices if d[0].startswith("xcore.")]
-        if len(core) < 10:
-            raise MeasurementError(f"only {len(core)} MOS found under xcore")
-        _, vds_core, worst_core = stress(rec, core)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        s = macro_stress(os.environ["SIGNOFF_DIR"], [argv[0]])
     except (KeyError, ValueError, OSError, MeasurementError) as e:
         print(f"oxide: {e}", file=sys.stderr)
         return 1
 
     # worst devices to stderr, figures to stdout
-    print(f"oxide: {len(devices)} MOS in the macro's blocks; worst gate: {worst}", file=sys.stderr)
-    print(f"oxide: {len(core)} MOS under xcore; {worst_core}", file=sys.stderr)
-    print(f"vg_max_v = {vg_max:.6g}")
-    print(f"vds_margin_mv = {1e3 * (vdd - vds_core):.6g}")
-    print(f"vds_margin_macro_mv = {1e3 * (vdd - vds_max):.6g}")
-    print(f"devices = {len(devices)}")
+    print(f"oxide: {s.devices} MOS in the macro's blocks, {s.core} under xcore; worst gate: "
+          f"{s.worst}", file=sys.stderr)
+    print(f"vg_max_v = {s.vg_max:.6g}")
+    print(f"vds_margin_mv = {1e3 * (vdd - s.vds_core):.6g}")
+    print(f"vds_margin_macro_mv = {1e3 * (vdd - s.vds_macro):.6g}")
+    print(f"devices = {s.devices}")
     return 0
 
 

@@ -30,7 +30,7 @@ def _diff(rec, p, n):
     return rec[p] - rec[n]
 
 
-def _check_input(rec, holds, f: float) -> sinefit.Sine:
+def check_input(rec, holds, f: float) -> sinefit.Sine:
     """The record's differential input over the holds' span is the deck's full-scale sine."""
     edges = [h.edge for h in holds]
     x = sinefit.input_fit(rec["time"], _diff(rec, "inp", "inn"), min(edges), max(edges), f)
@@ -50,7 +50,7 @@ def function(rec, vdd):
     # clk pin measured, not checked: row hold_edge judges the delay (an inverted clock reads
     # about half a period and fails it)
     holds = tb.measure_holds(rec, vdd, FUNCTION_HOLDS, clk_strict=False)
-    _check_input(rec, holds, FUNCTION_FIN)
+    check_input(rec, holds, FUNCTION_FIN)
 
     fit = sinefit.function_fit([h.edge for h in holds], [h.sample for h in holds], rec["time"],
                                _diff(rec, "inp", "inn"), FUNCTION_FIN)
@@ -61,7 +61,7 @@ def function(rec, vdd):
 def sfdr(rec, vdd):
     holds = tb.measure_holds(rec, vdd, SFDR_N)
     tb.check_spacing([h.edge for h in holds], PERIOD, EDGE_TOL)
-    _check_input(rec, holds, SFDR_FIN)
+    check_input(rec, holds, SFDR_FIN)
 
     s = spectrum.analyse([h.sample for h in holds], SFDR_CYCLES, SFDR_N)
     return [("sfdr_db", s.sfdr_db), ("sndr_db", s.sndr_db), ("hd2_dbc", s.hd_dbc(2)),
@@ -78,7 +78,7 @@ def droop(rec, vdd):
     """Largest change of hp - hn over a hold, from DROOP_FROM after its edge to the end of its
     reading window, over the last DROOP_HOLDS holds."""
     holds = tb.measure_holds(rec, vdd, DROOP_HOLDS)
-    _check_input(rec, holds, DROOP_FIN)
+    check_input(rec, holds, DROOP_FIN)
 
     t, v = rec["time"], _diff(rec, "hp", "hn")
     worst = 0.0

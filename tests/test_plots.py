@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 import synth
-from noshold import post
+from test_wake import PD_FALL, T_END, pd_column, settling_record
+from noshold import post, wake
 from noshold.waveform import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,13 +29,16 @@ def load():
 plots = load()
 
 
+POSTS = {"sfdr": post.sfdr, "settle": post.settle_bench, "wake": wake.wake}
+COLUMNS = {"wake": synth.COLUMNS + ("pd",)}
+
+
 def write_corner(run, bench, corner, rec, cells=EXTRACTED):
     """A corner folder as signoff leaves it: record, post.log, run.sp and cells.spice."""
     folder = run / "spec" / bench / corner
     folder.mkdir(parents=True)
-    synth.write_dat(folder / f"{bench}.dat", rec)
-    run_post = post.sfdr if bench == "sfdr" else post.settle_bench
-    figures = run_post(read_table(folder / f"{bench}.dat"), synth.VDD)
+    synth.write_dat(folder / f"{bench}.dat", rec, COLUMNS.get(bench, synth.COLUMNS))
+    figures = POSTS[bench](read_table(folder / f"{bench}.dat"), synth.VDD)
     (folder / "post.log").write_text("".join(f"{n} = {v:.6g}\n" for n, v in figures))
     (folder / "run.sp").write_text(f"* run at tt, {synth.VDD} V, 27 C\n.param vdd={synth.VDD}\n"
                                    f".include cells.spice\n.param vdd={synth.VDD}\n")
@@ -104,6 +108,16 @@ def test_settling_reads_the_corner_with_the_largest_error(tmp_path):
     assert corner.name == "slow"
     assert s.error * 1e3 == pytest.approx(errors["settle_error_mv"], rel=1e-5)
     assert s.hold.edge == pytest.approx(synth.STEP_EDGE, abs=1e-12)
+
+
+def test_wake_reads_the_corner_that_settles_last(tmp_path):
+    for corner, settles in (("fast", 5), ("slow", 12)):
+        rec = settling_record(PD_FALL, T_END, settles)
+        rec["pd"] = pd_column(rec["time"], PD_FALL)
+        write_corner(tmp_path, "wake", corner, rec)
+    write_report(tmp_path, wake_cycles=12)
+    corner, record, s = plots.wake_data(plots.Run.open(tmp_path))
+    assert corner.name == "slow" and s.settled_cycles == 12
 
 
 def test_a_corner_without_its_post_fails(tmp_path):

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from noshold import model, post, settle, spectrum, trim              # noqa: E402
+from noshold import model, post, settle, spectrum, trim, wake        # noqa: E402
 from noshold import ngspice as ng                                      # noqa: E402
 from noshold import timebase as tb                                     # noqa: E402
 from noshold.waveform import REQUIRED, MeasurementError, read_table    # noqa: E402
@@ -456,12 +456,69 @@ def sfdr_against_frequency_figure(run: Run, options):
     return fig
 
 
+def wake_data(run: Run):
+    """The corner of bench wake that settles last, and its reading by noshold.wake."""
+    worst, record = worst_record(run, "wake", "wake_cycles", "wake_cycles", False, wake.wake)
+    return worst, record, wake.settling(record, worst.vdd, wake.pd_fall(record, worst.vdd))
+
+
+def wake_figure(run: Run, options):
+    corner, record, result = wake_data(run)
+    cycles = result.cycles
+    held = np.isfinite(result.samples)
+    tolerance = wake.TOLERANCE * 1e3
+    settled = result.settled_cycles
+
+    note = (caption(run, "wake", corner) + f"; code 0, pd falls at {result.event * 1e9:.1f} ns, "
+            f"the sine fitted to the last {wake.FIT_SAMPLES} held samples; crosses: holds that "
+            "fail a hold check (output not flat or gates not off in the reading window)")
+    fig, (whole, error) = figure("Wake-up from power-down, held samples against clock cycles",
+                                 note, 1, 2)
+    fig.subplots_adjust(left=0.1, right=0.98, top=0.88, bottom=0.2, wspace=0.38)
+
+    # held samples and the fit
+    w = 2.0 * math.pi * wake.WAKE_FIN
+    fine = np.linspace(result.edges[0], result.edges[-1], 600)
+    fitted = result.fit.amplitude * np.sin(w * fine + result.fit.phase) + result.fit.c
+    phase = cycles[0] + (fine - result.edges[0]) / post.PERIOD
+    whole.plot(phase, fitted * 1e3, color="grey", linewidth=0.8, label="fit")
+    whole.plot(cycles[held], result.samples[held] * 1e3, "o", color="tab:blue", markersize=3,
+               label="held sample")
+    whole.plot(cycles[~held], np.zeros(np.count_nonzero(~held)), "x", color="tab:red",
+               markersize=4, label="not held")
+    whole.set_xlabel("clock cycles after pd falls")
+    whole.set_ylabel("outp - outn (mV)")
+    whole.grid(True, linewidth=0.3)
+    whole.legend(fontsize=7)
+
+    # distance from the fit
+    limit = 4.0 * tolerance
+    distance = np.clip(result.residuals * 1e3, -limit, limit)
+    error.axhspan(-tolerance, tolerance, color="tab:orange", alpha=0.15, linewidth=0)
+    error.plot(cycles[held], distance[held], "o-", color="tab:blue", markersize=3, linewidth=0.8)
+    error.plot(cycles[~held], np.zeros(np.count_nonzero(~held)), "x", color="tab:red", markersize=4)
+    error.axvline(settled, color="tab:green", linestyle="--", linewidth=0.8)
+    error.text(settled + 0.5, -limit * 0.9, f"settled from cycle {settled}", fontsize=7,
+               color="tab:green")
+    error.axvline(40, color="tab:red", linestyle=":", linewidth=0.8)
+    error.text(39.5, limit * 0.9, "row wake_cycles, 40", fontsize=7, color="tab:red", ha="right",
+               va="top")
+    error.text(cycles[-1], tolerance * 1.1, f"+-{tolerance:.2f} mV, 0.5 LSB", fontsize=7,
+               color="tab:orange", ha="right", va="bottom")
+    error.set_ylim(-limit * 1.05, limit * 1.05)
+    error.set_xlabel("clock cycles after pd falls")
+    error.set_ylabel("sample less the fit (mV, clipped)")
+    error.grid(True, linewidth=0.3)
+    return fig
+
+
 # the datasheet's figures in order: name, file under the output folder, drawing function
 FIGURES = [
     ("spectrum", "spectrum.png", spectrum_figure),
     ("settling", "settling.png", settling_figure),
     ("trim", "trim.png", trim_figure),
     ("sfdr_frequency", "sfdr_frequency.png", sfdr_against_frequency_figure),
+    ("wake", "wake.png", wake_figure),
 ]
 
 
