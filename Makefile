@@ -94,9 +94,9 @@ check: test
 	$(MAKE) rules
 	$(MAKE) signoff
 
-# outside CI: each block's shortest bench at the crossings that the specification's ranges allow,
-# corners in crossings/noshold.crossings.toml (results recorded in doc/design-notes.md, failures
-# too); the slow cold crossing runs with the bench current 20 % high
+# outside CI: each block's shortest bench, and the pd and wake benches, at the crossings that the
+# specification's ranges allow, corners in crossings/noshold.crossings.toml (results recorded in
+# doc/design-notes.md, failures too); the slow cold crossing runs with the bench current 20 % high
 XCONFIG := crossings/noshold.crossings.toml
 XBENCHES := bootstrap headroom clockgen trimdac pd wake
 crossings: merged

@@ -167,7 +167,10 @@ figure in that run's spec/table.md; the README's results table names the run and
        the recharge NOR; the raw pin reaches no other gate.
      - benches/pd.sp, row pd_current at every corner, with a count of the clock generator's nodes
        that toggle in power-down; the clockgen bench at the crossings
-     - open: belongs to the power-down step, not built yet (signoff/pending)
+     - fixed: ip/nsh_clockgen.sp gates clk in one NAND (xib) and feeds the recharge NOR from the
+       inverted NAND output; no node of the clock generator crosses vdd/2 in power-down at any
+       corner or crossing, and pd_current is 0.44 uA at ff_hot, its worst corner (design notes,
+       "Power-down and power-up")
    * - M2
      - The CI budget does not close. The trim benches alone take about 90 CPU-minutes on the faster
        machine and 200 on the slower, and a 2-core machine would pass CI's limit.
@@ -197,7 +200,9 @@ figure in that run's spec/table.md; the README's results table names the run and
      - minor
      - The wake-up row is read at code 0, where the correction is largest.
      - wake bench at ss_cold and ff_hot; pytest of the wake post
-     - open: belongs to the power-down step, not built yet (signoff/pending)
+     - fixed: benches/wake.sp runs at code 0; wake_cycles is 15 at ss_cold and 17 at ff_hot
+       (limit 40), and tests/test_wake.py reads a record that settles at a known cycle, fails one
+       that never settles and one with no pd edge (design notes, "Power-down and power-up")
    * - M5
      - A bias wake-up limit of 0.5 us to 1 mV has no margin at ss_cold (0.49 to 0.66 us).
      - minor
@@ -211,7 +216,9 @@ figure in that run's spec/table.md; the README's results table names the run and
      - Tolerances at tt: SFDR within 0.5 dB and the function residual within 0.02 LSB; the
        clk-to-hold-edge delay printed before and after.
      - function and sfdr at tt before and after the pd pin, in the design notes
-     - open: belongs to the power-down step, not built yet (signoff/pending)
+     - fixed: at tt the function residual moved from 0.047933 to 0.045726 LSB, SFDR from 78.170 to
+       78.164 dB, and the clk-to-hold-edge delay from 0.509 to 0.535 ns (design notes, "Power-down
+       and power-up")
    * - B1
      - In hold each hold capacitor keeps vin - vcmi, so the variant's OTA inputs sit at
        vcmi + vocm - vin_cm, past a PMOS pair's range; each hold edge also drops the output common

@@ -71,17 +71,17 @@ def write_raw(path, entries, plotname="Integrated Noise"):
 RUN_SP = """* run
 .include cells.spice
 xcore inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss nsh_core
-xclk  clk phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
-xbias ibias vb vb_n vdd vss nsh_bias
+xclk  clk pd phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
+xbias ibias pd vb vb_n vdd vss nsh_bias
 xdac  t4 t3 t2 t1 t0 outp outn vb_n vdd vss nsh_trimdac
 xck   ckb clk vddck vss bench_clkinv
 rsp   sp inp 50
 .end
 """
-BLOCKS = """.subckt nsh_clockgen clk phi1 phi1b phi2 phi2b vdd vss
+BLOCKS = """.subckt nsh_clockgen clk pd phi1 phi1b phi2 phi2b vdd vss
 xn1 phi1 clk vss vss sg13_lv_nmos w=1u l=0.13u
 .ends nsh_clockgen
-.subckt nsh_bias ibias vb vb_n vdd vss
+.subckt nsh_bias ibias pd vb vb_n vdd vss
 xrf ibias vb vss rppd w=0.5u l=19.2u
 xcf vdd vb cap_cmim w=25.8u l=25.8u
 .ends nsh_bias

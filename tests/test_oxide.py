@@ -1,5 +1,6 @@
 """Netlist walk of the oxide post."""
 
+import numpy as np
 import pytest
 
 from noshold import oxide
@@ -8,15 +9,15 @@ from noshold.waveform import MeasurementError
 TOP = """* run
 .include cells.spice
 xcore inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss nsh_core
-xclk  clk phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
-xbias ibias vb vb_n vdd vss nsh_bias
+xclk  clk pd phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
+xbias ibias pd vb vb_n vdd vss nsh_bias
 xdac  t4 t3 t2 t1 t0 outp outn vb_n vdd vss nsh_trimdac
 xck   ckb clk vddck vss bench_clkinv
 """
-BLOCKS = """.subckt nsh_clockgen clk phi1 phi1b phi2 phi2b vdd vss
+BLOCKS = """.subckt nsh_clockgen clk pd phi1 phi1b phi2 phi2b vdd vss
 xn1 phi1 clk vss vss sg13_lv_nmos w=1u l=0.13u
 .ends nsh_clockgen
-.subckt nsh_bias ibias vb vb_n vdd vss
+.subckt nsh_bias ibias pd vb vb_n vdd vss
 xmdp ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u
 xrf ibias vb vss rppd w=0.5u l=19.2u
 .ends nsh_bias
@@ -82,6 +83,44 @@ def test_missing_block_fails(tmp_path):
 
 
 def test_block_twice_at_the_top_fails(tmp_path):
-    lines = _lines(tmp_path, "schematic", TOP + "xclk clk phi1 phi1b phi2 phi2b vdd vss nsh_clockgen\n")
+    lines = _lines(tmp_path, "schematic", TOP + "xclk clk pd phi1 phi1b phi2 phi2b vdd vss nsh_clockgen\n")
     with pytest.raises(MeasurementError, match="twice"):
         oxide.macro_blocks(lines)
+
+
+def write_raw(path, record: dict):
+    """A binary raw file of one real plot, as the benches' `write NAME.raw` leaves it."""
+    names = list(record)
+    head = ["Title: * test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(record['time'])}", "Variables:"]
+    head += [f"\t{k}\t{n if n == 'time' else f'v({n})'}\tvoltage" for k, n in enumerate(names)]
+    data = np.column_stack([record[n] for n in names]).astype("<f8")
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
+
+
+def test_stress_is_the_worst_over_the_records(tmp_path):
+    """Two records of one run: the gate figure is the larger, each record's own is kept."""
+    many = "".join(f"xn{k} phi1 clk vss vss sg13_lv_nmos w=1u l=0.13u\n" for k in range(2, 60))
+    (tmp_path / "run.sp").write_text(TOP)
+    switch = "".join(f"xm{k} vout g vin vss sg13_lv_nmos w=14u l=0.13u\n" for k in range(2, 7))
+    (tmp_path / "cells.spice").write_text(BLOCKS.replace("xn1 ", many + "xn1 ")
+                                          + CORE["schematic"].replace("xm1 ", switch + "xm1 "))
+    t = np.linspace(0.0, 1e-9, 11)
+    nodes = ["xcore.hp", "xcore.hn", "xcore.xswp.g", "xcore.xswn.g", "inp", "inn", "vss", "clk",
+             "phi1", "ibias", "vdd", "outp", "vb_n"]
+    for name, peak in (("slow", 1.0), ("fast", 1.5)):
+        record = {"time": t, **{n: np.zeros_like(t) for n in nodes}}
+        record["clk"] = peak * t / t[-1]
+        write_raw(tmp_path / f"{name}.raw", record)
+    s = oxide.macro_stress(str(tmp_path), ["slow", "fast"])
+    print(s.worst)
+    assert s.vg_max == pytest.approx(1.5)
+    assert s.each == pytest.approx({"slow": 1.0, "fast": 1.5})
+    assert s.devices == 73 and s.core == 12 and s.worst.startswith("fast")
+
+
+def test_stress_fails_a_missing_record(tmp_path):
+    (tmp_path / "run.sp").write_text(TOP)
+    (tmp_path / "cells.spice").write_text(BLOCKS + CORE["schematic"])
+    with pytest.raises(MeasurementError):
+        oxide.macro_stress(str(tmp_path), ["absent"])

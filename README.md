@@ -19,6 +19,7 @@ circuit is hand-written SPICE (ip/), sized from the project's own gm/ID and dela
                                 └──► nsh_follower (PMOS SF) ─────┴──► outn ── 1.2 pF ── 1 pF (ADC)
  ibias ──► nsh_bias ──► vb (one filtered gate for both follower sources), vb_n (DAC unit bias)
  trim4..0 ──► nsh_trimdac: 31 NMOS unit sinks steered between outp and outn
+ pd ──► nsh_clockgen (clock gated to hold) and nsh_bias (follower sources and DAC off)
 ```
 
 ## Ports of `noshold`
@@ -31,6 +32,7 @@ circuit is hand-written SPICE (ip/), sized from the project's own gm/ID and dela
 | clk | digital in | 40 MHz, 0/vdd; high = track; its falling edge starts the hold (at most 2 ns to the switch gate's fall, row hold_edge) |
 | ibias | current in | 10 uA drawn out of the pin by the bench, to vss (a PMOS diode node) |
 | trim4..trim0 | digital in | static trim code, trim4 = MSB; a step up moves the input-referred offset down (the trim_lsb row gives the step); the middle lies between 15 and 16 |
+| pd | digital in | power-down, 0/vdd, high = off, asynchronous to clk; the macro holds with its currents off, and the trim code stays valid through it (rows pd_current, wake_cycles) |
 
 ## Cells
 
@@ -40,12 +42,12 @@ whole with its layout. The core's schematic file (build/ip/nsh_core.sp, made by
 
 | cell | ports | what it is |
 |---|---|---|
-| noshold | vdd vss inp inn outp outn clk ibias trim4 trim3 trim2 trim1 trim0 | the macro: core, clock generator, bias and trim DAC |
+| noshold | vdd vss inp inn outp outn clk ibias trim4 trim3 trim2 trim1 trim0 pd | the macro: core, clock generator, bias and trim DAC |
 | nsh_core | inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss | both switches, their off copies, the hold capacitors and the followers: the drawn block |
 | nsh_bootstrap | vin vout phi1 phi1b phi2 phi2b vdd vss | bootstrapped switch of one side (vout is the hold node) |
 | nsh_follower | in out vdd vss vb | PMOS follower, its current source on vb and its 1.2 pF output capacitor |
-| nsh_clockgen | clk phi1 phi1b phi2 phi2b vdd vss | non-overlapping phases: phi1 tracks, phi1b discharges the switch gates, phi2 and phi2b recharge the boost capacitors |
-| nsh_bias | ibias vb vb_n vdd vss | the follower sources' shared gate vb and the DAC unit bias vb_n |
+| nsh_clockgen | clk pd phi1 phi1b phi2 phi2b vdd vss | non-overlapping phases: phi1 tracks, phi1b discharges the switch gates, phi2 and phi2b recharge the boost capacitors; clk gated by pd in one NAND, so that the hold state stays while pd is high |
+| nsh_bias | ibias pd vb vb_n vdd vss | the follower sources' shared gate vb and the DAC unit bias vb_n; with pd high, vb is pulled to vdd and vb_n to vss |
 | nsh_trimdac | trim4..trim0 outp outn vb_n vdd vss | 5-bit binary-weighted sinks steered between the outputs (typed out by ip/nsh_trimdac.py) |
 
 ## The drawn core
@@ -194,7 +196,7 @@ merged`, below). The other targets:
 | `make merged` | draws the core (`make gds schematic`), extracts it with Magic through signoff and merges its fingers into build/merged/nsh_core.spice, the netlist that every run simulates |
 | `make picture` | draws doc/nsh_core_layout.png from the GDS |
 | `make plots` | draws the datasheet's curves (doc/*.png) from the last whole run, with tools/plots.py (needs matplotlib, outside CI) |
-| `make crossings` | runs each block's shortest bench at the crossings, outside CI |
+| `make crossings` | runs each block's shortest bench, and the pd and wake benches, at the crossings, outside CI |
 | `make clean` | removes build/ and spec/ |
 
 ## The posts and scripts
@@ -208,6 +210,9 @@ the tester and the table writer yourself.
 | `python3 -m noshold.post BENCH` (function, sfdr, settle, droop) | $SIGNOFF_DIR/BENCH.dat, the record that the deck's wrdata writes | the bench's figures |
 | `python3 -m noshold.noise` | the files that benches/noise.sp writes, the run's netlist, $SIGNOFF_TEMP | noise_uv, its parts by block and the checks of the estimate |
 | `python3 -m noshold.oxide BENCH` (oxide_sine, oxide_alt) | $SIGNOFF_DIR/BENCH.raw with every node, the run's netlist | vg_max_v, vds_margin_mv, vds_margin_macro_mv, the worst devices on stderr |
+| `python3 -m noshold.wake pd` | $SIGNOFF_DIR/pd.dat: clk, pd, the vdd and ibias pin currents and every clock generator node | pd_current_ua (mean over whole clk periods), vdd_current_ua, toggling_nodes (nodes that cross vdd/2), nodes |
+| `python3 -m noshold.wake wake` | $SIGNOFF_DIR/wake.dat, the record with pd | wake_cycles (the clock cycle after pd falls from which every held sample lies within 0.5 LSB of a sine fitted to the last 8), wake_ns, holds, the fit's amplitude and offset |
+| `python3 -m noshold.wake powerup` | $SIGNOFF_DIR/powerup.dat with the supply, powerup.raw and powerup_fast.raw with every node, the run's netlist | startup_cycles (as wake_cycles, counted from the supply reaching 95 %), startup_ns, vg_max_v over both ramps and each ramp's own |
 | `python3 -m noshold.trim bench yield` (row trim_yield) | $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_TEMP | offset_before_mv, code, offset_mv, trimmed_ok |
 | `python3 -m noshold.trim bench worst` (rows offset_trimmed*) | the same and $SIGNOFF_SEED | output_offset_sigma_mv (the spread of the 40 offsets before trim at the output), code_1 to code_3, offset_before_mv, offset_27c_mv, offset_mv, trim_failures |
 | `python3 -m noshold.trim tester --out FILE` | the kit's models and the leaf cells | the code, written to FILE only on PASS (doc/trim-procedure.md) |
@@ -218,7 +223,7 @@ the tester and the table writer yourself.
 | `python3 tools/bench_cpu.py [RUN]` | RUN's run folders, by default build/signoff/noshold | the CPU-minutes of each bench, from the span of each run folder's files and, for the trim and model benches, their own ngspice CPU |
 | `python3 layout/merge_fingers.py MAGIC SCHEMATIC OUT --cell CELL` (`make merged`) | Magic's flat netlist and the cell's schematic with its subcircuits | the count of fingers and devices and both capacitance totals; OUT only when every finger has its instance |
 | `python3 tools/netlist_compare.py BENCH --corner C [--reltol R,...] [--netlists finger,merged,schematic] [--samples N] [-j N]` | signoff/noshold.toml, copied under build/compare/ with one netlist and reltol each | each run's CPU-seconds and every figure that its post printed |
-| `python3 tools/plots.py [RUN]` | RUN's run folders and report.json | doc/spectrum.png, settling.png, trim.png, sfdr_frequency.png |
+| `python3 tools/plots.py [RUN]` | RUN's run folders and report.json | doc/spectrum.png, settling.png, trim.png, sfdr_frequency.png, wake.png |
 
 Each figure is a line `name = number`. When a reading can't be made (a missing or garbled record,
 a hold that is not shown to be held, a record that is not the bench's), a post prints the reason

@@ -22,6 +22,7 @@ core, nsh_core, 122.4 um x 125.0 um in build/gds/nsh_core.gds (`make gds`).
 | clk | digital in | 40 MHz, 0 to vdd, high = track; its falling edge starts the hold |
 | ibias | current in | 10 uA drawn out of the pin to vss |
 | trim4..trim0 | digital in | the static trim code from the trim procedure (trim4 is the MSB) |
+| pd | digital in | 0 to vdd, high = powered down, at any time with respect to clk; tie it low if you don't use it |
 
 The ADC should sample the outputs at the end of the hold, within the last 2 ns before clk rises
 again. The hold starts at most 2 ns after clk falls (row hold_edge) and the track phase lasts at
@@ -148,6 +149,34 @@ of commit 82692fa, schematic).
 and 27 C, on the schematic with the core's wire estimates as the trim tester runs it. tools/plots.py
 made the 32 readings itself through the tester's backend at commit 82692fa on 2026-12-25. The step is about 0.53 mV, and code 16 reads +0.13 mV, the code
 that the tester chooses for this part.*
+
+## Power-down and power-up
+
+With pd high the macro holds with its currents off. The clock generator ignores clk and keeps the
+hold state (the switches open, the boost capacitors charged across the supply), the bias pulls the
+follower current sources' gate to vdd and the DAC's bias to vss. The trim code stays on its pins
+and stays valid, so you don't trim again after a power-down. pd may change at any point of the
+clock: a rise during track ends it with an ordinary hold edge, and a fall while clk is high starts
+a short track phase. The samples before the wake-up below are not valid.
+
+The ibias pin's 10 uA keeps flowing in power-down, from vdd through the bias block, and the
+current below leaves it out. You may turn your bias source off as well, but then the wake-up also
+waits for that source, which was not simulated.
+
+| item | figure | condition | row |
+|---|---|---|---|
+| current from vdd in power-down, less the ibias pin's | 0.028 uA at tt, 0.44 uA at ff_hot (at most 2 uA) | clk running, code 16 | pd_current |
+| wake-up after pd falls | 15 cycles at ss_cold, 17 at ff_hot (at most 40) | code 0, full-scale 5 MHz input, every later sample within 0.5 LSB of the final sine | wake_cycles |
+| start-up from a dead supply | 3 cycles at ss_cold, 5 at ff_hot after the supply reaches 95 % (at most 40) | vdd ramps from 0 V in 1 us with clk running, pd low, the bias current ramping with vdd | startup_cycles |
+| largest gate voltage during power-up | 1.43 V at ff_hot (at most 1.65 V) | 1 us and 20 ns ramps from 0 V | oxide_powerup |
+| outputs while powered down | float low on leakage, 0.12 to 0.25 V | the first 0.2 us of bench wake at ss_cold and ff_hot | |
+
+The figures come from the benches pd, wake and powerup (core extracted) of the run that the
+characteristics table names.
+
+![wake-up](wake.png)
+
+*Held samples after pd falls, at the corner that settles last. WAKE_CAPTION*
 
 ## The model
 

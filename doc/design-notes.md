@@ -1125,3 +1125,83 @@ ff_hot, 49.1 CPU-min and 9.4 minutes, at chgtol 3e-14).
 - requirements.txt holds psutil 7.2.2, which the kit's PCell library imports. The CI log of
   ffb96b2 held 24 lines of "Python package 'psutil' not found!" while the core was drawn, and that
   of 82692fa none.
+
+## Power-down and power-up
+
+The pd pin (high = off) reaches two blocks. In nsh_clockgen, clk goes to one NAND with pd's
+complement, whose output clkb feeds the track NOR as the input inverter did, and an inverter after
+it makes the gated clock clkg for the recharge NOR, which the raw pin fed before. With pd high,
+clkb stays high and clkg low, which is the ordinary hold state: phi1 low, phi1b high, phi2 high,
+phi2b low, so the switch gates sit at vss and the boost capacitors stay across the supply. In
+nsh_bias, a 4 um PMOS pulls vb to vdd and a 1 um NMOS pulls vb_n to vss, each on pd or its
+complement from a unit inverter inside the block. The pin's 10 uA then flows from vdd through the
+pull-up and the filter resistor, and the reference diode carries about 15 nA. The drawn core did
+not change, so its layout, extraction and merged netlist are the same.
+
+Every bench ties pd low through benches/tb_noshold.sp (source vpd), and headroom, trimdac and
+core_sfdr through their own vpd. The trim tester and the model's runs use benches/tb_noshold.sp, so
+they tie it low too. The planted clock fault now swaps clkb and clkg at the two NORs, the same
+extra inversion after the clock gate.
+
+No design failure was met in this step. Each bench below passed at its first run.
+
+### Before and after the pin at tt
+
+`signoff sim signoff/noshold.toml function sfdr clockgen --corner tt` on a worktree of d851975
+(before) and on the tree of 9191236 (after), core extracted:
+
+| figure at tt | before | after | tolerance |
+|---|---|---|---|
+| function, hold_error_lsb | 0.047933 LSB | 0.045726 LSB | within 0.02 LSB |
+| sfdr, sfdr_db | 78.170 dB | 78.164 dB | within 0.5 dB |
+| clk pin fall to hold edge (function) | 0.50947 ns | 0.53466 ns | printed (row hold_edge, at most 2 ns) |
+| clockgen, gap_ns | 0.23256 ns | 0.23231 ns | row clockgen_gap, at least 0.1 ns |
+| clockgen, phi1_high_ns | 12.126 ns | 12.066 ns | row phi1_high, at least 11 ns |
+
+The hold edge comes 25 ps later, since the NAND's series NMOS pulls clkb down more slowly than
+the inverter did and clk now drives a 1 um NMOS and a 1 um PMOS. phi1 rises one gate later, as the
+plan says, and so is 60 ps shorter.
+
+### Power-down current, wake-up and start-up
+
+Each from `signoff sim signoff/noshold.toml BENCH --corner C -j 1` on the tree of 9191236, core
+extracted, CPU-minutes from `python3 tools/bench_cpu.py` on the run folders (spans) on this
+session's machine, where the sfdr bench took 1.7 to 1.9 CPU-minutes a corner in the last CI run:
+
+| bench and figure | tt | ss_cold | ss_hot | ff_hot | limit | CPU-min a run |
+|---|---|---|---|---|---|---|
+| pd, pd_current_ua | 0.0279 | 0.00084 | 0.0159 | 0.440 | at most 2 uA | 0.1 to 0.2 |
+| pd, toggling_nodes (of 23) | 0 | 0 | 0 | 0 | none expected | |
+| wake, wake_cycles |  | 15 | | 17 | at most 40 | 1.6 |
+| powerup, startup_cycles |  | 3 | | 5 | at most 40 | 3.1 |
+| powerup, vg_max_v (1 us and 20 ns ramps) |  | 1.2522 | | 1.4306 | at most 1.65 V at ff_hot | |
+
+The new benches cost about 0.5 + 3.2 + 6.2 = 9.9 CPU-minutes a CI run, against the plan's 13.5.
+
+At ff_hot the power-down current splits by block as follows, from an operating point of the pd
+bench's netlist on the schematic (`--schematic`, a zero-volt source in each block's vdd, the clock
+low): core 309 nA (of which the two follower current sources 30 nA each, at 3.8 mV of VSG),
+clock generator 101 nA, bias 22 nA beyond the pin's 10 uA (the DAC mirror 16 nA), trim DAC 8 nA.
+
+After pd falls, vb runs from vdd down to its level as the pin's current discharges the filter
+capacitor. At ss_cold vb was 11 mV above its final 0.521 V 0.3 us after the fall and 0.8 mV
+above it 0.5 us after (wake.dat of the run above).
+Holds 4 to 12 after the fall fail the hold checks (the output moves by more than 0.05 LSB in the
+reading window while the follower current returns), and from cycle 13 the samples close in on the
+fit: -0.71, -0.40, -0.25 mV at cycles 13 to 15, then within 0.17 mV. The last holds lie within
+0.075 mV of the fit, which is the sine's own distortion at 5 MHz over an 8-sample fit. No bypass of
+the filter resistor was needed.
+
+In the power-up bench, the bias current comes from a source that draws 10 uA times the supply's
+share of its final value, and nothing once the pin reaches ground, as a transistor sink on the same
+supply would; the hold capacitors start empty, the inputs sit at their common mode, the clock
+driver's supply ramps with vdd. The macro samples correctly 3 (ss_cold) and 5 (ff_hot) cycles
+after the supply reaches 95 %. The 20 ns ramp gives the largest gate voltage of the two, 1.4306 V
+at ff_hot, under the 1.4664 V of row oxide with a 1.2x full-scale input.
+
+While powered down, the outputs float low, held only by leakage: in the wake bench's first 0.2 us
+outp and outn sat at 0.254 and 0.242 V at ss_cold, 0.173 and 0.116 V at ff_hot, with the hold
+nodes starting at 0.2 V. They carry no valid sample until wake_cycles after pd falls.
+
+The powerup bench writes every node of both runs for the oxide post, about 280 MB and 58 MB at
+each corner in its run folder (build/, never committed).
