@@ -474,7 +474,7 @@ def wake_figure(run: Run, options):
             "fail a hold check (output not flat or gates not off in the reading window)")
     fig, (whole, error) = figure("Wake-up from power-down, held samples against clock cycles",
                                  note, 1, 2)
-    fig.subplots_adjust(left=0.1, right=0.98, top=0.88, bottom=0.2, wspace=0.38)
+    fig.subplots_adjust(left=0.12, right=0.98, top=0.88, bottom=0.25, wspace=0.38)
 
     # held samples and the fit
     w = 2.0 * math.pi * wake.WAKE_FIN
@@ -489,7 +489,9 @@ def wake_figure(run: Run, options):
     whole.set_xlabel("clock cycles after pd falls")
     whole.set_ylabel("outp - outn (mV)")
     whole.grid(True, linewidth=0.3)
-    whole.legend(fontsize=7)
+    peak = float(np.max(np.abs(fitted))) * 1e3
+    whole.set_ylim(-1.2 * peak, 1.65 * peak)
+    whole.legend(fontsize=6.5, loc="upper left", ncol=3, handletextpad=0.3, columnspacing=0.8)
 
     # distance from the fit
     limit = 4.0 * tolerance

@@ -94,8 +94,8 @@ records, and doc/design-notes.md how the model came to agree with the transistor
 
 ### The drawn core
 
-From `signoff run signoff/nsh_core.toml` in the CI run of commit 82692fa on 2026-12-25 (`.ci/run`
-on a clean clone): SIGNOFF PASS, with 3.3 CPU-minutes for the row's three runs on the merged
+From `signoff run signoff/nsh_core.toml` in the CI run of commit ed2ec4b on 2026-12-26 (`.ci/run`
+on a clean clone): SIGNOFF PASS, with 3.7 CPU-minutes for the row's three runs on the merged
 netlist. The rules' margins come from `make rules` in the same run.
 
 | item | limit | figure | where | view |
@@ -103,22 +103,21 @@ netlist. The rules' margins come from `make rules` in the same run.
 | DRC (the kit's KLayout deck) | no error | none | | layout |
 | LVS (Magic and netgen) | match | match | | layout |
 | pex (the merged netlist) | matches, at least half of Magic's capacitance | 464.8 fF of wiring, Magic's own total | | layout |
-| core_sfdr | at least 57 dB | 71.177 dB (worst), 78.553 dB (best) | ss_cold | core extracted |
+| core_sfdr | at least 57 dB | 70.834 dB (worst), 78.264 dB (best) | ss_cold | core extracted |
 | planted layout fault (follower well on vss) | caught | caught by LVS | | layout |
 | LU.b margin (`make rules`) | at least 0 | 5.50 um | | layout |
 | wide-metal spacing margin (`make rules`) | at least 0 | 0.16 um (Metal4) | | layout |
 
 ### The macro
 
-From `signoff run signoff/noshold.toml` in the CI run of commit 82692fa on 2026-12-25 (`.ci/run`
-on a clean clone): SIGNOFF PASS, 26 of 26 rows met and both planted circuit faults caught. Every
+From `signoff run signoff/noshold.toml` in the CI run of commit ed2ec4b on 2026-12-26 (`.ci/run`
+on a clean clone): SIGNOFF PASS, 30 of 30 rows met and both planted circuit faults caught. Every
 run simulates the drawn core from its merged netlist (one device for each schematic instance,
-"Extracted netlists with merged fingers" in doc/design-notes.md). The whole .ci/run took 53.5
-CPU-minutes and 10.1 minutes on 8 cores, against 110.6 CPU-minutes and 22.4 minutes for ffb96b2,
-the tree before the merge, on the same machine, where the sfdr bench took 4.3 to 4.5
-CPU-minutes a corner before and 1.7 to 1.9 now. The merged netlist moved the figures as the design notes explain, and the
-boost NMOS went from 14.1 to 13.1 um to keep boost_k_max under its limit. `python3
-tools/readme_table.py` wrote the table from that run's spec/table.md.
+"Extracted netlists with merged fingers" in doc/design-notes.md). The whole .ci/run took 68.3
+CPU-minutes and 12.5 minutes on 8 cores, where the sfdr bench took 8.2 CPU-minutes for its four
+corners. The power-down benches pd, wake and powerup took 9.6 of them ("Power-down and power-up"
+in doc/design-notes.md). `python3 tools/readme_table.py` wrote the table from that run's
+spec/table.md.
 
 The view column says where each figure comes from.
 
@@ -132,40 +131,44 @@ The view column says where each figure comes from.
 
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
 (the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
-corner. signoff/pending lists what is not built yet: the power-down step, the drawn macro and
-the bottom-plate variant.
+corner. signoff/pending lists what is not built yet: the drawn macro and the bottom-plate
+variant.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
-| function_tt | at most 1 | 0.047933 | LSB | tt | met | core extracted |
-| function | at most 1 | 0.11331 | LSB | ss_cold | met | core extracted |
-| sfdr | at least 57 | 71.126 | dB | ss_cold | met | core extracted |
-| sfdr_stretch | at least 64 | 71.126 | dB | ss_cold | met (stretch) | core extracted |
-| settling | at most 0.3 | 0.012242 | mV | ff_hot | met | core extracted |
-| offset_trimmed_27c | at most 0.6 | 0.20129 | mV | ss_cold sample 2 | met | core extracted |
-| offset_trimmed | at most 2 | 0.24602 | mV | ss_hot sample 2 | met | core extracted |
-| offset_trimmed_stretch | at most 1 | 0.24602 | mV | ss_hot sample 2 | met (stretch) | core extracted |
+| function_tt | at most 1 | 0.045726 | LSB | tt | met | core extracted |
+| function | at most 1 | 0.11351 | LSB | ss_cold | met | core extracted |
+| sfdr | at least 57 | 70.684 | dB | ss_cold | met | core extracted |
+| sfdr_stretch | at least 64 | 70.684 | dB | ss_cold | met (stretch) | core extracted |
+| settling | at most 0.3 | 0.012405 | mV | ff_hot | met | core extracted |
+| offset_trimmed_27c | at most 0.6 | 0.14914 | mV | ss_cold sample 2 | met | core extracted |
+| offset_trimmed | at most 2 | 0.19486 | mV | ss_cold sample 2 | met | core extracted |
+| offset_trimmed_stretch | at most 1 | 0.19486 | mV | ss_cold sample 2 | met (stretch) | core extracted |
 | trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met | core extracted |
 | noise | at most 150 | 132.73 | uV | ff_hot temp=85 | met | core extracted |
-| power | at most 1 | 0.53034 | mW | tt | met | core extracted |
-| sndr_model | at least 55 | 63.49 | dB | ss_hot | met | model (core extracted parameters) |
-| model_agreement | at most 3 | 1.1509 | dB | tt | met | model against core extracted |
-| hold_edge | at most 2 | 0.80893 | ns | ss_hot | met | core extracted |
+| power | at most 1 | 0.53096 | mW | tt | met | core extracted |
+| sndr_model | at least 55 | 63.505 | dB | ss_hot | met | model (core extracted parameters) |
+| model_agreement | at most 3 | 1.4601 | dB | tt | met | model against core extracted |
+| hold_edge | at most 2 | 0.84794 | ns | ss_hot | met | core extracted |
 | headroom | at least 30 | 65.917 | mV | ss_cold | met | schematic |
-| clockgen_gap | at least 0.1 | 0.1507 | ns | ff_hot | met | core extracted |
-| phi1_high | at least 11 | 11.896 | ns | ss_cold | met | core extracted |
-| droop | at most 0.05 | 0.012353 | mV | ff_hot | met | core extracted |
+| clockgen_gap | at least 0.1 | 0.15098 | ns | ff_hot | met | core extracted |
+| phi1_high | at least 11 | 11.801 | ns | ss_cold | met | core extracted |
+| droop | at most 0.05 | 0.012492 | mV | ff_hot | met | core extracted |
 | oxide | at most 1.65 | 1.4664 | V | ff_hot | met | core extracted |
-| oxide_abs_max | at most 1.65 | 1.4699 | V | ff_hot | met | core extracted |
-| core_vds | at least 0 | 94.468 | mV | ff_hot | met | core extracted |
-| ron | at most 100 | 90.479 | ohm | ss_hot | met | core extracted |
-| boost_k_min | at least 0.85 | 0.86117 |  | ss_hot | met | core extracted |
-| boost_k_max | at most 0.9 | 0.89765 |  | ss_cold | met | core extracted |
-| trim_lsb | at least 0.45, at most 0.6 | 0.53862 | mV | ff_hot temp=27 | met | schematic |
+| oxide_abs_max | at most 1.65 | 1.47 | V | ff_hot | met | core extracted |
+| core_vds | at least 0 | 94.457 | mV | ff_hot | met | core extracted |
+| ron | at most 100 | 90.47 | ohm | ss_hot | met | core extracted |
+| boost_k_min | at least 0.85 | 0.86119 |  | ss_hot | met | core extracted |
+| boost_k_max | at most 0.9 | 0.89766 |  | ss_cold | met | core extracted |
+| trim_lsb | at least 0.45, at most 0.6 | 0.53863 | mV | ff_hot temp=27 | met | schematic |
 | trim_range | at least 6.75 | 8.2008 | mV | ss_cold temp=27 | met | schematic |
-| trim_dnl | at least -0.3, at most 0.3 | -0.20721 | LSB | tt temp=27 sample 7 | met | schematic |
-| trim_monotonic | at least 0 | 0.42518 | mV | tt temp=27 sample 7 | met | schematic |
+| trim_dnl | at least -0.3, at most 0.3 | -0.18218 | LSB | tt temp=27 sample 7 | met | schematic |
+| trim_monotonic | at least 0 | 0.43737 | mV | tt temp=27 sample 7 | met | schematic |
+| pd_current | at most 2 | 0.44012 | uA | ff_hot | met | core extracted |
+| wake_cycles | at most 40 | 17 | cycles | ff_hot | met | core extracted |
+| startup_cycles | at most 40 | 5 | cycles | ff_hot | met | core extracted |
+| oxide_powerup | at most 1.65 | 1.4306 | V | ff_hot | met | core extracted |
 <!-- results: end -->
 
 ## Sign-off and the two commands

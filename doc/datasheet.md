@@ -5,7 +5,7 @@ ADC. Each side samples its input on a 3 pF cap_cmim through a bootstrapped NMOS 
 gate-source voltage stays near k vdd whatever the input, and drives the ADC's 1 pF through a PMOS
 source follower with a 1.2 pF output capacitor. An off copy of each switch cancels the switches'
 feedthrough in hold. A clock generator makes the non-overlapping phases from your clock, and a
-5-bit current DAC trims the offset. The switches, hold capacitors and followers form the drawn
+5-bit current DAC trims the offset. A pin, pd, turns the currents off between your bursts. The switches, hold capacitors and followers form the drawn
 core, nsh_core, 122.4 um x 125.0 um in build/gds/nsh_core.gds (`make gds`).
 
 ![drawn core](nsh_core_layout.png)
@@ -51,10 +51,10 @@ The four corners of the characteristics are tt (typical MOS and passives, 1.2 V,
 
 ## Electrical characteristics
 
-The table comes from `signoff run signoff/noshold.toml` in the CI run of commit 82692fa on
-2026-12-25: SIGNOFF PASS with all 26 rows met and both planted circuit faults caught. The drawn
+The table comes from `signoff run signoff/noshold.toml` in the CI run of commit ed2ec4b on
+2026-12-26: SIGNOFF PASS with all 30 rows met and both planted circuit faults caught. The drawn
 core alone passes `signoff run signoff/nsh_core.toml` in the same run (DRC, LVS, row core_sfdr
-71.177 dB at ss_cold, core extracted).
+70.834 dB at ss_cold, core extracted).
 
 Each cell holds the figure at that corner, or the range over the mismatch samples where a row
 takes several. The view column says where each figure comes from.
@@ -73,34 +73,38 @@ rows from hold_edge down are the project's own checks of its design review and b
 <!-- characteristics: start -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 1 | LSB | 0.047933 |  |  |  | core extracted |
-| function | at most 1 | LSB | 0.047933 | 0.11331 | 0.10424 | 0.072149 | core extracted |
-| sfdr | at least 57 | dB | 78.17 | 71.126 | 71.863 | 75.689 | core extracted |
-| sfdr_stretch | at least 64 (stretch) | dB | 78.17 | 71.126 | 71.863 | 75.689 | core extracted |
-| settling | at most 0.3 | mV | 0.00015894 | 0.00020055 | 0.0001655 | 0.012242 | core extracted |
-| offset_trimmed_27c | at most 0.6 | mV | 0.14083 to 0.17062 (2 samples) | 0.13855 to 0.20129 (2 samples) | 0.13855 to 0.20129 (2 samples) | 0.13924 to 0.14591 (2 samples) | core extracted |
-| offset_trimmed | at most 2 | mV | 0.14083 to 0.17062 (2 samples) | 0.13983 to 0.23476 (2 samples) | 0.16187 to 0.24602 (2 samples) | 0.13358 to 0.16252 (2 samples) | core extracted |
-| offset_trimmed_stretch | at most 1 (stretch) | mV | 0.14083 to 0.17062 (2 samples) | 0.13983 to 0.23476 (2 samples) | 0.16187 to 0.24602 (2 samples) | 0.13358 to 0.16252 (2 samples) | core extracted |
+| function_tt | at most 1 | LSB | 0.045726 |  |  |  | core extracted |
+| function | at most 1 | LSB | 0.045726 | 0.11351 | 0.10464 | 0.073477 | core extracted |
+| sfdr | at least 57 | dB | 78.164 | 70.684 | 72.123 | 75.747 | core extracted |
+| sfdr_stretch | at least 64 (stretch) | dB | 78.164 | 70.684 | 72.123 | 75.747 | core extracted |
+| settling | at most 0.3 | mV | 0.00016139 | 0.00019962 | 0.00016132 | 0.012405 | core extracted |
+| offset_trimmed_27c | at most 0.6 | mV | 0.11957 to 0.11962 (2 samples) | 0.11304 to 0.14914 (2 samples) | 0.11304 to 0.14914 (2 samples) | 0.10157 to 0.12994 (2 samples) | core extracted |
+| offset_trimmed | at most 2 | mV | 0.11957 to 0.11962 (2 samples) | 0.11659 to 0.19486 (2 samples) | 0.1627 to 0.18656 (2 samples) | 0.085831 to 0.17077 (2 samples) | core extracted |
+| offset_trimmed_stretch | at most 1 (stretch) | mV | 0.11957 to 0.11962 (2 samples) | 0.11659 to 0.19486 (2 samples) | 0.1627 to 0.18656 (2 samples) | 0.085831 to 0.17077 (2 samples) | core extracted |
 | trim_yield | at least 0.95 |  |  | 1 (temp=27 vdd=1.08 mean of 40 samples) |  |  | core extracted |
-| noise | at most 150 | uV | 128.45 (temp=85) |  | 129.25 (temp=85) | 132.73 (temp=85) | core extracted |
-| power | at most 1 | mW | 0.53034 |  |  |  | core extracted |
-| sndr_model | at least 55 | dB | 64.722 | 64.816 | 63.49 | 63.574 | model (core extracted parameters) |
-| model_agreement | at most 3 | dB | 1.1509 |  |  |  | model against core extracted |
-| hold_edge | at most 2 | ns | 0.50947 | 0.80294 | 0.80893 | 0.3675 | core extracted |
-| headroom | at least 30 | mV | 227.64 | 65.917 | 68.544 | 406.43 | schematic |
-| clockgen_gap | at least 0.1 | ns | 0.23256 | 0.40002 | 0.3911 | 0.1507 | core extracted |
-| phi1_high | at least 11 | ns | 12.126 | 11.896 | 11.901 | 12.244 | core extracted |
-| droop | at most 0.05 | mV |  |  |  | 0.012353 | core extracted |
+| noise | at most 150 | uV | 128.45 (temp=85) |  | 129.3 (temp=85) | 132.73 (temp=85) | core extracted |
+| power | at most 1 | mW | 0.53096 |  |  |  | core extracted |
+| sndr_model | at least 55 | dB | 64.697 | 64.761 | 63.505 | 63.582 | model (core extracted parameters) |
+| model_agreement | at most 3 | dB | 1.4601 |  |  |  | model against core extracted |
+| hold_edge | at most 2 | ns | 0.53466 | 0.8409 | 0.84794 | 0.38393 | core extracted |
+| headroom | at least 30 | mV | 227.64 | 65.917 | 68.547 | 406.58 | schematic |
+| clockgen_gap | at least 0.1 | ns | 0.23231 | 0.40064 | 0.39104 | 0.15098 | core extracted |
+| phi1_high | at least 11 | ns | 12.066 | 11.801 | 11.805 | 12.198 | core extracted |
+| droop | at most 0.05 | mV |  |  |  | 0.012492 | core extracted |
 | oxide | at most 1.65 | V |  |  |  | 1.4664 | core extracted |
-| oxide_abs_max | at most 1.65 | V |  |  |  | 1.4699 | core extracted |
-| core_vds | at least 0 | mV |  |  |  | 94.468 | core extracted |
-| ron | at most 100 | ohm | 59.398 | 82 | 90.479 | 54.905 | core extracted |
-| boost_k_min | at least 0.85 |  | 0.86742 | 0.86694 | 0.86117 | 0.86522 | core extracted |
-| boost_k_max | at most 0.9 |  | 0.89482 | 0.89765 | 0.89342 | 0.89234 | core extracted |
-| trim_lsb | at least 0.45, at most 0.6 | mV | 0.53772 (temp=27) | 0.52908 (temp=27) | 0.52908 (temp=27) | 0.53862 (temp=27) | schematic |
-| trim_range | at least 6.75 | mV | 8.3346 (temp=27) | 8.2008 (temp=27) | 8.2008 (temp=27) | 8.3486 (temp=27) | schematic |
-| trim_dnl | at least -0.3, at most 0.3 | LSB | -0.20721 to 0.025555 (10 samples, temp=27) |  |  |  | schematic |
-| trim_monotonic | at least 0 | mV | 0.42518 to 0.52775 (10 samples, temp=27) |  |  |  | schematic |
+| oxide_abs_max | at most 1.65 | V |  |  |  | 1.47 | core extracted |
+| core_vds | at least 0 | mV |  |  |  | 94.457 | core extracted |
+| ron | at most 100 | ohm | 59.397 | 81.993 | 90.47 | 54.902 | core extracted |
+| boost_k_min | at least 0.85 |  | 0.86743 | 0.86694 | 0.86119 | 0.86526 | core extracted |
+| boost_k_max | at most 0.9 |  | 0.89483 | 0.89766 | 0.89343 | 0.89235 | core extracted |
+| trim_lsb | at least 0.45, at most 0.6 | mV | 0.53772 (temp=27) | 0.52908 (temp=27) | 0.52908 (temp=27) | 0.53863 (temp=27) | schematic |
+| trim_range | at least 6.75 | mV | 8.3347 (temp=27) | 8.2008 (temp=27) | 8.2008 (temp=27) | 8.3488 (temp=27) | schematic |
+| trim_dnl | at least -0.3, at most 0.3 | LSB | -0.18218 to 0.041495 (10 samples, temp=27) |  |  |  | schematic |
+| trim_monotonic | at least 0 | mV | 0.43737 to 0.52762 (10 samples, temp=27) |  |  |  | schematic |
+| pd_current | at most 2 | uA | 0.027945 | 0.00084303 | 0.015874 | 0.44012 | core extracted |
+| wake_cycles | at most 40 | cycles |  | 15 |  | 17 | core extracted |
+| startup_cycles | at most 40 | cycles |  | 3 |  | 5 | core extracted |
+| oxide_powerup | at most 1.65 | V |  |  |  | 1.4306 | core extracted |
 <!-- characteristics: end -->
 
 ## Output spectrum
@@ -108,8 +112,8 @@ rows from hold_edge down are the project's own checks of its design review and b
 ![output spectrum](spectrum.png)
 
 *The held differential output of a full-scale 19.375 MHz input, 64 samples at 40 MS/s, at
-ss_cold, the corner with the lowest SFDR (71.13 dB, set by HD3), core extracted: bench sfdr of
-the CI run of commit 82692fa, `signoff run signoff/noshold.toml` on 2026-12-25, drawn by
+ss_cold, the corner with the lowest SFDR (70.68 dB, set by HD3), core extracted: bench sfdr of
+the CI run of commit ed2ec4b, `signoff run signoff/noshold.toml` on 2026-12-26, drawn by
 tools/plots.py.*
 
 ## SFDR against input frequency
@@ -117,8 +121,8 @@ tools/plots.py.*
 ![SFDR against input frequency](sfdr_frequency.png)
 
 *SFDR of the model, noise-free, against input frequency at each corner, from 256-sample coherent
-records. The parameters are those that the model bench of the CI run of commit 82692fa,
-`signoff run signoff/noshold.toml` on 2026-12-25, wrote at each corner (core extracted). The squares are the
+records. The parameters are those that the model bench of the CI run of commit ed2ec4b,
+`signoff run signoff/noshold.toml` on 2026-12-26, wrote at each corner (core extracted). The squares are the
 transistors' own sfdr bench at 19.375 MHz in the same run. Drawn by tools/plots.py.*
 
 ## Settling
@@ -126,10 +130,10 @@ transistors' own sfdr bench at 19.375 MHz in the same run. Drawn by tools/plots.
 ![settling](settling.png)
 
 *The differential output after a full-scale step applied at the start of track, at ff_hot, the
-corner with the largest settle_error_mv (0.0122 mV against 0.3 mV), core extracted: bench settle
-of the CI run of commit 82692fa, `signoff run signoff/noshold.toml` on 2026-12-25, drawn by
+corner with the largest settle_error_mv (0.0124 mV against 0.3 mV), core extracted: bench settle
+of the CI run of commit ed2ec4b, `signoff run signoff/noshold.toml` on 2026-12-26, drawn by
 tools/plots.py. At ff_hot that figure is mostly the held output's drift (3.5 uV/ns, the leakage
-that row droop bounds), not settling: at the other corners the output is within 0.21 uV of its
+that row droop bounds), not settling: at the other corners the output is within 0.20 uV of its
 final value 8 ns after the edge.*
 
 ## Offset trim
@@ -141,14 +145,15 @@ first, then the best of the final code and its neighbours. The trim procedure
 tester, `python3 -m noshold.trim tester --out FILE`, which writes the code only when every check
 passes. A higher code moves the offset down by 0.529 to 0.539 mV at the input, and the range
 reaches at least 8.20 mV either side of the middle (rows trim_lsb and trim_range at 27 C, CI run
-of commit 82692fa, schematic).
+of commit ed2ec4b, schematic).
 
 ![offset against trim code](trim.png)
 
 *Input-referred offset against trim code of one simulated part, mismatch sample 1, at tt, 1.2 V
 and 27 C, on the schematic with the core's wire estimates as the trim tester runs it. tools/plots.py
-made the 32 readings itself through the tester's backend at commit 82692fa on 2026-12-25. The step is about 0.53 mV, and code 16 reads +0.13 mV, the code
-that the tester chooses for this part.*
+made the 32 readings itself through the tester's backend at commit ed2ec4b on 2026-12-26. The
+step is about 0.53 mV, and code 16 reads +0.12 mV, the code that the tester chooses for this part
+(`python3 -m noshold.trim tester --seed 1`).*
 
 ## Power-down and power-up
 
@@ -176,7 +181,11 @@ characteristics table names.
 
 ![wake-up](wake.png)
 
-*Held samples after pd falls, at the corner that settles last. WAKE_CAPTION*
+*Held samples after pd falls at ff_hot, the corner that settles last (17 cycles), core
+extracted: bench wake of the CI run of commit ed2ec4b, `signoff run signoff/noshold.toml` on
+2026-12-26, drawn by tools/plots.py. Left, the held samples and the sine fitted to the last 8.
+Right, each sample less the fit. The crosses are holds that fail a hold check, while the followers'
+current returns.*
 
 ## The model
 
@@ -200,7 +209,7 @@ SNDR of row sndr_model. You can load that file and run your own records:
     print(s.sndr_db, s.sfdr_db)
 
 The model leaves out two things, both small. It is a periodic steady state, so it has no fs/2
-alternation (the transistors put that bin at -117.7 dBc at tt and -108.3 dBc at ss_cold, bench
-sfdr of the CI run of commit 82692fa, core extracted) and no start-up gain error after a long hold (up to
+alternation (the transistors put that bin at -117.5 dBc at tt and -106.8 dBc at ss_cold, bench
+sfdr of the CI run of commit ed2ec4b, core extracted) and no start-up gain error after a long hold (up to
 2.7e-3 over the first ten or so samples at ss_cold, from records of a long run on the schematic,
 design notes, D1). It has no quantization.

@@ -1205,3 +1205,58 @@ nodes starting at 0.2 V. They carry no valid sample until wake_cycles after pd f
 
 The powerup bench writes every node of both runs for the oxide post, about 280 MB and 58 MB at
 each corner in its run folder (build/, never committed).
+
+### Crossings (`make crossings`, 2026-12-26)
+
+The five crossings at commit ed2ec4b, with the pd and wake benches added to the target: the drawn
+core from its merged netlist, the clock generator, bias and DAC on their schematics. Only the
+columns of this step are new; the others repeat the earlier table with the gated clock.
+
+| crossing | gap ns | phi1 high ns | pd_current uA | toggling nodes | wake_cycles | wake ns |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, ibias +20 % | 0.401 | 11.80 | 0.00082 | 0 | 14 | 340 |
+| ff, 1.32 V, -40 C (fastest edges) | 0.145 | 12.22 | 0.093 | 0 | 14 | 340 |
+| ff, 1.08 V, 85 C | 0.224 | 12.07 | 0.262 | 0 | 19 | 465 |
+| ss MOS, bcs passives, 1.08 V, 27 C | 0.397 | 11.80 | 0.0029 | 0 | 17 | 415 |
+| ff MOS, wcs passives, 1.32 V, 27 C | 0.148 | 12.21 | 0.180 | 0 | 16 | 390 |
+
+Every figure is inside the limits of rows clockgen_gap, phi1_high, pd_current and wake_cycles, and
+no clock generator node toggles in power-down at any crossing. k (0.8573..0.8977), Ron, headroom,
+the gap and the trim step are those of the earlier table within 0.0002, 0.1 ohm, 0.1 mV, 0.001 ns
+and 0.001 mV. phi1 is 0.04 to 0.10 ns shorter, from the extra gate in the recharge path.
+
+### The CI run with the pd pin
+
+.ci/run on a clean clone of ed2ec4b (an empty HOME, `/usr/bin/time -v` around the whole script)
+was green: 372 tests passed, SIGNOFF PASS for nsh_core and for noshold (30 of 30 rows, both
+planted faults caught). It took 68.3 CPU-minutes and 12.5 minutes on 8 cores on this session's
+machine, where the sfdr bench took 8.2 CPU-minutes for its four corners. The new benches, from
+`python3 tools/bench_cpu.py` on its run folder (spans):
+
+| bench | runs | CPU-min | plan's budget |
+|---|---|---|---|
+| pd | 4 | 0.5 | 1.5 |
+| wake | 2 | 3.3 | 12 with powerup |
+| powerup (two ramps a run) | 2 | 5.8 | |
+| the rest of noshold | 98 | 47.9 (43.4 in the run of 82692fa) | |
+| core (signoff/nsh_core.toml) | 3 | 3.7 (3.3) | |
+
+The rest took 4.5 CPU-minutes more than in the run of 82692fa, mostly trim_worst (19.2 against
+17.3) and sfdr (8.2 against 7.1), which shared the machine with the new long benches. The
+figures of the CI run equal those of the single runs above to the digit.
+
+Figures that moved with the pin, besides those of M6 at tt:
+
+- sfdr at the other corners moved both ways: 71.126 to 70.684 dB at ss_cold, 71.863 to 72.123 dB
+  at ss_hot, 75.689 to 75.747 dB at ff_hot. The hold edge moved by 17 to 39 ps after clk and the
+  track phase by 0.05 to 0.10 ns. The cause of each move was not run down further; ss_cold keeps
+  13.7 dB over the row's 57 dB and 6.7 dB over the stretch of 64.
+- model_agreement went from 1.151 to 1.460 dB (limit 3). The transistors' SFDR at tt stayed at
+  78.16 dB, and the model's went from 77.02 to 76.70 dB. Its parameters moved by a few uV of
+  pedestal and a few mohm of Ron, and the track phase by 58 ps (model_check's printout, CI runs of
+  1da6d49 and ed2ec4b).
+- trim_dnl (-0.207 to -0.182 LSB worst), trim_monotonic and the offset rows read new mismatch
+  draws. The kit's mismatch model draws for each instance in turn, and nsh_bias gained four
+  devices ahead of the DAC's. A copy of the tree with the pd port but without those four devices
+  gave trim_dnl -0.20721 LSB again (`signoff sim signoff/noshold.toml trimdac --corner tt
+  --samples 10`), the figure before the pin.
