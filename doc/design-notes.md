@@ -1206,6 +1206,18 @@ nodes starting at 0.2 V. They carry no valid sample until wake_cycles after pd f
 The powerup bench writes every node of both runs for the oxide post, about 280 MB and 58 MB at
 each corner in its run folder (build/, never committed).
 
+### pd edges at either clock level
+
+The datasheet says that pd may change at any point of the clock. One throwaway run at tt, ss_cold
+and ff_hot checked both edges (`signoff sim` on a copy of signoff/noshold.toml with one more
+bench, whose copy of benches/tb_noshold.sp drives vpd with pwl(0 0 208n 0 208.1n {vdd} 410n {vdd}
+410.1n 0); both under build/, not committed). pd rose at 208.05 ns, mid-track (clk high from 202
+to 214.6 ns), and the switch gate fell 0.43 (ff_hot), 0.59 (tt) and 0.92 ns (ss_cold) later, with
+phi2 rising 0.17 to 0.39 ns after the gate, as at a clk fall. Powered down, phi1 and phi2 did not
+cross vdd/2 and the gate stayed within 60 uV of vss. pd fell at 410.05 ns while clk was high: the
+gate rose 0.7 to 1.8 ns later, a track of about 4 ns, and the next clk fall made an ordinary hold
+edge.
+
 ### Crossings (`make crossings`, 2026-12-26)
 
 The five crossings at commit ed2ec4b, with the pd and wake benches added to the target: the drawn
