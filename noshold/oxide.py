@@ -9,6 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .post import run_inputs
 from .rawfile import read_raw
 from .waveform import MeasurementError
 
@@ -187,8 +188,8 @@ def main(argv: list[str]) -> int:
     try:
         # gate stress over the macro; drain-source over the core, as nsh_bootstrap's budget bounds
         # it (the clock generator's stack nodes overshoot the rails at its edges: printed only)
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        s = macro_stress(os.environ["SIGNOFF_DIR"], [argv[0]])
+        folder, vdd = run_inputs()
+        s = macro_stress(folder, [argv[0]])
     except (KeyError, ValueError, OSError, MeasurementError) as e:
         print(f"oxide: {e}", file=sys.stderr)
         return 1

@@ -94,11 +94,9 @@ BENCHES = {"function": (function, REQUIRED), "sfdr": (sfdr, REQUIRED),
            "settle": (settle_bench, REQUIRED), "droop": (droop, REQUIRED + ("hp", "hn"))}
 
 
-def figures(bench: str, env=os.environ) -> list[tuple[str, float]]:
-    """The bench's figures from $SIGNOFF_DIR/BENCH.dat; MeasurementError if any can't be read."""
-    run, required = BENCHES[bench]
-
-    # run folder and supply
+def run_inputs(env=os.environ) -> tuple[str, float]:
+    """The run folder and the corner's supply from signoff's environment; MeasurementError if
+    either is missing or garbled."""
     folder, vdd_text = env.get("SIGNOFF_DIR"), env.get("SIGNOFF_VDD")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set (the run folder holding the record)")
@@ -110,28 +108,42 @@ def figures(bench: str, env=os.environ) -> list[tuple[str, float]]:
         raise MeasurementError(f"SIGNOFF_VDD={vdd_text!r} is not a supply in volts") from None
     if not (math.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"SIGNOFF_VDD={vdd_text!r} is not a supply in volts")
+    return folder, vdd
 
-    # figures, finite only
-    out = run(read_table(os.path.join(folder, f"{bench}.dat"), required), vdd)
+
+def finite(out: list[tuple[str, float]]) -> list[tuple[str, float]]:
+    """The figures as they are, if every one is finite."""
     for name, value in out:
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is {value}: no finite figure")
     return out
 
 
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m noshold.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def figures(bench: str, env=os.environ) -> list[tuple[str, float]]:
+    """The bench's figures from $SIGNOFF_DIR/BENCH.dat; MeasurementError if any can't be read."""
+    run, required = BENCHES[bench]
+    folder, vdd = run_inputs(env)
+    return finite(run(read_table(os.path.join(folder, f"{bench}.dat"), required), vdd))
+
+
+def print_figures(module: str, benches, figures_of, argv) -> int:
+    """The command line of a post: one bench's figures as 'name = number' lines, or the reason
+    on stderr and exit 1 when they can't be read."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m {module} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        out = figures(argv[0])
-    except (MeasurementError, ValueError) as e:
-        print(f"noshold.post {argv[0]}: {e}", file=sys.stderr)
+        out = figures_of(argv[0])
+    except (MeasurementError, ValueError, OSError) as e:
+        print(f"{module} {argv[0]}: {e}", file=sys.stderr)
         return 1
     for name, value in out:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None) -> int:
+    return print_figures("noshold.post", BENCHES, figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import oxide, sinefit
 from . import timebase as tb
-from .post import PERIOD, check_input
+from .post import PERIOD, check_input, finite, print_figures, run_inputs
 from .waveform import REQUIRED, MeasurementError, read_table
 
 # the decks' own figures: change them with the decks
@@ -177,41 +177,16 @@ BENCHES = {"pd": ("clk", "pd", "ivdd", "iib"), "wake": REQUIRED + ("pd",),
 
 
 def figures(bench: str, env=os.environ) -> list[tuple[str, float]]:
-    folder, vdd_text = env.get("SIGNOFF_DIR"), env.get("SIGNOFF_VDD")
-    if not folder or not os.path.isdir(folder):
-        raise MeasurementError(f"SIGNOFF_DIR={folder!r} is not a run folder")
-    try:
-        vdd = float(vdd_text or "")
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD={vdd_text!r} is not a supply in volts") from None
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise MeasurementError(f"SIGNOFF_VDD={vdd_text!r} is not a supply in volts")
+    """The bench's figures from $SIGNOFF_DIR/BENCH.dat; MeasurementError if any can't be read."""
+    folder, vdd = run_inputs(env)
     rec = read_table(os.path.join(folder, f"{bench}.dat"), BENCHES[bench])
-    if bench == "pd":
-        out = pd_current(rec, vdd)
-    elif bench == "wake":
-        out = wake(rec, vdd)
-    else:
-        out = powerup(rec, vdd, folder)
-    for name, value in out:
-        if not math.isfinite(value):
-            raise MeasurementError(f"{name} is {value}: no finite figure")
-    return out
+    if bench == "powerup":
+        return finite(powerup(rec, vdd, folder))
+    return finite({"pd": pd_current, "wake": wake}[bench](rec, vdd))
 
 
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m noshold.wake {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        out = figures(argv[0])
-    except (MeasurementError, ValueError, OSError) as e:
-        print(f"noshold.wake {argv[0]}: {e}", file=sys.stderr)
-        return 1
-    for name, value in out:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("noshold.wake", BENCHES, figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":
