@@ -1253,6 +1253,11 @@ machine, where the sfdr bench took 8.2 CPU-minutes for its four corners. The new
 | the rest of noshold | 98 | 47.9 (43.4 in the run of 82692fa) | |
 | core (signoff/nsh_core.toml) | 3 | 3.7 (3.3) | |
 
+A second .ci/run, on a clean clone of e2b24b3 (the posts' shared reader of the run folder and
+supply, nothing else that CI runs), was green too, with spec/table.md and spec/values.csv equal to
+those of ed2ec4b byte for byte. It took 75.1 CPU-minutes and 13.7 minutes, with pd 0.5, wake 3.5,
+powerup 6.9 and sfdr 8.4 CPU-minutes: the same work, about 10 % slower on the same machine.
+
 The rest took 4.5 CPU-minutes more than in the run of 82692fa, mostly trim_worst (19.2 against
 17.3) and sfdr (8.2 against 7.1), which shared the machine with the new long benches. The
 figures of the CI run equal those of the single runs above to the digit.
