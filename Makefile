@@ -28,14 +28,22 @@ tables: $(REQUIREMENTS)
 dac:
 	$(PYTHON) ip/nsh_trimdac.py ip/nsh_trimdac.sp
 
-# the drawn core: GDS from the kit's PCells, its schematic with its subcircuits, the layout rules
-# that the project measures itself, and the picture in doc/ (made by layout/picture.py)
-GDS := build/gds/nsh_core.gds
+# the drawn blocks: GDS from the kit's PCells, one script a block (layout/CELL.py), the core's
+# schematic with its subcircuits, the layout rules that the project measures itself, and the
+# picture in doc/ (made by layout/picture.py). The kit's PCell library shares temporary files
+# between processes, so each layout build gets a TMPDIR of its own.
+DRAWN := nsh_core
 CORE_SCHEMATIC := build/ip/nsh_core.sp
 CORE_PARTS := ip/nsh_bootstrap.sp ip/nsh_follower.sp ip/nsh_core.sp
 
+# the schematic that a drawn block is matched and merged against
+schematic_of = $(if $(filter nsh_core,$(1)),$(CORE_SCHEMATIC),ip/$(1).sp)
+
 gds: $(REQUIREMENTS)
-	$(PYTHON) layout/nsh_core.py $(GDS)
+	set -e; for cell in $(DRAWN); do \
+	  mkdir -p build/tmp/$$cell; \
+	  TMPDIR=$(CURDIR)/build/tmp/$$cell $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; \
+	done
 
 schematic:
 	mkdir -p $(dir $(CORE_SCHEMATIC))
@@ -48,25 +56,25 @@ schematic:
 # flat netlist goes to build/magic/, and layout/merge_fingers.py writes each schematic instance's
 # fingers as one device into build/merged/, which only this target writes. A failed match leaves
 # no merged netlist, so no run simulates a stale one.
-DRAWN := nsh_core
-
 merged: gds schematic $(REQUIREMENTS)
 	mkdir -p build/extract build/magic build/merged
-	set -e; for cell in $(DRAWN); do \
-	  rm -f build/merged/$$cell.spice build/magic/$$cell.spice build/extracted/$$cell.spice; \
-	  { echo "# made by make (target merged) from signoff/$$cell.toml, without its extracted key"; \
-	    grep -v '^extracted = ' signoff/$$cell.toml; } > build/extract/$$cell.toml; \
-	  signoff extract build/extract/$$cell.toml $$cell; \
-	  mv build/extracted/$$cell.spice build/magic/$$cell.spice; \
-	  $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice build/ip/$$cell.sp \
-	    build/merged/$$cell.spice --cell $$cell || { rm -f build/merged/$$cell.spice; exit 1; }; \
-	done
+	set -e; $(foreach cell,$(DRAWN),$(call extract_one,$(cell),$(call schematic_of,$(cell))))
+
+define extract_one
+rm -f build/merged/$(1).spice build/magic/$(1).spice build/extracted/$(1).spice; \
+{ echo "# made by make (target merged) from signoff/$(1).toml, without its extracted key"; \
+  grep -v '^extracted = ' signoff/$(1).toml; } > build/extract/$(1).toml; \
+signoff extract build/extract/$(1).toml $(1); \
+mv build/extracted/$(1).spice build/magic/$(1).spice; \
+$(PYTHON) layout/merge_fingers.py build/magic/$(1).spice $(2) build/merged/$(1).spice \
+  --cell $(1) || { rm -f build/merged/$(1).spice; exit 1; };
+endef
 
 rules: gds
-	$(PYTHON) layout/rules.py $(GDS) --top nsh_core
+	set -e; for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds --top $$cell; done
 
 picture: gds
-	$(PYTHON) layout/picture.py $(GDS) doc/nsh_core_layout.png
+	$(PYTHON) layout/picture.py build/gds/nsh_core.gds doc/nsh_core_layout.png
 
 # the datasheet's curves from the last whole run, into doc/ (needs matplotlib; CI does not run it)
 plots:
