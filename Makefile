@@ -4,7 +4,9 @@ SHELL := /bin/bash
 CONFIG := signoff/noshold.toml
 PYTHON ?= python3
 
-.PHONY: all requirements tables dac gds schematic merged picture plots rules sim check test signoff crossings clean
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: all requirements tables dac gds schematic merged lef picture plots rules sim check test signoff crossings clean
 
 all: check
 
@@ -32,23 +34,35 @@ dac:
 # schematic with its subcircuits, the layout rules that the project measures itself, and the
 # picture in doc/ (made by layout/picture.py). The kit's PCell library shares temporary files
 # between processes, so each layout build gets a TMPDIR of its own.
-DRAWN := nsh_core
+DRAWN := nsh_core nsh_clockgen nsh_bias nsh_trimdac
 CORE_SCHEMATIC := build/ip/nsh_core.sp
 CORE_PARTS := ip/nsh_bootstrap.sp ip/nsh_follower.sp ip/nsh_core.sp
 
-# the schematic that a drawn block is matched and merged against
-schematic_of = $(if $(filter nsh_core,$(1)),$(CORE_SCHEMATIC),ip/$(1).sp)
+# the macro places the blocks' GDS as cells, so it is drawn after them
+MACRO := noshold
+MACRO_SCHEMATIC := build/ip/noshold.sp
+MACRO_PARTS := ip/noshold.sp $(CORE_PARTS) ip/nsh_clockgen.sp ip/nsh_bias.sp ip/nsh_trimdac.sp
+
+# the schematic that a drawn cell is matched and merged against, and its configuration
+schematic_of = $(if $(filter nsh_core,$(1)),$(CORE_SCHEMATIC),$(if $(filter $(MACRO),$(1)),$(MACRO_SCHEMATIC),ip/$(1).sp))
+config_of = signoff/$(if $(filter $(MACRO),$(1)),noshold_macro,$(1)).toml
+
+# the drawn cells that make extracts: the blocks and the macro
+EXTRACTED := $(DRAWN) $(MACRO)
 
 gds: $(REQUIREMENTS)
 	set -e; for cell in $(DRAWN); do \
 	  mkdir -p build/tmp/$$cell; \
 	  TMPDIR=$(CURDIR)/build/tmp/$$cell $(PYTHON) layout/$$cell.py build/gds/$$cell.gds; \
 	done
+	$(if $(filter $(MACRO),$(EXTRACTED)),$(PYTHON) layout/noshold.py build/gds/noshold.gds)
 
 schematic:
 	mkdir -p $(dir $(CORE_SCHEMATIC))
 	{ echo "* nsh_core with its subcircuits: made by make from $(CORE_PARTS), not edited by hand"; \
 	  cat $(CORE_PARTS); } > $(CORE_SCHEMATIC)
+	{ echo "* noshold with its subcircuits: made by make from $(MACRO_PARTS), not edited by hand"; \
+	  cat $(MACRO_PARTS); } > $(MACRO_SCHEMATIC)
 
 # the drawn cells' netlists that every configuration simulates (their `extracted` key). signoff
 # copies the project's netlist, never Magic's, where a cell has that key, so make extracts each
@@ -58,20 +72,28 @@ schematic:
 # no merged netlist, so no run simulates a stale one.
 merged: gds schematic $(REQUIREMENTS)
 	mkdir -p build/extract build/magic build/merged
-	set -e; $(foreach cell,$(DRAWN),$(call extract_one,$(cell),$(call schematic_of,$(cell))))
+	set -e; $(foreach cell,$(EXTRACTED),$(call extract_one,$(cell),$(call schematic_of,$(cell)),$(call config_of,$(cell))))
 
 define extract_one
 rm -f build/merged/$(1).spice build/magic/$(1).spice build/extracted/$(1).spice; \
-{ echo "# made by make (target merged) from signoff/$(1).toml, without its extracted key"; \
-  grep -v '^extracted = ' signoff/$(1).toml; } > build/extract/$(1).toml; \
+{ echo "# made by make (target merged) from $(3), without its extracted key"; \
+  grep -v '^extracted = ' $(3); } > build/extract/$(1).toml; \
 signoff extract build/extract/$(1).toml $(1); \
 mv build/extracted/$(1).spice build/magic/$(1).spice; \
 $(PYTHON) layout/merge_fingers.py build/magic/$(1).spice $(2) build/merged/$(1).spice \
   --cell $(1) || { rm -f build/merged/$(1).spice; exit 1; };
 endef
 
+# the macro's LEF abstract, written by Magic's lef write from the GDS (never committed): every
+# layer's metal under an obstruction but the pins
+lef: gds
+	mkdir -p build/lef
+	LEF_GDS=build/gds/noshold.gds LEF_CELL=noshold LEF_OUT=build/lef/noshold.lef \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl
+	test -s build/lef/noshold.lef
+
 rules: gds
-	set -e; for cell in $(DRAWN); do $(PYTHON) layout/rules.py build/gds/$$cell.gds --top $$cell; done
+	set -e; for cell in $(EXTRACTED); do $(PYTHON) layout/rules.py build/gds/$$cell.gds --top $$cell; done
 
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/nsh_core.gds doc/nsh_core_layout.png
@@ -87,16 +109,19 @@ sim: merged
 test: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -v tests
 
-# tests, then the whole sign-off runs of the drawn core and of the macro; signoff/pending is
-# printed; SIGNOFF FAIL fails the target
+# tests, then the whole sign-off runs: each drawn block alone, the drawn macro, then the models
+# configuration with every locked row; signoff/pending is printed; SIGNOFF FAIL fails the target
 # (signoff exits non-zero on FAIL or ERROR; the last line must also be a verdict of PASS or OPEN)
-signoff: merged
+CONFIGS := nsh_core nsh_clockgen nsh_bias nsh_trimdac noshold_macro noshold
+
+signoff: merged lef
 	@echo "--- signoff/pending (rows not met and parts not built yet) ---"; cat signoff/pending
 	@mkdir -p build
-	set -o pipefail; signoff run signoff/nsh_core.toml 2>&1 | tee build/signoff_core.log && \
-	  tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log && \
-	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
+	set -e -o pipefail; for config in $(CONFIGS); do \
+	  echo "--- signoff run signoff/$$config.toml ---"; \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff_$$config.log; \
+	  tail -n 1 build/signoff_$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN) '; \
+	done
 
 check: test
 	$(MAKE) rules

@@ -58,6 +58,9 @@ xclk  clk pd phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
 xbias ibias pd vb vb_n vdd vss nsh_bias
 xdac  t4 t3 t2 t1 t0 outp outn vb_n vdd vss nsh_trimdac
 
+* the wires between the blocks, at their layout budgets
+.include benches/macro_wires.sp
+
 * the ADC's 1 pF on each output
 clp  outp 0 1p
 cln  outn 0 1p

@@ -63,10 +63,4 @@ xe2  e1a   e1b  vdd vss nsh_cg_inv s=1
 xe3  e1b   e1c  vdd vss nsh_cg_inv s=1
 xe4  e1c   e1d  vdd vss nsh_cg_inv s=1
 xe5  e1d   d2   vdd vss nsh_cg_inv s=1
-
-* estimated wire loads to the core, until the clock generator is drawn
-cw1  phi1  vss 8f
-cw1b phi1b vss 8f
-cw2  phi2  vss 8f
-cw2b phi2b vss 8f
 .ends nsh_clockgen

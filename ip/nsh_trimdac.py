@@ -8,7 +8,6 @@ INVERTER_N = "sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.6
 INVERTER_P = "sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
 SMALL_SWITCH = "sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"
 LARGE_SWITCH = "sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"
-WIRE_FF = (2, 4, 6, 8, 10)
 
 
 def netlist():
@@ -30,8 +29,6 @@ def netlist():
             "* unit sinks, 0.5 um x 16 um: sigma under 1.8 % for the 15 to 16 step",
         ]
         lines += [f"xu{bit}_{unit} d{bit} vb_n vss vss {UNIT}" for unit in range(units)]
-    lines += ["", "* estimated wire loads of the steering nodes, until the DAC is drawn"]
-    lines += [f"cwd{bit} d{bit} vss {WIRE_FF[bit]}f" for bit in range(5)]
     lines += [".ends nsh_trimdac", ""]
     return "\n".join(lines)
 

@@ -71,11 +71,4 @@ xu4_12 d4 vb_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u
 xu4_13 d4 vb_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xu4_14 d4 vb_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xu4_15 d4 vb_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* estimated wire loads of the steering nodes, until the DAC is drawn
-cwd0 d0 vss 2f
-cwd1 d1 vss 4f
-cwd2 d2 vss 6f
-cwd3 d3 vss 8f
-cwd4 d4 vss 10f
 .ends nsh_trimdac

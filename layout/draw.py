@@ -243,3 +243,18 @@ def tap(half, device, x, y, net, channel):
     """A substrate or well tap at (x, y), reached from its centre."""
     half.place(device, x, y)
     channel.reach(net, x + device.w / 2, y + device.l / 2)
+
+
+def substrate_tie(half, x, y, w, l):
+    """A substrate tie strip drawn by hand: p+ Activ under Metal1 with a grid of contacts, for a
+    tie along a whole row, where the kit's ptap1 is one square."""
+    half.rect("Activ", x, y, x + w, y + l)
+    half.rect("pSD", x - 0.03, y - 0.03, x + w + 0.03, y + l + 0.03)
+    half.rect("Metal1", x + 0.02, y + 0.02, x + w - 0.02, y + l - 0.02)
+    columns = int((w - 0.36) // 0.34) + 1
+    rows = int((l - 0.36) // 0.34) + 1
+    x0 = x + (w - (columns * 0.16 + (columns - 1) * 0.18)) / 2 + 0.08
+    y0 = y + (l - (rows * 0.16 + (rows - 1) * 0.18)) / 2 + 0.08
+    for i in range(columns):
+        for j in range(rows):
+            half.square("Cont", x0 + i * 0.34, y0 + j * 0.34, 0.16)

@@ -1,6 +1,9 @@
 """Fingers of an extracted netlist merged per schematic instance."""
 
 import argparse
+import ast
+import operator
+import re
 import sys
 from pathlib import Path
 
@@ -72,6 +75,10 @@ class Mos:
         if self.fingers < 1:
             raise MergeError(f"{where}: MOS {name} has ng={parameters['ng']}")
 
+    def shorted(self):
+        """Drain, gate, source and bulk on one net: a dummy that netgen drops for LVS."""
+        return len({net.lower() for net in (self.drain, self.gate, self.source, self.bulk)}) == 1
+
     def key(self):
         """What fingers of one instance share: model, gate, bulk and the pair of channel nets."""
         nets = (self.gate, self.bulk, self.drain, self.source)
@@ -79,8 +86,45 @@ class Mos:
         return (self.model, gate, bulk, frozenset((drain, source)))
 
 
-def mos_line(tokens, where):
-    """A MOS from the tokens of an X line, or None for another subcircuit."""
+# a number with its SPICE scale in an expression, and the arithmetic that an expression may use
+EXPRESSION_NUMBER = re.compile(r"(?<![a-z_0-9.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?![a-z_0-9])")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def evaluate(text, parameters, where):
+    """A parameter's value: a SPICE number, or an expression {...} of numbers and the subcircuit's
+    parameters with + - * / and brackets."""
+    text = text.strip().lower()
+    if not (text.startswith("{") and text.endswith("}")):
+        return number(text, where)
+    body = EXPRESSION_NUMBER.sub(
+        lambda m: repr(float(m[1]) * ngspice.SCALE.get(m[2] or "", 1.0)), text[1:-1])
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in parameters:
+                raise MergeError(f"{where}: {text} names {node.id}, which is no parameter here")
+            return parameters[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise MergeError(f"{where}: can't evaluate {text}")
+
+    try:
+        return walk(ast.parse(body, mode="eval"))
+    except (SyntaxError, ZeroDivisionError) as error:
+        raise MergeError(f"{where}: can't evaluate {text}: {error}")
+
+
+def mos_line(tokens, where, context=None):
+    """A MOS from the tokens of an X line, or None for another subcircuit. Within a subcircuit,
+    context holds its parameters, and an expression {...} is written back as its value."""
     models = [index for index, token in enumerate(tokens) if token.lower() in MOS_MODELS]
     if not models:
         return None
@@ -95,6 +139,8 @@ def mos_line(tokens, where):
         key = key.lower()
         if key in parameters:
             raise MergeError(f"{where}: parameter {key} given twice")
+        if context is not None and value.startswith("{"):
+            value = repr(evaluate(value, context, where))
         parameters[key] = value
     return Mos(tokens[0], tokens[1:5], tokens[5].lower(), parameters, where)
 
@@ -133,25 +179,34 @@ def read_extracted(path):
 
 
 def read_subcircuits(path):
-    """The schematic's subcircuits: ports and element lines of each, lower case."""
+    """The schematic's subcircuits: ports and element lines of each, lower case, and the default
+    parameters that each .subckt line gives (name=value after its ports)."""
     with open(path) as handle:
-        return ngspice.subcircuits(handle.read().splitlines())
+        text = handle.read()
+    defaults = {}
+    for _, line, _ in logical_lines(text, path):
+        tokens = line.lower().split()
+        if tokens[:1] == [".subckt"] and len(tokens) > 1 and tokens[1] not in defaults:
+            defaults[tokens[1]] = [token.split("=", 1) for token in tokens[2:] if "=" in token]
+    return ngspice.subcircuits(text.splitlines()), defaults
 
 
-def flatten(circuits, cell, source):
-    """The schematic's MOS instances with flat names and nets, as the extraction names them."""
+def flatten(schematic, cell, source):
+    """The schematic's MOS instances with flat names and nets, as the extraction names them,
+    each subcircuit's parameters applied."""
+    circuits, defaults = schematic
     if cell.lower() not in circuits:
         raise MergeError(f"the schematic has no subcircuit {cell}")
     devices = []
 
-    def walk(name, prefix, nets):
+    def walk(name, prefix, nets, context):
         ports, elements = circuits[name]
         for tokens in elements:
             if not tokens[0].startswith("x"):
                 continue
             where = f"{source}, {tokens[0]} in {name}"
             flat_name = prefix + tokens[0]
-            mos = mos_line(tokens, where)
+            mos = mos_line(tokens, where, context)
             if mos is not None:
                 mos.name = flat_name
                 mos.drain, mos.gate, mos.source, mos.bulk = (
@@ -170,13 +225,21 @@ def flatten(circuits, cell, source):
                                      f"which has {len(inner_ports)} ports")
                 mapping = {port: net(node, prefix, nets)
                            for port, node in zip(inner_ports, outer)}
-                walk(inner, flat_name + "_", mapping)
+
+                # the inner subcircuit's parameters: its defaults, then the instance's own
+                inner_context = {key: evaluate(value, {}, where) for key, value in defaults.get(inner, [])}
+                for token in tokens[1:]:
+                    if "=" in token:
+                        key, value = token.split("=", 1)
+                        inner_context[key] = evaluate(value, context, where)
+                walk(inner, flat_name + "_", mapping, inner_context)
 
     def net(node, prefix, nets):
         return nets.get(node, prefix + node)
 
     top_ports = circuits[cell.lower()][0]
-    walk(cell.lower(), "", {port: port for port in top_ports})
+    walk(cell.lower(), "", {port: port for port in top_ports},
+         {key: evaluate(value, {}, source) for key, value in defaults.get(cell.lower(), [])})
     return devices
 
 
@@ -252,14 +315,20 @@ def merge(extracted_path, schematic_path, cell):
     entries = read_extracted(extracted_path)
     schematic = flatten(read_subcircuits(schematic_path), cell, schematic_path)
 
-    # fingers and schematic instances by key
-    fingers = {}
-    for entry in entries:
-        if entry[0] == "mos":
-            fingers.setdefault(entry[1].key(), []).append(entry[1])
+    # schematic instances and fingers by key; a shorted dummy that no schematic instance is
+    # made of is dropped, as netgen drops it for LVS
     instances = {}
     for device in schematic:
         instances.setdefault(device.key(), []).append(device)
+    fingers = {}
+    dropped = []
+    for entry in entries:
+        if entry[0] == "mos":
+            finger = entry[1]
+            if finger.shorted() and finger.key() not in instances:
+                dropped.append(finger)
+            else:
+                fingers.setdefault(finger.key(), []).append(finger)
     for key, group in instances.items():
         if key not in fingers:
             device = group[0]
@@ -288,7 +357,8 @@ def merge(extracted_path, schematic_path, cell):
             lines.extend(entry[1])
             if entry[0] == "capacitor":
                 capacitance += entry[2]
-    return lines, capacitance, len(schematic), sum(1 for entry in entries if entry[0] == "mos")
+    finger_count = sum(1 for entry in entries if entry[0] == "mos")
+    return lines, capacitance, len(schematic), finger_count, dropped
 
 
 def main():
@@ -301,7 +371,7 @@ def main():
 
     say(f"reading {arguments.extracted} against {arguments.schematic} ({arguments.cell})")
     try:
-        lines, capacitance, devices, finger_count = merge(
+        lines, capacitance, devices, finger_count, dropped = merge(
             arguments.extracted, arguments.schematic, arguments.cell)
     except (MergeError, OSError) as error:
         print(f"merge_fingers: stopped: {error}", file=sys.stderr, flush=True)
@@ -324,7 +394,12 @@ def main():
               file=sys.stderr, flush=True)
         return 1
 
-    say(f"{finger_count} MOS fingers into {devices} devices, as many as the schematic has")
+    if dropped:
+        nets = ", ".join(sorted({finger.drain for finger in dropped}))
+        say(f"dropped {len(dropped)} shorted dummies (drain, gate, source and bulk on one net: "
+            f"{nets}), as netgen does for LVS")
+    say(f"{finger_count - len(dropped)} MOS fingers into {devices} devices, as many as the "
+        "schematic has")
     say(f"capacitance: {capacitance * 1e15:.3f} fF in Magic's netlist, "
         f"{written * 1e15:.3f} fF in the merged one")
     say(f"wrote {arguments.output}")

@@ -7,6 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "ip" / "noshold.sp"
 BENCH = ROOT / "benches" / "tb_noshold.sp"
+WIRES = ROOT / "benches" / "macro_wires.sp"
+
+# the one deck that instantiates noshold itself: it runs on the whole macro extracted flat
+MACRO_DECKS = {"macro_sfdr.sp"}
 
 # the bench's names for the macro's pins; every other pin keeps its own name
 PINS = {"trim4": "t4", "trim3": "t3", "trim2": "t2", "trim1": "t1", "trim0": "t0"}
@@ -103,7 +107,8 @@ def test_every_pin_is_driven_by_the_bench():
     assert not missing, f"macro pins on no bench element: {missing}"
 
 
-@pytest.mark.parametrize("deck", sorted(p.name for p in (ROOT / "benches").glob("*.sp")))
+@pytest.mark.parametrize("deck", sorted(p.name for p in (ROOT / "benches").glob("*.sp")
+                                         if p.name not in MACRO_DECKS))
 def test_no_deck_probes_through_the_old_macro_instance(deck):
     """A nested path (xdut.xcore....) is not mapped into the extracted core: no deck names it."""
     _, top = elements((ROOT / "benches" / deck).read_text())
@@ -111,3 +116,43 @@ def test_no_deck_probes_through_the_old_macro_instance(deck):
                      if not line.startswith("*"))
     assert "xdut" not in text, f"{deck} names the instance xdut"
     assert all(t[-1] != "noshold" for t in top if t[0].startswith("x")), f"{deck} instantiates noshold"
+
+
+def test_bench_includes_the_wires_between_blocks():
+    """tb_noshold.sp pulls in the inter-block wire loads once, after the blocks."""
+    lines = [line.lower().split() for line in BENCH.read_text().splitlines()]
+    includes = [i for i, tok in enumerate(lines) if tok[:2] == [".include", "benches/macro_wires.sp"]]
+    assert len(includes) == 1, f"tb_noshold.sp includes benches/macro_wires.sp {len(includes)} times"
+    last_block = max(i for i, tok in enumerate(lines) if tok and tok[-1] in
+                     {"nsh_core", "nsh_clockgen", "nsh_bias", "nsh_trimdac"} and tok[0].startswith("x"))
+    assert includes[0] > last_block, "the wires are included before the blocks"
+
+
+def test_wires_are_capacitors_on_the_macros_nets():
+    """macro_wires.sp holds only capacitors from a net of ip/noshold.sp to vss, one a net, each
+    with a value; it loads the budgeted lines (phases, DAC outputs, vb)."""
+    ports, body = macro()
+    nets = {t for line in body for t in line[1:-1] if "=" not in t}
+    _, top = elements(WIRES.read_text())
+    assert top, "macro_wires.sp holds no element"
+    loaded = []
+    for tok in top:
+        print(f"  {' '.join(tok)}")
+        assert tok[0].startswith("c") and len(tok) == 4, f"{tok[0]} is not a two-node capacitor"
+        assert tok[2] == "vss", f"{tok[0]} is not to vss"
+        assert tok[1] in nets, f"{tok[0]} loads {tok[1]}, not a net of ip/noshold.sp"
+        loaded.append(tok[1])
+    assert len(loaded) == len(set(loaded)), "a net loaded twice"
+    budgeted = {"phi1", "phi1b", "phi2", "phi2b", "outp", "outn", "vb"}
+    assert budgeted <= set(loaded), f"budgeted lines without a load: {sorted(budgeted - set(loaded))}"
+
+
+def test_only_the_macro_deck_instantiates_noshold():
+    """Every deck that instantiates noshold is a listed macro deck, and each listed one does."""
+    found = set()
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        _, top = elements(path.read_text())
+        if any(t[-1] == "noshold" for t in top if t[0].startswith("x")):
+            found.add(path.name)
+    print(f"decks that instantiate noshold: {sorted(found)}")
+    assert found == MACRO_DECKS, f"decks instantiating noshold {sorted(found)}, listed {sorted(MACRO_DECKS)}"

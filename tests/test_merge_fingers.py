@@ -1,5 +1,6 @@
 """Fingers of an extracted netlist merged per schematic instance."""
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -11,6 +12,15 @@ SCRIPT = os.path.join(ROOT, "layout", "merge_fingers.py")
 CASES = os.path.join(ROOT, "tests", "cases", "merge")
 SCHEMATIC = os.path.join(CASES, "schematic.sp")
 RELATIVE = 1e-9
+
+
+def script():
+    """The script as a module, loaded from its path: layout/ also holds noshold.py, the macro's
+    layout, which would hide the package noshold on the import path."""
+    spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run(netlist, cell, tmp_path, schematic=SCHEMATIC):
@@ -80,6 +90,22 @@ def test_two_instances_on_the_same_nets_stay_two(tmp_path):
         assert_sums(parameters, {"w": 2e-6, "ad": 0.4e-12, "as": 0.4e-12})
 
 
+def test_shorted_dummies_are_dropped(tmp_path):
+    """Dummies with drain, gate, source and bulk on vss are left out, as netgen leaves them out
+    for LVS, and the output says so; the units keep their fingers and the capacitors stay."""
+    result, output = run("dummies.spice", "units", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    found = devices(lines)
+    assert sorted(found) == ["xu1", "xu2"]
+    for name in found:
+        assert found[name][1]["ng"] == "2"
+    assert not any(line.startswith(("X0 ", "X5 ")) for line in lines)
+    assert "Cw0 out vss 3e-15" in lines
+    assert "dropped 2 shorted dummies (drain, gate, source and bulk on one net: vss)" in result.stdout
+    assert "4 MOS fingers into 2 devices" in result.stdout
+
+
 def test_another_length_or_gate_stays_apart(tmp_path):
     _, lines = merged("apart.spice", "apart", tmp_path)
     found = devices(lines)
@@ -123,9 +149,42 @@ def test_what_it_cannot_merge_stops_it(netlist, says, tmp_path):
     assert not output.exists()
 
 
+def test_a_dummy_with_its_gate_on_a_signal_stops_it(tmp_path):
+    """Only a dummy with all four terminals on one net is dropped."""
+    result, output = run("gate_dummy.spice", "units", tmp_path)
+    assert result.returncode == 1
+    assert "gate_dummy.spice:3: finger X0 belongs to no schematic instance" in result.stderr
+    assert not output.exists()
+
+
 def test_missing_netlist_or_cell_stops_it(tmp_path):
     result, output = run("no_such.spice", "pair", tmp_path)
     assert result.returncode == 1 and "no_such.spice" in result.stderr
     result, output = run("pair.spice", "no_such_cell", tmp_path)
     assert result.returncode == 1 and "no subcircuit no_such_cell" in result.stderr
     assert not output.exists()
+
+
+def test_parameters_of_a_subcircuit_size_its_devices(tmp_path):
+    """w={1u*s}: x1 at s=2 takes the 2 um finger, x2 at s={1+2} the 3 um one."""
+    result, lines = merged("sized.spice", "sized", tmp_path)
+    print(result.stdout)
+    found = devices(lines)
+    assert sorted(found) == ["x1_xn", "x2_xn"]
+    assert found["x1_xn"][1]["w"] == "2u" and found["x1_xn"][1]["ng"] == "1"
+    assert found["x2_xn"][1]["w"] == "3u" and found["x2_xn"][1]["ng"] == "1"
+
+
+@pytest.mark.parametrize("text, value", [("10u", 10e-6), ("{0.5u*2}", 1e-6),
+                                         ("{(2.0*s+0.68)*1u}", 6.68e-6), ("{-s/4}", -0.75)])
+def test_expressions(text, value):
+    merge_fingers = script()
+    assert merge_fingers.evaluate(text, {"s": 3.0}, "case") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, says", [("{w*2}", "no parameter"), ("{s**2}", "can't evaluate"),
+                                        ("{__import__('os')}", "can't evaluate"), ("{1/0}", "can't evaluate")])
+def test_expressions_that_stop_it(text, says):
+    merge_fingers = script()
+    with pytest.raises(merge_fingers.MergeError, match=says):
+        merge_fingers.evaluate(text, {"s": 3.0}, "case")

@@ -32,3 +32,13 @@ xn m a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=1p ad=1p ps=1u pd=1u
 xp y m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=1p ad=1p ps=1u pd=1u
 xc y vss cap_cmim w=5u l=5u
 .ends half
+
+.subckt sized in out vdd vss
+* a gate subcircuit sized by a parameter, as the clock generator's are: 2 um at s=2, 3 um at s=3
+x1 in out vdd vss sized_inv s=2
+x2 out in vdd vss sized_inv s={1+2}
+.ends sized
+
+.subckt sized_inv a y vdd vss s=1
+xn y a vss vss sg13_lv_nmos w={1u*s} l=0.13u ng=1 as={0.34p*s} ad={0.34p*s} ps={(2.0*s+0.68)*1u} pd={(2.0*s+0.68)*1u}
+.ends sized_inv
