@@ -97,6 +97,7 @@ rules: gds
 
 picture: gds
 	$(PYTHON) layout/picture.py build/gds/nsh_core.gds doc/nsh_core_layout.png
+	$(PYTHON) layout/picture.py build/gds/noshold.gds doc/noshold_layout.png
 
 # the datasheet's curves from the last whole run, into doc/ (needs matplotlib; CI does not run it)
 plots:

@@ -31,6 +31,9 @@ xcore inp inn outp outn phi1 phi1b phi2 phi2b vb vdd vss nsh_core
 xclk  clk pd phi1 phi1b phi2 phi2b vdd vss nsh_clockgen
 xbias ibias pd vb vb_n vdd vss nsh_bias
 
+* the wires between the blocks, at their layout budgets
+.include benches/macro_wires.sp
+
 * the ADC's 1 pF on each output
 clp  outp 0 1p
 cln  outn 0 1p

@@ -193,7 +193,13 @@ figure in that run's spec/table.md; the README's results table names the run and
      - Estimates in benches/macro_wires.sp, included by tb_noshold.sp; benches/macro_sfdr.sp
        instantiates noshold with the flat net names.
      - signoff/noshold_macro.toml whole; the bench-structure test
-     - open: belongs to the drawn blocks and macro, not built yet (signoff/pending)
+     - fixed: ip/noshold.sp holds instances only and is the macro's LVS source; tb_noshold.sp and
+       core_sfdr.sp include benches/macro_wires.sp (30 fF a phase line, 20 fF an output, 30 fF on
+       vb), and tests/test_bench_structure.py holds the include and its capacitors;
+       benches/macro_sfdr.sp, the one listed exception, runs the macro extracted flat through its
+       flat net names, and signoff/noshold_macro.toml passes DRC, LVS, the LEF and macro_sfdr.
+       The drawn wires are 0.7 to 0.9 fF a phase line, 19.9 fF an output and 7.3 fF on vb
+       (design notes, "The whole macro drawn")
    * - M4
      - Without mismatch the output does not depend on vb, and at code 16 the DAC's correction is
        under the criterion, so a DAC that never wakes passes the wake-up row.
@@ -208,7 +214,9 @@ figure in that run's spec/table.md; the README's results table names the run and
      - minor
      - vb within 5 mV and the DAC diode's current within 2 %, at most 0.75 us.
      - signoff/nsh_bias.toml, row bias_wake at three corners
-     - open: belongs to the drawn blocks, not built yet (signoff/pending)
+     - fixed: bias_wake on the drawn bias is 0.47, 0.46 and 0.48 us at tt, ss_cold and ff_hot
+       (limit 0.75 us), set by the DAC diode's current; no bypass of the filter resistor was
+       needed (design notes, "The whole macro drawn")
    * - M6
      - Figures "unchanged within run-to-run noise" cannot be judged, since ngspice repeats a run to
        the last digit.
@@ -271,8 +279,10 @@ figure in that run's spec/table.md; the README's results table names the run and
      - pytest on typed-in netlists (two instances on the same nets stay two); the spread of
        trim_worst's 40 offsets before trim on the schematic, per finger and merged at tt (design
        notes); the trimdac bench's DNL on the three once the DAC is drawn
-     - built for the core; the DAC's comparison waits for the drawn DAC (signoff/pending,
-       macro_drawn)
+     - built: the drawn DAC's 31 units merge into 31 devices, the 29 shorted dummies dropped.
+       The trimdac bench's DNL sigma over 10 samples at tt is 0.0725 LSB on the schematic, 0.0572
+       per finger and 0.0669 merged; 10 samples can't resolve 10 % (design notes, "DNL of the
+       DAC on the schematic, per finger and merged")
    * - m1
      - -84 and -82 dBc add to -76.9 dBc, not -77; the variant's extracted line leaves no margin.
      - minor

@@ -7,9 +7,12 @@ import re
 import sys
 from pathlib import Path
 
+# the project's root first on the path: layout/ also holds noshold.py, the macro's layout, which
+# would hide the package noshold
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+while str(ROOT) in sys.path:
+    sys.path.remove(str(ROOT))
+sys.path.insert(0, str(ROOT))
 
 from noshold import ngspice                      # noqa: E402
 

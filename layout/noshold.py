@@ -210,12 +210,12 @@ def draw(blocks, top):
         wires.cut34(x, input_y)
         wires.across(x, sign * input_x, input_y)
         wires.cut34(sign * input_x, input_y)
-        wires.down(sign * input_x, input_y, top_edge)
+        wires.down(sign * input_x, input_y, top_edge - WIRE / 2)
         wires.pin("Metal4", net, sign * input_x, top_edge - 0.5)
 
     # clock: straight up from the clock generator to the top edge
     _, x, y = clock.pin("clk", "Metal4")
-    wires.down(x, y, top_edge)
+    wires.down(x, y, top_edge - WIRE / 2)
     wires.pin("Metal4", "clk", x, top_edge - 0.5)
 
     # follower bias: up on Metal5 over the DAC's axis to the core's vb track
@@ -249,7 +249,7 @@ def draw(blocks, top):
         wires.cut34(dac_x, join_y)
         wires.down(dac_x, join_y, dac_y)
         wires.stack("Metal3", "Metal5", sign * out_x, join_y)
-        wires.down(sign * out_x, join_y, bottom_edge, "Metal5")
+        wires.down(sign * out_x, join_y, bottom_edge + WIRE / 2, "Metal5")
         wires.pin("Metal5", net, sign * out_x, bottom_edge + 0.5)
 
     # trim code: straight down from the DAC past the bias
@@ -258,12 +258,12 @@ def draw(blocks, top):
         _, x, y = dac.pin(net, "Metal4")
         if bias.left - 1.0 < x < bias.right + 1.0:
             raise SystemExit(f"noshold: the DAC's {net} (x {x}) falls on the bias block")
-        wires.down(x, y, bottom_edge)
+        wires.down(x, y, bottom_edge + WIRE / 2)
         wires.pin("Metal4", net, x, bottom_edge + 0.5)
 
     # bias current: straight down
     _, x, y = bias.pin("ibias", "Metal4")
-    wires.down(x, y, bottom_edge)
+    wires.down(x, y, bottom_edge + WIRE / 2)
     wires.pin("Metal4", "ibias", x, bottom_edge + 0.5)
 
     # power-down: down to the pin, and from below the bias up the right side to the clock
@@ -275,7 +275,7 @@ def draw(blocks, top):
     pd_x = side + TRACK
     if pd_x - out_x < 5.0:
         raise SystemExit(f"noshold: pd's line (x {pd_x}) runs within 5 um of outn's (x {out_x})")
-    wires.down(x, y, bottom_edge)
+    wires.down(x, y, bottom_edge + WIRE / 2)
     wires.pin("Metal4", "pd", x, bottom_edge + 0.5)
     wires.cut34(x, run_y)
     wires.across(x, pd_x, run_y)
@@ -291,7 +291,7 @@ def draw(blocks, top):
     for net, sign in (("vss", -1), ("vdd", +1)):
         wires.rect("TopMetal2", sign * spine_x - SPINE / 2, bottom_edge + 1.0,
                    sign * spine_x + SPINE / 2, top_edge - 1.0)
-        wires.pin("TopMetal2", net, sign * spine_x, top_edge - 2.0)
+        wires.pin("TopMetal2", net, sign * spine_x, (bottom_edge + top_edge) / 2)
 
     # straps from each spine across the macro, tied down to the rails under them
     def strap(net, y, ties, block=None, narrow=False):

@@ -1,4 +1,4 @@
-"""Picture of the drawn core."""
+"""Picture of a drawn layout."""
 
 import os
 import sys
@@ -19,7 +19,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# hide the cut, marker and text layers, which only clutter a whole-core view
+# hide the cut, marker and text layers, which only clutter a whole-block view
 hidden = {"Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "Vmim", "HeatTrans", "Substrate", "TEXT", "pSD"}
 for layer in view.each_layer():
     if layer.source_name in hidden or layer.name.split(".")[0] in hidden:

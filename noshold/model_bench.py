@@ -42,8 +42,8 @@ SEED = 1
 
 # switch run times, benches/model_switch.sp
 SWITCH_STOP = 39.5e-9
-PROBE_LOW, PROBE_HIGH = 33.65e-9, 38.45e-9     # s: read 50 ps before each level ends
-PROBE_FROM = 29.0e-9                            # s: the probe starts
+PROBE_LOW, PROBE_HIGH = 34.45e-9, 39.25e-9     # s: read 50 ps before each level ends
+PROBE_FROM = 29.8e-9                            # s: the probe starts
 PROBE_CURRENT = 100e-6                          # A: between the two levels
 WINDOW, GUARD = 2.0e-9, 0.1e-9                  # s: reading window at the end of hold
 TRACK_MARGIN = 0.5e-9                           # s: tracked level read this far before the edge

@@ -14,7 +14,8 @@ EXTRACTED = re.compile(r'^extracted = "[^"]*"\n', re.M)
 RELTOL = re.compile(r"reltol=[0-9.eE+-]+")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.M)
 
-# the netlists: Magic's own where the cell has no extracted key, or the merged one
+# the netlists: Magic's own where the cells have no extracted key (every drawn block per
+# finger), or the merged ones
 NETLISTS = ("finger", "merged")
 
 
@@ -30,7 +31,7 @@ def configuration(netlist, reltol):
     """A copy of the models configuration with one netlist and one reltol, under build/."""
     text = CONFIG.read_text()
     if not EXTRACTED.search(text) or len(RELTOL.findall(text)) != 1:
-        raise CompareError(f"{CONFIG}: expected one extracted key and one reltol")
+        raise CompareError(f"{CONFIG}: expected extracted keys and one reltol")
     if netlist == "finger":
         text = EXTRACTED.sub("", text)
     text = RELTOL.sub(f"reltol={reltol}", text)

@@ -36,9 +36,10 @@ circuit is hand-written SPICE (ip/), sized from the project's own gm/ID and dela
 
 ## Cells
 
-Each subcircuit has a file of its own under ip/. signoff lists the leaf cells, and the drawn core
-whole with its layout. The core's schematic file (build/ip/nsh_core.sp, made by
-`make schematic`) holds nsh_core with the two cells under it.
+Each subcircuit has a file of its own under ip/. signoff lists the four leaf blocks, each with
+its layout. The core's schematic file (build/ip/nsh_core.sp, made by `make schematic`) holds
+nsh_core with the two cells under it, and the macro's (build/ip/noshold.sp) holds noshold with
+every cell under it.
 
 | cell | ports | what it is |
 |---|---|---|
@@ -50,32 +51,65 @@ whole with its layout. The core's schematic file (build/ip/nsh_core.sp, made by
 | nsh_bias | ibias pd vb vb_n vdd vss | the follower sources' shared gate vb and the DAC unit bias vb_n; with pd high, vb is pulled to vdd and vb_n to vss |
 | nsh_trimdac | trim4..trim0 outp outn vb_n vdd vss | 5-bit binary-weighted sinks steered between the outputs (typed out by ip/nsh_trimdac.py) |
 
-## The drawn core
+## The drawn blocks and the macro
 
-`make gds` runs layout/nsh_core.py, which places the kit's PCells (one variant at a time, through
-the klayout module) and wires them with gdstk into build/gds/nsh_core.gds. The core has two mirror
-halves, the P side on the left. Each half has its switch row between two routing channels, its
-hold capacitor, its follower and current source, and its output capacitor. The phase lines cross
-both halves at the top, and the inputs enter at the top edge. doc/nsh_core_layout.png shows it
-(`make picture`, layout/picture.py). No GDS is committed.
+Each block is drawn by a short script of its own, layout/CELL.py, which places the kit's PCells
+(one variant at a time, through the klayout module) and wires them with gdstk into
+build/gds/CELL.gds, on the shared helpers of layout/draw.py. `make gds` draws the four blocks and
+then the macro. No GDS is committed.
+
+- nsh_core has two mirror halves, the P side on the left. Each half has its switch row between
+  two routing channels, its hold capacitor, its follower and current source, and its output
+  capacitor. The phase lines cross both halves at the top, and the inputs enter at the top edge.
+- nsh_clockgen has its gates in one row in signal order, the four last stages in the middle over
+  their pins.
+- nsh_bias has the reference diode and the DAC mirror on one common gate line, the filter
+  resistor and capacitor beside them, and the pd switches at its edge.
+- nsh_trimdac has its 31 unit sinks and one dummy unit in a 4 x 8 common-centroid array inside a
+  ring of dummy units, each bit's units mirror-placed through the array's centre, with the
+  steering pairs and bit inverters above the array.
+- noshold (layout/noshold.py) places the four blocks on one axis: the clock generator above the
+  core, the trim DAC and the bias below it. It draws the wires between them, the vdd and vss
+  straps on TopMetal2 with a spine at each side edge, tied down to every block's Metal4 rails, and
+  every pin on its metal at the edge. The macro is 142.4 um x 234.85 um. doc/noshold_layout.png
+  shows it and doc/nsh_core_layout.png the core (`make picture`, layout/picture.py).
+  `make lef` writes its LEF abstract, build/lef/noshold.lef, with Magic's lef write
+  (layout/lef.tcl). The datasheet gives the pin map.
 
 Magic writes each finger of a multi-finger MOS as a device of its own (222 MOS for the 32 of the
-schematic), and a transient pays for each one. `make merged` extracts the core with Magic through
-signoff, into build/magic/, and layout/merge_fingers.py writes the fingers of each schematic
-instance back as one device with ng fingers and the summed w, as, ad, ps and pd, each finger's
-areas taken by its own orientation. Every capacitor of the extraction passes unchanged, and two
-schematic instances are never merged, so the merged core carries the schematic's mismatch draws.
-A line that the script can't read, or a finger that it can't give to one instance, stops it and
-leaves no netlist. The result, build/merged/nsh_core.spice, is the core's `extracted` netlist in
-every configuration, and signoff accepts it only if it matches the schematic and holds at least
-half of Magic's capacitance. make extracts through a copy of signoff/nsh_core.toml without that
-key (build/extract/nsh_core.toml), since signoff copies the project's netlist where a cell has it.
+core's schematic), and a transient pays for each one. `make merged` extracts each block and the
+macro with Magic through signoff, into build/magic/, and layout/merge_fingers.py writes the
+fingers of each schematic instance back as one device with ng fingers and the summed w, as, ad,
+ps and pd, each finger's areas taken by its own orientation. It reads the clock generator's
+sized gate subcircuits (w={0.5u*s}) in their parameters, and drops a dummy with all four
+terminals on one net, as netgen does for LVS. Every capacitor of the extraction passes unchanged,
+and two schematic instances are never merged, so the merged netlists carry the schematic's
+mismatch draws. A line that the script can't read, or a finger that it can't give to one
+instance, stops it and leaves no netlist. The result, build/merged/CELL.spice, is the cell's
+`extracted` netlist in every configuration, and signoff accepts it only if it matches the
+schematic and holds at least half of Magic's capacitance. make extracts through a copy of each
+configuration without that key (build/extract/CELL.toml), since signoff copies the project's
+netlist where a cell has it.
 
-signoff/nsh_core.toml (kind analog) judges the core alone. It runs DRC and LVS on the GDS, the
-check of the merged netlist that every other run simulates, and the row core_sfdr on the
-extracted core, driven by the clock generator and bias schematics. `make rules` measures two of
-the kit's rules on the GDS with the project's own layout/rules.py, LU.b (N+ within 20 um of a
-substrate tie) and the wide-metal spacing, and prints each as a margin.
+signoff/noshold.toml lists the four blocks, each with its layout, and never the macro, which
+would hide their layouts. Its benches place the four blocks at their own top level, as
+ip/noshold.sp wires them, and benches/macro_wires.sp adds the loads of the wires between blocks
+at their layout budgets. ip/noshold.sp holds instances only, since it is the macro's LVS source.
+Each drawn block and the macro also have a configuration of kind analog of their own, with DRC,
+LVS, the check of the merged netlist and one row:
+
+| configuration | what it judges | row |
+|---|---|---|
+| signoff/nsh_core.toml | the core | core_sfdr, at least 57 dB, with the clock generator and bias on their schematics |
+| signoff/nsh_clockgen.toml | the clock generator | cg_gap, at least 0.1 ns, driving the core's schematic |
+| signoff/nsh_bias.toml | the bias | bias_wake, at most 0.75 us from pd falling, loaded by both follower sources and the DAC |
+| signoff/nsh_trimdac.toml | the trim DAC | dac_monotonic, the smallest of the 31 steps of the output current over 10 mismatch samples, above 0 |
+| signoff/noshold_macro.toml | the whole macro, with its LEF | macro_sfdr, at least 57 dB at ss_cold, on the macro extracted flat (benches/macro_sfdr.sp) |
+
+`make rules` measures two of the kit's rules on every block and on the macro with the project's
+own layout/rules.py, LU.b (N+ within 20 um of a substrate tie) and the wide-metal spacing, and
+prints each as a margin. `python3 tools/wire_caps.py` sets the extracted capacitance of each wire
+between blocks (the macro's extraction less its blocks') against its budget.
 
 ## The model
 
@@ -181,8 +215,8 @@ clone, follow these lines from top to bottom:
 
     python3 -m venv build/venv && . build/venv/bin/activate
     make sim      # the whole circuit at typical (function, sfdr, settle, power, model), printing its figures
-    make check    # pytest, the layout rules, then the whole `signoff run` of signoff/nsh_core.toml
-                  # and of signoff/noshold.toml; CI (.ci/run) calls this
+    make check    # pytest, the layout rules, then the whole `signoff run` of each configuration in
+                  # signoff/ (the four blocks, the macro, then noshold.toml); CI (.ci/run) calls this
 
 The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which lists every row not met
@@ -196,8 +230,11 @@ merged`, below). The other targets:
 | `make requirements` | installs requirements.txt into `python3` (once for each interpreter) |
 | `make tables` | regenerates tables/*.csv from ngspice sweeps |
 | `make dac` | types out ip/nsh_trimdac.sp |
-| `make merged` | draws the core (`make gds schematic`), extracts it with Magic through signoff and merges its fingers into build/merged/nsh_core.spice, the netlist that every run simulates |
-| `make picture` | draws doc/nsh_core_layout.png from the GDS |
+| `make gds` | draws the four blocks and the macro into build/gds/ |
+| `make lef` | writes the macro's LEF abstract, build/lef/noshold.lef, with Magic's lef write |
+| `make merged` | draws the blocks and the macro (`make gds schematic`), extracts each with Magic through signoff and merges its fingers into build/merged/CELL.spice, the netlists that every run simulates |
+| `make rules` | measures LU.b and the wide-metal spacing on every block and on the macro, each margin printed |
+| `make picture` | draws doc/nsh_core_layout.png and doc/noshold_layout.png from the GDS |
 | `make plots` | draws the datasheet's curves (doc/*.png) from the last whole run, with tools/plots.py (needs matplotlib, outside CI) |
 | `make crossings` | runs each block's shortest bench, and the pd and wake benches, at the crossings, outside CI |
 | `make clean` | removes build/ and spec/ |
@@ -227,6 +264,8 @@ the tester and the table writer yourself.
 | `python3 layout/merge_fingers.py MAGIC SCHEMATIC OUT --cell CELL` (`make merged`) | Magic's flat netlist and the cell's schematic with its subcircuits | the count of fingers and devices and both capacitance totals; OUT only when every finger has its instance |
 | `python3 tools/netlist_compare.py BENCH --corner C [--reltol R,...] [--netlists finger,merged,schematic] [--samples N] [-j N]` | signoff/noshold.toml, copied under build/compare/ with one netlist and reltol each | each run's CPU-seconds and every figure that its post printed |
 | `python3 tools/plots.py [RUN]` | RUN's run folders and report.json | doc/spectrum.png, settling.png, trim.png, sfdr_frequency.png, wake.png |
+| `python3 tools/wire_caps.py MACRO BLOCK...` | the macro's and the blocks' flat netlists from Magic (build/magic/) and ip/noshold.sp | each net between blocks: the macro's capacitance, its blocks', the wire's, its budget; the pair outp and outn; exits 1 when a budget is missed |
+| `python3 tools/pin_map.py [GDS]` | the macro's GDS, by default build/gds/noshold.gds | the pin map of the datasheet (pin, edge, metal, position) and the outline's size |
 
 Each figure is a line `name = number`. When a reading can't be made (a missing or garbled record,
 a hold that is not shown to be held, a record that is not the bench's), a post prints the reason
@@ -247,12 +286,12 @@ since the clock generator's stack nodes overshoot the rails at their edges.
 | folder | what it holds |
 |---|---|
 | ip/ | the circuit, one subcircuit a file, with ip/junctions.py (junction areas) and ip/nsh_trimdac.py (types out the DAC's netlist) |
-| layout/ | nsh_core.py (the drawn core), merge_fingers.py (the extracted netlist with its fingers merged), rules.py (the layout rules that the project measures), picture.py (the layout's PNG) |
-| benches/ | plain ngspice decks, one a row: tb_noshold.sp is the common bench around the macro, core_sfdr.sp drives the core alone, wells.sp adds the boost wells' junctions, core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the schematic |
+| layout/ | one script a drawn block (nsh_core.py, nsh_clockgen.py, nsh_bias.py, nsh_trimdac.py) on the helpers of draw.py, noshold.py (the macro), lef.tcl (Magic's LEF abstract), merge_fingers.py (the extracted netlist with its fingers merged), rules.py (the layout rules that the project measures), picture.py (the layout's PNG) |
+| benches/ | plain ngspice decks, one a row: tb_noshold.sp is the common bench around the macro, with macro_wires.sp (the wires between blocks at their budgets), macro_sfdr.sp runs the whole macro extracted flat, core_sfdr.sp drives the core alone, cg_gap.sp, bias_wake.sp and dac_monotonic.sp are the drawn blocks' rows, wells.sp adds the boost wells' junctions, core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the schematic |
 | noshold/ | the product code: the posts of the transient benches (post.py, timebase.py, sinefit.py, spectrum.py, settle.py) and their readers (waveform.py, rawfile.py), the noise estimate (noise.py), the oxide check (oxide.py), the trim search with its ngspice backend (trim.py, ngspice.py), the model (model.py) and its parameter runs and benches (model_bench.py) |
 | tests/ | pytest, with the inputs that the project wrote in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | noshold.toml (cells, benches, own rows, the clock and switch-gate faults), noshold.limits.toml (an equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the layout fault), pending |
-| doc/ | datasheet.md (the user's guide to the macro, with its curves), design-notes.md (each design failure with its cause and fix, the extraction figures, CPU-minutes per bench, the crossings, the model's attempts), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's procedure), the PNG curves and nsh_core_layout.png |
+| signoff/ | noshold.toml (cells, benches, own rows, the clock and switch-gate faults), noshold.limits.toml (an equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the layout fault), nsh_clockgen.toml, nsh_bias.toml and nsh_trimdac.toml (each drawn block alone), noshold_macro.toml (the whole macro with its LEF), pending |
+| doc/ | datasheet.md (the user's guide to the macro, with its curves), design-notes.md (each design failure with its cause and fix, the extraction figures, CPU-minutes per bench, the crossings, the model's attempts), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's procedure), the PNG curves, nsh_core_layout.png and noshold_layout.png |
 | crossings/ | the corners of `make crossings`, outside CI, which runs only what is in signoff/ |
-| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, plots.py, which draws the datasheet's curves, bench_cpu.py, which counts each bench's CPU-minutes in a run, and netlist_compare.py, which runs a bench per finger and merged side by side |
+| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, plots.py, which draws the datasheet's curves, bench_cpu.py, which counts each bench's CPU-minutes in a run, netlist_compare.py, which runs a bench per finger and merged side by side, wire_caps.py, which sets the wires between blocks against their budgets, and pin_map.py, which prints the macro's pin map |
 | tables/ | gm/ID and inverter-delay tables with their generator (`make tables`) |

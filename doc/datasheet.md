@@ -5,12 +5,50 @@ ADC. Each side samples its input on a 3 pF cap_cmim through a bootstrapped NMOS 
 gate-source voltage stays near k vdd whatever the input, and drives the ADC's 1 pF through a PMOS
 source follower with a 1.2 pF output capacitor. An off copy of each switch cancels the switches'
 feedthrough in hold. A clock generator makes the non-overlapping phases from your clock, and a
-5-bit current DAC trims the offset. A pin, pd, turns the currents off between your bursts. The switches, hold capacitors and followers form the drawn
-core, nsh_core, 122.4 um x 125.0 um in build/gds/nsh_core.gds (`make gds`).
+5-bit current DAC trims the offset. A pin, pd, turns the currents off between your bursts.
 
-![drawn core](nsh_core_layout.png)
+## The hard macro
 
-*The drawn core, nsh_core, from build/gds/nsh_core.gds (`make gds picture`, layout/picture.py).*
+noshold is drawn whole, 142.4 um x 234.85 um. The core (the switches, hold capacitors and
+followers, 122.4 um x 125.0 um) stands in the middle with its two sides mirrored about the
+macro's vertical axis. The clock generator sits on the axis above it, so that each phase line
+reaches both sides equally, and the trim DAC and the bias sit on the axis below it, between the
+two outputs. vss and vdd run as TopMetal2 straps across the macro from a spine at each side edge
+(vss on the left, vdd on the right), tied down to every block's rails. Over the hold capacitors
+nothing but those straps lies, the same on both sides. You connect to the spines from above and
+to the signal pins at the top and bottom edges.
+
+![the whole macro](noshold_layout.png)
+
+*The macro, noshold, from build/gds/noshold.gds (`make gds picture`, layout/noshold.py and
+layout/picture.py): the clock generator at the top, the core, then the trim DAC and the bias.*
+
+You get the layout and its abstract from a clone with `make gds lef`: build/gds/noshold.gds (top
+cell noshold, the outline on prBoundary 189/4) and build/lef/noshold.lef (Magic's lef write, with
+every layer under an obstruction but the pins). Neither is committed, since the scripts make them
+in seconds. The pins, from `python3 tools/pin_map.py` on that GDS, positions from the outline's
+lower left corner (um):
+
+| pin | edge | metal | x (um) | y (um) |
+|---|---|---|---|---|
+| vdd | right | TopMetal2 | 139.90 | 117.42 |
+| vss | left | TopMetal2 | 2.50 | 117.42 |
+| inp | top | Metal4 | 45.60 | 234.35 |
+| inn | top | Metal4 | 96.80 | 234.35 |
+| outp | bottom | Metal5 | 12.51 | 0.50 |
+| outn | bottom | Metal5 | 129.89 | 0.50 |
+| clk | top | Metal4 | 71.20 | 234.35 |
+| ibias | bottom | Metal4 | 65.20 | 0.50 |
+| trim4 | bottom | Metal4 | 30.20 | 0.50 |
+| trim3 | bottom | Metal4 | 28.20 | 0.50 |
+| trim2 | bottom | Metal4 | 26.20 | 0.50 |
+| trim1 | bottom | Metal4 | 24.20 | 0.50 |
+| trim0 | bottom | Metal4 | 22.20 | 0.50 |
+| pd | bottom | Metal4 | 77.20 | 0.50 |
+
+vdd and vss are the 4 um spines along the whole height at the right and left edges, labelled at
+mid-height. The checks of the drawn macro are in `signoff run signoff/noshold_macro.toml` (DRC,
+LVS, the LEF and the row macro_sfdr on the macro extracted flat, below).
 
 ## Connecting the macro
 

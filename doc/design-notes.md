@@ -1277,3 +1277,139 @@ Figures that moved with the pin, besides those of M6 at tt:
   devices ahead of the DAC's. A copy of the tree with the pd port but without those four devices
   gave trim_dnl -0.20721 LSB again (`signoff sim signoff/noshold.toml trimdac --corner tt
   --samples 10`), the figure before the pin.
+
+## The whole macro drawn
+
+The clock generator, the bias and the trim DAC are drawn, each by a script of its own
+(layout/nsh_clockgen.py, layout/nsh_bias.py, layout/nsh_trimdac.py) on the drawing helpers that
+layout/nsh_core.py used (now layout/draw.py, the core's GDS unchanged polygon for polygon), and
+layout/noshold.py places the four blocks and draws the wires between them, the straps and the
+pins. Each block lost its estimated wire loads, and benches/macro_wires.sp holds the loads of the
+wires between blocks at their layout budgets for the benches that place the blocks themselves.
+
+| block | size (um) | drawn devices | wiring extracted | configuration | row |
+|---|---|---|---|---|---|
+| nsh_clockgen | 44.4 x 18.3 | 54 MOS | 63.7 fF | signoff/nsh_clockgen.toml | cg_gap |
+| nsh_bias | 68.0 x 34.0 | 7 MOS, rppd, cap_cmim | 85.0 fF | signoff/nsh_bias.toml | bias_wake |
+| nsh_trimdac | 114.4 x 35.5 | 51 MOS and 29 dummy units | 221.8 fF | signoff/nsh_trimdac.toml | dac_monotonic |
+| noshold | 142.4 x 234.85 | 144 MOS after the merge | 1009 fF | signoff/noshold_macro.toml | macro_sfdr |
+
+### First drawing of nsh_clockgen
+
+- Seen: LVS of the first build put the gates of xc1 and xe1 on vss, and in the next build the
+  four phase pins shorted together. Then KLayout's DRC reported M3.d (0.084 um2) at the pd pin.
+- Cause: every riser on a phase net went down to the pin row, gate inputs included, and two met
+  vss stacks. The pin position was then taken from a net's first riser, which was an input listed
+  before its driver, so the stacks were left out in the wrong places. The pd pin's Metal3 was one
+  via landing.
+- Fix: only the phase drains and the pd gate go down, each recorded where it is drawn; the pd pin
+  got a 0.4 um Metal3 landing.
+- Seen: listing the core, bias and DAC in signoff/nsh_clockgen.toml with layout = "" failed the
+  row ("has no layout yet; met on the schematic"). benches/cg_gap.sp includes their schematics
+  instead, and so do the bias and DAC benches.
+- Seen: `make merged` stopped at the clock generator: layout/merge_fingers.py could not read the
+  gate subcircuits' widths ({0.5u*s}). It now evaluates such an expression in the subcircuit's
+  parameters (numbers, names, + - * / and brackets, nothing else), and the core's merged netlist
+  came out equal byte for byte.
+
+### p+ implants of the bias block's reference row (pSD.b)
+
+- Seen: the first DRC of the drawn bias block failed pSD.b three times between the four
+  reference fingers, which are separate one-finger PMOS PCells at a 2.3 um pitch.
+- Cause: each PCell draws its p+ implant 0.18 um past its active area, so neighbouring implants
+  stood 0.26 um apart, under the 0.31 um minimum.
+- Fix: one pSD rectangle over the whole row in layout/nsh_bias.py.
+
+The bias row needed no bypass of the filter resistor (the review's M5 allowed one): bias_wake was
+0.47, 0.46 and 0.48 us at tt, ss_cold and ff_hot on the first run (limit 0.75 us), set each time by
+the DAC diode's current, which settles after vb. The schematic gave 4 to 5 ns less. Magic
+extracts the filter resistor's body as a floating net of about 2.3 fF, and pd couples 1.25 fF to
+vb where their tracks run side by side, about 1.5 mV on the 1 pF filter capacitor at a pd edge.
+
+### The trim DAC drawn
+
+- Seen: the first LVS failed, since the schematic still held the estimated wire loads cwd0 to
+  cwd4, ideal capacitors that can't be drawn.
+- Fix: removed from ip/nsh_trimdac.py, and the netlist typed out again (`make dac`). Magic's
+  extraction carries 8.5 to 26.0 fF on d0 to d4, against the 2 to 10 fF estimated.
+
+The 31 units and one dummy unit stand in a 4 x 8 array inside a ring of 28 dummy units, every
+unit's mirror through the centre of the same bit, bit 0's single unit paired with the dummy unit.
+tests/test_trimdac_layout.py checks the placement table of the script (counts, centroids, a linear
+gradient cancelled in every bit). The finger merge now drops a MOS with all four terminals on one
+net where no schematic instance has that key, as netgen does for LVS (29 dummies), and keeps the
+31 units as 31 devices, each with its own mismatch draw.
+
+### Wires between the blocks
+
+`python3 tools/wire_caps.py` on Magic's netlists of the macro and of its four blocks (made by
+`make merged` on 27ffcb7 with the outputs' final route) gives each wire between blocks as the
+macro's capacitance on the net less what its blocks hold, coupling counted on both nets:
+
+| line | wire (fF) | budget (fF) |
+|---|---|---|
+| phi1, phi1b, phi2, phi2b | 0.82, 0.90, 0.67, 0.83 | 30 each |
+| outp, outn (DAC tap and the line to the pin together) | 19.88, 19.90 | 20 each, equal within 0.5 |
+| outp less outn | 0.017 | 0.5 |
+| vb | 7.34 | 30 |
+| vb_n, pd, inp, inn, clk, ibias | 1.25, 20.75, 3.03, 3.22, 0.12, 0.37 | none |
+
+The phase lines drop straight from the clock generator's pins onto the core's tracks, 2.4 um or
+0.8 um off the axis, so the two halves of each track differ by 4.8 um (phi1, phi2b) or 1.6 um
+(phi1b, phi2) of Metal3, about 0.4 fF and 0.13 fF at the 0.08 fF/um of the drops themselves,
+within the 1 fF left and right. The output figure counts the whole of each output's wiring
+outside the blocks, the line from the core down to the pin at the bottom edge with the DAC's tap,
+against the budget of the tap alone, so it is the harder reading. benches/macro_wires.sp keeps
+the budgets (30 fF a phase line, 20 fF an output, 30 fF on vb) rather than these figures, so the
+models configuration runs the blocks with more wire load than the drawn macro has.
+
+### The outputs' first route
+
+- Seen: the first macro had outp at 20.47 fF and outn at 23.81 fF of wire, 3.3 fF apart against
+  the 0.5 fF allowed.
+- Cause: pd ran up the right side 0.7 um from outn's line to the pin, about 80 um side by side,
+  and both output lines ran on Metal4 out to 63 um from the axis.
+- Fix: the output lines run on Metal5 close beside the DAC and the bias (58.7 um from the axis),
+  and pd 5.5 um outside outn's line; layout/noshold.py stops when pd comes within 5 um of it. The
+  two lines then carry 19.88 and 19.90 fF.
+
+### The switch gate rises later at ss_cold
+
+With the drawn clock generator and the phase lines at their 30 fF budget (8 fF before), the switch
+gate rises through vdd/2 2.37 ns after clk at ss_cold (54.37 ns in the bootstrap bench). The
+bootstrap bench and the model's switch runs had started their probe currents 2 ns after clk, and
+both refused their window at ss_cold in the first whole run of the models configuration (rows
+ron and sndr_model gave no value at ss_cold and ss_hot). The probes now start 2.8 ns after clk,
+each level still 4.7 ns long and read 50 ps before its end, the last ending as clk falls. Run
+after the move (`signoff sim signoff/noshold.toml bootstrap`, and model at ss_cold): ron 81.9,
+90.4, 59.4 and 55.0 ohm at ss_cold, ss_hot, tt and ff_hot (limit 100), k from 0.862 to 0.898, and
+sndr_model 64.85 dB at ss_cold. The track phase itself keeps its row: phi1_high 11.60 ns at
+ss_cold (limit 11).
+
+### A layout script that hid a package
+
+- Seen: both planted circuit faults stopped at their build (`make merged`) in signoff's copy of
+  the project: layout/merge_fingers.py imported layout/noshold.py, the macro's layout, in place
+  of the package noshold.
+- Cause: the script put the project's root on the import path only when it was not there yet,
+  and in the copy it was, behind layout/.
+- Fix: the root is moved to the front of the path. tests/test_merge_fingers.py loads the script
+  from its path for the same reason.
+
+### DNL of the DAC on the schematic, per finger and merged
+
+The review's B5 asked for the trimdac bench's DNL with 10 samples on the schematic, per finger
+and merged once the DAC was drawn (`python3 tools/netlist_compare.py trimdac --corner tt
+--netlists schematic,finger,merged --samples 10`, figures read from each sample's run.log):
+
+| netlist | nominal dnl_15_16 (LSB) | sample sigma of 10 (LSB) | worst sample (LSB) | least step (mV) |
+|---|---|---|---|---|
+| schematic | -0.0552 | 0.0725 | -0.182 | 0.437 |
+| per finger (Magic's, 29 dummy units included) | -0.0552 | 0.0572 | -0.175 | 0.447 |
+| merged | -0.0552 | 0.0669 | -0.128 | 0.468 |
+
+The merged sigma lies 8 % under the schematic's. Each unit is a one-finger device, so per finger
+and merged are the same devices and draw the same way, apart from the order of the draws and the
+dummies, which draw too. The 21 % between per finger and the schematic is within the spread of a
+sigma estimated from 10 samples (about 24 % one sigma), so 10 samples can't tell the three apart
+to the review's 10 %.
