@@ -7,7 +7,9 @@ from pathlib import Path
 
 START, END = "<!-- results: start -->", "<!-- results: end -->"
 CONFIGURATION = ("signoff/noshold.limits.toml", "signoff/noshold.toml")
-DRAWN = "nsh_core"
+# the drawn blocks, each simulated from its extracted netlist, by their short names
+DRAWN = {"nsh_core": "core", "nsh_clockgen": "clock generator", "nsh_bias": "bias",
+         "nsh_trimdac": "DAC"}
 
 
 def configuration():
@@ -31,21 +33,30 @@ def deck_text(path, seen=()):
     return text
 
 
-# the model's benches: the figure comes from the model, its parameters from the extracted core
-MODELS = {"model": "model (core extracted parameters)",
-          "model_check": "model against core extracted"}
+# the model's benches: the figure comes from the model, its parameters from the extracted blocks
+MODELS = {"model": "model (blocks extracted parameters)",
+          "model_check": "model against blocks extracted"}
 
 
 def view(bench):
-    """'core extracted' where the bench simulates the drawn core, else 'schematic'; the model's
-    own view for its benches."""
+    """'blocks extracted' where the bench simulates all four drawn blocks, the extracted ones
+    named where it simulates some (and 'follower schematic' where the deck includes the
+    follower's own), else 'schematic'; the model's own view for its benches."""
     if bench["name"] in MODELS:
         return MODELS[bench["name"]]
     if "deck" in bench:
-        holds = re.search(rf"(?im)^x\S*\s.*\s{DRAWN}\s*$", deck_text(bench["deck"]))
+        text = deck_text(bench["deck"])
+        held = [cell for cell in DRAWN if re.search(rf"(?im)^x\S*\s.*\s{cell}\s*$", text)]
+        follower = re.search(r"(?im)^\.include\s+ip/nsh_follower\.sp", text)
     else:
-        holds = DRAWN in bench.get("cell", [])
-    return "core extracted" if holds else "schematic"
+        held = [cell for cell in DRAWN if cell in bench.get("cell", [])]
+        follower = None
+    if len(held) == len(DRAWN):
+        return "blocks extracted"
+    if not held:
+        return "schematic"
+    named = " and ".join(DRAWN[cell] for cell in held) + " extracted"
+    return named + (", follower schematic" if follower else "")
 
 
 def table(run):
