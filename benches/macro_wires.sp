@@ -7,18 +7,18 @@
 * wires instead, and the design notes set them against these budgets.
 
 * phase lines, clock generator to the core's centre
-cwphi1  phi1  vss 30f
-cwphi1b phi1b vss 30f
-cwphi2  phi2  vss 30f
-cwphi2b phi2b vss 30f
+cwire_phi1  phi1  vss 30f
+cwire_phi1b phi1b vss 30f
+cwire_phi2  phi2  vss 30f
+cwire_phi2b phi2b vss 30f
 
 * DAC output lines, DAC to the core's outputs
-cwoutp  outp  vss 20f
-cwoutn  outn  vss 20f
+cwire_outp  outp  vss 20f
+cwire_outn  outn  vss 20f
 
 * follower source bias, bias block to the core's centre
-cwvb    vb    vss 30f
+cwire_vb    vb    vss 30f
 
 * estimates with no budget: the DAC bias line, and pd from the bottom edge to the clock generator
-cwvbn   vb_n  vss 5f
-cwpd    pd    vss 30f
+cwire_vb_n  vb_n  vss 5f
+cwire_pd    pd    vss 30f

@@ -156,3 +156,16 @@ def test_only_the_macro_deck_instantiates_noshold():
             found.add(path.name)
     print(f"decks that instantiate noshold: {sorted(found)}")
     assert found == MACRO_DECKS, f"decks instantiating noshold {sorted(found)}, listed {sorted(MACRO_DECKS)}"
+
+
+def test_element_names_are_unique_with_the_testers_wire_loads():
+    """The common bench, its includes and the trim tester's wire loads of the schematic core
+    (benches/core_wireloads.sp, added to the same deck) name each element once: ngspice stops
+    on a second device of one name."""
+    names = []
+    for deck in ("tb_noshold.sp", "macro_wires.sp", "wells.sp", "drivers.sp", "core_wireloads.sp"):
+        _, top = elements((ROOT / "benches" / deck).read_text())
+        names += [tok[0] for tok in top]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    print(f"{len(names)} elements")
+    assert not twice, f"elements named twice: {twice}"

@@ -8,7 +8,8 @@ switch couples the opposite input into each hold node, which cancels the switche
 in hold. A non-overlapping clock generator makes the phases from the ADC's clock, and a 5-bit
 current DAC trims the offset. The macro's main figure is SFDR near Nyquist at 1.08 V. The
 circuit is hand-written SPICE (ip/), sized from the project's own gm/ID and delay tables
-(tables/), and a script draws the core from the kit's PCells (layout/).
+(tables/), and a script for each block and one for the macro draw the hard macro from the kit's
+PCells (layout/).
 
 ```
             clk ──► nsh_clockgen ──► phi1, phi1b (track, gate discharge), phi2, phi2b (boost recharge)
@@ -126,83 +127,92 @@ records, and doc/design-notes.md how the model came to agree with the transistor
 
 ## Results
 
-### The drawn core
+### The drawn blocks and the macro
 
-From `signoff run signoff/nsh_core.toml` in the CI run of commit ed2ec4b on 2026-12-26 (`.ci/run`
-on a clean clone): SIGNOFF PASS, with 3.7 CPU-minutes for the row's three runs on the merged
-netlist. The rules' margins come from `make rules` in the same run.
+From the `signoff run` of each drawn configuration in the CI run of commit ea93d9f on 2026-12-26
+(`.ci/run` on a clean clone): SIGNOFF PASS for all five. The rules' margins come from `make
+rules` and the wires from `python3 tools/wire_caps.py` on the netlists of the same run, all of
+the layout view. CPU-minutes are those of the row's bench runs (`python3 tools/bench_cpu.py`).
 
-| item | limit | figure | where | view |
-|---|---|---|---|---|
-| DRC (the kit's KLayout deck) | no error | none | | layout |
-| LVS (Magic and netgen) | match | match | | layout |
-| pex (the merged netlist) | matches, at least half of Magic's capacitance | 464.8 fF of wiring, Magic's own total | | layout |
-| core_sfdr | at least 57 dB | 70.834 dB (worst), 78.264 dB (best) | ss_cold | core extracted |
-| planted layout fault (follower well on vss) | caught | caught by LVS | | layout |
-| LU.b margin (`make rules`) | at least 0 | 5.50 um | | layout |
-| wide-metal spacing margin (`make rules`) | at least 0 | 0.16 um (Metal4) | | layout |
+| configuration | DRC, LVS, pex | wiring extracted | row | limit | worst figure | where | view | CPU-min |
+|---|---|---|---|---|---|---|---|---|
+| nsh_core | pass | 464.8 fF | core_sfdr | at least 57 dB | 71.573 dB | ss_cold | core extracted, clock generator and bias schematics | 4.2 |
+| nsh_clockgen | pass | 63.7 fF | cg_gap | at least 0.1 ns | 0.180 ns (0.285 at tt, 0.501 at ss_cold) | ff_hot | clock generator extracted, the rest schematic | 0.3 |
+| nsh_bias | pass | 84.9 fF | bias_wake | at most 0.75 us | 0.483 us (0.474 at tt, 0.462 at ss_cold) | ff_hot | bias extracted, followers and DAC schematic | under 0.1 |
+| nsh_trimdac | pass | 221.8 fF | dac_monotonic | above 0 | 1.460 uA over 10 mismatch samples | tt, sample 8 | DAC extracted, bias schematic | 0.9 |
+| noshold_macro (and its LEF) | pass | 1006.8 fF | macro_sfdr | at least 57 dB | 70.605 dB | ss_cold | macro extracted flat | 1.7 |
+
+| layout figure | limit | core | clock generator | bias | DAC | macro |
+|---|---|---|---|---|---|---|
+| LU.b margin | at least 0 | 5.50 um | 17.00 um | 11.10 um | 2.92 um | 2.92 um |
+| wide-metal spacing margin | at least 0 | 0.16 um | 11.66 um | 0.53 um | 0.97 um | 0.16 um |
+
+| wire between blocks | budget | drawn |
+|---|---|---|
+| each phase line, clock generator to the core's centre | at most 30 fF, left and right within 1 fF | 0.67 to 0.90 fF, halves within about 0.4 fF |
+| each output line, the DAC's tap and the line to the pin together | at most 20 fF, within 0.5 fF of each other | 19.87 and 19.89 fF, 0.017 fF apart |
+| vb, bias to the core's centre | at most 30 fF | 7.34 fF |
+
+The planted layout fault of the core (the follower's well on vss) is caught by LVS.
 
 ### The macro
 
-From `signoff run signoff/noshold.toml` in the CI run of commit ed2ec4b on 2026-12-26 (`.ci/run`
-on a clean clone): SIGNOFF PASS, 30 of 30 rows met and both planted circuit faults caught. Every
-run simulates the drawn core from its merged netlist (one device for each schematic instance,
-"Extracted netlists with merged fingers" in doc/design-notes.md). The whole .ci/run took 68.3
-CPU-minutes and 12.5 minutes on 8 cores, where the sfdr bench took 8.2 CPU-minutes for its four
-corners. The power-down benches pd, wake and powerup took 9.6 of them ("Power-down and power-up"
-in doc/design-notes.md). `python3 tools/readme_table.py` wrote the table from that run's
-spec/table.md.
+From `signoff run signoff/noshold.toml` in the same CI run: SIGNOFF PASS, 30 of 30 rows met and
+both planted circuit faults caught. Every run simulates the four drawn blocks from their merged
+netlists (one device for each schematic instance, "Extracted netlists with merged fingers" in
+doc/design-notes.md), with the wires between them at their budgets (benches/macro_wires.sp). The
+whole .ci/run took 77.9 CPU-minutes and 16.5 minutes on 8 cores, where the sfdr bench took 8.8
+CPU-minutes for its four corners ("The whole macro drawn" in doc/design-notes.md).
+`python3 tools/readme_table.py` wrote the table from that run's spec/table.md.
 
 The view column says where each figure comes from.
 
-- "core extracted" rows simulate the drawn core from its capacitance-only extraction, with each
-  schematic instance's fingers merged into one device. The clock generator, bias and trim DAC
-  have no layout yet, so they stay on their schematics (with junction areas and estimated wire
-  loads).
-- "schematic" rows are block benches of the follower, bias and DAC.
-- "model" rows come from the Python model, its parameters from block runs on the extracted core
-  at the same corner.
+- "blocks extracted" rows simulate the core, the clock generator, the bias and the trim DAC from
+  their capacitance-only extractions, with each schematic instance's fingers merged into one
+  device, and the wires between them at their layout budgets.
+- Rows that name some blocks are block benches, with the follower on its schematic.
+- "model" rows come from the Python model, its parameters from block runs on the extracted
+  blocks at the same corner.
 
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
 (the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
-corner. signoff/pending lists what is not built yet: the drawn macro and the bottom-plate
-variant.
+corner. signoff/pending lists what is not built yet: the bottom-plate variant.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |
 |---|---|---|---|---|---|---|
-| function_tt | at most 1 | 0.045726 | LSB | tt | met | core extracted |
-| function | at most 1 | 0.11351 | LSB | ss_cold | met | core extracted |
-| sfdr | at least 57 | 70.684 | dB | ss_cold | met | core extracted |
-| sfdr_stretch | at least 64 | 70.684 | dB | ss_cold | met (stretch) | core extracted |
-| settling | at most 0.3 | 0.012405 | mV | ff_hot | met | core extracted |
-| offset_trimmed_27c | at most 0.6 | 0.14914 | mV | ss_cold sample 2 | met | core extracted |
-| offset_trimmed | at most 2 | 0.19486 | mV | ss_cold sample 2 | met | core extracted |
-| offset_trimmed_stretch | at most 1 | 0.19486 | mV | ss_cold sample 2 | met (stretch) | core extracted |
-| trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met | core extracted |
-| noise | at most 150 | 132.73 | uV | ff_hot temp=85 | met | core extracted |
-| power | at most 1 | 0.53096 | mW | tt | met | core extracted |
-| sndr_model | at least 55 | 63.505 | dB | ss_hot | met | model (core extracted parameters) |
-| model_agreement | at most 3 | 1.4601 | dB | tt | met | model against core extracted |
-| hold_edge | at most 2 | 0.84794 | ns | ss_hot | met | core extracted |
-| headroom | at least 30 | 65.917 | mV | ss_cold | met | schematic |
-| clockgen_gap | at least 0.1 | 0.15098 | ns | ff_hot | met | core extracted |
-| phi1_high | at least 11 | 11.801 | ns | ss_cold | met | core extracted |
-| droop | at most 0.05 | 0.012492 | mV | ff_hot | met | core extracted |
-| oxide | at most 1.65 | 1.4664 | V | ff_hot | met | core extracted |
-| oxide_abs_max | at most 1.65 | 1.47 | V | ff_hot | met | core extracted |
-| core_vds | at least 0 | 94.457 | mV | ff_hot | met | core extracted |
-| ron | at most 100 | 90.47 | ohm | ss_hot | met | core extracted |
-| boost_k_min | at least 0.85 | 0.86119 |  | ss_hot | met | core extracted |
-| boost_k_max | at most 0.9 | 0.89766 |  | ss_cold | met | core extracted |
-| trim_lsb | at least 0.45, at most 0.6 | 0.53863 | mV | ff_hot temp=27 | met | schematic |
-| trim_range | at least 6.75 | 8.2008 | mV | ss_cold temp=27 | met | schematic |
-| trim_dnl | at least -0.3, at most 0.3 | -0.18218 | LSB | tt temp=27 sample 7 | met | schematic |
-| trim_monotonic | at least 0 | 0.43737 | mV | tt temp=27 sample 7 | met | schematic |
-| pd_current | at most 2 | 0.44012 | uA | ff_hot | met | core extracted |
-| wake_cycles | at most 40 | 17 | cycles | ff_hot | met | core extracted |
-| startup_cycles | at most 40 | 5 | cycles | ff_hot | met | core extracted |
-| oxide_powerup | at most 1.65 | 1.4306 | V | ff_hot | met | core extracted |
+| function_tt | at most 1 | 0.047442 | LSB | tt | met | blocks extracted |
+| function | at most 1 | 0.11019 | LSB | ss_cold | met | blocks extracted |
+| sfdr | at least 57 | 71.287 | dB | ss_cold | met | blocks extracted |
+| sfdr_stretch | at least 64 | 71.287 | dB | ss_cold | met (stretch) | blocks extracted |
+| settling | at most 0.3 | 0.012604 | mV | ff_hot | met | blocks extracted |
+| offset_trimmed_27c | at most 0.6 | 0.19176 | mV | ss_cold sample 2 | met | blocks extracted |
+| offset_trimmed | at most 2 | 0.23605 | mV | ss_hot sample 2 | met | blocks extracted |
+| offset_trimmed_stretch | at most 1 | 0.23605 | mV | ss_hot sample 2 | met (stretch) | blocks extracted |
+| trim_yield | at least 0.95 | 1 |  | ss_cold temp=27 vdd=1.08, mean of 40 samples | met | blocks extracted |
+| noise | at most 150 | 132.1 | uV | ff_hot temp=85 | met | blocks extracted |
+| power | at most 1 | 0.53799 | mW | tt | met | blocks extracted |
+| sndr_model | at least 55 | 63.499 | dB | ss_hot | met | model (blocks extracted parameters) |
+| model_agreement | at most 3 | 0.70734 | dB | tt | met | model against blocks extracted |
+| hold_edge | at most 2 | 1.0881 | ns | ss_hot | met | blocks extracted |
+| headroom | at least 30 | 65.917 | mV | ss_cold | met | bias extracted, follower schematic |
+| clockgen_gap | at least 0.1 | 0.18892 | ns | ff_hot | met | blocks extracted |
+| phi1_high | at least 11 | 11.602 | ns | ss_cold | met | blocks extracted |
+| droop | at most 0.05 | 0.016238 | mV | ff_hot | met | blocks extracted |
+| oxide | at most 1.65 | 1.4633 | V | ff_hot | met | blocks extracted |
+| oxide_abs_max | at most 1.65 | 1.4639 | V | ff_hot | met | blocks extracted |
+| core_vds | at least 0 | 95.117 | mV | ff_hot | met | blocks extracted |
+| ron | at most 100 | 90.412 | ohm | ss_hot | met | blocks extracted |
+| boost_k_min | at least 0.85 | 0.86157 |  | ss_hot | met | blocks extracted |
+| boost_k_max | at most 0.9 | 0.89801 |  | ss_cold | met | blocks extracted |
+| trim_lsb | at least 0.45, at most 0.6 | 0.53863 | mV | ff_hot temp=27 | met | bias and DAC extracted, follower schematic |
+| trim_range | at least 6.75 | 8.2008 | mV | ss_cold temp=27 | met | bias and DAC extracted, follower schematic |
+| trim_dnl | at least -0.3, at most 0.3 | -0.12817 | LSB | tt temp=27 sample 6 | met | bias and DAC extracted, follower schematic |
+| trim_monotonic | at least 0 | 0.46748 | mV | tt temp=27 sample 6 | met | bias and DAC extracted, follower schematic |
+| pd_current | at most 2 | 0.44153 | uA | ff_hot | met | blocks extracted |
+| wake_cycles | at most 40 | 19 | cycles | ff_hot | met | blocks extracted |
+| startup_cycles | at most 40 | 5 | cycles | ff_hot | met | blocks extracted |
+| oxide_powerup | at most 1.65 | 1.4642 | V | ff_hot | met | blocks extracted |
 <!-- results: end -->
 
 ## Sign-off and the two commands

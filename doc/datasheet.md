@@ -89,20 +89,22 @@ The four corners of the characteristics are tt (typical MOS and passives, 1.2 V,
 
 ## Electrical characteristics
 
-The table comes from `signoff run signoff/noshold.toml` in the CI run of commit ed2ec4b on
-2026-12-26: SIGNOFF PASS with all 30 rows met and both planted circuit faults caught. The drawn
-core alone passes `signoff run signoff/nsh_core.toml` in the same run (DRC, LVS, row core_sfdr
-70.834 dB at ss_cold, core extracted).
+The table comes from `signoff run signoff/noshold.toml` in the CI run of commit ea93d9f on
+2026-12-26: SIGNOFF PASS with all 30 rows met and both planted circuit faults caught. Each drawn
+block alone and the whole macro pass their own configurations in the same run (DRC, LVS, one row
+each), among them macro_sfdr, 70.605 dB at ss_cold on the macro extracted flat with the wires
+between its blocks, and core_sfdr, 71.573 dB at ss_cold on the core extracted.
 
 Each cell holds the figure at that corner, or the range over the mismatch samples where a row
 takes several. The view column says where each figure comes from.
 
-- "core extracted": the whole macro on transistors, the drawn core from its capacitance-only
-  extraction with each schematic instance's fingers merged into one device, the clock generator,
-  bias and trim DAC on their schematics with junction areas and estimated wire loads.
-- "schematic": block benches of the follower, bias and DAC.
+- "blocks extracted": the whole macro on transistors, its four drawn blocks from their
+  capacitance-only extractions with each schematic instance's fingers merged into one device, and
+  the wires between the blocks at their layout budgets (benches/macro_wires.sp).
+- A view that names some blocks: a block bench, those blocks extracted, the follower on its
+  schematic.
 - "model": the Python model (noshold/model.py), its parameters from block runs on the extracted
-  core at the same corner. model_agreement compares it with the transistors.
+  blocks at the same corner. model_agreement compares it with the transistors.
 
 The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The
 rows from hold_edge down are the project's own checks of its design review and budgets.
@@ -111,38 +113,38 @@ rows from hold_edge down are the project's own checks of its design review and b
 <!-- characteristics: start -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|---|
-| function_tt | at most 1 | LSB | 0.045726 |  |  |  | core extracted |
-| function | at most 1 | LSB | 0.045726 | 0.11351 | 0.10464 | 0.073477 | core extracted |
-| sfdr | at least 57 | dB | 78.164 | 70.684 | 72.123 | 75.747 | core extracted |
-| sfdr_stretch | at least 64 (stretch) | dB | 78.164 | 70.684 | 72.123 | 75.747 | core extracted |
-| settling | at most 0.3 | mV | 0.00016139 | 0.00019962 | 0.00016132 | 0.012405 | core extracted |
-| offset_trimmed_27c | at most 0.6 | mV | 0.11957 to 0.11962 (2 samples) | 0.11304 to 0.14914 (2 samples) | 0.11304 to 0.14914 (2 samples) | 0.10157 to 0.12994 (2 samples) | core extracted |
-| offset_trimmed | at most 2 | mV | 0.11957 to 0.11962 (2 samples) | 0.11659 to 0.19486 (2 samples) | 0.1627 to 0.18656 (2 samples) | 0.085831 to 0.17077 (2 samples) | core extracted |
-| offset_trimmed_stretch | at most 1 (stretch) | mV | 0.11957 to 0.11962 (2 samples) | 0.11659 to 0.19486 (2 samples) | 0.1627 to 0.18656 (2 samples) | 0.085831 to 0.17077 (2 samples) | core extracted |
-| trim_yield | at least 0.95 |  |  | 1 (temp=27 vdd=1.08 mean of 40 samples) |  |  | core extracted |
-| noise | at most 150 | uV | 128.45 (temp=85) |  | 129.3 (temp=85) | 132.73 (temp=85) | core extracted |
-| power | at most 1 | mW | 0.53096 |  |  |  | core extracted |
-| sndr_model | at least 55 | dB | 64.697 | 64.761 | 63.505 | 63.582 | model (core extracted parameters) |
-| model_agreement | at most 3 | dB | 1.4601 |  |  |  | model against core extracted |
-| hold_edge | at most 2 | ns | 0.53466 | 0.8409 | 0.84794 | 0.38393 | core extracted |
-| headroom | at least 30 | mV | 227.64 | 65.917 | 68.547 | 406.58 | schematic |
-| clockgen_gap | at least 0.1 | ns | 0.23231 | 0.40064 | 0.39104 | 0.15098 | core extracted |
-| phi1_high | at least 11 | ns | 12.066 | 11.801 | 11.805 | 12.198 | core extracted |
-| droop | at most 0.05 | mV |  |  |  | 0.012492 | core extracted |
-| oxide | at most 1.65 | V |  |  |  | 1.4664 | core extracted |
-| oxide_abs_max | at most 1.65 | V |  |  |  | 1.47 | core extracted |
-| core_vds | at least 0 | mV |  |  |  | 94.457 | core extracted |
-| ron | at most 100 | ohm | 59.397 | 81.993 | 90.47 | 54.902 | core extracted |
-| boost_k_min | at least 0.85 |  | 0.86743 | 0.86694 | 0.86119 | 0.86526 | core extracted |
-| boost_k_max | at most 0.9 |  | 0.89483 | 0.89766 | 0.89343 | 0.89235 | core extracted |
-| trim_lsb | at least 0.45, at most 0.6 | mV | 0.53772 (temp=27) | 0.52908 (temp=27) | 0.52908 (temp=27) | 0.53863 (temp=27) | schematic |
-| trim_range | at least 6.75 | mV | 8.3347 (temp=27) | 8.2008 (temp=27) | 8.2008 (temp=27) | 8.3488 (temp=27) | schematic |
-| trim_dnl | at least -0.3, at most 0.3 | LSB | -0.18218 to 0.041495 (10 samples, temp=27) |  |  |  | schematic |
-| trim_monotonic | at least 0 | mV | 0.43737 to 0.52762 (10 samples, temp=27) |  |  |  | schematic |
-| pd_current | at most 2 | uA | 0.027945 | 0.00084303 | 0.015874 | 0.44012 | core extracted |
-| wake_cycles | at most 40 | cycles |  | 15 |  | 17 | core extracted |
-| startup_cycles | at most 40 | cycles |  | 3 |  | 5 | core extracted |
-| oxide_powerup | at most 1.65 | V |  |  |  | 1.4306 | core extracted |
+| function_tt | at most 1 | LSB | 0.047442 |  |  |  | blocks extracted |
+| function | at most 1 | LSB | 0.047442 | 0.11019 | 0.10293 | 0.075468 | blocks extracted |
+| sfdr | at least 57 | dB | 78.165 | 71.287 | 72.212 | 75.274 | blocks extracted |
+| sfdr_stretch | at least 64 (stretch) | dB | 78.165 | 71.287 | 72.212 | 75.274 | blocks extracted |
+| settling | at most 0.3 | mV | 2.4998e-05 | 0.00021797 | 1.5927e-05 | 0.012604 | blocks extracted |
+| offset_trimmed_27c | at most 0.6 | mV | 0.13416 to 0.15992 (2 samples) | 0.12891 to 0.19176 (2 samples) | 0.12891 to 0.19176 (2 samples) | 0.12788 to 0.14316 (2 samples) | blocks extracted |
+| offset_trimmed | at most 2 | mV | 0.13416 to 0.15992 (2 samples) | 0.13136 to 0.22551 (2 samples) | 0.15806 to 0.23605 (2 samples) | 0.12403 to 0.1724 (2 samples) | blocks extracted |
+| offset_trimmed_stretch | at most 1 (stretch) | mV | 0.13416 to 0.15992 (2 samples) | 0.13136 to 0.22551 (2 samples) | 0.15806 to 0.23605 (2 samples) | 0.12403 to 0.1724 (2 samples) | blocks extracted |
+| trim_yield | at least 0.95 |  |  | 1 (temp=27 vdd=1.08 mean of 40 samples) |  |  | blocks extracted |
+| noise | at most 150 | uV | 127.96 (temp=85) |  | 128.95 (temp=85) | 132.1 (temp=85) | blocks extracted |
+| power | at most 1 | mW | 0.53799 |  |  |  | blocks extracted |
+| sndr_model | at least 55 | dB | 64.779 | 64.847 | 63.499 | 63.605 | model (blocks extracted parameters) |
+| model_agreement | at most 3 | dB | 0.70734 |  |  |  | model against blocks extracted |
+| hold_edge | at most 2 | ns | 0.67108 | 1.0863 | 1.0881 | 0.46893 | blocks extracted |
+| headroom | at least 30 | mV | 227.64 | 65.917 | 68.547 | 406.58 | bias extracted, follower schematic |
+| clockgen_gap | at least 0.1 | ns | 0.29655 | 0.51921 | 0.50701 | 0.18892 | blocks extracted |
+| phi1_high | at least 11 | ns | 11.953 | 11.602 | 11.605 | 12.121 | blocks extracted |
+| droop | at most 0.05 | mV |  |  |  | 0.016238 | blocks extracted |
+| oxide | at most 1.65 | V |  |  |  | 1.4633 | blocks extracted |
+| oxide_abs_max | at most 1.65 | V |  |  |  | 1.4639 | blocks extracted |
+| core_vds | at least 0 | mV |  |  |  | 95.117 | blocks extracted |
+| ron | at most 100 | ohm | 59.365 | 81.917 | 90.412 | 54.951 | blocks extracted |
+| boost_k_min | at least 0.85 |  | 0.86777 | 0.8673 | 0.86157 | 0.86517 | blocks extracted |
+| boost_k_max | at most 0.9 |  | 0.8952 | 0.89801 | 0.89381 | 0.89246 | blocks extracted |
+| trim_lsb | at least 0.45, at most 0.6 | mV | 0.53772 (temp=27) | 0.52908 (temp=27) | 0.52908 (temp=27) | 0.53863 (temp=27) | bias and DAC extracted, follower schematic |
+| trim_range | at least 6.75 | mV | 8.3347 (temp=27) | 8.2008 (temp=27) | 8.2008 (temp=27) | 8.3488 (temp=27) | bias and DAC extracted, follower schematic |
+| trim_dnl | at least -0.3, at most 0.3 | LSB | -0.12817 to 0.076521 (10 samples, temp=27) |  |  |  | bias and DAC extracted, follower schematic |
+| trim_monotonic | at least 0 | mV | 0.46748 to 0.53768 (10 samples, temp=27) |  |  |  | bias and DAC extracted, follower schematic |
+| pd_current | at most 2 | uA | 0.028457 | 0.0058689 | 0.018943 | 0.44153 | blocks extracted |
+| wake_cycles | at most 40 | cycles |  | 16 |  | 19 | blocks extracted |
+| startup_cycles | at most 40 | cycles |  | 3 |  | 5 | blocks extracted |
+| oxide_powerup | at most 1.65 | V |  |  |  | 1.4642 | blocks extracted |
 <!-- characteristics: end -->
 
 ## Output spectrum
@@ -150,8 +152,8 @@ rows from hold_edge down are the project's own checks of its design review and b
 ![output spectrum](spectrum.png)
 
 *The held differential output of a full-scale 19.375 MHz input, 64 samples at 40 MS/s, at
-ss_cold, the corner with the lowest SFDR (70.68 dB, set by HD3), core extracted: bench sfdr of
-the CI run of commit ed2ec4b, `signoff run signoff/noshold.toml` on 2026-12-26, drawn by
+ss_cold, the corner with the lowest SFDR (71.29 dB, set by HD3), blocks extracted: bench sfdr of
+the CI run of commit ea93d9f, `signoff run signoff/noshold.toml` on 2026-12-26, drawn by
 tools/plots.py.*
 
 ## SFDR against input frequency
@@ -159,8 +161,8 @@ tools/plots.py.*
 ![SFDR against input frequency](sfdr_frequency.png)
 
 *SFDR of the model, noise-free, against input frequency at each corner, from 256-sample coherent
-records. The parameters are those that the model bench of the CI run of commit ed2ec4b,
-`signoff run signoff/noshold.toml` on 2026-12-26, wrote at each corner (core extracted). The squares are the
+records. The parameters are those that the model bench of the CI run of commit ea93d9f,
+`signoff run signoff/noshold.toml` on 2026-12-26, wrote at each corner (blocks extracted). The squares are the
 transistors' own sfdr bench at 19.375 MHz in the same run. Drawn by tools/plots.py.*
 
 ## Settling
@@ -168,8 +170,8 @@ transistors' own sfdr bench at 19.375 MHz in the same run. Drawn by tools/plots.
 ![settling](settling.png)
 
 *The differential output after a full-scale step applied at the start of track, at ff_hot, the
-corner with the largest settle_error_mv (0.0124 mV against 0.3 mV), core extracted: bench settle
-of the CI run of commit ed2ec4b, `signoff run signoff/noshold.toml` on 2026-12-26, drawn by
+corner with the largest settle_error_mv (0.0126 mV against 0.3 mV), blocks extracted: bench settle
+of the CI run of commit ea93d9f, `signoff run signoff/noshold.toml` on 2026-12-26, drawn by
 tools/plots.py. At ff_hot that figure is mostly the held output's drift (3.5 uV/ns, the leakage
 that row droop bounds), not settling: at the other corners the output is within 0.20 uV of its
 final value 8 ns after the edge.*
@@ -183,15 +185,16 @@ first, then the best of the final code and its neighbours. The trim procedure
 tester, `python3 -m noshold.trim tester --out FILE`, which writes the code only when every check
 passes. A higher code moves the offset down by 0.529 to 0.539 mV at the input, and the range
 reaches at least 8.20 mV either side of the middle (rows trim_lsb and trim_range at 27 C, CI run
-of commit ed2ec4b, schematic).
+of commit ea93d9f, bias and DAC extracted, follower schematic).
 
 ![offset against trim code](trim.png)
 
 *Input-referred offset against trim code of one simulated part, mismatch sample 1, at tt, 1.2 V
 and 27 C, on the schematic with the core's wire estimates as the trim tester runs it. tools/plots.py
-made the 32 readings itself through the tester's backend at commit ed2ec4b on 2026-12-26. The
-step is about 0.53 mV, and code 16 reads +0.12 mV, the code that the tester chooses for this part
-(`python3 -m noshold.trim tester --seed 1`).*
+made the 32 readings itself through the tester's backend on 2026-12-26, on the tree of the commit
+after ea93d9f, which renamed the wire loads that the tester's deck had named twice (design notes).
+The step is about 0.53 mV. The tester run on this part (`python3 -m noshold.trim tester --seed
+1`, the same tree) chooses code 16, where it reads +0.121 mV.*
 
 ## Power-down and power-up
 
@@ -209,18 +212,18 @@ waits for that source, which was not simulated.
 | item | figure | condition | row |
 |---|---|---|---|
 | current from vdd in power-down, less the ibias pin's | 0.028 uA at tt, 0.44 uA at ff_hot (at most 2 uA) | clk running, code 16 | pd_current |
-| wake-up after pd falls | 15 cycles at ss_cold, 17 at ff_hot (at most 40) | code 0, full-scale 5 MHz input, every later sample within 0.5 LSB of the final sine | wake_cycles |
+| wake-up after pd falls | 16 cycles at ss_cold, 19 at ff_hot (at most 40) | code 0, full-scale 5 MHz input, every later sample within 0.5 LSB of the final sine | wake_cycles |
 | start-up from a dead supply | 3 cycles at ss_cold, 5 at ff_hot after the supply reaches 95 % (at most 40) | vdd ramps from 0 V in 1 us with clk running, pd low, the bias current ramping with vdd | startup_cycles |
-| largest gate voltage during power-up | 1.43 V at ff_hot (at most 1.65 V) | 1 us and 20 ns ramps from 0 V | oxide_powerup |
-| outputs while powered down | float low on leakage, 0.12 to 0.25 V | the first 0.2 us of bench wake at ss_cold and ff_hot | |
+| largest gate voltage during power-up | 1.46 V at ff_hot (at most 1.65 V) | 1 us and 20 ns ramps from 0 V | oxide_powerup |
+| outputs while powered down | float low on leakage, 0.12 to 0.25 V | the first 0.2 us of bench wake at ss_cold and ff_hot, CI run of commit ed2ec4b, the blocks other than the core on their schematics | |
 
-The figures come from the benches pd, wake and powerup (core extracted) of the run that the
-characteristics table names.
+The other figures come from the benches pd, wake and powerup (blocks extracted) of the run that
+the characteristics table names.
 
 ![wake-up](wake.png)
 
-*Held samples after pd falls at ff_hot, the corner that settles last (17 cycles), core
-extracted: bench wake of the CI run of commit ed2ec4b, `signoff run signoff/noshold.toml` on
+*Held samples after pd falls at ff_hot, the corner that settles last (19 cycles), blocks
+extracted: bench wake of the CI run of commit ea93d9f, `signoff run signoff/noshold.toml` on
 2026-12-26, drawn by tools/plots.py. Left, the held samples and the sine fitted to the last 8.
 Right, each sample less the fit. The crosses are holds that fail a hold check, while the followers'
 current returns.*
@@ -247,7 +250,7 @@ SNDR of row sndr_model. You can load that file and run your own records:
     print(s.sndr_db, s.sfdr_db)
 
 The model leaves out two things, both small. It is a periodic steady state, so it has no fs/2
-alternation (the transistors put that bin at -117.5 dBc at tt and -106.8 dBc at ss_cold, bench
-sfdr of the CI run of commit ed2ec4b, core extracted) and no start-up gain error after a long hold (up to
+alternation (the transistors put that bin at -132.2 dBc at tt and -103.8 dBc at ss_cold, bench
+sfdr of the CI run of commit ea93d9f, blocks extracted) and no start-up gain error after a long hold (up to
 2.7e-3 over the first ten or so samples at ss_cold, from records of a long run on the schematic,
 design notes, D1). It has no quantization.

@@ -1343,16 +1343,16 @@ net where no schematic instance has that key, as netgen does for LVS (29 dummies
 ### Wires between the blocks
 
 `python3 tools/wire_caps.py` on Magic's netlists of the macro and of its four blocks (made by
-`make merged` on 27ffcb7 with the outputs' final route) gives each wire between blocks as the
-macro's capacitance on the net less what its blocks hold, coupling counted on both nets:
+`make merged` in the CI run of ea93d9f) gives each wire between blocks as the macro's capacitance
+on the net less what its blocks hold, coupling counted on both nets:
 
 | line | wire (fF) | budget (fF) |
 |---|---|---|
 | phi1, phi1b, phi2, phi2b | 0.82, 0.90, 0.67, 0.83 | 30 each |
-| outp, outn (DAC tap and the line to the pin together) | 19.88, 19.90 | 20 each, equal within 0.5 |
+| outp, outn (DAC tap and the line to the pin together) | 19.87, 19.89 | 20 each, equal within 0.5 |
 | outp less outn | 0.017 | 0.5 |
 | vb | 7.34 | 30 |
-| vb_n, pd, inp, inn, clk, ibias | 1.25, 20.75, 3.03, 3.22, 0.12, 0.37 | none |
+| vb_n, pd, inp, inn, clk, ibias | 1.25, 20.74, 3.02, 3.21, 0.11, 0.36 | none |
 
 The phase lines drop straight from the clock generator's pins onto the core's tracks, 2.4 um or
 0.8 um off the axis, so the two halves of each track differ by 4.8 um (phi1, phi2b) or 1.6 um
@@ -1413,3 +1413,55 @@ and merged are the same devices and draw the same way, apart from the order of t
 dummies, which draw too. The 21 % between per finger and the schematic is within the spread of a
 sigma estimated from 10 samples (about 24 % one sigma), so 10 samples can't tell the three apart
 to the review's 10 %.
+
+The trim tester (`python3 -m noshold.trim tester`) stays on the schematic. Its deck is the common
+bench with the four blocks' schematics, so it carries the wires between blocks at their budgets
+and the core's estimates (benches/core_wireloads.sp), but no longer the clock generator's, the
+bias's and the DAC's own estimates, which left their schematics when they were drawn. Both
+include files had named their output loads cwoutp and cwoutn, and ngspice stopped on the second
+(seen when `make plots` drew the trim curve). The macro's wires are now named cwire_*, and
+tests/test_bench_structure.py holds every element name of the bench and its includes unique. The
+tester then passed at code 16 with -0.253 mV.
+
+### The macro extracted flat
+
+signoff/noshold_macro.toml judges the whole macro: DRC, LVS and the LEF of build/gds/noshold.gds,
+and row macro_sfdr from benches/macro_sfdr.sp, which instantiates noshold once and reads its inner
+nets by their flat names (xdut.xcore_hp). Its netlist is Magic's flat extraction of the macro with
+each schematic instance's fingers merged (347 fingers into 144 devices, the 29 dummies dropped,
+1006.8 fF). In the CI run of ea93d9f macro_sfdr was 70.605 dB at ss_cold (limit 57 dB), against
+71.287 dB from the sfdr bench on the four blocks with the budgeted wires and 71.573 dB from
+core_sfdr. The 0.7 dB between the flat macro and the blocks was not run down; both are HD3-bound
+at ss_cold and keep over 13 dB to the row.
+
+### The CI run with the macro drawn
+
+.ci/run on a clean clone of ea93d9f (an empty HOME, `/usr/bin/time -v` around the whole script)
+was green: 425 tests passed, SIGNOFF PASS for nsh_core, nsh_clockgen, nsh_bias, nsh_trimdac,
+noshold_macro and noshold (30 of 30 rows, both planted faults caught). It took 77.9 CPU-minutes
+and 16.5 minutes on 8 cores on this session's machine, where the sfdr bench took 8.8 CPU-minutes
+for its four corners. Beside the runs of ed2ec4b and e2b24b3 (68.3 and 75.1 CPU-minutes on the
+same machine), the plan's budget for this step was 5 CPU-minutes for the three block
+configurations and 6 for the macro's. From `python3 tools/bench_cpu.py` on each run folder
+(spans of the runs' files):
+
+| configuration or bench | runs | CPU-min | plan's budget |
+|---|---|---|---|
+| nsh_clockgen (cg_gap) | 3 | 0.3 | 5 for the three |
+| nsh_bias (bias_wake) | 3 | under 0.1 | |
+| nsh_trimdac (dac_monotonic) | 10 | 0.9 | |
+| noshold_macro (macro_sfdr at ss_cold) | 1 | 1.7 | 6 |
+| nsh_core (core_sfdr) | 3 | 4.2 (3.7 in ed2ec4b) | |
+| noshold, every bench | 106 | 61.0 | |
+| trim_worst, in it | 8 | 22.0 (19.2) | |
+| sfdr, in it | 4 | 8.8 (8.2) | |
+
+DRC, LVS and the extraction of each new configuration take under 10 s of wall time each. The
+faults' builds now draw and extract every block and the macro (`make merged`), 57 s for the two.
+The rest of the growth is in the long benches, which now simulate four extracted blocks.
+
+Figures that moved with the drawn blocks and the wire budgets, all still met: sfdr at ss_cold
+70.684 to 71.287 dB, core_sfdr 70.834 to 71.573 dB, clockgen_gap at ff_hot 0.151 to 0.189 ns,
+model_agreement 1.460 to 0.707 dB, hold_edge 1.088 ns at ss_hot, phi1_high 11.60 ns at ss_cold,
+ron 90.4 ohm at ss_hot. trim_dnl (-0.128 LSB worst) and trim_monotonic read new mismatch draws,
+since the bias and the DAC are now their merged netlists.
