@@ -1465,3 +1465,31 @@ Figures that moved with the drawn blocks and the wire budgets, all still met: sf
 model_agreement 1.460 to 0.707 dB, hold_edge 1.088 ns at ss_hot, phi1_high 11.60 ns at ss_cold,
 ron 90.4 ohm at ss_hot. trim_dnl (-0.128 LSB worst) and trim_monotonic read new mismatch draws,
 since the bias and the DAC are now their merged netlists.
+
+A second .ci/run, on a clean clone of b0e753d (the wire loads renamed cwire_*, the tests of the
+pin map, the documents), was green too: 429 tests passed, SIGNOFF PASS for all six
+configurations, and every configuration's spec/values.csv equal to that of ea93d9f byte for byte.
+It took 82.3 CPU-minutes and 25.2 minutes. Other work shared the machine during it (a load
+average of 11 on 8 cores), so its wall-clock spans per bench are about twice those above; the
+trim benches' own ngspice CPU was 22.6 and 7.2 CPU-minutes against 21.7 and 7.1.
+
+### Crossings with the blocks drawn (`make crossings`, 2026-12-26)
+
+The five crossings at commit b0e753d, outside CI, with all four blocks from their merged extracted
+netlists and the wires between them at their budgets (benches/macro_wires.sp).
+
+| crossing | k (min..max) | Ron ohm | headroom mV | gap ns | phi1 high ns | trim LSB mV | range mV | pd_current uA | toggling nodes | wake_cycles | wake ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, ibias +20 % | 0.8673..0.8980 | 81.9 | 65.9 | 0.519 | 11.60 | 0.477 | 7.40 | 0.0054 | 0 | 14 | 341 |
+| ff, 1.32 V, -40 C (fastest edges) | 0.8728..0.8962 | 44.4 | 396.7 | 0.180 | 12.15 | 0.463 | 7.17 | 0.092 | 0 | 15 | 365 |
+| ff, 1.08 V, 85 C | 0.8577..0.8931 | 74.9 | 168.1 | 0.282 | 11.96 | 0.598 | 9.27 | 0.261 | 0 | 19 | 465 |
+| ss MOS, bcs passives, 1.08 V, 27 C | 0.8643..0.8959 | 84.2 | 61.9 | 0.516 | 11.60 | 0.529 | 8.20 | 0.0063 | 0 | 17 | 416 |
+| ff MOS, wcs passives, 1.32 V, 27 C | 0.8697..0.8944 | 49.0 | 396.7 | 0.186 | 12.13 | 0.539 | 8.35 | 0.180 | 0 | 17 | 415 |
+
+Every figure is inside the limit of its row (clockgen_gap, phi1_high, ron, boost_k_min and
+boost_k_max, headroom, trim_lsb and trim_range at 27 C, pd_current, wake_cycles), and no node of
+the clock generator toggles in power-down. Against the table before the blocks were drawn, the
+gap is 0.04 to 0.12 ns longer and phi1 0.2 ns shorter (the drawn clock generator's own wiring),
+pd_current at ss cold rose from 0.0008 to 0.0054 uA (the drawn bias block's junctions), and k, Ron,
+headroom and the trim step moved by less than 0.0005, 0.1 ohm, 0.1 mV and 0.001 mV. The slowest
+wake-up is still 19 cycles at ff, 1.08 V, 85 C.
