@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all requirements tables dac gds schematic merged lef picture plots rules sim check test signoff crossings clean
+.PHONY: all requirements tables dac gds schematic merged lef picture plots rules sim sim-bp bp-compare check test signoff crossings clean
 
 all: check
 
@@ -107,13 +107,25 @@ plots:
 sim: merged
 	signoff sim $(CONFIG) function sfdr settle power model --corner tt -j 4 --out build/sim
 
+# the bottom-plate variant at typical: function, spectrum, settling, power and noise, figures printed
+BP_CONFIG := signoff/noshold_bp.toml
+sim-bp: merged
+	signoff sim $(BP_CONFIG) bp_function bp_sfdr bp_settle bp_power bp_noise --corner tt -j 4 --out build/sim_bp
+
+# outside CI: what the bottom plate buys, printed and not judged. The variant's SFDR at typical as
+# built, with S2 on phi1 and with S2 opening after S1 (each a patch from tests/cases/ applied to a
+# copy of the tree), and noshold's own
+bp-compare: merged
+	$(PYTHON) tools/bp_compare.py --corner tt
+
 test: $(REQUIREMENTS)
 	$(PYTHON) -m pytest -v tests
 
-# tests, then the whole sign-off runs: each drawn block alone, the drawn macro, then the models
-# configuration with every locked row; signoff/pending is printed; SIGNOFF FAIL fails the target
-# (signoff exits non-zero on FAIL or ERROR; the last line must also be a verdict of PASS or OPEN)
-CONFIGS := nsh_core nsh_clockgen nsh_bias nsh_trimdac noshold_macro noshold
+# tests, then the whole sign-off runs: each drawn block alone, the drawn macro, the models
+# configuration with every locked row, then the bottom-plate variant; signoff/pending is printed;
+# SIGNOFF FAIL fails the target (signoff exits non-zero on FAIL or ERROR; the last line must also
+# be a verdict of PASS or OPEN)
+CONFIGS := nsh_core nsh_clockgen nsh_bias nsh_trimdac noshold_macro noshold noshold_bp
 
 signoff: merged lef
 	@echo "--- signoff/pending (rows not met and parts not built yet) ---"; cat signoff/pending
@@ -129,16 +141,25 @@ check: test
 	$(MAKE) signoff
 
 # outside CI: each block's shortest bench, and the pd and wake benches, at the crossings that the
-# specification's ranges allow, corners in crossings/noshold.crossings.toml (results recorded in
-# doc/design-notes.md, failures too); the slow cold crossing runs with the bench current 20 % high
+# specification's ranges allow, corners in crossings/noshold.crossings.toml, then the variant's
+# switch and gap benches at the same crossings (results recorded in doc/design-notes.md, failures
+# too); the slow cold crossing runs with the bench current 20 % high
 XCONFIG := crossings/noshold.crossings.toml
 XBENCHES := bootstrap headroom clockgen trimdac pd wake
+# and the variant's switches (R_S3 over the output range, and the switches' oxide, ideal phases, so
+# no bench current at the slow cold crossing) and clock gaps
+BP_XCONFIG := crossings/noshold_bp.crossings.toml
+BP_XBENCHES := bp_switches bp_clockgen bp_s3_oxide
 crossings: merged
 	mkdir -p build/crossings
 	set -o pipefail; { \
 	  signoff sim $(XCONFIG) $(XBENCHES) --corner ss_1v08_m40 --at ib=12u -j 4 --out build/crossings/ss_1v08_m40; \
 	  for c in ff_1v32_m40 ff_1v08_85 ss_passives_bcs ff_passives_wcs; do \
 	    signoff sim $(XCONFIG) $(XBENCHES) --corner $$c -j 4 --out build/crossings/$$c; done; \
+	  signoff sim $(BP_XCONFIG) bp_switches bp_s3_oxide --corner ss_1v08_m40 -j 2 --out build/crossings/bp_switches_ss_1v08_m40; \
+	  signoff sim $(BP_XCONFIG) bp_clockgen --corner ss_1v08_m40 --at ib=12u -j 1 --out build/crossings/bp_ss_1v08_m40; \
+	  for c in ff_1v32_m40 ff_1v08_85 ss_passives_bcs ff_passives_wcs; do \
+	    signoff sim $(BP_XCONFIG) $(BP_XBENCHES) --corner $$c -j 2 --out build/crossings/bp_$$c; done; \
 	} 2>&1 | tee build/crossings/log.txt
 
 clean:

@@ -204,11 +204,12 @@ def total(path: str) -> float:
     return totals[0]
 
 
-def integrated(path: str, blocks: dict[str, str]) -> tuple[float, dict[str, float]]:
+def integrated(path: str, blocks: dict[str, str], groups=GROUPS,
+               block_of=block_of) -> tuple[float, dict[str, float]]:
     """Total integrated output noise (V rms) and its power by block (V^2), from a raw file."""
     entries = read_raw(path)
     total_v = total(path)
-    power = {name: 0.0 for name in GROUPS}
+    power = {name: 0.0 for name in groups}
     parts = 0
     # every name that stands before an '_' of another name: the devices that list sources
     listed = set()

@@ -107,14 +107,15 @@ def top_instances(lines: list[str]) -> dict[str, list[str]]:
     return found
 
 
-def macro_blocks(lines: list[str], root: str = ROOT) -> list[list[str]]:
-    """The macro's blocks at the top of the bench: the instances that ip/noshold.sp makes."""
-    names = [tok[0] for tok in subckts(read_netlist(os.path.join(root, "ip", "noshold.sp")))["noshold"][1]]
+def macro_blocks(lines: list[str], root: str = ROOT, macro: str = "noshold") -> list[list[str]]:
+    """The macro's blocks at the top of the bench: the instances that ip/MACRO.sp makes."""
+    path = os.path.join(root, "ip", f"{macro}.sp")
+    names = [tok[0] for tok in subckts(read_netlist(path))[macro][1]]
     top = top_instances(lines)
     missing = [n for n in names if n not in top]
     if missing:
         raise MeasurementError(f"run.sp has no instance {', '.join(missing)} at its top (the blocks "
-                               "of ip/noshold.sp)")
+                               f"of ip/{macro}.sp)")
     return [top[n] for n in names]
 
 
@@ -152,15 +153,16 @@ class Stress:
     each: dict                    # {record: its vg_max}
 
 
-def macro_stress(folder: str, records: list[str]) -> Stress:
+def macro_stress(folder: str, records: list[str], macro: str = "noshold") -> Stress:
     """Gate stress over every MOS of the macro's blocks and drain-source stress over the core's,
     in each record NAME.raw of the run folder, with the run's netlist run.sp."""
     lines = read_netlist(os.path.join(folder, "run.sp"))
 
-    # the kit's MOS under the macro's blocks (xcore, xclk, xbias, xdac), in either core view
+    # the kit's MOS under the macro's blocks (xcore, xclk, xbias, xdac and the variant's xota),
+    # in either core view
     defs = subckts(lines)
     devices: list = []
-    for block in macro_blocks(lines):
+    for block in macro_blocks(lines, macro=macro):
         flatten(defs, block, "", {}, devices)
     if len(devices) < 50:
         raise MeasurementError(f"only {len(devices)} MOS found in the macro's blocks")
@@ -182,14 +184,14 @@ def macro_stress(folder: str, records: list[str]) -> Stress:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1:
-        print("usage: python3 -m noshold.oxide BENCH", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m noshold.oxide BENCH [MACRO]", file=sys.stderr)
         return 2
     try:
         # gate stress over the macro; drain-source over the core, as nsh_bootstrap's budget bounds
         # it (the clock generator's stack nodes overshoot the rails at its edges: printed only)
         folder, vdd = run_inputs()
-        s = macro_stress(folder, [argv[0]])
+        s = macro_stress(folder, [argv[0]], macro=argv[1] if len(argv) == 2 else "noshold")
     except (KeyError, ValueError, OSError, MeasurementError) as e:
         print(f"oxide: {e}", file=sys.stderr)
         return 1
