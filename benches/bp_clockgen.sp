@@ -22,11 +22,11 @@
 * the device's nodes, so it carries the device's bias at every instant and loads nothing.
 
 * S1's main device, sides p and n
-xrs1p rs1pd rs1pg rs1ps 0 sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xrs1p rs1pd rs1pg rs1ps 0 sg13_lv_nmos w=48u l=0.13u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 ers1pd rs1pd 0 xcore.tp 0 1
 ers1pg rs1pg 0 xcore.xs1p.g 0 1
 ers1ps rs1ps 0 inp 0 1
-xrs1n rs1nd rs1ng rs1ns 0 sg13_lv_nmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xrs1n rs1nd rs1ng rs1ns 0 sg13_lv_nmos w=48u l=0.13u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 ers1nd rs1nd 0 xcore.tn 0 1
 ers1ng rs1ng 0 xcore.xs1n.g 0 1
 ers1ns rs1ns 0 inn 0 1
@@ -42,16 +42,16 @@ ers3ng rs3ng 0 xcore.xs3n.g 0 1
 ers3ns rs3ns 0 xcore.tn 0 1
 
 * S2, side p
-xrs2 rs2d rs2g rs2s 0 sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xrs2 rs2d rs2g rs2s 0 sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 ers2d rs2d 0 bp 0 1
 ers2g rs2g 0 phi1e 0 1
 ers2s rs2s 0 vcmi 0 1
 
 * mcb and mct of S1 (side p) and of S3 (side p)
-xrcb1 rcb1d rcb1g 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrcb1 rcb1d rcb1g 0 0 sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 ercb1d rcb1d 0 xcore.xs1p.cb 0 1
 ercb1g rcb1g 0 phi2 0 1
-xrct1 rct1d rct1g rct1s rct1s sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrct1 rct1d rct1g rct1s rct1s sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 erct1d rct1d 0 vdd 0 1
 erct1g rct1g 0 phi2b 0 1
 erct1s rct1s 0 xcore.xs1p.ct 0 1

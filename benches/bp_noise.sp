@@ -18,10 +18,12 @@
 .param amp=0 vid=0
 
 * bottom plate's own capacitance over CH
-* 1/beta - 1, from the loop bench's beta at tt (0.786): the OTA's input gates, S2's junction and
-* the wiring, about 1.6 pF against 6 pF. beta runs 0.763 (ff_hot) to 0.826 (ss_hot), kp 0.31 to
-* 0.21, and the track part moves about 2 % with it; the deck keeps the typical value.
-.param kp=0.272
+* 1/beta - 1, beta from the loop bench at tt (0.915): the OTA's input gates, S2's junction and the
+* wiring, about 0.74 pF against 8 pF. The share CH/(CH + Cin) reads 0.915 flat from 1 MHz to
+* 100 MHz; below, the folding nodes' swing through the pair's gate-drain capacitance adds Miller
+* capacitance (0.826 at 1 kHz), which is signal, not the charge that S2 freezes. The deck keeps the
+* typical value at every corner.
+.param kp=0.093
 
 * switch gate pins
 * Noiseless resistors to DC sources stand in for the boost loops, whose floating capacitors have

@@ -1,6 +1,6 @@
 * OTA loops in hold
 
-* The differential loop in hold with S3 on (40 ohm), CH 6 pF, CL 9 pF and the ADC's 1 pF a
+* The differential loop in hold with S3 on (40 ohm), CH 8 pF, CL 9 pF and the ADC's 1 pF a
 * side, and the OTA's common-mode loop, each broken by Tian's method (a series voltage probe and
 * a current probe at the same point, two AC runs), which leaves every load in place. The
 * differential loop is probed between S3 and each top plate with opposite signs on the two
@@ -44,8 +44,12 @@ vprp tp xp dc 0 ac 0
 vprn tn xn dc 0 ac 0
 iprp 0 tp dc 0 ac 0
 iprn 0 tn dc 0 ac 0
-xchp tp bp cap_cmim w=63.2u l=63.2u
-xchn tn bn cap_cmim w=63.2u l=63.2u
+xchp tp bp cap_cmim w=73u l=73u
+xchn tn bn cap_cmim w=73u l=73u
+
+* S2 off in hold, its junction and overlap on each bottom plate, as in the core
+xs2p bp 0 vcmi 0 sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+xs2n bn 0 vcmi 0 sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * DC level of the bottom plates
 edcp dcp 0 vol='0.30 + 0.4*(v(outp)-v(outn))'
@@ -107,7 +111,10 @@ let pm_deg = 180 + ph[i]
 let ugf_mhz = ugf/1e6
 let tau_ns = 1e9/(2*pi*ugf)
 let dc_gain_db = 20*log10(abs(ac1.v(outp)[0]/ac1.v(bp)[0]))
-let beta = abs(ac1.v(bp)[0]/ac1.v(tp)[0])
+* beta at 1 MHz, point 120 of 40 a decade from 1 kHz, where CH's share is flat up to 100 MHz;
+* at 1 kHz the folding nodes' swing through the pair's gate-drain capacitance adds Miller
+* capacitance to the bottom plates
+let beta = abs(ac1.v(bp)[120]/ac1.v(tp)[120])
 let loop_dc_db = 20*log10(mag[0])
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"

@@ -242,6 +242,16 @@ echo "vds_margin_msn = $&m_msn"
 if m_msn < least
   let least = m_msn
 end
+let m_mkp = 1000*(abs(@n.xota.xmkp.nsg13_lv_pmos[vds]) - abs(@n.xota.xmkp.nsg13_lv_pmos[vdss]))
+echo "vds_margin_mkp = $&m_mkp"
+if m_mkp < least
+  let least = m_mkp
+end
+let m_mkn = 1000*(abs(@n.xota.xmkn.nsg13_lv_nmos[vds]) - abs(@n.xota.xmkn.nsg13_lv_nmos[vdss]))
+echo "vds_margin_mkn = $&m_mkn"
+if m_mkn < least
+  let least = m_mkn
+end
 echo "vds_margin_min_mv = $&least"
 let outp_v = v(outp)
 let outn_v = v(outn)

@@ -46,8 +46,8 @@ cip bp 0 1.5p
 cin bn 0 1.5p
 
 * the boost wells' junctions to the substrate, as benches/bp_switches.sp
-xwp1 xcore.xs1p.ct vss ddnwpsub w=11.5u l=6.5u
-xwn1 xcore.xs1n.ct vss ddnwpsub w=11.5u l=6.5u
+xwp1 xcore.xs1p.ct vss ddnwpsub w=14u l=8u
+xwn1 xcore.xs1n.ct vss ddnwpsub w=14u l=8u
 xwp3 xcore.xs3p.ct vss ddnwpsub w=15u l=8.5u
 xwn3 xcore.xs3n.ct vss ddnwpsub w=15u l=8.5u
 

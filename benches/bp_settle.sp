@@ -9,7 +9,7 @@
 * the step as the fifth track starts
 * Tracks start when the clock source falls, at n x 25 ns.
 .param vid=-0.3 step=0.6 tstep=100n
-.save v(clk) v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phih) v(vdd)
+.save v(clk) v(sp) v(sn) v(outp) v(outn) v(phi1e) v(phih) v(vdd)
 
 * past the stepped hold, which ends at about 125 ns
 .tran 20p 128n 0 20p
@@ -21,8 +21,10 @@ let gp = v(phi1e) + v(vdd) - v(phih)
 let gn = gp
 let s2 = v(phi1e)
 let clk = v(clk)
-let inp = v(inp)
-let inn = v(inn)
+* the step read at the sources, ahead of the 50 ohm: at each track start the top plates, still at
+* the held output's level, kick the pins by more than half the step
+let inp = v(sp)
+let inn = v(sn)
 let outp = v(outp)
 let outn = v(outn)
 set wr_singlescale

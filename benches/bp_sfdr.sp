@@ -6,7 +6,7 @@
 
 * full scale, 0.6 Vpp differential about 0.2 V, 0.15 V amplitude a side
 .param amp=0.15 fin=19.375e6
-.save v(clk) v(inp) v(inn) v(outp) v(outn) v(phi1e) v(phih) v(vdd)
+.save v(clk) v(sp) v(sn) v(outp) v(outn) v(phi1e) v(phih) v(vdd)
 
 * 67 periods, 3 of lead-in and 64 recorded
 .tran 20p 1675n 0 40p
@@ -17,8 +17,10 @@ run
 let gp = v(phi1e) + v(vdd) - v(phih)
 let gn = gp
 let clk = v(clk)
-let inp = v(inp)
-let inn = v(inn)
+* the input read at the sources, ahead of the 50 ohm: at each track start the top plates, still at
+* the held output's level, kick the pins, and the post checks the deck's sine
+let inp = v(sp)
+let inn = v(sn)
 let outp = v(outp)
 let outn = v(outn)
 set wr_singlescale

@@ -71,14 +71,14 @@ cicp bpc 0 1.5p
 cicn bnc 0 1.5p
 
 * the boost wells' junctions to the substrate
-* The kit's n-well diode at an estimated size: S1's well twice noshold's (11.5 um x 6.5 um), S3's
-* 3.4 times (15 um x 8.5 um), as their PMOS widths.
-xwap1 xa.xs1p.ct vss ddnwpsub w=11.5u l=6.5u
-xwan1 xa.xs1n.ct vss ddnwpsub w=11.5u l=6.5u
-xwbp1 xb.xs1p.ct vss ddnwpsub w=11.5u l=6.5u
-xwbn1 xb.xs1n.ct vss ddnwpsub w=11.5u l=6.5u
-xwcp1 xc.xs1p.ct vss ddnwpsub w=11.5u l=6.5u
-xwcn1 xc.xs1n.ct vss ddnwpsub w=11.5u l=6.5u
+* The kit's n-well diode at an estimated size: S1's well three times noshold's (14 um x 8 um),
+* S3's 3.4 times (15 um x 8.5 um), as their PMOS widths.
+xwap1 xa.xs1p.ct vss ddnwpsub w=14u l=8u
+xwan1 xa.xs1n.ct vss ddnwpsub w=14u l=8u
+xwbp1 xb.xs1p.ct vss ddnwpsub w=14u l=8u
+xwbn1 xb.xs1n.ct vss ddnwpsub w=14u l=8u
+xwcp1 xc.xs1p.ct vss ddnwpsub w=14u l=8u
+xwcn1 xc.xs1n.ct vss ddnwpsub w=14u l=8u
 xwap3 xa.xs3p.ct vss ddnwpsub w=15u l=8.5u
 xwan3 xa.xs3n.ct vss ddnwpsub w=15u l=8.5u
 xwbp3 xb.xs3p.ct vss ddnwpsub w=15u l=8.5u
@@ -104,7 +104,7 @@ ipbb 0 bnb pwl(0 0 {t1} 0 {t1+tedge} -50u {t2} -50u {t2+tedge} 50u {t3} 50u {t3+
 
 * a hold capacitor alone on a 10 V/us ramp, to read CH at the corner
 vramp ramp 0 pwl(0 0 100n 1)
-xchref ramp 0 cap_cmim w=63.2u l=63.2u
+xchref ramp 0 cap_cmim w=73u l=73u
 
 .save v(inap) v(inan) v(inbp) v(xa.tp) v(xa.tn) v(xb.tp) v(xb.tn) v(xc.tp) v(bnb) v(vcmi) v(vdd)
 + v(xa.xs1p.g) v(xa.xs1n.g) v(xb.xs1p.g) v(xa.xs3p.g) v(xa.xs3n.g) v(xb.xs3p.g) v(xb.xs3n.g)

@@ -13,14 +13,27 @@
 .control
 let offs = vector(32)
 let k = 0
-let vh = 0
+op
+let vsx = v(vdd)
+set vsup = $&vsx
 
 * one track and one hold a code
+* The code's bits go onto the trim sources by alter, not by alterparam and reset: each run's
+* operating point then starts from the last one, where a fresh start failed to converge for some
+* codes (the boost capacitors of the bootstrapped switches float at DC).
 while k < 32
-  alterparam code = $&k
-  reset
+  let b4 = $vsup*(floor(k/16) - 2*floor(k/32))
+  let b3 = $vsup*(floor(k/8) - 2*floor(k/16))
+  let b2 = $vsup*(floor(k/4) - 2*floor(k/8))
+  let b1 = $vsup*(floor(k/2) - 2*floor(k/4))
+  let b0 = $vsup*(k - 2*floor(k/2))
+  alter vt4 dc = $&b4
+  alter vt3 dc = $&b3
+  alter vt2 dc = $&b2
+  alter vt1 dc = $&b1
+  alter vt0 dc = $&b0
   tran 20p 27n 0 20p
-  let vh = 0.5*v(vdd)[0]
+  let vh = 0.5*$vsup
   meas tran tend when v(phih)=$&vh fall=1
   let tread = tend - 0.3e-9
   let vd = v(outp) - v(outn)

@@ -59,3 +59,14 @@ xdac  t4 t3 t2 t1 t0 trimp trimn vb_n vdd vss nsh_trimdac
 * the ADC's 1 pF on each output
 clp  outp 0 1p
 cln  outn 0 1p
+
+* the boost wells' junctions to the substrate
+.include benches/bp_wells.sp
+
+* charged boost capacitors of the switches that conduct in track
+* In the track state of the DC point, S1's and the reset switch's boost capacitors float between
+* cb (on the switch's input) and ct, whose only other path is the reverse-biased well: the
+* operating point then rests on leakage and failed to converge for some trim codes. Their top
+* plates start where a track leaves them, k vdd (k about 0.87) above the switch's input.
+.ic v(xcore.xs1p.ct)={vcm+vid/2+0.87*vdd} v(xcore.xs1n.ct)={vcm-vid/2+0.87*vdd}
++ v(xota.xrst.ct)={0.45+0.87*vdd}

@@ -6,17 +6,17 @@
 xs1p inp tp phi1 phi1b phi2 phi2b vdd vss nsh_bp_bootstrap
 xs1n inn tn phi1 phi1b phi2 phi2b vdd vss nsh_bp_bootstrap
 
-* hold capacitors, 6 pF: 2kT/(beta CH) of 45 uV differential at 85 C with beta 0.8
+* hold capacitors, 8 pF: 2kT/(beta CH) of 39 uV differential at 85 C with beta 0.8
 * The MIM's Metal5 bottom plate (MINUS), the one with the larger parasitic to the substrate, is on
 * the driven top-plate node tp, so that the OTA's input bp sees only the TopMetal1 plate.
-xchp bp tp cap_cmim w=63.2u l=63.2u
-xchn bn tn cap_cmim w=63.2u l=63.2u
+xchp bp tp cap_cmim w=73u l=73u
+xchn bn tn cap_cmim w=73u l=73u
 
 * bottom-plate switches S2, conducting in track; their edge is the sampling instant
-* R_S2 about 23 ohm at vcmi 0.05 V at ss_hot, for the track time constant; junction on bp on the
+* R_S2 about 15 ohm at vcmi 0.05 V at ss_hot, for the track time constant; junction on bp on the
 * shared drain
-xs2p bp phi1e vcmi vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xs2n bn phi1e vcmi vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xs2p bp phi1e vcmi vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+xs2n bn phi1e vcmi vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * flip-around switches S3, top plate to the own side's output, conducting in hold
 xs3p tp outp phih phihb phir phirb vdd vss nsh_bp_s3

@@ -9,32 +9,40 @@
 xm0  t    vbp  vdd  vdd sg13_lv_pmos w=1020u l=0.5u ng=102 as=196.8p ad=193.8p ps=1079u pd=1059u
 
 * input pair, well on the common source: gm about 13 mS a side at gm/ID 16, for tau with
-* CL 9 pF; its gates load the bottom plates, so beta is 0.79
+* CL 9 pF; its gates load the bottom plates, so beta is 0.83 with CH 8 pF
 xm1  fp   inp  t    t   sg13_lv_pmos w=420u l=0.18u ng=48 as=82.42p ad=79.8p ps=456.3u pd=438.2u
 xm2  fn   inn  t    t   sg13_lv_pmos w=420u l=0.18u ng=48 as=82.42p ad=79.8p ps=456.3u pd=438.2u
 
-* output branch sources, 0.45 mA a side at gm/ID 6: half the noise power of a source on vbp
-xm3  ap   vbs  vdd  vdd sg13_lv_pmos w=56u l=0.5u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
-xm4  an   vbs  vdd  vdd sg13_lv_pmos w=56u l=0.5u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+* output branch sources, 0.40 mA a side at gm/ID 5: less noise power than a source on vbp
+xm3  ap   vbs  vdd  vdd sg13_lv_pmos w=36u l=0.5u ng=8 as=8.19p ad=6.84p ps=48.72u pd=39.04u
+xm4  an   vbs  vdd  vdd sg13_lv_pmos w=36u l=0.5u ng=8 as=8.19p ad=6.84p ps=48.72u pd=39.04u
 
-* source line at gm/ID 6: one unit of vbn (20 uA) into a short PMOS diode; its noise is
+* source line at gm/ID 5: one unit of vbn (20 uA) into a short PMOS diode; its noise is
 * common to both sides
-xmsd vbs  vbs  vdd  vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmsd vbs  vbs  vdd  vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 xmsn vbs  vbn  vss  vss sg13_lv_nmos w=5.8u l=1u ng=1 as=1.972p ad=1.972p ps=12.28u pd=12.28u
 
 * PMOS cascodes, gm/ID 15
 xm5  outp vcp  ap   vdd sg13_lv_pmos w=330u l=0.25u ng=30 as=66p ad=62.7p ps=364u pd=341.4u
 xm6  outn vcp  an   vdd sg13_lv_pmos w=330u l=0.25u ng=30 as=66p ad=62.7p ps=364u pd=341.4u
 
-* NMOS cascodes, gm/ID 16, gates from the boosters
-xm7  outp gp   fp   vss sg13_lv_nmos w=130u l=0.25u ng=16 as=27.14p ad=24.7p ps=152.9u pd=136.1u
-xm8  outn gn   fn   vss sg13_lv_nmos w=130u l=0.25u ng=16 as=27.14p ad=24.7p ps=152.9u pd=136.1u
+* NMOS cascodes, gates from the boosters: wide and long, since their gate capacitance to the
+* folding node filters the boosters' noise; wider slows the hold settling
+xm7  outp gp   fp   vss sg13_lv_nmos w=300u l=0.35u ng=30 as=60p ad=57p ps=332.1u pd=311.4u
+xm8  outn gn   fn   vss sg13_lv_nmos w=300u l=0.35u ng=30 as=60p ad=57p ps=332.1u pd=311.4u
 
-* folding sinks, long for output resistance at a 0.2 V drain: 0.8 mA fixed on vbn, 0.5 mA a side under the common-mode loop
-xm9  fp   vbn  vss  vss sg13_lv_nmos w=232u l=1u ng=24 as=46.98p ad=44.08p ps=261.1u pd=241.1u
-xm10 fn   vbn  vss  vss sg13_lv_nmos w=232u l=1u ng=24 as=46.98p ad=44.08p ps=261.1u pd=241.1u
+* folding sinks, long for output resistance at a 0.2 V drain: 0.82 mA fixed on vbk at about
+* gm/ID 10, since their noise current goes straight into the folding nodes, and 0.45 mA a side
+* under the common-mode loop
+xm9  fp   vbk  vss  vss sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.8u pd=166.1u
+xm10 fn   vbk  vss  vss sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.8u pd=166.1u
 xm11 fp   cmg  vss  vss sg13_lv_nmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u
 xm12 fn   cmg  vss  vss sg13_lv_nmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u
+
+* sink line: two units of vbp (20 uA) into an NMOS diode; its width sets the fixed sinks'
+* share and so the output common mode (0.45 V at tt). Its noise is common to both sides.
+xmkp vbk  vbp  vdd  vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xmkn vbk  vbk  vss  vss sg13_lv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 * boosters: a PMOS follower lifts each folding node by about 0.45 V into an NMOS pair that
 * compares it with vfr lifted alike, so that the pair has headroom and the cascode gate can sit
@@ -44,25 +52,25 @@ xm12 fn   cmg  vss  vss sg13_lv_nmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100
 xmfr  vss  vfr  lr   lr  sg13_lv_pmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmfsr lr   vbp  vdd  vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* positive side: follower at 100 uA, then the pair on a 130 uA tail
+* positive side: follower at 100 uA, then the pair on a 180 uA tail
 * The follower and the pair's gm set the boosters' noise, which the folding node's
 * capacitance turns into output current near the loop's crossing.
 xmfp  vss  fp   lp   lp  sg13_lv_pmos w=100u l=0.25u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-xmfsp lp   vbs  vdd  vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
-xmb1p gp   lp   btp  vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmb2p dp   lr   btp  vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmbtp btp  vbn  vss  vss sg13_lv_nmos w=34.8u l=1u ng=4 as=9.222p ad=6.612p ps=54.32u pd=36.32u
-xmb3p dp   dp   vdd  vdd sg13_lv_pmos w=30u l=1u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
-xmb4p gp   dp   vdd  vdd sg13_lv_pmos w=30u l=1u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xmfsp lp   vbs  vdd  vdd sg13_lv_pmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.44u pd=9.76u
+xmb1p gp   lp   btp  vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.24u pd=64.56u
+xmb2p dp   lr   btp  vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.24u pd=64.56u
+xmbtp btp  vbn  vss  vss sg13_lv_nmos w=52.2u l=1u ng=6 as=12.53p ad=9.918p ps=72.56u pd=54.48u
+xmb3p dp   dp   vdd  vdd sg13_lv_pmos w=44u l=1u ng=4 as=11.66p ad=8.36p ps=68.2u pd=45.52u
+xmb4p gp   dp   vdd  vdd sg13_lv_pmos w=44u l=1u ng=4 as=11.66p ad=8.36p ps=68.2u pd=45.52u
 
 * negative side
 xmfn  vss  fn   ln   ln  sg13_lv_pmos w=100u l=0.25u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-xmfsn ln   vbs  vdd  vdd sg13_lv_pmos w=12.5u l=0.5u ng=2 as=4.25p ad=2.375p ps=26.36u pd=13.26u
-xmb1n gn   ln   btn  vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmb2n dn   lr   btn  vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmbtn btn  vbn  vss  vss sg13_lv_nmos w=34.8u l=1u ng=4 as=9.222p ad=6.612p ps=54.32u pd=36.32u
-xmb3n dn   dn   vdd  vdd sg13_lv_pmos w=30u l=1u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
-xmb4n gn   dn   vdd  vdd sg13_lv_pmos w=30u l=1u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xmfsn ln   vbs  vdd  vdd sg13_lv_pmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.44u pd=9.76u
+xmb1n gn   ln   btn  vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.24u pd=64.56u
+xmb2n dn   lr   btn  vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.24u pd=64.56u
+xmbtn btn  vbn  vss  vss sg13_lv_nmos w=52.2u l=1u ng=6 as=12.53p ad=9.918p ps=72.56u pd=54.48u
+xmb3n dn   dn   vdd  vdd sg13_lv_pmos w=44u l=1u ng=4 as=11.66p ad=8.36p ps=68.2u pd=45.52u
+xmb4n gn   dn   vdd  vdd sg13_lv_pmos w=44u l=1u ng=4 as=11.66p ad=8.36p ps=68.2u pd=45.52u
 
 * common-mode sense: 1 Mohm from each output and 400 kohm to vss put s at 0.44 of the
 * output common mode, so that a PMOS pair can compare it; the capacitors keep the ratio
