@@ -236,7 +236,10 @@ figure in that run's spec/table.md; the README's results table names the run and
        0.25 V; the common-mode loop restores the step within the hold.
      - the OTA's operating point in hold at ss_cold with VDS - VDSsat of each device; the settle
        bench prints the output common mode at 10 ns
-     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+     - built: vcmi 0.05 V and vocm 0.45 V put the PMOS pair's inputs at 0.30 V in hold; row
+       bp_hold_headroom reads 50.0 mV at ss_cold (benches/bp_ota_op.sp, the booster pair the least),
+       and the settle bench's output common mode at 10 ns 0.439 V at tt (design notes, "The whole
+       variant at its four corners")
    * - B2
      - At ss_cold and 1.08 V no transmission gate serves the variant's feedback switch S3 over
        vocm +- 0.2 V, and an NMOS reset at the outputs is off too, leaving the OTA open loop in
@@ -246,7 +249,10 @@ figure in that run's spec/table.md; the README's results table names the run and
        with overdrive, outputs within 10 mV at the end of track.
      - R_S3 over the output range at the five crossings; bp_oxide over S3's boost; the settle bench
        prints the outputs' difference at the end of track
-     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+     - built: S3 is bootstrapped on the top plate at k near 0.7 (nsh_bp_s3); R_S3 reads at most
+       30.3 ohm over 0.25 to 0.65 V at the four corners and the five crossings; bp_oxide 1.536 V at
+       ff_hot. The reset is noshold's bootstrapped switch across the outputs on phi1, since the
+       first inner-node reset left the outputs apart; bp_reset reads 0.081 mV at tt (design notes)
    * - B3
      - The variant's noise budget left out terms: the OTA's sampled noise, kT/C with the bottom
        plate's parasitic and S3 inside the loop come to at least 89 uV against 70.
@@ -254,7 +260,9 @@ figure in that run's spec/table.md; the README's results table names the run and
      - Noise budget with every term (total 69 uV), output capacitors sized by it, R_S3 at most
        40 ohm, the power row re-budgeted at most 4.5 mW.
      - the variant's noise bench prints each part at ss_hot and ff_hot; the power bench
-     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+     - built at tt: bp_noise 64.0 uV at tt and 68.9 uV at ss_hot, each part printed, after three
+       attempts (CH went to 8 pF, CL is 9 pF); 77.7 uV at ff_hot stands in signoff/pending;
+       bp_power 4.32 mW at tt (design notes, "Noise: three attempts")
    * - B4
      - Once a cell's ``extracted`` key is set, ``signoff extract`` on that configuration copies the
        project's netlist instead of running Magic: a clean clone has no file, later an old merged
@@ -288,7 +296,8 @@ figure in that run's spec/table.md; the README's results table names the run and
      - minor
      - Switch at most -86, OTA at most -84, sum at most -79 dBc on the schematic, -77 extracted.
      - the variant's sfdr bench prints HD2, HD3 and HD5
-     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+     - built: HD3 sets bp_sfdr at every corner, -87.8 dBc at tt on the schematic; ss_hot's -72.3 dBc
+       (the OTA's slower settling) stands in signoff/pending
    * - m2
      - The plan took the per-finger and merged netlists to be the same circuit without mismatch,
        so a difference between their converged figures needed a cause.
@@ -307,18 +316,21 @@ figure in that run's spec/table.md; the README's results table names the run and
      - The merge's saving booked in the plan's cost of CI, with the variant.
      - CPU-minutes of every bench from the CI run after the merge (design notes) and after the
        variant
-     - built for the merge: .ci/run 53.5 CPU-min on this machine, about 30 % of 324395f's; the
-       variant's share waits for the variant (signoff/pending, bottom_plate_variant)
+     - built: .ci/run 53.5 CPU-min after the merge; the variant's configuration 34.0 CPU-min on
+       this machine, inside the plan's 30 scaled to it (about 35 to 38, design notes)
    * - m4
      - The variant's text opened its OTA reset on one phase and its diagram on another.
      - minor
      - The OTA reset follows phi1 throughout.
      - the variant's clock bench prints each gap
-     - open: belongs to the bottom-plate variant, not built yet (its own issue)
+     - built: the reset switch runs on phi1 and phi1b, S1's phases; benches/bp_clockgen.sp prints
+       the three gaps, at least 0.203 ns at the four corners
    * - m5
      - The variant's offset readings, if they start from the DC point in hold, find the OTA open
        loop with its outputs near a rail.
      - minor
      - The variant's offset readings start from the DC point in track.
      - the variant's trim bench at tt
-     - open: belongs to the bottom-plate variant's trim rows, not built yet (its own issue)
+     - built for the code sweep: benches/bp_trim.sp starts each code from the DC point in track and
+       reads the first hold, 0.540 mV a step at tt; the trim rows with mismatch wait in
+       signoff/pending (bp_offset_trimmed_27c, bp_offset_trimmed, bp_trim_yield)

@@ -44,10 +44,12 @@ def run(name: str, config: str, bench: str, patch: str | None, corner: str, out:
     r = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "-j", "1",
                         "--out", folder], cwd=cwd, capture_output=True, text=True)
     print(r.stdout + r.stderr, end="", flush=True)
+    # signoff exits non-zero when a row is missed, which a comparison run may well be: the
+    # figures must be there
     line = next((l for l in r.stdout.splitlines() if l.startswith(f"{bench} {corner}:")), "")
     got = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
     missing = [f for f in FIGURES if f not in got]
-    if r.returncode != 0 or missing:
+    if missing:
         raise SystemExit(f"{name}: no figures {missing} (exit {r.returncode})")
     return {f: float(got[f]) for f in FIGURES}
 

@@ -112,6 +112,45 @@ own layout/rules.py, LU.b (N+ within 20 um of a substrate tie) and the wide-meta
 prints each as a margin. `python3 tools/wire_caps.py` sets the extracted capacitance of each wire
 between blocks (the macro's extraction less its blocks') against its budget.
 
+## The bottom-plate variant (noshold_bp)
+
+noshold_bp is the front end of noshold's 12-bit successor at the same 40 MS/s, supply, corners,
+input driver and 1 pF ADC input. It is a flip-around track-and-hold with bottom-plate sampling
+into a fully differential OTA, since noshold's followers set both its SFDR and most of its noise
+and cannot take a bottom-plate switch (doc/design-notes.md, "The bottom-plate variant, first
+cut"). In track, S1 ties each top plate to its input, S2 ties each bottom plate to vcmi and a
+bootstrapped switch holds the OTA's outputs together at vocm. At the hold edge S2 opens first
+(the sampling instant, against a fixed vcmi), then S1, and then S3 ties each top plate to its
+own side's output, so the OTA drives the bottom plates to a virtual ground and the held voltage
+appears at the outputs. It has noshold's ports and is a first cut: every block is a schematic with
+its estimated wire loads, on kit transistors, and only the trim DAC (noshold's own cell) is drawn.
+
+```
+ inp ──50 ohm──► S1 (nsh_bp_bootstrap, phi1) ──► tp ──┤├ CH 8 pF ── bp ──┬──► nsh_bp_ota (+in)   outp ──┬── CL 9 pF ── 1 pF (ADC)
+                                               │                          └── S2 (phi1e) ── vcmi          │
+                                               └──── S3 (nsh_bp_s3, phih, boosted on tp) ─────────────────┘
+ inn ── the same, to bn and outn
+ OTA reset in track: nsh_bootstrap from outp to outn on phi1
+ clk ──► nsh_bp_clockgen ──► phi1e, phi1, phi1b, phih, phihb, phir, phirb, phi2, phi2b
+ ibias ──► nsh_bp_bias ──► vbp, vcp, vbn, vfr, vcmi 0.05 V, vocm 0.45 V, vb_n
+ trim4..0 ──► nsh_trimdac ──► trimp, trimn: unit currents mirrored into the OTA's folding nodes
+```
+
+| cell | ports | what it is |
+|---|---|---|
+| noshold_bp | as noshold | the variant: core, OTA, clock generator, bias and noshold's trim DAC (ip/noshold_bp.sp, instances only) |
+| nsh_bp_core | inp inn bp bn outp outn vcmi phi1e phi1 phi1b phi2 phi2b phih phihb phir phirb vdd vss | S1, S2 and S3 of both sides, CH and CL |
+| nsh_bp_bootstrap | as nsh_bootstrap | S1, noshold's switch sized for CH (48 um) |
+| nsh_bp_s3 | as nsh_bootstrap | S3, conducting in hold, its boost referenced to the top plate at k near 0.7 (80 um) |
+| nsh_bp_ota | inp inn outp outn trimp trimn phi1 phi1b phi2 phi2b vocm vbp vcp vbn vfr vdd vss | one folded-cascode stage, PMOS input pair, boosted NMOS cascodes, resistive common-mode sense, the reset switch |
+| nsh_bp_clockgen | clk pd phi1e phi1 phi1b phih phihb phir phirb phi2 phi2b vdd vss | the nine phases with the three gaps, clk gated by pd in one NAND |
+| nsh_bp_bias | ibias pd vcmi vocm vb_n vbp vcp vbn vfr vdd vss | every bias line from the ibias pin's diode, vcmi and vocm with their capacitors, pd pulls them off |
+
+`make sim-bp` runs the variant at typical (function, spectrum, settling, power, noise) and prints
+its figures, and `make check` ends with `signoff run signoff/noshold_bp.toml` (kind models, with
+its own limits file signoff/noshold_bp.limits.toml: the lock's four corners and the plan's rows).
+`make bp-compare`, outside CI, prints the SFDR side by side at typical (below).
+
 ## The model
 
 noshold/model.py is the macro in its equations, per side: the track phase of the switch into its
@@ -176,7 +215,8 @@ The view column says where each figure comes from.
 
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
 (the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
-corner. signoff/pending lists what is not built yet: the bottom-plate variant.
+corner. signoff/pending lists what is not met or not built yet, all of it the bottom-plate
+variant's.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |
@@ -215,6 +255,34 @@ corner. signoff/pending lists what is not built yet: the bottom-plate variant.
 | oxide_powerup | at most 1.65 | 1.4642 | V | ff_hot | met | blocks extracted |
 <!-- results: end -->
 
+### The bottom-plate variant
+
+From `signoff run signoff/noshold_bp.toml -j 8` at commit cbdf335 on 2026-12-26, every figure of
+the schematic (the trim DAC from its merged extracted netlist). Every row is met at tt; four miss
+at one corner each and stand in signoff/pending as corners not closed yet, so the verdict is
+SIGNOFF OPEN. The noise figure is an estimate from .noise. The rows from bp_dc_gain down are the
+project's own. The whole configuration took 34.0 CPU-minutes (doc/design-notes.md, "The whole
+variant at its four corners").
+
+| row | limit | tt | worst | where | status |
+|---|---|---|---|---|---|
+| bp_function_tt, bp_function | at most 1 LSB of 12 bits | 0.070 | 0.397 | ss_hot | met |
+| bp_sfdr | at least 76 dB (stretch 80) | 87.77 | 72.33 | ss_hot | met at tt, ss_cold, ff_hot; pending at ss_hot |
+| bp_settling | at most 0.073 mV | 0.022 | 0.119 | ss_hot | met at tt, ss_cold, ff_hot; pending at ss_hot |
+| bp_noise | at most 70 uV | 64.0 | 77.7 | ff_hot | met at tt, ss_cold, ss_hot; pending at ff_hot |
+| bp_power | at most 4.5 mW | 4.32 | 4.32 | tt | met |
+| bp_pm | at least 60 deg | 80.1 | 78.1 | ff_hot | met |
+| bp_cm_pm | at least 60 deg | 108.6 | 104.3 | ff_hot | met |
+| bp_oxide | at most 1.65 V | | 1.536 | ff_hot | met |
+| bp_gap_s2_s1 | at least 0.1 ns | 0.404 | 0.256 | ff_hot | met |
+| bp_gap_s1_s3 | at least 0.1 ns | 0.316 | 0.203 | ff_hot | met |
+| bp_gap_s3_s1 | at least 0.1 ns | 0.603 | 0.404 | ff_hot | met |
+| bp_track | at least 11 ns | 12.02 | 11.73 | ss_cold | met |
+| bp_dc_gain | at least 60 dB | 64.2 | 59.83 | ss_hot | met at tt, ss_cold, ff_hot; pending at ss_hot |
+| bp_hold_headroom | at least 0 mV | | 50.0 | ss_cold | met |
+| bp_reset | within 10 mV | 0.081 | 0.106 | ss_cold | met |
+| bp_trim_steps | above 0 | 0.524 mV | 0.524 mV | tt | met |
+
 ## Sign-off and the two commands
 
 You need the sign-off command `signoff` on your PATH, with ngspice 45 and the kit under
@@ -226,7 +294,8 @@ clone, follow these lines from top to bottom:
     python3 -m venv build/venv && . build/venv/bin/activate
     make sim      # the whole circuit at typical (function, sfdr, settle, power, model), printing its figures
     make check    # pytest, the layout rules, then the whole `signoff run` of each configuration in
-                  # signoff/ (the four blocks, the macro, then noshold.toml); CI (.ci/run) calls this
+                  # signoff/ (the four blocks, the macro, noshold.toml, then the bottom-plate
+                  # variant's noshold_bp.toml); CI (.ci/run) calls this
 
 The last line of each `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which lists every row not met
@@ -246,7 +315,9 @@ merged`, below). The other targets:
 | `make rules` | measures LU.b and the wide-metal spacing on every block and on the macro, each margin printed |
 | `make picture` | draws doc/nsh_core_layout.png and doc/noshold_layout.png from the GDS |
 | `make plots` | draws the datasheet's curves (doc/*.png) from the last whole run, with tools/plots.py (needs matplotlib, outside CI) |
-| `make crossings` | runs each block's shortest bench, and the pd and wake benches, at the crossings, outside CI |
+| `make crossings` | runs each block's shortest bench, and the pd and wake benches, at the crossings, then the variant's switch, oxide and gap benches, outside CI |
+| `make sim-bp` | runs the bottom-plate variant at typical (function, sfdr, settle, power, noise), printing its figures |
+| `make bp-compare` | prints the SFDR at typical of the variant as built, with S2 on phi1, with S2 opening after S1, and of noshold, outside CI (tools/bp_compare.py) |
 | `make clean` | removes build/ and spec/ |
 
 ## The posts and scripts
@@ -259,7 +330,10 @@ the tester and the table writer yourself.
 |---|---|---|
 | `python3 -m noshold.post BENCH` (function, sfdr, settle, droop) | $SIGNOFF_DIR/BENCH.dat, the record that the deck's wrdata writes | the bench's figures |
 | `python3 -m noshold.noise` | the files that benches/noise.sp writes, the run's netlist, $SIGNOFF_TEMP | noise_uv, its parts by block and the checks of the estimate |
-| `python3 -m noshold.oxide BENCH` (oxide_sine, oxide_alt) | $SIGNOFF_DIR/BENCH.raw with every node, the run's netlist | vg_max_v, vds_margin_mv, vds_margin_macro_mv, the worst devices on stderr |
+| `python3 -m noshold.oxide BENCH [MACRO]` (oxide_sine, oxide_alt; bp_oxide with noshold_bp) | $SIGNOFF_DIR/BENCH.raw with every node, the run's netlist, ip/MACRO.sp | vg_max_v, vds_margin_mv, vds_margin_macro_mv, the worst devices on stderr |
+| `python3 -m noshold.bp_post BENCH` (bp_function, bp_sfdr, bp_settle) | $SIGNOFF_DIR/BENCH.dat; gp and gn hold the variant's hold signal phi1e + vdd - phih, s2 S2's gate | the variant's figures, in LSB of 12 bits; settle_error_mv 10 ns after S2 opens, out_cm_10ns_v, track_diff_mv |
+| `python3 -m noshold.bp_noise` | bp_noise_track.raw and bp_noise_hold.raw that benches/bp_noise.sp writes, the run's netlist | noise_uv, each state's total and its parts by block (s1, s2, s3, ota, bias, dac, clock, source, other) |
+| `python3 tools/bp_compare.py [--corner C]` (`make bp-compare`) | the tree, copied and patched for each comparison | each run's SFDR, HD2, HD3 and HD5, and a table of the four |
 | `python3 -m noshold.wake pd` | $SIGNOFF_DIR/pd.dat: clk, pd, the vdd and ibias pin currents and every clock generator node | pd_current_ua (mean over whole clk periods), vdd_current_ua, toggling_nodes (nodes that cross vdd/2), nodes |
 | `python3 -m noshold.wake wake` | $SIGNOFF_DIR/wake.dat, the record with pd | wake_cycles (the clock cycle after pd falls from which every held sample lies within 0.5 LSB of a sine fitted to the last 8), wake_ns, holds, the fit's amplitude and offset |
 | `python3 -m noshold.wake powerup` | $SIGNOFF_DIR/powerup.dat with the supply, powerup.raw and powerup_fast.raw with every node, the run's netlist | startup_cycles (as wake_cycles, counted from the supply reaching 95 %), startup_ns, vg_max_v over both ramps and each ramp's own |
@@ -297,11 +371,11 @@ since the clock generator's stack nodes overshoot the rails at their edges.
 |---|---|
 | ip/ | the circuit, one subcircuit a file, with ip/junctions.py (junction areas) and ip/nsh_trimdac.py (types out the DAC's netlist) |
 | layout/ | one script a drawn block (nsh_core.py, nsh_clockgen.py, nsh_bias.py, nsh_trimdac.py) on the helpers of draw.py, noshold.py (the macro), lef.tcl (Magic's LEF abstract), merge_fingers.py (the extracted netlist with its fingers merged), rules.py (the layout rules that the project measures), picture.py (the layout's PNG) |
-| benches/ | plain ngspice decks, one a row: tb_noshold.sp is the common bench around the macro, with macro_wires.sp (the wires between blocks at their budgets), macro_sfdr.sp runs the whole macro extracted flat, core_sfdr.sp drives the core alone, cg_gap.sp, bias_wake.sp and dac_monotonic.sp are the drawn blocks' rows, wells.sp adds the boost wells' junctions, core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the schematic |
-| noshold/ | the product code: the posts of the transient benches (post.py, timebase.py, sinefit.py, spectrum.py, settle.py) and their readers (waveform.py, rawfile.py), the noise estimate (noise.py), the oxide check (oxide.py), the trim search with its ngspice backend (trim.py, ngspice.py), the model (model.py) and its parameter runs and benches (model_bench.py) |
+| benches/ | plain ngspice decks, one a row: tb_noshold.sp is the common bench around the macro, with macro_wires.sp (the wires between blocks at their budgets), macro_sfdr.sp runs the whole macro extracted flat, core_sfdr.sp drives the core alone, cg_gap.sp, bias_wake.sp and dac_monotonic.sp are the drawn blocks' rows, wells.sp adds the boost wells' junctions, core_wireloads.sp holds the core's wire estimates for the trim tester, which stays on the schematic. The variant's decks are named bp_*.sp around tb_noshold_bp.sp, with bp_wires.sp (its wires, estimated) and bp_wells.sp (its boost wells' junctions) |
+| noshold/ | the product code: the posts of the transient benches (post.py, timebase.py, sinefit.py, spectrum.py, settle.py) and their readers (waveform.py, rawfile.py), the noise estimate (noise.py), the oxide check (oxide.py), the trim search with its ngspice backend (trim.py, ngspice.py), the model (model.py) and its parameter runs and benches (model_bench.py), and the variant's posts (bp_post.py, bp_noise.py) |
 | tests/ | pytest, with the inputs that the project wrote in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | noshold.toml (cells, benches, own rows, the clock and switch-gate faults), noshold.limits.toml (an equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the layout fault), nsh_clockgen.toml, nsh_bias.toml and nsh_trimdac.toml (each drawn block alone), noshold_macro.toml (the whole macro with its LEF), pending |
+| signoff/ | noshold.toml (cells, benches, own rows, the clock and switch-gate faults), noshold.limits.toml (an equal copy of the locked specification rows), nsh_core.toml (the drawn core alone, with the layout fault), nsh_clockgen.toml, nsh_bias.toml and nsh_trimdac.toml (each drawn block alone), noshold_macro.toml (the whole macro with its LEF), noshold_bp.toml and noshold_bp.limits.toml (the bottom-plate variant and its own limits), pending |
 | doc/ | datasheet.md (the user's guide to the macro, with its curves), design-notes.md (each design failure with its cause and fix, the extraction figures, CPU-minutes per bench, the crossings, the model's attempts), design_review.rst (review findings, their tests and states), trim-procedure.md (the tester's procedure), the PNG curves, nsh_core_layout.png and noshold_layout.png |
-| crossings/ | the corners of `make crossings`, outside CI, which runs only what is in signoff/ |
-| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, plots.py, which draws the datasheet's curves, bench_cpu.py, which counts each bench's CPU-minutes in a run, netlist_compare.py, which runs a bench per finger and merged side by side, wire_caps.py, which sets the wires between blocks against their budgets, and pin_map.py, which prints the macro's pin map |
+| crossings/ | the corners of `make crossings` for noshold and for the variant, outside CI, which runs only what is in signoff/ |
+| tools/ | readme_table.py and datasheet_table.py, which write the results tables from a run, plots.py, which draws the datasheet's curves, bench_cpu.py, which counts each bench's CPU-minutes in a run, netlist_compare.py, which runs a bench per finger and merged side by side, wire_caps.py, which sets the wires between blocks against their budgets, pin_map.py, which prints the macro's pin map, and bp_compare.py, which prints the variant's SFDR beside top-plate sampling and noshold's |
 | tables/ | gm/ID and inverter-delay tables with their generator (`make tables`) |

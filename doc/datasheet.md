@@ -254,3 +254,35 @@ alternation (the transistors put that bin at -132.2 dBc at tt and -103.8 dBc at 
 sfdr of the CI run of commit ea93d9f, blocks extracted) and no start-up gain error after a long hold (up to
 2.7e-3 over the first ten or so samples at ss_cold, from records of a long run on the schematic,
 design notes, D1). It has no quantization.
+
+## The bottom-plate variant (noshold_bp)
+
+noshold_bp is the first cut of the front end for noshold's 12-bit successor, with noshold's ports
+and pins' meaning: a flip-around track-and-hold with bottom-plate sampling into a fully
+differential OTA (README, "The bottom-plate variant"). It is a schematic with estimated wire
+loads, not a drawn macro yet. Its output common mode is vocm, 0.45 V, from its own bias block,
+and each output drives the ADC's 1 pF beside the variant's own 9 pF.
+
+What the bottom plate buys, at tt, each row one `signoff sim` of the sfdr bench on the same
+netlist (`make bp-compare`, tools/bp_compare.py, 2026-12-26, commit cbdf335, schematic with the
+trim DAC extracted; noshold's own figure with its four blocks extracted):
+
+| run | what samples | SFDR dB | HD2 dBc | HD3 dBc | HD5 dBc |
+|---|---|---|---|---|---|
+| noshold_bp as built | S2 opening on phi1e, before S1 | 87.77 | -112.93 | -87.77 | -107.31 |
+| S2 on phi1 (phi1e tied to phi1) | S2 opening on phi1, still a few gate delays before S1 | 87.77 | -107.21 | -87.77 | -101.42 |
+| S2 on phi2b, opening after S1 | S1, top-plate sampling | 71.58 | -93.43 | -71.58 | -76.56 |
+| noshold | its bootstrapped switch into the followers | 78.17 | -93.59 | -78.17 | -127.83 |
+
+With S2 on phi1 the sample is still taken by S2, so it reads as the variant does. When S1's opening
+takes the sample, the input switch's signal-dependent charge and turn-off time reach the held
+value, and HD3 rises by 16 dB. At tt the bottom plate gives the variant 16.2 dB over its own
+top-plate sampling and 9.6 dB over noshold.
+
+The variant at its four corners (`signoff run signoff/noshold_bp.toml`, commit cbdf335,
+schematic): SFDR at 19.375 MHz 87.77 dB at tt, 90.04 at ss_cold, 72.33 at ss_hot and 80.48 at
+ff_hot; sampled noise 64.0 uV rms differential at tt (an estimate from .noise), 68.9 at ss_hot and
+77.7 at ff_hot; settling to 0.022 mV at tt 10 ns after the sampling instant; power 4.32 mW at tt.
+The rows not met at a corner (SFDR, settling and the OTA's gain at ss_hot, noise at ff_hot) are
+listed in signoff/pending. Its trim DAC steers 0.540 mV a code at tt, -8.37 to +8.37 mV over the 32
+codes; the trim procedure with mismatch is not built for the variant yet.

@@ -1493,3 +1493,249 @@ gap is 0.04 to 0.12 ns longer and phi1 0.2 ns shorter (the drawn clock generator
 pd_current at ss cold rose from 0.0008 to 0.0054 uA (the drawn bias block's junctions), and k, Ron,
 headroom and the trim step moved by less than 0.0005, 0.1 ohm, 0.1 mV and 0.001 mV. The slowest
 wake-up is still 19 cycles at ff, 1.08 V, 85 C.
+
+## The bottom-plate variant, first cut
+
+noshold_bp is a flip-around track-and-hold with bottom-plate sampling into a fully differential
+folded-cascode OTA, every block on kit transistors as a schematic with estimated wire loads (the
+trim DAC is noshold's drawn cell, from its merged extracted netlist). Helpers cut the OTA and its
+bias, the clock generator and the core's switches side by side, each on benches of its own with
+ideal stand-ins. The lead then joined them in benches/tb_noshold_bp.sp and ran the rows of
+signoff/noshold_bp.toml. Each failure below names where it was seen.
+
+### Hold capacitor, switches and the fixed levels
+
+CH is 6 pF a side (cap_cmim 63.2 um square), vcmi 0.05 V and vocm 0.45 V. The OTA's inputs then
+sit at vcmi + vocm - vin_cm = 0.30 V in hold, inside a PMOS pair's range at ss_cold, and the
+outputs swing 0.25 to 0.65 V. S1 (nsh_bp_bootstrap) is 32 um, S2 an NMOS of 40 um, S3
+(nsh_bp_s3) 80 um, each with noshold's boost structure.
+
+- S3's boost drained in hold (bench bp_switches, ff_hot, output at 0.65 V). With S1's k of 0.87,
+  S3's k fell from 0.81 to 0.73 over 8 ns of hold. Cause: ct = tp + k vdd sat 0.48 V above vdd,
+  so mct (gate phirb) and mpp (gate phih), both at vdd, conducted from ct. Longer mct and mpp
+  only slowed it. Fix: k of S3 near 0.70 with a smaller boost capacitor, so that ct stays near
+  vdd + abs(VT), and S3 widened to 80 um. R_S3 then reads at most 30.3 ohm (ss_cold, 0.65 V).
+- S3's oxide at k 0.87 (arithmetic): mpp would see 0.65 + 0.87 x 1.32 = 1.80 V when phih falls.
+  The same lower k fixes it: bp_oxide reads 1.519 V at ff_hot on the whole variant.
+- The track time constant (Rs + Ron + R_S2) CH was 0.826 ns at ss_hot with a 28 um S1 and a 32 um
+  S2 (bench bp_switches). Cause: CH is 6.60 pF at the wcs corner, not 6.0. Fix: S1 32 um and S2
+  40 um, 0.735 ns.
+- S1's k_min was 0.847 at ss_hot on the first cut, its boost capacitor scaled only with the switch
+  width. Re-centred at 30.6 um x 2 um: k 0.859 to 0.891 over the four corners.
+- R_S3 was 40.4 ohm at ss_cold and 0.65 V with a 72 um S3 at the lower k (body effect at 0.65 V
+  and 0.2 V of overdrive). Fix: 80 um.
+
+### Clock generator
+
+nsh_bp_clockgen carries nsh_clockgen's chain: the clock gated by pd in one NAND, and four NOR
+phases (track, hold, S1's recharge, S3's recharge), each waiting for its conflicts to end.
+
+- Track short and switching slow at ss_cold on the first cut (stand-in bench): track 11.45 ns and
+  2.0 ns from S2 off to S3 on. Cause: a NAND and four inverters on the S3-to-S1 and S1-to-S3
+  paths, and four stages from phi1e to phi1, on top of each switch's own turn-on. Fix: those
+  chains became the NAND alone, since the switch behind each adds three stages and its own
+  turn-on, and phi1 comes two stages after phi1e. Track 11.69 ns at ss_cold, every gap at least
+  0.157 ns at ff, 1.32 V, -40 C.
+- The gating NAND's stack node toggled in power-down (stand-in bench, ff_hot): it crossed vdd/2
+  every clock period, 0.607 to 1.122 V. Cause: clk was on the NMOS next to the output, so the
+  stack node followed the output less VT while clk was high. Fix: clk on the lower NMOS, the NMOS
+  that pdb holds off shielding the node. noshold's nsh_clockgen has the same arrangement; its pd
+  bench saves only the named nodes, not the gates' stack nodes, so it has not been looked at
+  there (signoff/pending, clockgen_pd_stack_node).
+- The gap bench first read S3's turn-on against one threshold, the top plate of side p in hold
+  plus VT. At the slow cold crossing side n's S3 gate, on a top plate at the output's lower
+  level, never crossed it, and the measure failed. Fix: each switch's overdrive over time (its
+  gate less its channel's lower end less its replica's VT), side by side; S3 of side n now turns
+  on first, and the S1-to-S3 gap at tt reads 0.317 ns, not 0.462.
+
+### OTA and bias
+
+nsh_bp_ota is one folded-cascode stage with a PMOS input pair, its well on the common source,
+boosted NMOS cascodes and a resistive common-mode sense into a PMOS pair that steers part of the
+folding sinks' current. nsh_bp_bias makes every line from the ibias pin's diode.
+
+- Low gain from a plain folded cascode (loop bench). Cause: this kit's NMOS has an Early voltage of
+  about 0.6 V at 0.2 V of drain, so a cascode on the folding node gave only about 80 kohm. Fix:
+  boosted NMOS cascodes, each booster a PMOS follower that lifts the folding node by about 0.45 V
+  into an NMOS pair compared with vfr lifted alike, and 1 um sinks.
+- The output collapsed to 0.17 V once the fixed sinks were lengthened to 1 um while the vbn diode
+  stayed at 0.5 um, which broke the mirror ratio. Fix: every device on vbn at the diode's length.
+- The output common mode sat 40 mV off vocm at tt. Cause: the common-mode loop is proportional,
+  with 15 to 25 dB of DC gain, so an error of the fixed sinks' current shows as a common-mode
+  offset. Re-sizing the fixed sink left 8 to 45 mV over the corners.
+- The reset at inner nodes did not reset (whole variant, bp_settle at tt): outp - outn read
+  -120 mV at the sampling instant, the previous hold's value. The first reset tied the folding
+  nodes, the output sources' drains and the cascode gates of the two sides together; in the
+  helper's stand-in bench the outputs started equal, so it read 3 to 8 mV there. Cause: with the
+  two halves tied, the outputs are two equal current sources into CL, and nothing pulls their
+  difference to zero but the common-mode sense's 2 Mohm. Fix: noshold's bootstrapped input switch
+  (nsh_bootstrap, 14 um) from outp to outn on phi1, phi1b, phi2 and phi2b, the inner switches
+  removed, so the OTA stays in its hold operating point through the track. bp_reset reads 0.082 mV
+  at tt, and bp_settling fell from a slow tail of about 0.1 mV/ns at the end of hold (the boosters
+  restarting) to 0.078 mV at 10 ns.
+
+### Benches
+
+- The noise deck's first hold state was still the track state: `alter @vck[pulse]` left the clock
+  source's explicit dc value (0, clk high) in force for the DC point, so the hold .noise ran with
+  S1 on and S3's gate pinned on as well, and read 40 uV. Fix: `alter vck dc = vdd`; the deck
+  prints nothing of the states, so the operating point was printed once by a copy of the deck
+  (phi1 1.2 V where it had to be 0).
+- The deck first named the bottom plates xcore.bp, but bp is a port of nsh_bp_core: ngspice made
+  a new, dangling node of that name, and the track part read 24 uV where 2kT/(beta CH) gives
+  41 uV. Fix: the top-level nets bp and bn; the track part reads 48.4 uV at tt. An ideal RC
+  network (74 ohm, 6 pF, 16 ohm, 1.2 pF) in plain ngspice checked the charge-as-voltage output
+  against kT/(beta CH) within 0.2 %.
+- The hold .noise integrated from 1 Hz gave S2 72 uV and the OTA 112 uV: the off S2's leakage
+  noise integrates on CH below the 1 Gohm stand-in's 27 Hz corner, and the OTA's flicker noise
+  adds from 1 Hz. The circuit resets both every period, so the hold part now runs from 1 MHz,
+  1/40 of the clock; the closed loop's white noise below 1 MHz is under 1 % of its power.
+- The trim sweep's measure of v(outp,outn) found no vector (meas takes a vector, not a difference),
+  vecmin is ngspice's minimum over a vector (min takes two), and v(vdd) was not saved. Fixed in the
+  deck.
+- bp_switches and bp_s3_oxide did not include ip/nsh_bp_core.sp, which the helper's scratch
+  configuration had listed as a cell; the crossings configuration lists leaf cells only. Fix:
+  both include it, as the variant's common bench does.
+
+### Noise: three attempts
+
+bp_noise is the hardest row at tt. Each attempt is a whole-variant run of benches/bp_noise.sp at
+tt on the schematic (the estimate from .noise in track and in hold, "Benches" below).
+
+| attempt | design change | bp_noise at tt | track | hold (OTA) |
+|---|---|---|---|---|
+| 1 | first OTA (boosters' followers at 10 uA, branch sources on vbp at gm/ID 12), CH 6 pF, CL 6.5 pF | 99.4 uV | 48.4 | 86.9 (84.4) |
+| 2 | boosters' followers at 100 uA, branch sources at gm/ID 6 on a local line, CL 9 pF, tail 1.7 mA | 77.7 uV | 52.0 | 57.8 (54.7) |
+| 3 | CH 8 pF (S1 48 um, S2 60 um), NMOS cascodes 300 um x 0.35 um whose gate capacitance filters the boosters' noise, fixed sinks at gm/ID 10 on a local line, branch sources 0.40 mA at gm/ID 5 | 64.0 uV | 37.1 | 52.2 (48.9) |
+
+Attempts 1 and 2 read the track part with kp from the loop bench's beta at 1 kHz (0.83 and 0.79);
+attempt 3 reads beta where CH's share is flat (0.915, "Benches"). With attempt 2's kp, attempt 3's
+figure would be 67.6 uV. What the attempts taught:
+
+- The folded cascode's noise factor, near 5 in the first cut, is the trouble, not the input pair:
+  the boosters' level-shift followers at 10 uA were 16 % of the hold noise power, their sources
+  12 %, the branch sources 12 % and the sinks 13 %. A booster places its own input noise on the
+  folding node, and the node's conductance (the sinks' poor output resistance at 0.2 V) turns it
+  into output current.
+- More booster gm bought little (tail +50 %: about 0.2 uV), since the booster's bandwidth rises with
+  it. The cascode's own gate capacitance to the folding node filters it instead; 400 um of cascode
+  left a slow settling tail (0.083 mV at tt), so it stops at 300 um.
+- A capacitor on the cascode gates cut the noise to 69.5 uV but slowed the boosters, so the
+  cascode gates, which shift about 40 mV between track and hold, drifted through the hold: the
+  settle post read the output as not held (1.7 LSB of drift). Dropped.
+- CL above 9 pF fails settling: the OTA slews on 0.45 mA of branch current, and the settle error at
+  tt was 0.094 mV at 10 pF and 0.27 mV at 12.5 pF.
+- Cutting the branch current to 0.35 mA pulled the output common mode to 0.38 V, since the
+  common-mode loop has about 20 dB of DC gain and keeps a tenth of any current mismatch; the fixed
+  sinks now follow the branch current from a diode of their own.
+- A shorter input pair (0.13 um) raised beta but added excess channel noise; a wider one (gm/ID 18)
+  lowered beta and raised the track part. The pair stays at 420 um x 0.18 um.
+- Fixed sinks at twice the current density went into triode at tt (-13 mV of margin) while ss_cold
+  still read +28 mV: the folding node sits lower at tt. 1.4 times leaves 21 mV at tt.
+- Booster loads at 2 um left the booster pair -81 mV of margin at ss_cold; 1 um gives 50 mV.
+- The loop bench first read beta at 1 kHz, 0.83, and the noise deck took kp = 1/beta - 1 from it.
+  CH's share v(bp)/v(tp) reads 0.826 at 1 kHz, 0.860 at 100 kHz and 0.916 flat from 1 MHz to
+  100 MHz: at low frequency the folding nodes swing with the output and the pair's gate-drain
+  capacitance adds Miller capacitance to the bottom plates. That is signal, settled in hold, not
+  charge frozen by S2, so beta is now read at 1 MHz (0.915) and kp is 0.093.
+- The settle, function and sfdr posts first read the input at the pins. At each track start the
+  top plates, still at the held output's level, dump onto the pins through S1: after the settle
+  bench's step the pins crossed the step's mid level three times, and the 19.375 MHz record read
+  0.2937 V of amplitude against 0.3 V +- 2 %. The posts now read the input at the sources, ahead
+  of the 50 ohm; the kick on the pins is the driver's to take.
+- With the track state as the DC point, S1's and the reset switch's boost capacitors float
+  between cb and ct, whose only other path is the reverse-biased well. The trim sweep's operating
+  point failed to converge for 4 to 14 of its 32 codes (alterparam and reset, then alter alone,
+  then a 1e12 ohm shunt on every node, which made it worse). Fix: the common bench starts each ct at
+  k vdd above its switch's input (.ic), and the sweep sets the code's bits by alter; all 32 codes
+  run.
+
+### The whole variant at its four corners
+
+`signoff run signoff/noshold_bp.toml -j 8` at commit cbdf335 (2026-12-26, this session's machine,
+8 cores): SIGNOFF FAIL before the pending rows below were listed, 13 of 17 rows met at every
+corner, every row met at tt. All figures are of the schematic, with the trim DAC from its merged
+extracted netlist.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| bp_function (LSB of 12 bits) | at most 1 | 0.070 | 0.024 | 0.397 | 0.189 |
+| bp_sfdr | at least 76 dB (stretch 80) | 87.77 | 90.04 | **72.33** | 80.48 |
+| bp_settling | at most 0.073 mV | 0.022 | 0.034 | **0.119** | 0.032 |
+| bp_noise (estimate) | at most 70 uV | 64.0 | 54.3 | 68.9 | **77.7** |
+| bp_power | at most 4.5 mW | 4.32 | | | |
+| bp_pm | at least 60 deg | 80.1 | 80.9 | 79.4 | 78.1 |
+| bp_cm_pm | at least 60 deg | 108.6 | 115.2 | 112.7 | 104.3 |
+| bp_oxide | at most 1.65 V | | | | 1.536 |
+| bp_gap_s2_s1 | at least 0.1 ns | 0.404 | 0.691 | 0.675 | 0.256 |
+| bp_gap_s1_s3 | at least 0.1 ns | 0.316 | 0.555 | 0.540 | 0.203 |
+| bp_gap_s3_s1 | at least 0.1 ns | 0.603 | 1.009 | 0.991 | 0.404 |
+| bp_track | at least 11 ns | 12.02 | 11.73 | 11.74 | 12.17 |
+| bp_dc_gain (own) | at least 60 dB | 64.2 | 66.2 | **59.8** | 60.2 |
+| bp_hold_headroom (own) | at least 0 mV | | 50.0 | | |
+| bp_reset (own) | within 10 mV | 0.081 | 0.106 | 0.068 | 0.072 |
+| bp_trim_steps (own) | above 0 | 0.524 mV | | | |
+
+- The four misses stand in signoff/pending as corners not closed yet. ss_hot is the OTA's
+  weakest corner: the lowest gain (59.8 dB) and the slowest loop (tau about 0.95 ns) leave the
+  settle error at 10 ns 1.6 times the limit, and the same incomplete settling shows as HD3 in the
+  spectrum (-72.3 dBc). At ff_hot the noise is over: the hold part is 65.2 uV (the OTA 61.9), the
+  track part 42.2 uV, at 85 C and the lowest beta.
+- The noise parts at ss_hot: track 39.2 uV (sources 24.0, S1 18.4, S2 18.6), hold 56.7 uV (OTA 52.5,
+  S3 17.0). The plan's split gave 45.4, 45 and 20 uV for kT/C, the OTA and S3 at 85 C.
+- The trim sweep at tt, from the DC point in track: offset -8.365 mV at code 0 to +8.365 mV at code
+  31, a mean step of 0.540 mV (the plan's 0.45 to 0.6), the least step 0.524 mV, the half range from
+  the middle of codes 15 and 16 8.10 mV (at least 6.75). The DAC's units are mirrored 3.5 : 1 into
+  the folding nodes through PMOS diodes.
+- At ss_cold the OTA's output common mode at 10 ns reads 0.439 V against the bias block's vocm of
+  0.481 V: the common-mode loop has about 20 dB of DC gain.
+
+CPU-minutes of the run, from `python3 tools/bench_cpu.py build/signoff/noshold_bp` (spans of the
+run folders): bp_sfdr 19.0 (four corners), bp_function 5.6, bp_trim 3.3 (tt), bp_settle 2.2,
+bp_oxide 1.1, bp_clockgen 1.0, bp_noise 0.9, bp_power 0.7, bp_loop 0.1, bp_op under 0.1, in all
+34.0 CPU-minutes and 6.1 minutes of wall time on 8 cores. The plan's budget is 30 CPU-minutes on
+the machine where noshold's sfdr bench takes 3.7 CPU-minutes a corner per finger; here it took
+4.3 to 4.7 ("The same figures" above), so the budget on this machine is about 35 to 38
+CPU-minutes, and the variant is inside it.
+
+### The variant's crossings (`make crossings`, 2026-12-26)
+
+The variant's switch bench (ideal phases), its switches' oxide bench (ideal phases, outputs driven
+over vocm +- 0.2 V, 1.2x full-scale input) and its gap bench (the whole variant) at the five
+crossings of crossings/noshold_bp.crossings.toml, at commit cbdf335, outside CI. The gap bench
+runs with the bench current 20 % high at the slow cold crossing.
+
+| crossing | k (min..max) | Ron max ohm | R_S2 ohm | R_S3 max ohm (0.25 to 0.65 V) | track tau ns | gaps S2-S1, S1-S3, S3-S1 ns | track ns | switches' oxide V |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C | 0.8666..0.8911 | 23.3 | 12.6 | 30.2 | 0.756 | 0.696, 0.555, 1.014 | 11.73 | 1.425 |
+| ff, 1.32 V, -40 C | 0.8692..0.8880 | 12.9 | 8.5 | 11.0 | 0.514 | 0.253, 0.195, 0.385 | 12.19 | 1.610 |
+| ff, 1.08 V, 85 C | 0.8567..0.8852 | 21.6 | 13.5 | 25.9 | 0.613 | 0.391, 0.309, 0.587 | 12.03 | 1.312 |
+| ss MOS, bcs passives, 27 C | 0.8640..0.8892 | 24.1 | 13.5 | 28.9 | 0.631 | 0.681, 0.551, 1.001 | 11.73 | 1.418 |
+| ff MOS, wcs passives, 1.32 V, 27 C | 0.8667..0.8863 | 14.2 | 9.5 | 12.0 | 0.649 | 0.259, 0.200, 0.398 | 12.18 | 1.580 |
+
+R_S3 stays under the plan's 40 ohm over the whole output range at every crossing, every gap over
+0.1 ns, the track time constant under 0.8 ns, and the switches' oxide under 1.65 V (1.610 V at
+ff, 1.32 V, -40 C, S3's devices). At the lock's corners the switch bench reads R_S3 at most 30.2
+ohm (ss_cold) and the track time constant at most 0.798 ns (ss_hot).
+
+### What the bottom plate buys
+
+`make bp-compare` (tools/bp_compare.py) at commit cbdf335 ran the sfdr bench at tt four times: the
+variant as built, the variant with S2's gates on phi1 (tests/cases/top_plate_sampling.patch, the
+plan's "phi1e tied to phi1"), the variant with S2's gates on phi2b, which falls once S1 is off
+(tests/cases/s1_sampling.patch), and noshold's own sfdr bench. The variant's three are schematic
+runs with the trim DAC extracted, noshold's has its four blocks extracted. It took about 20
+minutes on one core, outside CI.
+
+| run | SFDR dB | HD2 dBc | HD3 dBc | HD5 dBc |
+|---|---|---|---|---|
+| variant as built | 87.77 | -112.93 | -87.77 | -107.31 |
+| S2 on phi1 | 87.77 | -107.21 | -87.77 | -101.42 |
+| S2 on phi2b (S1 samples, top plate) | 71.58 | -93.43 | -71.58 | -76.56 |
+| noshold | 78.17 | -93.59 | -78.17 | -127.83 |
+
+phi1 falls a few gate delays before S1's gate discharge starts, so with S2 on phi1 S2 still opens
+first and takes the sample: the plan's wording of the comparison reads the same as the variant.
+Only S2 on phi2b lets S1 take the sample, and then HD3 is 16.2 dB higher. The variant's larger S1
+(48 um into 8 pF) injects more signal-dependent charge than noshold's (14 um into 3 pF), which is
+why its top-plate figure lies under noshold's.
