@@ -1736,6 +1736,6 @@ minutes on one core, outside CI.
 
 phi1 falls a few gate delays before S1's gate discharge starts, so with S2 on phi1 S2 still opens
 first and takes the sample: the plan's wording of the comparison reads the same as the variant.
-Only S2 on phi2b lets S1 take the sample, and then HD3 is 16.2 dB higher. The variant's larger S1
-(48 um into 8 pF) injects more signal-dependent charge than noshold's (14 um into 3 pF), which is
-why its top-plate figure lies under noshold's.
+Only S2 on phi2b lets S1 take the sample, and then HD3 is 16.2 dB higher. That top-plate figure
+lies under noshold's; the variant's S1 is larger (48 um into 8 pF against 14 um into 3 pF), but no
+run here has taken the difference apart.
