@@ -7,7 +7,8 @@
 .include benches/tb_noshold.sp
 .param pd_start=1 amp=0.15 fin=5e6 code=16
 
-* pins, currents and every node of the clock generator
+* pins, currents and the clock generator's named nodes
+* The gates' inner stack nodes are not among them: the extracted netlist names them otherwise.
 .save v(clk) v(pd) i(vdd) @ib[current] v(phi1) v(phi1b) v(phi2) v(phi2b)
 + v(xclk.pdb) v(xclk.clkb) v(xclk.clkg) v(xclk.n1) v(xclk.a1) v(xclk.a3) v(xclk.a4)
 + v(xclk.n2) v(xclk.b1) v(xclk.c1a) v(xclk.c1b) v(xclk.c1c) v(xclk.c1d) v(xclk.d1)

@@ -1739,3 +1739,15 @@ first and takes the sample: the plan's wording of the comparison reads the same 
 Only S2 on phi2b lets S1 take the sample, and then HD3 is 16.2 dB higher. That top-plate figure
 lies under noshold's; the variant's S1 is larger (48 um into 8 pF against 14 um into 3 pF), but no
 run here has taken the difference apart.
+
+### The gating NAND's stack node in noshold's clock generator
+
+The variant's clock generator showed that a gating NAND with clk on the NMOS next to its output
+lets the NAND's stack node follow the output less VT while clk is high, so it toggles in
+power-down. noshold's nsh_clockgen has that arrangement (xib, clk on input a). Its pd bench saves
+only the clock generator's named nodes, so a copy of benches/pd.sp with v(xclk.xib.m) saved ran on
+the schematic blocks (outside CI, 2026-12-26): the node crosses vdd/2 every clock period, 0.05 to
+1.13 V at ff_hot and 0.03 to 0.73 V at ss_cold, the only one of 24 nodes to do so; pd_current reads
+0.44 uA at ff_hot there, inside its 2 uA. The fix is the variant's (clk on the lower NMOS, the NMOS
+that pdb holds off shielding the node), in noshold's schematic and drawing alike; it stands in
+signoff/pending (clockgen_pd_stack_node) until then.
