@@ -1751,3 +1751,15 @@ the schematic blocks (outside CI, 2026-12-26): the node crosses vdd/2 every cloc
 0.44 uA at ff_hot there, inside its 2 uA. The fix is the variant's (clk on the lower NMOS, the NMOS
 that pdb holds off shielding the node), in noshold's schematic and drawing alike; it stands in
 signoff/pending (clockgen_pd_stack_node) until then.
+
+### The CI run with the variant
+
+.ci/run on a clean clone of ed948a0 (an empty HOME, `/usr/bin/time -v` around the whole script)
+was green: 466 tests passed, SIGNOFF PASS for the four blocks, the macro and noshold.toml, and
+SIGNOFF OPEN for noshold_bp.toml with only its pending rows open; the variant's spec/values.csv
+equals that of the run at cbdf335 above, byte for byte. The whole script took 110.8 CPU-minutes
+(user and system) and 32.0 minutes on 8 cores, against 77.9 and 16.5 before the variant. The
+machine was slower this time: noshold's sfdr bench spanned 15.4 CPU-minutes for its four corners,
+against 8.8 in the run of ea93d9f, and the variant's run folders spanned 59.7 CPU-minutes (bp_sfdr
+32.5, bp_function 11.6, bp_trim 4.4, bp_settle 4.2, the rest 7.0) where they spanned 34.0 in the
+variant's own run at cbdf335. On a machine with 2 cores the whole script comes to about an hour.
