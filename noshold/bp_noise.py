@@ -7,7 +7,7 @@ import os
 import sys
 
 from . import oxide
-from .noise import NoiseError, integrated
+from .noise import NoiseError, holder, integrated
 from .post import run_inputs
 from .waveform import MeasurementError
 
@@ -44,10 +44,7 @@ def block_of(source: str, blocks: dict[str, str]) -> str:
     """The block of a noise source <device letter>.<instance path>.<source>; a source with no
     instance path is a bench element."""
     path = source.partition(".")[2]
-    best = ""
-    for inst in blocks:
-        if path.startswith(inst + ".") and len(inst) > len(best):
-            best = inst
+    best = holder(path, blocks)
     if best:
         return blocks[best]
     head = path.partition(".")[0]

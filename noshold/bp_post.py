@@ -11,6 +11,7 @@ from . import sinefit, spectrum
 from . import timebase as tb
 from .post import PERIOD, FUNCTION_FIN, FUNCTION_HOLDS, SFDR_CYCLES, SFDR_N, SFDR_FIN, EDGE_TOL
 from .post import check_input, finite, print_figures, run_inputs
+from .settle import FULL_SCALE, STEP_TOL, step_time
 from .waveform import REQUIRED, MeasurementError, read_table
 
 # A record's gp and gn columns are the hold signal of benches/tb_noshold_bp.sp, phi1e + vdd - phih:
@@ -21,8 +22,6 @@ LSB12 = 0.6 / 4096        # V: 12 bits over 0.6 Vpp differential
 WINDOW = 0.5e-9           # s: reading window at the end of hold, where the ADC samples
 FLAT_LSB = 0.25           # window flatness, in LSB of 12 bits
 READ_AFTER = 10.0e-9      # s: settling reading after the sampling instant
-STEP = 0.6                # V: the settle bench's differential step
-STEP_TOL = 0.10           # share of STEP the step may miss by
 
 HOLD_KW = dict(window=WINDOW, lsb=LSB12, flat_lsb=FLAT_LSB)
 SETTLE_REQUIRED = REQUIRED + ("s2",)
@@ -58,18 +57,7 @@ def settle(rec, vdd):
     the end of that hold, the output common mode then, and outp - outn at the sampling instant,
     where the OTA's reset still holds the outputs together."""
     t = rec["time"]
-    vin = rec["inp"] - rec["inn"]
-
-    # the one step
-    size = float(vin[-1] - vin[0])
-    if abs(abs(size) - STEP) > STEP_TOL * STEP:
-        raise MeasurementError(f"the input steps by {size:.4f} V differential, expected "
-                               f"{STEP:.3f} V +- {STEP_TOL:.0%}")
-    mid = 0.5 * float(vin[0] + vin[-1])
-    steps = np.concatenate((tb.falling_edges(t, vin, mid), tb.rising_edges(t, vin, mid)))
-    if len(steps) != 1:
-        raise MeasurementError(f"the input crosses its mid level {len(steps)} times, expected one")
-    ts = float(steps[0])
+    ts = step_time(t, rec["inp"] - rec["inn"], FULL_SCALE, STEP_TOL)
 
     # first sampling instant after it, and the hold that follows
     level = 0.5 * vdd

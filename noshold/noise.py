@@ -178,15 +178,21 @@ def devices(run_dir: str) -> dict[str, str]:
     return blocks
 
 
+def holder(path: str, blocks: dict[str, str]) -> str:
+    """The longest device path of blocks under which path lies, or '' if none."""
+    best = ""
+    for inst in blocks:
+        if path.startswith(inst + ".") and len(inst) > len(best):
+            best = inst
+    return best
+
+
 def block_of(source: str, blocks: dict[str, str]) -> str:
     """The block of a noise source <device letter>.<instance path>.<device and noise source>
     (a bench element has no path: 'other'). A source inside the core that is no known device
     raises NoiseError: its part can't be known."""
     path = source.partition(".")[2]
-    best = ""
-    for inst in blocks:
-        if path.startswith(inst + ".") and len(inst) > len(best):
-            best = inst
+    best = holder(path, blocks)
     if best:
         return blocks[best]
     if path.startswith(CORE + "."):

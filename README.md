@@ -216,8 +216,8 @@ The view column says where each figure comes from.
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
 (the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
 corner. signoff/pending lists what is not met or not built yet: the bottom-plate variant's
-corners not closed, its trim rows and its drawing, and a look at the clock generator's gating
-gate in power-down not taken yet.
+corners not closed, its budgets not met, its rows and benches not built and its drawing, and the
+clock generator's gating gate, whose stack node toggles in power-down.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |

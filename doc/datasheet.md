@@ -260,7 +260,7 @@ design notes, D1). It has no quantization.
 noshold_bp is the first cut of the front end for noshold's 12-bit successor, with noshold's ports
 and pins' meaning: a flip-around track-and-hold with bottom-plate sampling into a fully
 differential OTA (README, "The bottom-plate variant"). It is a schematic with estimated wire
-loads, not a drawn macro yet. Its output common mode is vocm, 0.45 V, from its own bias block,
+loads, not a drawn macro yet. Its output common mode is vocm, nominally 0.45 V, from its own bias block,
 and each output drives the ADC's 1 pF beside the variant's own 9 pF.
 
 What the bottom plate buys, at tt, each row one `signoff sim` of the sfdr bench on the same

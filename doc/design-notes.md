@@ -1593,6 +1593,12 @@ folding sinks' current. nsh_bp_bias makes every line from the ibias pin's diode.
 - The trim sweep's measure of v(outp,outn) found no vector (meas takes a vector, not a difference),
   vecmin is ngspice's minimum over a vector (min takes two), and v(vdd) was not saved. Fixed in the
   deck.
+- The variant's first crossings run stopped at once: `--at ib=12u` on bp_switches, whose deck has
+  no bench current, is a SIGNOFF ERROR. Fix: at the slow cold crossing the switch and oxide benches
+  (ideal phases) run without it and the gap bench with it.
+- tools/bp_compare.py first took signoff's exit code as a failed run, but signoff sim exits
+  non-zero when a row is missed, as the top-plate comparison is: it now fails only when the
+  figures are missing.
 - bp_switches and bp_s3_oxide did not include ip/nsh_bp_core.sp, which the helper's scratch
   configuration had listed as a cell; the crossings configuration lists leaf cells only. Fix:
   both include it, as the variant's common bench does.
