@@ -1769,3 +1769,8 @@ machine was slower this time: noshold's sfdr bench spanned 15.4 CPU-minutes for 
 against 8.8 in the run of ea93d9f, and the variant's run folders spanned 59.7 CPU-minutes (bp_sfdr
 32.5, bp_function 11.6, bp_trim 4.4, bp_settle 4.2, the rest 7.0) where they spanned 34.0 in the
 variant's own run at cbdf335. On a machine with 2 cores the whole script comes to about an hour.
+
+A second .ci/run, on a clean clone of 7d8cc04 (the variant's posts sharing noshold's step finder
+and device lookup, pending rows for the architecture's budgets not met, documents), was green too:
+466 tests, the same verdicts, and noshold's and the variant's spec/values.csv equal to those of
+the run above byte for byte. It took 106.9 CPU-minutes and 22.1 minutes on 8 cores.
