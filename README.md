@@ -214,10 +214,12 @@ The view column says where each figure comes from.
   blocks at the same corner.
 
 The noise figure is an estimate from .noise. The rows from hold_edge down are the project's own
-(the review's findings and the architecture's budgets). doc/datasheet.md gives every row at every
-corner. signoff/pending lists what is not met or not built yet: the bottom-plate variant's
-corners not closed, its budgets not met, its rows and benches not built and its drawing, and the
-clock generator's gating gate, whose stack node toggles in power-down.
+(the review's findings and the architecture's budgets). Row droop covers only the end of the hold,
+from 8 ns after its edge to the end of the reading window. Over a whole hold the output drifts
+nearly three times as far. doc/datasheet.md gives that rate and every row at every corner.
+signoff/pending lists what is not met or not built yet: the bottom-plate variant's corners not
+closed, its budgets not met, its rows and benches not built and its drawing, and the clock
+generator's gating gate, whose stack node toggles in power-down.
 
 <!-- results: start -->
 | row | limit | worst | unit | where | status | view |

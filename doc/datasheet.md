@@ -107,7 +107,12 @@ takes several. The view column says where each figure comes from.
   blocks at the same corner. model_agreement compares it with the transistors.
 
 The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis. The
-rows from hold_edge down are the project's own checks of its design review and budgets.
+rows from hold_edge down are the project's own checks of its design review and budgets. Row droop
+is the change of the held value from 8 ns after the hold edge to the end of the reading window,
+about the last 4.6 ns of a 12.7 ns hold. Over a whole hold the output drifts at about 3.5 uV/ns
+at ff_hot, about 0.044 mV, nearly three times the row's figure. The rate is the slope that
+bench settle printed at ff_hot in the same run. The times are from the settle records of the
+fourth and fifth full runs (design notes, "Settling figure at ff_hot is hold drift").
 `python3 tools/datasheet_table.py` wrote the table from the run's spec/values.csv.
 
 <!-- characteristics: start -->
@@ -172,9 +177,9 @@ transistors' own sfdr bench at 19.375 MHz in the same run. Drawn by tools/plots.
 *The differential output after a full-scale step applied at the start of track, at ff_hot, the
 corner with the largest settle_error_mv (0.0126 mV against 0.3 mV), blocks extracted: bench settle
 of the CI run of commit ea93d9f, `signoff run signoff/noshold.toml` on 2026-12-26, drawn by
-tools/plots.py. At ff_hot that figure is mostly the held output's drift (3.5 uV/ns, the leakage
-that row droop bounds), not settling: at the other corners the output is within 0.20 uV of its
-final value 8 ns after the edge.*
+tools/plots.py. At ff_hot that figure is mostly the held output's drift (the leakage whose rate
+the characteristics give under row droop), not settling: at the other corners the output is within
+0.20 uV of its final value 8 ns after the edge.*
 
 ## Offset trim
 
