@@ -111,8 +111,9 @@ rows from hold_edge down are the project's own checks of its design review and b
 is the change of the held value from 8 ns after the hold edge to the end of the reading window,
 about the last 4.6 ns of a 12.7 ns hold. Over a whole hold the output drifts at about 3.5 uV/ns
 at ff_hot, about 0.044 mV, nearly three times the row's figure. The rate is the slope that
-bench settle printed at ff_hot in the same run. The times are from the settle records of the
-fourth and fifth full runs (design notes, "Settling figure at ff_hot is hold drift").
+bench settle printed at ff_hot in the same run, blocks extracted. The times follow from the settle
+records of the fourth and fifth full runs, core extracted (design notes, "Settling figure at
+ff_hot is hold drift").
 `python3 tools/datasheet_table.py` wrote the table from the run's spec/values.csv.
 
 <!-- characteristics: start -->
